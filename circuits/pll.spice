@@ -1,0 +1,54 @@
+* lockhalfstep analog loop, the level that benches include
+* ph[k] lies at k*45 deg; the divider takes the 0 and 180 deg taps (n0p, n0n).
+.subckt pll vdd vss ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso
++ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl
+
+* bias
+xbias vdd vss bias_en ibp ibn bias
+
+* phase detector, pump and filter
+xpfd vdd vss ref div cp_en up upb dn dnb pfd
+xcp vdd vss up upb dn dnb cp_en ibp cp chargepump
+xfilter vdd vss cp vctrl preset0 preset1 iso loopfilter
+
+* ring and its eight buffers
+xring vdd vss vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
+xbuf0 vdd vss n0p ph0 tap0 phasebuf
+xbuf1 vdd vss n1n ph1 tap1 phasebuf
+xbuf2 vdd vss n2p ph2 tap2 phasebuf
+xbuf3 vdd vss n3n ph3 tap3 phasebuf
+xbuf4 vdd vss n0n ph4 tap4 phasebuf
+xbuf5 vdd vss n1p ph5 tap5 phasebuf
+xbuf6 vdd vss n2n ph6 tap6 phasebuf
+xbuf7 vdd vss n3p ph7 tap7 phasebuf
+
+* dummy tap loads
+* Gate area equal to one divider clock input (1/1.5 cell and strobe on that tap:
+* 2.84 um of NMOS and 5.26 um of PMOS gate at L = 0.15), as MOS capacitors.
+XMD1N vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD1P vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+XMD2N vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD2P vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+XMD3N vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD3P vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+XMD5N vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD5P vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+Cw_tap0 tap0 vss 3f $ est. wire, taps run to the divider
+Cw_tap4 tap4 vss 3f $ est. wire
+Cw_tap7 tap7 vss 3f $ est. wire
+Cw_tap6 tap6 vss 3f $ est. wire
+Cw_tap5 tap5 vss 3f $ est. wire
+Cw_tap3 tap3 vss 3f $ est. wire
+Cw_tap2 tap2 vss 3f $ est. wire
+Cw_tap1 tap1 vss 3f $ est. wire
+Cw_div div vss 2f $ est. wire
+Cw_vctrl vctrl vss 2f $ est. wire
+Cw_cp cp vss 1f $ est. wire
+
+* divider
+xdiv vdd vss tap0 tap4 half p0 p1 p2 div_run div divider
+.ends pll

@@ -1,0 +1,193 @@
+* ring: four-stage pseudo-differential ring oscillator with V-to-I feed and 3-bit bank
+* phase k (k*45 deg): 0 n0p, 1 n1n, 2 n2p, 3 n3n, 4 n0n, 5 n1p, 6 n2n, 7 n3p; divider taps n0p (0) and n0n (180)
+.subckt ring vdd vss vctrl band0 band1 band2 en ib n0p n0n n1p n1n n2p n2n n3p n3n
+
+* enable and hold release
+XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHDP hdly en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHDN hdlyr en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRHD hdly hdlyr vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm, RC sets the release
+XCHD hdly vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, release about 2.5 ns after en
+XMHBP holdb hdly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHBN holdb hdly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHLP hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the stop hold gates
+XMHLN hold holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference diode and filtered gate
+XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA from the bias
+XRF ib pf vss sky130_fd_pr__res_high_po w=0.35 l=400 $ with CF, about 80 kHz
+XCF pf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd, so the gate follows the supply
+XMBYN ib enb pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while stopped
+XMBYP ib en pf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fixed source
+XMFIX fixd pf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of ib
+XMFSW vring enb fixd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ feed cut while stopped
+
+* V-to-I bias
+XMNBP nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMNBD nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+XMTN tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+XMTP tailp ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+
+* V-to-I amplifier, NMOS and PMOS pairs summed at gv
+XMIN1 dn1 vres tailn vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS pair works at the top of the window
+XMIN2 gv vctrl tailn vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLP1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short for headroom at ss, -40 C
+XMLP2 gv dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP1 dp1 vres tailp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS pair works at the bottom, short for low |Vt|
+XMIP2 gv vctrl tailp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLN1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+XMLN2 gv dp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCC gv vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole
+
+* V-to-I output, vres follows vctrl
+XMVO vres gv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um keeps |Vt| low enough at ss, -40 C
+XRV vres vss vss sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kOhm, 27 to 58 uA over the window
+XMVM vid gv vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 ad=29 as=29 pd=200.58 ps=200.58 $ 12.5 times the resistor current
+XMVSW vring enb vid vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ feed cut while stopped
+
+* rail
+XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ rail decoupling
+Cw_vring vring vss 3f $ est. wire
+Cw_pf pf vss 1f $ est. wire
+Cw_gv gv vss 1f $ est. wire
+
+* stage 0, inputs crossed
+XM0PP n0p n3n vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ minimum length, |Vt| rises steeply above it
+XM0PN n0p n3n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length for speed at ss, -40 C
+XM0NP n0n n3p vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM0NN n0n n3p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM0XPP n0p n0n vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ cross pair, half the inverter, so common mode cannot latch
+XM0XPN n0p n0n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0XNP n0n n0p vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM0XNN n0n n0p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN0P n0p hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stop hold, n0p low
+XC0a_n0p n0p b0_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ unit, 0.2 of the node's fixed load
+XS0_n0p b0_n0p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch scaled with its capacitors
+XC1a_n0p n0p b1_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n0p n0p b1_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n0p b1_n0p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n0p b2_n0p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n0p n0p vss 2f $ est. wire
+XMHN0N n0n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy hold, equal load on every node
+XC0a_n0n n0n b0_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n0n b0_n0n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n0n n0n b1_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n0n n0n b1_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n0n b1_n0n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n0n b2_n0n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n0n n0n vss 2f $ est. wire
+
+* stage 1
+XM1PP n1p n0p vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM1PN n1p n0p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1NP n1n n0n vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM1NN n1n n0n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1XPP n1p n1n vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ cross pair
+XM1XPN n1p n1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1XNP n1n n1p vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM1XNN n1n n1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN1P n1p vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0a_n1p n1p b0_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n1p b0_n1p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n1p n1p b1_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n1p n1p b1_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n1p b1_n1p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n1p b2_n1p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n1p n1p vss 2f $ est. wire
+XMHN1N n1n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0a_n1n n1n b0_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n1n b0_n1n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n1n n1n b1_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n1n n1n b1_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n1n b1_n1n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n1n b2_n1n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n1n n1n vss 2f $ est. wire
+
+* stage 2
+XM2PP n2p n1p vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM2PN n2p n1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2NP n2n n1n vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM2NN n2n n1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2XPP n2p n2n vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ cross pair
+XM2XPN n2p n2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2XNP n2n n2p vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM2XNN n2n n2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN2P n2p vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0a_n2p n2p b0_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n2p b0_n2p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n2p n2p b1_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n2p n2p b1_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n2p b1_n2p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n2p b2_n2p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n2p n2p vss 2f $ est. wire
+XMHN2N n2n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0a_n2n n2n b0_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n2n b0_n2n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n2n n2n b1_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n2n n2n b1_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n2n b1_n2n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n2n b2_n2n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n2n n2n vss 2f $ est. wire
+
+* stage 3
+XM3PP n3p n2p vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM3PN n3p n2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3NP n3n n2n vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM3NN n3n n2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3XPP n3p n3n vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ cross pair
+XM3XPN n3p n3n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3XNP n3n n3p vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM3XNN n3n n3p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN3P n3p hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stop hold, n3p low sets n0n high
+XC0a_n3p n3p b0_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n3p b0_n3p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n3p n3p b1_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n3p n3p b1_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n3p b1_n3p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n3p b2_n3p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n3p n3p vss 2f $ est. wire
+XMHN3N n3n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0a_n3n n3n b0_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS0_n3n b0_n3n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1a_n3n n3n b1_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC1b_n3n n3n b1_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS1_n3n b1_n3n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2a_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2b_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2c_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC2d_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XS2_n3n b2_n3n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n3n n3n vss 2f $ est. wire
+
+.ends ring

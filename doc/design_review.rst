@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst
+corner. Each fault below was shown with a failing case, and the plan was corrected without
+easing a requirement. The last column names the run that covers the fix today, or the pending
+row that will (``signoff/pending``).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, band 0 runs at 711 MHz with the control at mid-window, so a tolerance of two
+       counts at v_mid raises cal_fail for N = 15.5 although 775 MHz is reached at 1.10 V.
+       N = 8 fails the same way at ff.
+     - high
+     - Failure is judged only at the window edges: code 0 at v_hi, code 7 at v_lo.
+     - Band search logic, not built yet (``logic``); row searched_bands (model, pending).
+   * - 2
+     - Keeping the slowest band that is still too fast sends N = 11 to 12 at ss into band 0,
+       whose floor is 604 MHz. The control rails and no failure is flagged.
+     - high
+     - Search at v_lo for the fastest band that is not too fast there, counting over 128
+       reference cycles. With 10 % overlap the target then lies inside the chosen band.
+     - The loop bench picks its band by this rule from bands measured at the corner
+       (lock_typical). All 16 codes: searched_bands (model, pending).
+   * - 3
+     - Three binary decisions cannot name ten outcomes, so a target above band 0 ends on code 0
+       with no cal_fail and the loop rails.
+     - high
+     - A fourth count at the end band the search landed on.
+     - cocotb cases above code 0 and below code 7 (logic_failures, pending).
+   * - 4
+     - The beta multiplier's current rises about 2.2 times from -40 to 125 C. The locked
+       corners pair ss with hot and ff with cold, so coverage looks fine there but fails at
+       ss cold and ff hot.
+     - high
+     - The ring's fixed current is made nearly flat in temperature inside the bias, coverage is
+       set at the crossings, and range, overlap, start and divider rows run at -40 and 125 C at
+       1.71 V.
+     - Rows range_*_crossings, band_overlap_crossings, ring_start_crossings,
+       divider_ratios_crossings (ring and divider benches).
+   * - 5
+     - Single-ended, the pseudo-differential ring is a loop of eight inverters. A stop or a
+       symmetric cold start can leave it latched in common mode, and a deck started from
+       ``.ic`` hides that.
+     - high
+     - en = 0 holds stage 0 differentially and releases it; the cross-couplers are sized so the
+       common-mode state is unstable.
+     - Rows ring_start and ring_start_crossings (no ``.ic``), and the loop bench, which starts
+       the ring from en.
+   * - 6
+     - A degenerated NMOS V-to-I is below threshold at the bottom of the window and leaves
+       saturation near the top at ss, so the loop gain collapses where N = 15.5 locks.
+     - high
+     - Window narrowed to 0.30 to 0.64 of vdd, a V-to-I whose gain stays within 0.7 to 1.3 of
+       its mean there, and the filter re-derived for about 510 MHz/V.
+     - Ring tuning curves (ring bench); bandwidth and peaking at every corner (model, pending).
+   * - 7
+     - MIM grows 11.6 % at cap high while the node's MOS capacitance does not, so a large unit
+       cuts the first band step's overlap to about 4 %.
+     - high
+     - Unit capacitor at most 0.22 of the node's fixed capacitance, band span at least 1.4:1.
+     - Row band_overlap at ss and its crossings row.
+   * - 8
+     - The ring's fixed source mirrors a 10 uA reference about 80 times, and the reference's
+       noise alone gives about 16 ps rms against 15.
+     - high
+     - An RC low-pass below 100 kHz on the fixed source's gate, the bias included in the
+       ``.noise`` deck.
+     - Row random_jitter (pending, the jitter estimate is not built yet).
+   * - 9
+     - The IP's lock detector needs two 5 us windows, longer than the transistor run.
+     - high
+     - ``loop.locked`` is a figure of the transistor run itself (last 0.5 us of phase errors
+       under 100 ps, equal edge counts, output within 0.1 %). The detector is tested in cocotb.
+     - Row lock_typical (loop bench). Runs at tt with band 3 preset in place of band 0, and
+       with N = 15 against a 775 MHz target, both read 0.
+   * - 10
+     - With kit flip-flops the PFD's on-time is the whole reset loop, 0.7 ns at tt and 1.4 ns
+       at ss, so each 1 % of pump mismatch costs 14 ps. An AND into an even chain also holds
+       reset at idle.
+     - medium
+     - Reset from a NAND through an even chain, mismatch budget 3 % systematic and 1 % sigma,
+       a shorter reset loop where it can be had.
+     - Rows static_phase_error and static_phase_error_mismatch; the pump bench prints the
+       overlap width.
+   * - 11
+     - Retiming the end of the 2/3 chain, which is 0.65 to 1.2 ns late, crosses a half-period
+       boundary somewhere in the range and alternates the period by 322 ps.
+     - medium
+     - The strobe retimes the first 2/3 cell's modout, with a setup rule at the fastest
+       setting at ss and hold at ff, and returns the synchronised release to the chain.
+     - Rows divider_ratios and divider_ratios_crossings; the divider bench prints the strobe's
+       setup slack.
+   * - 12
+     - Standby in mid-window sets the sticky lost_lock, a loop slipping 0.26 % short reads
+       locked, and a DIV write rails the control.
+     - medium
+     - Detector frozen in standby and calibration, a short first window after wake, four
+       windows summing to 1024 +-1, recalibration on a DIV write.
+     - cocotb cases (logic_failures, pending).
+   * - 13
+     - 4 us of the transistor loop at 50 steps a cycle is 155,000 steps; at 150 to 250 steps a
+       cycle a corner takes 30 to 50 minutes.
+     - medium
+     - A 3 us run, timed here with its steps a cycle recorded; a corner over 25 minutes takes
+       the two-run form.
+     - The loop bench prints its steps a cycle and CPU minutes.
+   * - 14
+     - The div_clk counter runs above 100 MHz and is not declared to the flow.
+     - low
+     - div_clk declared at 6 ns, asynchronous, Gray bus under a commented set_max_delay.
+     - Flow slack rows (pending, the flow is not built yet).
+   * - 15
+     - At 1.7 times the typical loop gain the bandwidth is 3.53 MHz, over the limit.
+     - low
+     - The usable loop-gain window is 0.62 to 1.66.
+     - Bandwidth and peaking rows (model, pending).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 28 36
+
+   * - #
+     - Failing case
+     - Fix
+     - State
+   * - A
+     - Calibrated cold close to a band's bottom, a loop that then warms by 165 C can find its
+       target about 20 % below the window, because the band search leaves no room for drift.
+     - Search at a level inside the window with room for drift both ways, size band span and
+       drift to fit, and check calibration at one temperature extreme with lock at the other.
+     - Open. The search level and the drift test belong to the band search and the model,
+       which are not built yet (pending row ``band_drift``).
+   * - B
+     - If only the ring's share of the bias is flat in temperature, Icp still follows the beta
+       multiplier and the loop gain moves about 2:1 with temperature at every process.
+     - Icp and the ring's fixed current come from the same flattened bias current, and
+       bandwidth and peaking are checked at -40 and 125 C at every process.
+     - The bias feeds both outputs from the one flattened current. The temperature rows for
+       bandwidth and peaking wait for the model (pending row ``bandwidth_temperature``).
+   * - C
+     - A locked loop that drifts 0.3 % short at a rail reads 255 or 256 in every window, so
+       lost_lock is never raised and autorecal never acts.
+     - After lock, keep a running difference of divider and reference cycles and declare lost
+       lock at 2; cocotb cases for 0.1 % and 0.3 % drift.
+     - Not built yet: a rule for lock_detect (pending row ``lost_lock_drift``).
+   * - D
+     - The ring's fixed gate is filtered below 100 kHz, so a band search started 5 us after the
+       bias can count a ring whose current is still settling and pick a band that is too fast.
+     - The ring's filter resistor is bypassed while the ring is stopped, so the gate follows the
+       bias and is settled when en rises; the sequencer starts the ring only after the bias
+       has settled.
+     - The bypass is in the ring. The sequencer's order and the settling from bias_en at every
+       corner wait for the logic and model (pending row ``start_order``).
+   * - E
+     - A DIV write in standby either counts a stopped ring and raises a false cal_fail, or
+       wakes in the old band at the new ratio and cannot lock.
+     - A recalibration asked for in standby is held pending, and wake runs the full band search
+       before the loop closes; a cocotb case for this sequence.
+     - Not built yet: a rule for standby_ctrl and band_search (pending row
+       ``standby_div_write``).

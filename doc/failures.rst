@@ -1,0 +1,214 @@
+Failures met on the way
+=======================
+
+Each note gives what did not work, its cause and its fix. They are kept in the order the
+blocks were built.
+
+Bring-up on behavioural blocks
+------------------------------
+
+Behavioural PFD never left reset
+   The first behavioural loop stopped at the operating point with the event-driven solver
+   looping. The XSPICE flip-flops had their set input tied to the same logic 1 as their data,
+   so both were set and reset at once. Set is now tied to a logic 0.
+
+Band measurement could not see the slow bands
+   The loop bench first timed 20 ring cycles within a 40 ns window. Below 500 MHz the
+   twentieth edge fell outside the window, the measure failed, and the run stopped on the
+   ngspice error. It now times 5 cycles from 25 ns within 35 ns, which reaches down to about
+   140 MHz, and any failed measure still stops the bench.
+
+Lock span defined by time lost an edge
+   The lock decision first took its last 0.5 us as a time window and counted edges in a
+   slightly wider one. When a reference edge fell a few femtoseconds on the other side of the
+   window's start, the two counts differed and a locked run read 0 in the synthetic test. The
+   span is now the set of reference edges in the last 0.5 us, and the divider count uses a
+   window of half a reference period around them.
+
+Bias
+----
+
+Bias start-up kick into ngate found a second stable point
+   The first start-up device of the beta multiplier connected pgate to ngate while the kick
+   node was high. At ss, -40 C and 1.71 V the bias settled with pgate and ngate both near
+   0.58 V and about 0.15 uA in the core, because the PMOS threshold there is near 1.1 V and
+   ngate stayed too low to turn on the device that releases the kick. The kick now pulls
+   pgate to vss instead, which drives ngate well above threshold, and the PMOS mirrors were
+   widened (w=8, l=1) to keep VSG near 1.24 V at 5 uA. Found with a DC temperature sweep at
+   each process and supply, not with the tt start-up bench.
+
+Temperature branch stacked VBE and VGS above the supply
+   A first try formed the falling share as VBE/R with an NMOS follower over a
+   diode-connected pnp_05v5. The gate of the follower sat at VBE + VGS, about 1.67 V at -40
+   C, so the feeding PMOS and the follower fell into triode. The falling share is now the
+   VGS of a wide weak-inversion NMOS forced across res_high_po by a two-stage loop whose
+   nodes all stay below about 0.85 V.
+
+VGS over R loop oscillated
+   The loop through MN4 and the PMOS mirror into the resistor has two high-impedance nodes,
+   and with 50 fF from follow to vss it oscillated at about 1 MHz with the sum current
+   swinging 5 to 18 uA. A 0.8 pF MIM Miller capacitor from follow to sense (across MN4)
+   fixes it. A 50 mV supply step then shows one overshoot of about 5 % and no ringing at any
+   process.
+
+Trapezoidal ringing in the bench's current probes
+   After a 10 ns en edge the currents through the 0 V probe sources alternated by about 13 %
+   from one time step to the next while every node voltage was steady. This is the usual
+   trapezoidal ringing of a capacitor current. The bench uses 100 ns edges and .option
+   xmu=0.45, and judges settling on the samples themselves rather than on meas crossings.
+
+
+Ring and phase buffers
+----------------------
+
+Ring devices at twice minimum length
+   A first ring with every device at L = 0.3 um ran at only 664 MHz in band 0 with its rail
+   at 1.4 V (tt). The pfet_01v8 threshold rises steeply with length (about 0.55 V at 0.15
+   um, 0.85 V at 0.3 um, 1.0 V at 1 um, at low current and tt), and the rail sits only 0.3
+   to 0.6 V above it. The ring's inverters, cross pairs and hold devices now use 0.15 um.
+   Longer channels stay in the bias and V-to-I mirrors.
+
+PMOS follower level shift for the V-to-I
+   A PMOS source follower ahead of a degenerated NMOS cannot work over the whole window:
+   vctrl + VSG reaches 1.9 V at the window top at ss, -40 C, 1.71 V. The V-to-I is instead a
+   regulated source: an amplifier with an NMOS and a PMOS input pair (summed at one output)
+   holds the resistor's top at vctrl, and a PMOS mirror feeds eleven times that current to
+   the rail.
+
+V-to-I amplifier loads at L = 1 um
+   With the NMOS pair's PMOS mirror loads at W = 2, L = 1 um, the diode needed about 1.45 V
+   of VSG at ss, -40 C, so the NMOS pair left saturation near the window top, and vres
+   jumped 0.16 V above vctrl there (incremental gain 3.6 times its mean). Loads at W = 8, L
+   = 0.3 um and output devices at 0.3 um fixed it: the V-to-I gain now stays within 0.94 to
+   1.08 of its mean over the window at tt, ss, ff and both crossings.
+
+Phase buffer mismatch
+   The first phase buffer (first stage NMOS 0.8/0.15, PMOS 1.5/0.5) gave spacing errors of
+   1.0 to 4.2 % over 30 mismatch samples at tt, 17 of them over 2 %. Most of the error was
+   already at the first stage's output (3.1 % in the worst sample), against 0.6 % at the
+   ring nodes. The first stage is now NMOS 2/0.3 and PMOS 3/0.5, and the next two stages are
+   doubled. The ring was given 10 % more current to keep its range with the heavier nodes.
+
+Phases deck calibration
+   The deck first measured three periods from 10 ns to find 775 MHz; with the heavier
+   buffers the ring had not started by then at low vctrl, the measurement failed and the
+   deck ran at whatever control it had. The post script caught it through its frequency
+   check (it ran at 820 to 860 MHz). The calibration runs now last 22 ns and measure from 13
+   ns.
+
+ngspice control language
+   A vector made with let before a tran is not visible after the next tran (each run opens a
+   new plot), so values carried between runs are kept in set variables. wrdata with
+   wr_singlescale or wr_vecnames writes a format that measure.read_wrdata rejects, so the
+   decks leave both unset.
+
+Stop hold and release
+   The first stop hold pulled n0p low with an NMOS and n0n up to the rail with a PMOS (W = 4
+   um). Against the stage's own NMOS (W = 4 um at 0.15 um) that PMOS lost, so n0n sat low
+   during the hold, and after release both halves stayed in the common-mode state (n0p and
+   n0n near 0.15 V) for about 8 ns before the cross pairs broke it. The release delay came
+   from a W = 0.42, L = 8 um NMOS discharging 35 fF, which took about 12 ns at ss, 125 C.
+   Together they gave a start of 14.5 ns at ss. The hold now pulls n0p and n3p low with NMOS
+   devices (W = 8 um, n3p low drives n0n high through its own inverter), every other node
+   carries the same NMOS as a dummy, and the release delay is a 100 kOhm res_high_po into 35
+   fF. The start is now 3.3 to 8.7 ns over tt, ss, ff and the six crossing points.
+
+Feed headroom at ss, -40 C
+   At ss, -40 C, 1.71 V the top of band 0 flattened (798 MHz) because the rail reached 1.35
+   V and the feed's series enable switches (W = 20 um, about 0.15 V at 0.6 mA) pushed the
+   V-to-I mirror towards triode. The switches are now W = 60 um and the fixed share is
+   smaller (15 units of ib, V-to-I mirror 12.5), which gave 830 MHz there.
+
+
+Divider
+-------
+
+Modout too late for the strobe at 1.5 GHz
+   The first version counted right at tt, but the first 2/3 cell's modout rose 346 ps after
+   the input clock edge, beyond the 333 ps half period at 1.5 GHz, so the strobe sampled it
+   one edge late (hold margin 0.3 ps on the next edge). Three causes added up: modout came
+   from a NOR with two PMOS in series, the slave transmission gate passed a rising level
+   only once the local ckb had fallen, and the taps, loaded by about 15 um of
+   transmission-gate gates, gave 185 ps edges at ss. The modout slave is now written by two
+   NMOS passes into a weak cross-coupled pair, driven out by a plain inverter with the reset
+   moved into the keeper NAND, the 1/1.5 cell and the strobe buffer the taps with one
+   inverter each, and the 1/1.5 cell's output switch takes the taps directly. At 1.3 GHz
+   modout now settles 150 to 190 ps after the strobe's clock edge at tt and 200 to 270 ps at
+   ss.
+
+Transient aborted at a PWL corner
+   With a 40 ps time step at 400 MHz, ngspice stopped at 100 ns with "Timestep too small" on
+   the branch of a code source, and the bench wrote only the first span. The post script
+   refused the run because codes were missing. The bench uses a 20 ps step at every
+   frequency.
+
+A deck-level .if broke the kit's parameters
+   The first ring-driven bench chose between the pulse clocks and the ring with ``.if
+   (use_ring == 0)``. With the kit's continuous model includes, any .if block in the deck
+   made ngspice report undefined kit parameters (rrdl, crdl..., cp1f) and stop before the
+   first analysis, at every corner. The bench now keeps both sources and selects one with 1
+   ohm and 1 Gohm resistors set from the parameter, with the ring held stopped (en = 0)
+   during the pulse runs. A stopped ring and its buffers still cost about a third more time
+   per step.
+
+
+PFD, charge pump and loop filter
+--------------------------------
+
+Dump amplifier too weak for single-sided pulses
+   The first dump follower had 10 uA tails. When up and dn differ, dump must sink or source
+   the whole 35 uA, so dump ran to a rail and the current sources' drains swung by 0.3 to
+   0.9 V. Their charge came back at the next switching and the bench read an 11 % up/down
+   mismatch where DC showed 0.3 %. Fix: 40 uA tails on both input pairs.
+
+Replica amplifier tracking the pump's own ripple
+   The replica amplifier compared its branch with out directly. During a long up pulse out
+   moves by the pump current times the series resistance (0.2 V here, 0.28 V through the 8.1
+   kOhm in the loop), and the amplifier moved the up sources' gate by 20 mV within a few ns,
+   so I_up read 42 uA against 33 uA for I_dn. Fix: the amplifier sees out through a 100 ns
+   RC low-pass, and vbp has 0.8 pF to vdd besides the Miller capacitor.
+
+Isolation T-switch resistance
+   Transmission gates of 1 and 2 um have about 3 kOhm each near mid-rail at 1.8 V (both
+   devices near threshold with body effect), so the pump's output moved 0.2 V off vctrl and
+   the down current fell 6 % through the sinks' drain-gate kick into ib. Fix: 8 and 16 um
+   gates in S1 and S2.
+
+PFD output skew
+   upb taken from the inverter that also drives the reset NAND and the keeper lagged up by
+   60 ps, leaving both steering switches off or on together. Fix: a separate inverter makes
+   the b output, and the always-on transmission gate in the up path matches it (8 ps and 0
+   ps skew at tt).
+
+Transient step and charge accuracy
+   ngspice caps the step at the tstep argument. With tstep = 50 ps and the default trtol the
+   net charge a cycle came out twice the converged value; with trtol = 1 it is within about
+   3 ps of a 5 ps run and costs 17 s a run.
+
+
+Sizing tables
+-------------
+
+Overlap capacitance missing from ``cgg``
+   The BSIM4 operating-point value ``cgg`` of the kit's devices holds only the intrinsic
+   gate capacitance. At l = 0.15 um, w = 1 um and vgs = vds = 0.9 V it reads 0.76 fF, while
+   an AC run gives 1.25 fF. ft from ``cgg`` alone came out about 60% high. The fix is to add
+   ``cgso``, ``cgdo`` and ``cgbo``, which matches the AC run within 1%.
+
+Netlist expansion dominates large decks
+   A first setup sweep placed 250 latches (2500 kit devices) in one deck on a 5 ps grid of
+   data offsets. It took 7 minutes, and ngspice's ``rusage`` showed 73 s of subcircuit and
+   parameter expansion and 25 s of parsing against 23 s of transient analysis per deck,
+   because every kit device is a parameterized subcircuit. The fix is a bisection with one
+   latch per case in each run (12 latches a run, 8 runs), which brought the whole sweep down
+   to about 50 s with the same answer within the grid step.
+
+Stale data file after a failed run
+   With a fixed data file name shared by several decks, a deck that failed to write could
+   leave the previous deck's data in place to be read as its own. Each deck now writes its
+   own file, and the script deletes it before running ngspice.
+
+lvt device under its minimum width
+   ``sky130_fd_pr__nfet_01v8_lvt`` at w = 0.3 um stops ngspice with "could not find a valid
+   modelname". The gm/ID table uses w = 1 um. The log check raises on this message, and a
+   log of it is kept as a test case.
