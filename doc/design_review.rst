@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst
-corner. Each fault below was shown with a failing case, and the plan was corrected without
+The faults below were found in the plan before design work, by working concrete cases through
+it at the worst corner. Each was shown with a failing case, and the plan was corrected without
 easing a requirement. The last column names the run that covers the fix today, or the pending
 row that will (``signoff/pending``).
 

@@ -27,7 +27,7 @@ is not too fast at the bottom of the window, so the target lies inside the chose
 
 | Block | File | Notes |
 |---|---|---|
-| bias | `circuits/bias.spice` | beta multiplier with start-up; its output is the sum of the multiplier's current and a share that falls with temperature, so it stays within about 2 % over -40 to 125 C; both outputs (10 uA to the pump, 10 uA to the ring) come from that one current |
+| bias | `circuits/bias.spice` | beta multiplier with start-up; its output is the sum of the multiplier's current and a share that falls with temperature, so it stays within about 2 % over -40 to 125 C at each process (`studies/bias_temperature.sp`, schematic, nominal resistors); both outputs (10 uA to the pump, 10 uA to the ring) come from that one current |
 | pfd | `circuits/pfd.spice` | tristate PFD of two transistor-level flip-flops, reset by a NAND through an even delay chain |
 | chargepump | `circuits/chargepump.spice` | current steering, dump node held at the output by an amplifier, replica branch for equal up and down currents, tri-state with en = 0 |
 | loopfilter | `circuits/loopfilter.spice` | R, C1, C2, preset switches to 0.30, 0.47 and 0.64 of vdd, isolation T-switch whose middle node follows vctrl in standby |
