@@ -53,7 +53,8 @@ because the pfet threshold rises steeply with length and the ring ran too slow a
 
 Every figure below is from the schematic (no layout exists yet) and was printed by the named
 bench through `signoff sim signoff/lockhalfstep.toml BENCH --corner CORNER`; `make test` runs the
-same benches through `signoff run`. The loop model is not built yet, so no figure here comes from
+same benches through `signoff run`, and a clean-clone run of it gave the same loop figures and
+ended SIGNOFF OPEN (18 of 35 rows met, the rest in `signoff/pending`) after 88 minutes on 8 cores. The loop model is not built yet, so no figure here comes from
 it.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -68,7 +69,7 @@ it.
 | Static phase error, worst of 20 mismatch samples | at most 100 ps | 52.5 | | | pump |
 | Phase spacing error at 775 MHz (phase_spacing) | at most 2 % | 0.065 | 0.091 | 0.123 | phases |
 | Phase spacing error, worst of 30 mismatch samples | at most 2 % | 1.06 | 1.14 | 1.11 | phases |
-| Transistor loop locked at N = 15.5 from a 2 ns step (lock_typical, lock_corners) | 1 | 1 | 1 | see below | loop |
+| Transistor loop locked at N = 15.5 from a 2 ns step (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
 | Analog power at 775 MHz with eight 50 fF loads (power) | at most 8.5 mW | 4.53 | | | loop |
 
 The ring, range and overlap rows also hold at -40 and 125 C at 1.71 V at each corner (the
@@ -77,13 +78,16 @@ The divider counts right at the crossings too.
 
 The loop bench measures the ring's bands at the corner, picks the fastest band that is not too
 fast at v_lo, presets that band and the control voltage interpolated from the band's curve,
-places the reference 2 ns ahead of a divider edge, closes the loop and runs 3 us at 50 steps a
-cycle at most. Its figures at tt were locked = 1, worst phase error over the last 0.5 us 83.1 ps,
+places the reference 2 ns ahead of a divider edge, closes the loop and runs 3 us with a time step
+of at most a fiftieth of a cycle. Its figures at tt were locked = 1, worst phase error over the last 0.5 us 83.1 ps,
 output 775.04 MHz, settling under 100 ps from 2.07 us, 92.9 time steps a cycle and 41.5 CPU minutes
 for the 3 us run (51.5 for the whole bench). At ss they were locked = 1, 6.9 ps, settling from 1.25
 us, 77.3 steps a cycle and 35.4 CPU minutes. A first ff run did not finish within the 60 minutes it
-then had on a loaded machine, so the bench's time limit is now 90 minutes; the ff figure comes
-from the sign-off run of `make test`.
+then had on a loaded machine, so the bench's time limit is now 90 minutes. In the sign-off run of `make test` the ff corner
+read locked = 1, 97.94 ps, settling from 2.41 us, 111.7 steps a cycle and
+47.41 CPU minutes for the 3 us run (59.7 for the whole bench). The ff margin is thin: the worst
+phase error sits 2 ps under the limit, for the same reason as at tt (the preset voltage comes
+from a four-point band curve, so C1 is still charging at the end of the run).
 
 Two runs check that the lock figure can fail. With band 3 preset in place of the searched band 0,
 the loop railed the control at the top of the window, ran at 733 MHz and counted 24 divider edges
