@@ -25,6 +25,19 @@ Lock span defined by time lost an edge
    span is now the set of reference edges in the last 0.5 us, and the divider count uses a
    window of half a reference period around them.
 
+Dummy tap loads sized from an early divider
+   The six taps that feed no divider first carried MOS gate loads of 6.72 um NMOS and 8.22 um
+   PMOS, taken from the first 1/1.5 cell and strobe. Once both cells buffered the taps with one
+   inverter each, a divider clock input was only 2.84 um NMOS and 5.26 um PMOS, so the dummy
+   taps were about twice as heavy as taps 0 and 4. The dummies in pll.spice now match the
+   present cells, and the loop runs were repeated with them.
+
+Loop bench time limit at ff
+   The first ff loop run, made beside ten other simulations on eight cores, had not finished
+   its 3 us run after the bench's 60 minutes and gave no figure. The ff run needs about 60 CPU
+   minutes with its band measurement (111.7 time steps a cycle against 92.9 at tt), so the
+   bench's limit is now 90 minutes. The two-run form for the corners is the lasting fix.
+
 Bias
 ----
 
