@@ -1,0 +1,164 @@
+// Lock detect: sums divider cycles over windows of LOCK_CYCLES reference cycles while the loop
+// is closed. Locked holds while the last four windows are each within one count of
+// LOCK_CYCLES and their sum is within one of four times that. A window off by two or more
+// reports a lost lock, and so does a running difference of two once the loop has read locked,
+// which catches a loop slipping slowly at a rail. After wake the first window is WAKE_CYCLES
+// long and only checks the restart.
+module lock_detect #(
+    parameter int COUNT_WIDTH = 13,
+    parameter int TICK_WIDTH = 5,
+    parameter int LOCK_CYCLES = 256,
+    parameter int WAKE_CYCLES = 32,
+    parameter int LATENCY = 3
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   start,
+    input  logic                   wake,
+    input  logic                   clear,
+    input  logic                   closed,
+    input  logic [TICK_WIDTH-1:0]  ticks,
+    output logic                   locked,
+    output logic                   lost,
+    output logic                   lost_after_lock,
+    output logic                   window_done,
+    output logic [COUNT_WIDTH-1:0] window_count,
+    output logic                   window_short
+);
+
+    logic [1:0] delay;
+    logic pending;
+    logic counting;
+    logic short_window;
+    logic [8:0] cycle;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [COUNT_WIDTH-1:0] total;
+    logic signed [COUNT_WIDTH:0] error;
+    logic [COUNT_WIDTH-1:0] length;
+    logic [2:0] entries;
+    logic signed [1:0] history_oldest;
+    logic signed [1:0] history_middle;
+    logic signed [1:0] history_newest;
+    logic signed [3:0] history_sum;
+    logic signed [2:0] drift;
+    logic signed [3:0] drift_next;
+    logic armed;
+    logic last_cycle;
+    logic big_error;
+    logic good_error;
+    logic drift_lost;
+
+    assign total = count + COUNT_WIDTH'(ticks);
+    assign length = short_window ? COUNT_WIDTH'(WAKE_CYCLES) : COUNT_WIDTH'(LOCK_CYCLES);
+    assign error = $signed({1'b0, total}) - $signed({1'b0, length});
+    assign last_cycle = counting && cycle == 9'(length - 1);
+    assign big_error = error >= 2 || error <= -2;
+    assign good_error = !big_error;
+    assign history_sum = 4'(history_oldest) + 4'(history_middle) + 4'(history_newest) + 4'(error);
+    assign drift_next = 4'(drift) + 4'(error);
+    assign drift_lost = armed && (drift_next >= 2 || drift_next <= -2);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            delay <= '0;
+            pending <= 1'b0;
+            counting <= 1'b0;
+            short_window <= 1'b0;
+            cycle <= '0;
+            count <= '0;
+            entries <= '0;
+            history_oldest <= '0;
+            history_middle <= '0;
+            history_newest <= '0;
+            drift <= '0;
+            armed <= 1'b0;
+            locked <= 1'b0;
+            lost <= 1'b0;
+            lost_after_lock <= 1'b0;
+            window_done <= 1'b0;
+            window_count <= '0;
+            window_short <= 1'b0;
+        end else begin
+            lost <= 1'b0;
+            lost_after_lock <= 1'b0;
+            window_done <= 1'b0;
+
+            // Wait out the output register and the synchroniser before the first window, so
+            // that it holds only cycles of the closed loop. The pulses come one cycle after
+            // the release, hence LATENCY - 2.
+            if (clear) begin
+                pending <= 1'b0;
+                counting <= 1'b0;
+                entries <= '0;
+                locked <= 1'b0;
+                armed <= 1'b0;
+                drift <= '0;
+            end else if (start || wake) begin
+                pending <= 1'b1;
+                delay <= '0;
+                counting <= 1'b0;
+                short_window <= wake;
+                drift <= '0;
+                if (start) begin
+                    entries <= '0;
+                    locked <= 1'b0;
+                    armed <= 1'b0;
+                end
+            end else if (!closed) begin
+                // frozen: a window cut short is dropped, flags and history are kept
+                pending <= 1'b0;
+                counting <= 1'b0;
+            end else if (pending) begin
+                if (delay == 2'(LATENCY - 2)) begin
+                    pending <= 1'b0;
+                    counting <= 1'b1;
+                    cycle <= '0;
+                    count <= '0;
+                end else begin
+                    delay <= delay + 2'd1;
+                end
+            end else if (counting) begin
+                count <= total;
+                cycle <= cycle + 9'd1;
+                if (last_cycle) begin
+                    cycle <= '0;
+                    count <= '0;
+                    short_window <= 1'b0;
+                    window_done <= 1'b1;
+                    window_count <= total;
+                    window_short <= short_window;
+
+                    if (big_error || drift_lost) begin
+                        entries <= '0;
+                        locked <= 1'b0;
+                        armed <= 1'b0;
+                        drift <= '0;
+                        lost <= 1'b1;
+                        lost_after_lock <= armed;
+                    end else if (short_window) begin
+                        drift <= 3'(drift_next);
+                    end else begin
+                        history_oldest <= history_middle;
+                        history_middle <= history_newest;
+                        history_newest <= 2'(error);
+                        if (entries != 3'd4)
+                            entries <= entries + 3'd1;
+                        if (armed) begin
+                            drift <= 3'(drift_next);
+                        end
+                        if (entries >= 3'd3 && (history_sum >= -1 && history_sum <= 1)) begin
+                            locked <= 1'b1;
+                            if (!armed) begin
+                                armed <= 1'b1;
+                                drift <= '0;
+                            end
+                        end else begin
+                            locked <= 1'b0;
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+endmodule
