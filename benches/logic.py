@@ -62,7 +62,7 @@ def require_tools():
         raise BenchError(f"cocotb cannot be imported: {error}") from error
 
 
-def run_cocotb(folder, testcase=None):
+def run_cocotb(folder, test_filter=None):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -73,7 +73,7 @@ def run_cocotb(folder, testcase=None):
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(TESTS), str(ROOT)]
     runner.test(test_module="test_lhs_ctrl", hdl_toplevel="lhs_ctrl", build_dir=build, test_dir=build,
-                results_xml=str(results), seed=SEED, testcase=testcase)
+                results_xml=str(results), seed=SEED, test_filter=test_filter)
     return parse_results(results)
 
 
@@ -91,10 +91,10 @@ def main(arguments):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    testcase = arguments or None
+    test_filter = "|".join(arguments) or None
     try:
         require_tools()
-        names, failed = run_cocotb(folder, testcase)
+        names, failed = run_cocotb(folder, test_filter)
         reset_passed = run_reset(folder)
     except (BenchError, subprocess.CalledProcessError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)

@@ -29,7 +29,7 @@ def commit():
 
 
 def run_ring(corner, simulate=True):
-    command = ["signoff", "sim", CONFIG, "ring", "--corner", corner]
+    command = ["signoff", "sim", "-j", "2", CONFIG, "ring", "--corner", corner]
     if simulate:
         subprocess.run(command, cwd=ROOT, check=True)
     source = RUN_FOLDER / "spec" / "ring" / corner / "ring_curves.txt"

@@ -51,6 +51,8 @@ class Bench:
         self.cycle = -1
         self.edge_ps = []
         self.trace = []
+        self.locked_history = []
+        self.gate_at_count = []
         self.controls = None
         self.state = 0
         self.locked = 0
@@ -117,6 +119,7 @@ class Bench:
             self.trace.append(controls)
             self.state = value(dut.u_startup_seq.state)
             self.locked = value(dut.locked)
+            self.locked_history.append(self.locked)
             self.lost_lock = value(dut.u_regs.lost_lock)
 
             if self.compare_lost_at == self.cycle:
@@ -128,11 +131,14 @@ class Bench:
                 self.counting_band = (value(search.band), bool(value(search.level_high)))
                 if not self.was_counting:
                     self.count_starts.append(self.cycle)
+                    self.gate_at_count.append(self.model.gate)
             self.was_counting = counting
             if value(search.count_done):
                 self.search_count_done(value(search.count))
             if value(search.done):
                 self.search_done(value(search.band), bool(value(search.fail)))
+            if not value(search.busy):
+                self.search_counts = []
             if value(dut.u_startup_seq.loop_start):
                 self.reference.start()
                 self.closed_cycles.append(self.cycle)

@@ -161,13 +161,15 @@ class LoopModel:
         if not controls.div_run and self.divider_high:
             edges.append((1, False))
         if controls.div_run and f_vco > 0:
-            f_div = f_vco / n
-            self.phase += self.gain_hz_per_v(controls.band, self.vctrl) * ICP * R_ZERO * pulse / n
+            # The pump's proportional kick is spread over the cycle and never turns the
+            # phase back, as a ring whose frequency stays positive cannot.
+            kick = self.gain_hz_per_v(controls.band, self.vctrl) * ICP * R_ZERO * pulse / n
             start = self.phase
-            self.phase += f_div * period
+            advance = max(f_vco / n * period + kick, 0.0)
+            self.phase += advance
             edge = math.floor(2 * start) + 1
-            while edge <= 2 * self.phase:
-                offset = round((edge / 2 - start) / f_div * 1e12)
+            while advance > 0 and edge <= 2 * self.phase:
+                offset = round((edge / 2 - start) / advance * PERIOD_PS)
                 offset = min(max(offset, 1), PERIOD_PS - 1)
                 edges.append((offset, edge % 2 == 0))
                 edge += 1
