@@ -65,9 +65,10 @@ class LoopModel:
     """Bias, filter, ring and divider as seen from the logic.
 
     step() takes the controls that the logic set at a reference edge and returns the divider
-    edges of the cycle that follows. The ring follows the band curves, flat outside the
-    control window as the ring's clamp holds it, and scale multiplies every band (a corner's
-    drift over temperature, or a band made to fall short of its target).
+    edges of the cycle that follows. The ring follows the band curves and stays flat outside
+    the control window (the ring's clamp holds the top, and the bench takes the bottom the
+    same way), and scale multiplies every band (a corner's drift over temperature, or a band
+    made to miss its target).
     """
 
     def __init__(self, corner):

@@ -169,6 +169,37 @@ async def slip_short_never_locked(dut):
     bench.finish()
 
 
+# a band that misses the target by two counts a window, from either side
+
+@cocotb.test()
+@cocotb.parametrize(side=["short", "over"])
+async def slip_two_counts(dut, side):
+    n_code = 15
+    bench = Bench(dut, "tt")
+    band = 1
+    target = ratio(n_code) * 50e6
+    if side == "short":
+        edge = bench.model.settled_hz(band, bench.model.window_volts(rules.V_HI))
+        bench.model.band_scale[band] = (1 - 2 / rules.LOCK_CYCLES) * target / edge
+    else:
+        edge = bench.model.settled_hz(band, bench.model.window_volts(rules.V_LO))
+        bench.model.band_scale[band] = (1 + 2 / rules.LOCK_CYCLES) * target / edge
+    await bench.start()
+    await bench.write(ADDR_DIV, n_code)
+    await bench.write(ADDR_BAND, band)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_BAND_MANUAL)
+    await bench.until_calibrated()
+    await bench.write(ADDR_STATUS, 0x02)
+    start = len(bench.lock_windows)
+    await bench.cycles(8 * rules.LOCK_CYCLES)
+    errors = [window[3] for window in bench.lock_windows[start:]]
+    bench.check(any(abs(error) == 2 for error in errors), f"no window off by exactly two: {errors}")
+    bench.check(bench.lost_lock == 1, "lost_lock clear after windows off by two")
+    bench.check(all(value == 0 for value in bench.locked_history), "read locked while two counts off")
+    dut._log.info(f"two counts {side}: windows {bench.lock_windows}")
+    bench.finish()
+
+
 # a locked loop whose band drifts short of the target
 
 @cocotb.test()
