@@ -1,9 +1,8 @@
 // Lock detect: sums divider cycles over windows of LOCK_CYCLES reference cycles while the loop
-// is closed. Locked holds while the last four windows are each within one count of
-// LOCK_CYCLES and their sum is within one of four times that. A window off by two or more
-// reports a lost lock, and so does a running difference of two once the loop has read locked,
-// which catches a loop slipping slowly at a rail. After wake the first window is WAKE_CYCLES
-// long and only checks the restart.
+// is closed, and reads locked while the last four windows are each within one count and their
+// sum within one of 4 x LOCK_CYCLES. A window off by two, or a running difference of two once
+// the loop has read locked (a loop slipping slowly at a rail), is a lost lock. After wake the
+// first window is WAKE_CYCLES long and only checks the restart.
 module lock_detect #(
     parameter int COUNT_WIDTH = 13,
     parameter int TICK_WIDTH = 5,

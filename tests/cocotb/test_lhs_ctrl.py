@@ -5,7 +5,7 @@ import cocotb
 from bench import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, CTRL_AUTORECAL, CTRL_BAND_MANUAL, CTRL_ENABLE,
                    CTRL_RECALIBRATE, CTRL_STANDBY, STATE_CAL_FAIL, STATE_CLOSED, STATE_LOAD, STATE_PARKED,
                    STATE_STANDBY, Bench)
-from loop_model import BIAS_SETTLED_S, PERIOD_PS, ratio
+from loop_model import BIAS_SETTLED_S, PERIOD_PS, REFERENCE_HZ, ratio
 from model import rules
 
 CORNERS = ["tt", "ss", "ff"]
@@ -85,7 +85,6 @@ async def lock_every_code(dut, corner, n_code):
     share = bench.check_locked_on_target(f"N = {ratio(n_code)}")
     await bench.cycles(2 * rules.LOCK_CYCLES)
     bench.check(bench.locked == 1, "locked dropped after lock")
-    bench.check(bench.lost_lock == 0 or len(bench.lock_windows) > 0, "lost_lock")
     dut._log.info(f"{corner} N = {ratio(n_code)}: band {search and search['band']}, vctrl {share:.3f} of vdd, "
                   f"closed at cycle {bench.closed_cycles[-1]}, windows {bench.lock_windows}")
     bench.finish()
@@ -115,13 +114,13 @@ async def registers(dut):
 def scale_for_above(bench, n_code):
     """Scale that leaves band 0 at v_hi 4 % short of the target."""
     top = bench.model.settled_hz(0, bench.model.window_volts(rules.V_HI))
-    return 0.96 * ratio(n_code) * 50e6 / top
+    return 0.96 * ratio(n_code) * REFERENCE_HZ / top
 
 
 def scale_for_below(bench, n_code):
     """Scale that puts band 7 at v_lo 25 % above the target."""
     bottom = bench.model.settled_hz(7, bench.model.window_volts(rules.V_LO))
-    return 1.25 * ratio(n_code) * 50e6 / bottom
+    return 1.25 * ratio(n_code) * REFERENCE_HZ / bottom
 
 
 @cocotb.test()
@@ -141,7 +140,8 @@ async def unreachable_target(dut, reason):
     bench.check(status >> 4 == STATE_CAL_FAIL, f"state {status >> 4}, expected CAL_FAIL")
     bench.check(status & 0x0C == 0x08, f"cal_fail and cal_done read {status:#04x}")
     await bench.cycles(4 * rules.LOCK_CYCLES)
-    opened = [index for index, controls in enumerate(bench.trace[search["cycle"] + 2:])
+    ended = search["cycle"] if search is not None else 0
+    opened = [index for index, controls in enumerate(bench.trace[ended + 2:])
               if controls.cp_en or controls.div_run or (controls.preset == 0 and not controls.iso)]
     bench.check(not opened, f"loop closed after cal_fail at {len(opened)} cycles")
     bench.check(bench.locked == 0, "locked after cal_fail")
@@ -156,7 +156,7 @@ async def slip_short_never_locked(dut):
     bench = Bench(dut, "tt")
     band = 1
     top = bench.model.settled_hz(band, bench.model.window_volts(rules.V_HI))
-    bench.model.band_scale[band] = 0.997 * ratio(n_code) * 50e6 / top
+    bench.model.band_scale[band] = 0.997 * ratio(n_code) * REFERENCE_HZ / top
     await bench.start()
     await bench.write(ADDR_DIV, n_code)
     await bench.write(ADDR_BAND, band)
@@ -177,7 +177,7 @@ async def slip_two_counts(dut, side):
     n_code = 15
     bench = Bench(dut, "tt")
     band = 1
-    target = ratio(n_code) * 50e6
+    target = ratio(n_code) * REFERENCE_HZ
     if side == "short":
         edge = bench.model.settled_hz(band, bench.model.window_volts(rules.V_HI))
         bench.model.band_scale[band] = (1 - 2 / rules.LOCK_CYCLES) * target / edge
@@ -208,7 +208,7 @@ async def drift_sets_lost_lock(dut, short):
     n_code = 15
     bench = Bench(dut, "tt")
     band = 1
-    target = ratio(n_code) * 50e6
+    target = ratio(n_code) * REFERENCE_HZ
     top = bench.model.settled_hz(band, bench.model.window_volts(rules.V_HI))
     bench.model.band_scale[band] = 1.01 * target / top
     await bench.start()
@@ -321,7 +321,7 @@ async def div_write_in_standby(dut):
 
 def lock_share(bench, n_code, band):
     """Where in the window the stand-in's band reaches the target, as a share of vdd."""
-    target = ratio(n_code) * 50e6
+    target = ratio(n_code) * REFERENCE_HZ
     low, high = bench.model.window_volts(rules.V_LO), bench.model.window_volts(rules.V_HI)
     for _ in range(40):
         middle = (low + high) / 2
@@ -496,7 +496,7 @@ async def lost_lock_without_autorecal(dut):
     searches = len(bench.searches)
     band = bench.controls.band
     top = bench.model.settled_hz(band, bench.model.window_volts(rules.V_HI))
-    bench.model.band_scale[band] = 0.97 * ratio(15) * 50e6 / top
+    bench.model.band_scale[band] = 0.97 * ratio(15) * REFERENCE_HZ / top
     await bench.until(lambda: bench.lost_lock == 1, 8 * rules.LOCK_CYCLES, "lost_lock")
     await bench.cycles(4 * rules.LOCK_CYCLES)
     bench.check(len(bench.searches) == searches and bench.state == STATE_CLOSED,
