@@ -1,16 +1,18 @@
 // Band search: a three-step binary search for the fastest band that is not too fast with
 // vctrl preset to v_lo, then a fourth count at whichever end the search landed on. Each count
 // sums divider cycles over COUNT_CYCLES reference cycles after SETTLE_CYCLES of settling.
-// Ending on code 7 and still too fast means the target is below every band, ending on code 0
-// and still slow at v_hi means it is above, and either reports fail.
+// The end counts are judged without the margin: code 7 still faster than the target at v_lo
+// means the target is below every band, code 0 still slower at v_hi means it is above, and
+// either reports fail.
 module band_search #(
     parameter int COUNT_WIDTH = 13,
     parameter int TICK_WIDTH = 5,
     parameter int SETTLE_CYCLES = 25,
     parameter int LATENCY = 3,
     parameter int COUNT_CYCLES = 128,
-    parameter int TOO_FAST_COUNT = 112,
-    parameter int SLOW_COUNT = 128
+    parameter int TOO_FAST_COUNT = 109,
+    parameter int END_SLOW_COUNT = 128,
+    parameter int END_FAST_COUNT = 129
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -115,7 +117,10 @@ module band_search #(
                             if (step == 2'd3) begin
                                 phase <= IDLE;
                                 done <= 1'b1;
-                                fail <= level_high ? total < COUNT_WIDTH'(SLOW_COUNT) : too_fast;
+                                if (level_high)
+                                    fail <= total < COUNT_WIDTH'(END_SLOW_COUNT);
+                                else
+                                    fail <= total >= COUNT_WIDTH'(END_FAST_COUNT);
                             end else if (step == 2'd2 && next_low == 3'd7) begin
                                 // ended on 7: count it at v_lo
                                 phase <= SETTLE;
