@@ -113,3 +113,12 @@ def test_plan_detector_holds_lock_when_errors_cancel():
     plan = bench.PlanLockDetector()
     plan.start()
     assert feed(plan, [0, 0, 0, 1, -1, 1, -1, 1, -1])[-1] == (True, False)
+
+
+# missing tools
+
+def test_bench_without_icarus_exits_non_zero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main([]) == 1
+    assert "failures =" not in capsys.readouterr().out
