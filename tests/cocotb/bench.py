@@ -1,5 +1,6 @@
 """Closed-loop harness: the control logic, the loop stand-in and the reference rules, cycle by cycle."""
 
+import random
 from bisect import bisect_right
 
 import cocotb
@@ -30,6 +31,18 @@ STATE_PARKED = 11
 COUNT_LAG = 2
 
 LEVEL_NAMES = {False: "v_lo", True: "v_hi"}
+
+# A divider edge this close to a reference edge lands in the first synchroniser stage's setup
+# and hold window, and that stage may settle to the old or the new value of each bit that
+# changed.
+APERTURE_PS = 50
+GRAY_BITS = 5
+SEED = 20261222
+
+
+def gray(count):
+    count %= 1 << GRAY_BITS
+    return count ^ (count >> 1)
 
 
 def value(handle):
@@ -113,6 +126,9 @@ class Bench:
         self.compare_lost_at = None
         self.running = False
         self.apb_busy = False
+        self.random = random.Random(SEED)
+        self.resolved = set()
+        self.gray_fault = False
 
     # set-up
 
@@ -192,14 +208,44 @@ class Bench:
             if value(lock.window_done):
                 self.lock_window_done(value(lock.window_count), bool(value(lock.window_short)))
 
+            crossing = value(dut.u_div_counter.gray)
+            counted = gray(bisect_right(self.model.divider_edges, now))
+            if crossing != counted and not self.gray_fault:
+                self.gray_fault = True
+                self.fail(f"crossing bus {crossing:#04x}, Gray code of the divider count {counted:#04x}")
+
             edges = self.model.step(controls, now)
             elapsed = 0
+            sample = self.resolve_sample(now)
+            if sample is not None:
+                await Timer(1, unit="ps")
+                elapsed = 1
+                dut.u_div_counter.gray_meta.value = sample
             for offset, rising in edges:
-                await Timer(offset - elapsed, unit="ps")
-                elapsed = offset
+                if offset > elapsed:
+                    await Timer(offset - elapsed, unit="ps")
+                    elapsed = offset
                 dut.div_clk.value = 1 if rising else 0
 
     # counting, checked edge by edge
+
+    def resolve_sample(self, now):
+        """The first synchroniser stage's value when a divider edge falls in its aperture, else None."""
+        times = self.model.divider_edges
+        before = bisect_right(times, now)
+        if before and now - times[before - 1] <= APERTURE_PS:
+            low = before - 1
+        elif before < len(times) and times[before] - now <= APERTURE_PS:
+            low = before
+        else:
+            return None
+        old, new = gray(low), gray(low + 1)
+        sample = old
+        for bit in range(GRAY_BITS):
+            if (old ^ new) >> bit & 1 and self.random.random() < 0.5:
+                sample ^= 1 << bit
+        self.resolved.add(self.cycle)
+        return sample
 
     def divider_edges_between(self, first_edge, last_edge):
         """Rising divider edges after reference edge first_edge, up to and including last_edge."""
@@ -207,16 +253,20 @@ class Bench:
         return bisect_right(times, self.edge_ps[last_edge]) - bisect_right(times, self.edge_ps[first_edge])
 
     def counted_edges(self, length):
+        """Divider edges that a count over length cycles ending now holds, and by how much it
+        may differ where a synchroniser sample at either end was taken in its aperture."""
         last = self.cycle - COUNT_LAG
         first = last - length
         if first < 0:
-            return None
-        return self.divider_edges_between(first, last)
+            return None, 0
+        slack = (first in self.resolved) + (last in self.resolved)
+        return self.divider_edges_between(first, last), slack
 
     def search_count_done(self, count):
         band, level_high = self.counting_band
-        expected = self.counted_edges(rules.SEARCH_CYCLES)
-        self.check(count == expected, f"search count {count} at band {band}, divider edges {expected}")
+        expected, slack = self.counted_edges(rules.SEARCH_CYCLES)
+        self.check(expected is not None and abs(count - expected) <= slack,
+                   f"search count {count} at band {band}, divider edges {expected} (+-{slack})")
         level = LEVEL_NAMES[level_high]
         vctrl = self.model.window_volts(rules.V_HI if level_high else rules.V_LO)
         n = ratio(self.controls.n_code)
@@ -251,8 +301,9 @@ class Bench:
 
     def lock_window_done(self, count, short):
         length = rules.WAKE_CYCLES if short else rules.LOCK_CYCLES
-        expected = self.counted_edges(length)
-        self.check(count == expected, f"lock window count {count}, divider edges {expected}")
+        expected, slack = self.counted_edges(length)
+        self.check(expected is not None and abs(count - expected) <= slack,
+                   f"lock window count {count}, divider edges {expected} (+-{slack})")
         self.check(self.reference.next_length == length,
                    f"logic closed a window of {length}, rules.py expects {self.reference.next_length}")
         error = self.reference.window(count)
