@@ -122,3 +122,24 @@ def test_bench_without_icarus_exits_non_zero(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main([]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+# synchroniser sampling
+
+@pytest.mark.parametrize("count, code", [(0, 0), (1, 1), (2, 3), (3, 2), (31, 16), (32, 0)])
+def test_gray(count, code):
+    assert bench.gray(count) == code
+
+
+@pytest.mark.parametrize("edges, low", [([60_000, 80_000, 99_970], 2), ([40_000, 60_000, 80_000, 100_030], 3)])
+def test_sample_in_the_aperture_is_old_or_new(edges, low):
+    harness = bench.Bench(None, "tt")
+    harness.model.divider_edges = edges
+    samples = {harness.resolve_sample(100_000) for _ in range(40)}
+    assert samples == {bench.gray(low), bench.gray(low + 1)}
+
+
+def test_sample_outside_the_aperture_is_left_alone():
+    harness = bench.Bench(None, "tt")
+    harness.model.divider_edges = [60_000, 80_000, 99_900]
+    assert harness.resolve_sample(100_000) is None
