@@ -25,9 +25,9 @@ STATE_STANDBY = 8
 STATE_CAL_FAIL = 10
 STATE_PARKED = 11
 
-# The count that the logic adds on a reference edge holds the divider edges between the
-# third and the second edge before it: one edge for the output register plus two
-# synchroniser stages.
+# The count that the logic adds on reference edge m holds the divider edges between edges m-3
+# and m-2 (two synchroniser stages and the register that takes the difference), so a window
+# that ends on edge m holds the edges up to edge m-2.
 COUNT_LAG = 2
 
 LEVEL_NAMES = {False: "v_lo", True: "v_hi"}
