@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock test pytest signoff sizing behavioural clean
+.PHONY: all venv lock test pytest signoff sizing behavioural logic clean
 
 all: test
 
@@ -42,6 +42,10 @@ sizing: venv
 
 behavioural: venv
 	signoff sim signoff/lockhalfstep.toml behavioural --corner tt
+
+# cocotb tests of the control logic and its reset test
+logic: venv
+	signoff sim signoff/lockhalfstep.toml logic --corner tt
 
 clean:
 	rm -rf build
