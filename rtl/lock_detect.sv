@@ -127,16 +127,14 @@ module lock_detect #(
                     window_count <= total;
                     window_short <= short_window;
 
-                    if (big_error || drift_lost) begin
+                    if (big_error || (drift_lost && !short_window)) begin
                         entries <= '0;
                         locked <= 1'b0;
                         armed <= 1'b0;
                         drift <= '0;
                         lost <= 1'b1;
                         lost_after_lock <= armed;
-                    end else if (short_window) begin
-                        drift <= 3'(drift_next);
-                    end else begin
+                    end else if (!short_window) begin
                         history_oldest <= history_middle;
                         history_middle <= history_newest;
                         history_newest <= 2'(error);

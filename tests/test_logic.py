@@ -1,4 +1,4 @@
-"""Result parsing of the logic bench, the loop stand-in and the lock reference of the cocotb bench."""
+"""Result parsing of the logic bench, the loop stand-in and the synchroniser sampling of the cocotb bench."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,6 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests" / "cocotb")]
 import bench  # noqa: E402
 import logic  # noqa: E402
 import loop_model  # noqa: E402
-from model import rules  # noqa: E402
 
 
 # cocotb results
@@ -89,30 +88,6 @@ def test_first_edge_after_release_follows_the_next_reference_edge():
     vco_ps = 1e12 / model.vco_hz(released)
     rising = [offset for offset, up in second if up]
     assert rising and 0 < rising[0] <= vco_ps
-
-
-# lock reference
-
-def feed(detector, errors):
-    return [(detector.window(256 + error), detector.locked, detector.lost_lock)[1:] for error in errors]
-
-
-@pytest.mark.parametrize("sign", [-1, 1])
-def test_plan_detector_loses_lock_on_a_running_difference_of_two(sign):
-    plan, plain = bench.PlanLockDetector(), rules.LockDetector()
-    plan.start()
-    plain.start()
-    errors = [0, 0, 0, 0, sign, 0, 0, 0, sign]
-    assert feed(plan, errors)[-1] == (False, True)
-    assert feed(plain, errors)[-1] == (True, False)
-    assert feed(plan, [0, 0, 0])[-1] == (False, True)
-    assert feed(plan, [0])[-1] == (True, True)
-
-
-def test_plan_detector_holds_lock_when_errors_cancel():
-    plan = bench.PlanLockDetector()
-    plan.start()
-    assert feed(plan, [0, 0, 0, 1, -1, 1, -1, 1, -1])[-1] == (True, False)
 
 
 # missing tools

@@ -49,51 +49,6 @@ def value(handle):
     return int(handle.value)
 
 
-class PlanLockDetector(rules.LockDetector):
-    """rules.LockDetector with the plan's running difference for a loop that slips slowly.
-
-    Once the loop has read locked, the errors of the windows that follow add up, and a sum of
-    two either way is a lost lock, as a window off by two is. rules.py has no such rule, so
-    without it a loop slipping 0.1 % or 0.3 % short at a rail would never lose lock.
-    """
-
-    def __init__(self):
-        super().__init__()
-        self.armed = False
-        self.drift = 0
-
-    def start(self):
-        super().start()
-        self.armed = False
-        self.drift = 0
-
-    def wake(self):
-        super().wake()
-        self.drift = 0
-
-    def window(self, count, closed_loop=True):
-        error = count - self.next_length
-        if self.armed and abs(error) < rules.LOST_TOLERANCE and abs(self.drift + error) >= rules.LOST_TOLERANCE:
-            self.short_next = False
-            self.history = []
-            self.locked = False
-            self.lost_lock = True
-            self.armed = False
-            self.drift = 0
-            return error
-        length = self.next_length
-        error = super().window(count, closed_loop)
-        if abs(error) >= rules.LOST_TOLERANCE:
-            self.armed = False
-            self.drift = 0
-        elif self.armed:
-            self.drift += error
-        elif self.locked and length == rules.LOCK_CYCLES:
-            self.armed = True
-            self.drift = 0
-        return error
-
-
 class Bench:
     """Drives the logic from the loop stand-in and holds it to model/rules.py as it runs.
 
@@ -115,13 +70,14 @@ class Bench:
         self.state = 0
         self.locked = 0
         self.lost_lock = 0
-        self.reference = PlanLockDetector()
+        self.reference = rules.LockDetector()
         self.lock_windows = []
         self.searches = []
         self.search_counts = []
         self.count_starts = []
         self.counting_band = None
         self.was_counting = 0
+        self.was_calibrating = 0
         self.closed_cycles = []
         self.compare_lost_at = None
         self.running = False
@@ -200,6 +156,10 @@ class Bench:
                 self.search_done(value(search.band), bool(value(search.fail)))
             if not value(search.busy):
                 self.search_counts = []
+            calibrating = value(dut.u_startup_seq.calibrating)
+            if calibrating and not self.was_calibrating:
+                self.reference.calibrate()
+            self.was_calibrating = calibrating
             if value(dut.u_startup_seq.loop_start):
                 self.reference.start()
                 self.closed_cycles.append(self.cycle)
