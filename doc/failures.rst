@@ -225,3 +225,28 @@ lvt device under its minimum width
    ``sky130_fd_pr__nfet_01v8_lvt`` at w = 0.3 um stops ngspice with "could not find a valid
    modelname". The gm/ID table uses w = 1 um. The log check raises on this message, and a
    log of it is kept as a test case.
+
+
+Logic
+-----
+
+Bench counted one edge high after a hold
+   The loop stand-in in the cocotb bench left div_clk high while the divider was held, so the
+   first edge after release was no rising edge for Icarus but was counted by the Python side.
+   The stand-in now drives div_clk low on hold, as the chain's reset does.
+
+Bench emitted a divider edge twice
+   The pump's proportional kick in the stand-in could move the divider's phase backwards, so
+   one edge crossed twice. The kick is now spread over the reference cycle and never turns the
+   phase back.
+
+Lost-lock threshold off by one went unseen
+   A lost-lock comparison written as ">= 3" in place of ">= 2" passed every one of the 71
+   cases then in the bench, because no case made a window off by exactly two counts. The case
+   slip_two_counts (windows of exactly -2 and +2) was added, and the slip is now caught.
+
+Trying one fault through the sign-off reran everything
+   ``signoff run signoff/lockhalfstep.toml --only faults`` first reruns the clean rows of every
+   bench at every corner before it applies a patch, so it is no quick way to try one fault.
+   The run was stopped after 10.5 minutes. A fault is tried by hand on a copy made with
+   ``git archive`` and ``patch -p1``.
