@@ -24,7 +24,8 @@ Findings on the plan
        N = 8 fails the same way at ff.
      - high
      - Failure is judged only at the window edges: code 0 at v_hi, code 7 at v_lo.
-     - Band search logic, not built yet (``logic``); row searched_bands (model, pending).
+     - rtl/band_search.sv, held to model/rules.py by the cocotb case lock_every_code at the
+       curves of tt, ss and ff (logic_failures); row searched_bands (model bench).
    * - 2
      - Keeping the slowest band that is still too fast sends N = 11 to 12 at ss into band 0,
        whose floor is 604 MHz. The control rails and no failure is flagged.
@@ -32,13 +33,15 @@ Findings on the plan
      - Search at v_lo for the fastest band that is not too fast there, counting over 128
        reference cycles. With 10 % overlap the target then lies inside the chosen band.
      - The loop bench picks its band by this rule from bands measured at the corner
-       (lock_typical). All 16 codes: searched_bands (model, pending).
+       (lock_typical). All 16 codes: searched_bands (model bench) and the cocotb case
+       lock_every_code, which replays every search through model/rules.py.
    * - 3
      - Three binary decisions cannot name ten outcomes, so a target above band 0 ends on code 0
        with no cal_fail and the loop rails.
      - high
      - A fourth count at the end band the search landed on.
-     - cocotb cases above code 0 and below code 7 (logic_failures, pending).
+     - cocotb case unreachable_target, above code 0 and below code 7: cal_fail with its
+       reason and the loop left open (logic_failures).
    * - 4
      - The beta multiplier's current rises about 2.2 times from -40 to 125 C. The locked
        corners pair ss with hot and ff with cold, so coverage looks fine there but fails at
@@ -108,7 +111,8 @@ Findings on the plan
      - medium
      - Detector frozen in standby and calibration, a short first window after wake, four
        windows summing to 1024 +-1, recalibration on a DIV write.
-     - cocotb cases (logic_failures, pending).
+     - cocotb cases standby_mid_window, div_write_while_locked, div_write_in_standby,
+       slip_short_never_locked, drift_sets_lost_lock and slip_two_counts (logic_failures).
    * - 13
      - 4 us of the transistor loop at 50 steps a cycle is 155,000 steps; at 150 to 250 steps a
        cycle a corner takes 30 to 50 minutes.
@@ -120,7 +124,8 @@ Findings on the plan
      - The div_clk counter runs above 100 MHz and is not declared to the flow.
      - low
      - div_clk declared at 6 ns, asynchronous, Gray bus under a commented set_max_delay.
-     - Flow slack rows (pending, the flow is not built yet).
+     - rtl/div_counter.sv registers the Gray bus in the div_clk domain for that constraint.
+       Flow slack rows (pending, the flow is not built yet).
    * - 15
      - At 1.7 times the typical loop gain the bandwidth is 3.53 MHz, over the limit.
      - low
@@ -157,7 +162,9 @@ Cases from a second reading of the plan
        lost_lock is never raised and autorecal never acts.
      - After lock, keep a running difference of divider and reference cycles and declare lost
        lock at 2; cocotb cases for 0.1 % and 0.3 % drift.
-     - Not built yet: a rule for lock_detect (pending row ``lost_lock_drift``).
+     - Built: after lock the window errors are summed and a sum of 2 is a lost lock
+       (model/rules.py, rtl/lock_detect.sv); cocotb cases drift_sets_lost_lock at 0.1 % and
+       0.3 % and slip_two_counts.
    * - D
      - The ring's fixed gate is filtered below 100 kHz, so a band search started 5 us after the
        bias can count a ring whose current is still settling and pick a band that is too fast.
@@ -171,5 +178,5 @@ Cases from a second reading of the plan
        wakes in the old band at the new ratio and cannot lock.
      - A recalibration asked for in standby is held pending, and wake runs the full band search
        before the loop closes; a cocotb case for this sequence.
-     - Not built yet: a rule for standby_ctrl and band_search (pending row
-       ``standby_div_write``).
+     - Built in rtl/startup_seq.sv and rtl/standby_ctrl.sv; cocotb case div_write_in_standby
+       (ratio, state and ring untouched until wake, full search before the pump runs).
