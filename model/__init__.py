@@ -1,0 +1,1 @@
+"""Sampled loop model of lockhalfstep and the reference rules of its logic."""

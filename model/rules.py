@@ -1,0 +1,165 @@
+"""Reference rules for band search and lock detect, the behaviour the logic is held to."""
+
+from dataclasses import dataclass, field
+
+CODES = 8                    # band codes 0..7, code 0 the fastest
+SEARCH_CYCLES = 128          # reference cycles a search count lasts
+SEARCH_SETTLE_S = 0.5e-6     # settling after each band change, before counting
+MARGIN = 0.15                # a count above SEARCH_CYCLES / (1 + MARGIN) is too fast
+V_LO = 0.30                  # preset levels, share of vdd
+V_MID = 0.47
+V_HI = 0.64
+
+LOCK_CYCLES = 256            # reference cycles in a lock-detect window
+LOCK_WINDOWS = 4             # good windows in a row before locked
+WAKE_CYCLES = 32             # first window after wake
+LOCK_TOLERANCE = 1           # a window within this many counts is good
+LOST_TOLERANCE = 2           # a window off by this many or more sets lost_lock
+
+
+class RuleError(ValueError):
+    """An argument the rules do not define."""
+
+
+# band search
+
+def too_fast_above(margin=MARGIN):
+    """Largest count that is not too fast (111 for a margin of 0.15)."""
+    if not 0 <= margin < 1:
+        raise RuleError(f"margin {margin} is outside 0 to 1")
+    return int(SEARCH_CYCLES / (1 + margin) + 1e-9)
+
+
+def too_fast(count, margin=MARGIN):
+    return _count(count) > too_fast_above(margin)
+
+
+def too_slow(count):
+    """Ring below the target at v_hi: fewer divider cycles than reference cycles."""
+    return _count(count) < SEARCH_CYCLES
+
+
+def search_count(divider_hz, reference_hz=50e6, cycles=SEARCH_CYCLES):
+    """Whole divider cycles that fit in the counting window, the count the logic sees."""
+    if divider_hz < 0 or reference_hz <= 0:
+        raise RuleError("frequencies must be positive")
+    return int(divider_hz / reference_hz * cycles + 1e-9)
+
+
+@dataclass
+class SearchResult:
+    band: int
+    cal_fail: bool
+    reason: str                                  # "", "below" or "above"
+    counts: list = field(default_factory=list)   # (code, level, count) in the order taken
+
+
+def search_band(count, margin=MARGIN):
+    """Three-step binary search for the fastest band that is not too fast at v_lo.
+
+    count(code, level) returns the divider cycles counted over SEARCH_CYCLES
+    reference cycles with the band at code and vctrl preset to level ("v_lo"
+    or "v_hi"). A fourth count settles the ends: code 7 at v_lo when the search
+    ends on 7, code 0 at v_hi when it ends on 0.
+    """
+    taken = []
+
+    def measure(code, level):
+        value = _count(count(code, level))
+        taken.append((code, level, value))
+        return value
+
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if too_fast(measure(middle, "v_lo"), margin):
+            low = middle + 1
+        else:
+            high = middle
+
+    band, reason = low, ""
+    if band == CODES - 1 and too_fast(measure(band, "v_lo"), margin):
+        reason = "below"
+    elif band == 0 and too_slow(measure(band, "v_hi")):
+        reason = "above"
+    return SearchResult(band=band, cal_fail=bool(reason), reason=reason, counts=taken)
+
+
+def _count(value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise RuleError(f"count {value!r} is not a whole number of cycles")
+    return value
+
+
+# lock detect
+
+class LockDetector:
+    """Window-by-window lock detect.
+
+    The caller reports each finished window with window(count, closed_loop).
+    A window cut short by standby or calibration is not reported: the detector
+    is frozen there and keeps its outputs and history. locked holds while the
+    last four full windows are each within one count and their sum is within
+    one of 1024. A window off by two or more clears the history and locked,
+    and sets lost_lock when it was spent wholly in closed loop.
+    """
+
+    def __init__(self):
+        self.locked = False
+        self.lost_lock = False
+        self.history = []          # errors of the last full windows, oldest first
+        self.short_next = False
+
+    @property
+    def next_length(self):
+        return WAKE_CYCLES if self.short_next else LOCK_CYCLES
+
+    def start(self):
+        """Loop closed after calibration: history and locked cleared, lost_lock kept."""
+        self.locked = False
+        self.history = []
+        self.short_next = False
+
+    def wake(self):
+        """Leaving standby: the next window is WAKE_CYCLES long."""
+        self.short_next = True
+
+    def clear_lost_lock(self):
+        self.lost_lock = False
+
+    def window(self, count, closed_loop=True):
+        """Judge one finished window of next_length reference cycles; returns its error."""
+        length = self.next_length
+        self.short_next = False
+        error = _count(count) - length
+
+        if abs(error) >= LOST_TOLERANCE:
+            self.history = []
+            self.locked = False
+            if closed_loop:
+                self.lost_lock = True
+            return error
+
+        # a wake window only checks the restart, it never counts towards lock
+        if length == WAKE_CYCLES:
+            return error
+
+        if not closed_loop:
+            self.history = []
+            self.locked = False
+            return error
+
+        self.history = (self.history + [error])[-LOCK_WINDOWS:]
+        self.locked = (len(self.history) == LOCK_WINDOWS
+                       and abs(sum(self.history)) <= LOCK_TOLERANCE)
+        return error
+
+
+def lock_time_s(reference_hz=50e6):
+    """Shortest time from closing the loop to locked."""
+    return LOCK_WINDOWS * LOCK_CYCLES / reference_hz
+
+
+def search_time_s(reference_hz=50e6):
+    """Four counts, each with its settling."""
+    return 4 * (SEARCH_SETTLE_S + SEARCH_CYCLES / reference_hz)
