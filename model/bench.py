@@ -1,0 +1,160 @@
+"""The model bench: measure the blocks at the corner, run the loop model, give its figures."""
+
+import numpy as np
+
+from lockhalfstep.loopbench import BenchError, run_ngspice
+
+from . import blocks, loop, rules
+
+RATIO = 15.5
+TIMEOUT_S = 1800
+
+
+class Measured:
+    """Everything the bench measured at one corner, with the CPU seconds of each run."""
+
+    def __init__(self):
+        self.cpu_s = {}
+        self.values = {}
+
+
+def _run(corner, deck, name, measured, log):
+    text, cpu_s, _ = run_ngspice(deck, corner.folder, name, TIMEOUT_S)
+    measured.cpu_s[name] = cpu_s
+    print(f"{name}: {cpu_s / 60:.2f} CPU minutes", file=log)
+    return text
+
+
+def point_times():
+    """Middle of the window in which each band point is measured, for the drift correction."""
+    return [end - 0.5 * blocks.WINDOW_S for _, end in blocks.segment_times()]
+
+
+def settled_curves(early, drift):
+    """Band points moved to the settled frame by the drift share at the time each was taken."""
+    shares = np.interp(point_times(), drift[:, 0], drift[:, 1])
+    return {code: np.column_stack([points[:, 0], points[:, 1] / (1 + shares)])
+            for code, points in early.items()}
+
+
+def search_for(curves, vdd, ratio):
+    rows = loop.searched_bands(curves, vdd)
+    row = next(r for r in rows if r["ratio"] == ratio)
+    if row["missed"]:
+        raise BenchError(f"the searched band {row['band']} cannot hold N = {ratio} inside the window")
+    return row, rows
+
+
+def measure(corner, log):
+    """Block measurements at the corner and the model's parameters at N = 15.5 in the searched band."""
+    measured = Measured()
+    vdd = corner.vdd
+    target = RATIO * loop.REFERENCE_HZ
+
+    # filter passives
+    parts = blocks.filter_passives(corner.netlist.read_text())
+    text = _run(corner, blocks.passives_deck(corner, parts), "passives", measured, log)
+    passives = blocks.read_passives(text, parts)
+
+    # band curves, then drift at the first guess of the lock point
+    _run(corner, blocks.bands_deck(corner), "bands", measured, log)
+    early = blocks.read_bands(corner.folder, vdd)
+    first, _ = search_for(early, vdd, RATIO)
+    _run(corner, blocks.drift_deck(corner, first["band"], first["lock_v"], target), "drift", measured, log)
+    drift = blocks.read_drift(corner.folder, vdd)
+    curves = settled_curves(early, drift)
+    chosen, rows = search_for(curves, vdd, RATIO)
+    band, lock = chosen["band"], chosen["lock_v"]
+
+    # pump, standby and wake at the lock point
+    _run(corner, blocks.pump_deck(corner, lock), "pump", measured, log)
+    pump = blocks.read_pump(corner.folder, vdd)
+    deck, entry, wake_at = blocks.standby_deck(corner, lock)
+    _run(corner, deck, "standby", measured, log)
+    standby = blocks.read_standby(corner.folder, entry, wake_at)
+    deck, run_s = blocks.wake_deck(corner, band, lock, RATIO)
+    _run(corner, deck, "wake", measured, log)
+    wake = blocks.read_wake(corner.folder, vdd, run_s)
+
+    ring = loop.Ring(loop.Parameters(1, 1, 1, 1, 1, 0, curves[band][:, 0], curves[band][:, 1], 1, vdd))
+    kvco = float(ring.slope(lock))
+    params = loop.Parameters(
+        r_ohm=passives["r"], c1_f=passives["c1"], c2_f=passives["c2"],
+        i_up_a=pump["i_up_a"], i_down_a=pump["i_down_a"], on_time_s=pump["overlap_s"],
+        curve_v=curves[band][:, 0], curve_hz=curves[band][:, 1], kvco_hz_per_v=kvco,
+        vdd=vdd, ratio=RATIO, drift=drift)
+    measured.values = {"passives": passives, "curves": curves, "early": early, "drift": drift,
+                       "band": band, "lock_v": lock, "pump": pump, "standby": standby,
+                       "wake": wake, "rows": rows}
+    return params, measured
+
+
+def figures(params, measured, log):
+    values = measured.values
+    pump, standby, wake = values["pump"], values["standby"], values["wake"]
+    phase_margin, crossover = loop.margins(params)
+    spur_ref, ripple_ref = loop.reference_spur_dbc(params, *pump["cycle"])
+    spur_half, ripple_half = loop.half_reference_spur_dbc(params, wake["alternation_s"])
+
+    relock_limit_s = 10e-6
+    relock = loop.relock_s(params, standby["total_v"], wake["start_error_s"], stop_s=relock_limit_s)
+    if relock is None:
+        print(f"relock: phase error still over 200 ps {relock_limit_s * 1e6:.0f} us after wake",
+              file=log)
+        relock = relock_limit_s
+
+    acquire = loop.acquisition_s(params, rules.V_MID * params.vdd)
+    if acquire is None:
+        raise BenchError("the model does not acquire lock from v_mid within 20 us")
+    search = rules.search_time_s()
+
+    rows = values["rows"]
+    missed = [row for row in rows if row["missed"]]
+    inside = [row["margin_vdd"] for row in rows if row["margin_vdd"] is not None]
+    for row in rows:
+        lock = "none" if row["lock_v"] is None else f"{row['lock_v']:.3f} V"
+        margin = "" if row["margin_vdd"] is None else f", {row['margin_vdd']:.3f} vdd inside"
+        print(f"N = {row['ratio']:4.1f}: band {row['band']}, lock {lock}{margin}"
+              + (", cal_fail" if row["cal_fail"] else ""), file=log)
+
+    return {
+        "bandwidth_mhz": loop.bandwidth_hz(params) / 1e6,
+        "peaking_db": loop.peaking_db(params),
+        "spur_25mhz_dbc": spur_half,
+        "spur_50mhz_dbc": spur_ref,
+        "relock_us": relock * 1e6,
+        "unreachable_codes": len(missed),
+        "least_margin_vdd": min(inside) if inside else 0.0,
+        "codes_under_008_vdd": sum(1 for m in inside if m < 0.08) + len(missed),
+        "phase_margin_deg": phase_margin,
+        "crossover_mhz": crossover / 1e6,
+        "kvco_mhz_per_v": params.kvco_hz_per_v / 1e6,
+        "icp_ua": params.icp_a * 1e6,
+        "pump_mismatch_pct": 100 * (params.i_up_a - params.i_down_a) / params.icp_a,
+        "on_time_ps": params.on_time_s * 1e12,
+        "loop_gain_ratio": params.icp_a * params.kvco_hz_per_v * params.r_ohm / RATIO / TYPICAL_GAIN,
+        "band": values["band"],
+        "lock_voltage_v": values["lock_v"],
+        "r_kohm": params.r_ohm / 1e3,
+        "c1_pf": params.c1_f * 1e12,
+        "c2_pf": params.c2_f * 1e12,
+        "drift_pct": 100 * (values["drift"][-1, 1] - values["drift"][0, 1]),
+        "standby_droop_mv": standby["droop_v"] * 1e3,
+        "iso_kicks_mv": (standby["entry_kick_v"] + standby["wake_kick_v"]) * 1e3,
+        "ring_restart_ns": wake["restart_s"] * 1e9,
+        "divider_start_error_ns": wake["start_error_s"] * 1e9,
+        "divider_alternation_ps": wake["alternation_s"] * 1e12,
+        "divider_alternation_sigma_ps": wake["alternation_sigma_s"] * 1e12,
+        "ripple_50mhz_uv": ripple_ref * 1e6,
+        "ripple_25mhz_uv": ripple_half * 1e6,
+        "search_us": search * 1e6,
+        "acquire_us": acquire * 1e6,
+        "cold_start_us": (search + acquire) * 1e6,
+        "locked_flag_us": (search + acquire + rules.lock_time_s()) * 1e6,
+        "lock_window_us": rules.LOCK_CYCLES / loop.REFERENCE_HZ * 1e6,
+        "cpu_minutes": sum(measured.cpu_s.values()) / 60,
+    }
+
+
+# the plan's first-cut loop: 35 uA, 8.1 kOhm, 510 MHz/V at N = 15.5
+TYPICAL_GAIN = 35e-6 * 510e6 * 8.1e3 / 15.5

@@ -1,0 +1,385 @@
+"""Small block decks that give the loop model its parameters at one corner, and their readers."""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from lockhalfstep import loopbench, measure, pump
+from lockhalfstep.loopbench import BenchError, REFERENCE_HZ, band_bits, n_code
+
+from . import rules
+
+RING_STEPS = 25                 # steps a cycle of the fastest band in the band decks
+DIVIDER_STEPS = 40              # steps a VCO cycle in the wake deck
+LEVELS = (0.30, 0.4133, 0.5267, 0.64)
+FIRST_SEGMENT_S = 25e-9
+SEGMENT_S = 15e-9
+WINDOW_S = 10e-9
+DRIFT_WINDOWS_S = ((20e-9, 40e-9), (40e-9, 70e-9), (200e-9, 230e-9), (470e-9, 500e-9),
+                   (970e-9, 1000e-9))
+WAKE_S = 10e-9
+STANDBY_S = 100e-6
+
+
+def header(corner, title):
+    return [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
+            f"vdd vdd 0 {corner.vdd}"]
+
+
+def band_sources(code, vdd):
+    return [f"v{name} {name} 0 {vdd * level}" for name, level in band_bits(code).items()]
+
+
+def alter_band(code, vdd):
+    return [f"alter v{name} dc = {vdd * level}" for name, level in band_bits(code).items()]
+
+
+# ring with its bias, eight phase buffers and their loads
+
+def ring_core(vdd, divider=False):
+    lines = [
+        "xbias vdd 0 vdd ibp ibn bias",
+        # the pump's input diode on ibp
+        "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+    ]
+    nodes = ["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]
+    for k, node in enumerate(nodes):
+        lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} phasebuf")
+        lines.append(f"cload{k} ph{k} 0 {loopbench.PHASE_LOAD_F}")
+        lines.append(f"cw_tap{k} tap{k} 0 3f")
+        if divider and k in (0, 4):
+            continue
+        # a tap without the divider carries one divider clock input's gate area, as in the loop
+        lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26")
+        lines.append(f"xmd{k}p vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1")
+    return lines
+
+
+def segment_times():
+    """Start and end of each control level in a band run."""
+    starts = [0.0, FIRST_SEGMENT_S]
+    for _ in LEVELS[2:]:
+        starts.append(starts[-1] + SEGMENT_S)
+    ends = starts[1:] + [starts[-1] + SEGMENT_S]
+    return list(zip(starts, ends))
+
+
+def level_source(vdd, levels, spans, name="vvctrl"):
+    points = [f"0 {levels[0] * vdd}"]
+    for level, (start, _) in zip(levels[1:], spans[1:]):
+        points.append(f"{start:.4g} {points[-1].split()[1]}")
+        points.append(f"{start + 0.5e-9:.4g} {level * vdd}")
+    return f"{name} vctrl 0 pwl({' '.join(points)})"
+
+
+def bands_deck(corner, fastest_hz=1.3e9):
+    vdd = corner.vdd
+    spans = segment_times()
+    step = 1 / (fastest_hz * RING_STEPS)
+    lines = header(corner, "model bench: band curves") + band_sources(0, vdd) + ring_core(vdd)
+    lines.append(f"vring_en ring_en 0 pwl(0 0 2n 0 2.1n {vdd})")
+    lines += [level_source(vdd, LEVELS, spans), ".option method=trap", ".save v(ph0)",
+              ".control", "set wr_singlescale"]
+    for code in range(rules.CODES):
+        lines += alter_band(code, vdd)
+        lines += [f"tran {step:.4g} {spans[-1][1]:.4g} 0 {step:.4g}",
+                  f"wrdata bands_{code}.txt v(ph0)", "destroy all"]
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edges_of(path, vdd):
+    waves = loopbench.read_waves(path, ["ph0"])
+    return measure.crossings(waves["time"], waves["ph0"], vdd / 2, "rise")
+
+
+def read_bands(folder, vdd):
+    """Frequency of each band at each level, measured over the last WINDOW_S of its segment."""
+    curves = {}
+    for code in range(rules.CODES):
+        edges = edges_of(folder / f"bands_{code}.txt", vdd)
+        points = []
+        for level, (_, end) in zip(LEVELS, segment_times()):
+            points.append((level * vdd, measure.frequency(edges, end - WINDOW_S, end)))
+        curves[code] = np.array(points)
+    return curves
+
+
+# drift after en, with light loads on the ring
+
+FIRST_STAGE = """.subckt firststage vdd in out
+xm1p x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n x1 in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2p out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm2n out x1 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+cout out 0 5f
+.ends firststage"""
+
+
+def drift_deck(corner, code, vctrl, target_hz):
+    """One microsecond of the ring from en at a fixed control voltage.
+
+    The phase buffers are cut to their first stages here, as in the ring bench,
+    because with the 50 fF stages the microsecond costs three times the CPU.
+    Only the ratio of late to early frequency is taken from this run.
+    """
+    vdd = corner.vdd
+    step = 1 / (target_hz * RING_STEPS)
+    lines = header(corner, "model bench: ring drift after en")
+    lines += band_sources(code, vdd)
+    lines += ["xbias vdd 0 vdd ibp ibn bias",
+              "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+              FIRST_STAGE]
+    for k, node in enumerate(["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]):
+        lines.append(f"xfirst{k} vdd {node} out{k} firststage")
+    lines += [f"vring_en ring_en 0 pwl(0 0 2n 0 2.1n {vdd})",
+              f"vvctrl vctrl 0 {vctrl}",
+              ".option method=trap", ".save v(out0)",
+              ".control", "set wr_singlescale",
+              f"tran {step:.4g} {DRIFT_WINDOWS_S[-1][1]:.4g} 0 {step:.4g}",
+              "wrdata drift.txt v(out0)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_drift(folder, vdd):
+    """Share by which the ring runs off its last window's frequency, at the middle of each window."""
+    waves = loopbench.read_waves(folder / "drift.txt", ["out"])
+    # the first stage inverts, so its falling edges follow the node's rising ones
+    edges = measure.crossings(waves["time"], waves["out"], vdd / 2, "fall")
+    windows = [(0.5 * (start + stop), measure.frequency(edges, start, stop))
+               for start, stop in DRIFT_WINDOWS_S]
+    late = windows[-1][1]
+    return np.array([(t, hz / late - 1) for t, hz in windows])
+
+
+# wake: ring restart, the divider's first edge and its period alternation
+
+def wake_deck(corner, code, vctrl, ratio, periods=7):
+    """Ring, buffers and divider from a stop, vctrl held; run is released two reference cycles after en."""
+    vdd = corner.vdd
+    step = 1 / (ratio * REFERENCE_HZ * DIVIDER_STEPS)
+    period = 1 / REFERENCE_HZ
+    run_s = WAKE_S + 2 * period
+    stop = run_s + (periods + 1.5) * period
+    lines = header(corner, f"model bench: wake at N = {ratio}")
+    lines.append(f".include {loopbench.ROOT / 'circuits' / 'divider.spice'}")
+    lines += band_sources(code, vdd) + ring_core(vdd, divider=True)
+    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in n_code(ratio).items()]
+    lines += [f"vring_en ring_en 0 pwl(0 0 {WAKE_S} 0 {WAKE_S + 100e-12} {vdd})",
+              f"vdiv_run div_run 0 pwl(0 0 {run_s} 0 {run_s + 100e-12} {vdd})",
+              "xdiv vdd 0 tap0 tap4 half p0 p1 p2 div_run div divider",
+              "cw_div div 0 2f",
+              # the PFD's two inputs stand in for its div pin
+              "xmdivn 0 div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "xmdivp vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              f"vvctrl vctrl 0 {vctrl}",
+              ".option method=trap", ".save v(div) v(ph0)",
+              ".control", "set wr_singlescale",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              "wrdata wake.txt v(div) v(ph0)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines), run_s
+
+
+def alternation(edges):
+    """Period alternation of divider edges: least-squares fit of a + b k + c (-1)^k to the periods.
+
+    Returns (2c, its standard error), the difference between the two kinds of period.
+    """
+    periods = np.diff(np.asarray(edges, dtype=float))
+    if periods.size < 6:
+        raise BenchError(f"{periods.size} divider periods, six or more are needed")
+    k = np.arange(periods.size)
+    basis = np.column_stack([np.ones_like(k, dtype=float), k, (-1.0) ** k])
+    fit, residual, _, _ = np.linalg.lstsq(basis, periods, rcond=None)
+    spread = periods - basis @ fit
+    dof = max(periods.size - 3, 1)
+    sigma = np.sqrt(np.sum(spread ** 2) / dof) / np.sqrt(periods.size)
+    return 2 * float(fit[2]), 2 * float(sigma)
+
+
+def read_wake(folder, vdd, run_s):
+    waves = loopbench.read_waves(folder / "wake.txt", ["div", "ph0"])
+    time = waves["time"]
+    ring = measure.crossings(time, waves["ph0"], vdd / 2, "rise")
+    reference = WAKE_S + np.arange(1, 40) / REFERENCE_HZ
+    divider = measure.crossings(time, waves["div"], vdd / 2, "rise")
+    after = divider[divider > run_s]
+    if ring.size < 4 or after.size < 8:
+        raise BenchError(f"wake run: {ring.size} ring edges and {after.size} divider edges after run")
+    following = reference[reference > run_s + 1e-9]
+    if following.size == 0:
+        raise BenchError("wake run: no reference edge after run")
+    first = after[0]
+    nearest = following[np.argmin(np.abs(following - first))]
+    shift, error = alternation(after[1:])
+    return {
+        "restart_s": float(ring[0] - WAKE_S),
+        "start_error_s": float(first - nearest),
+        "alternation_s": shift,
+        "alternation_sigma_s": error,
+        "divider_periods": int(after.size - 2),
+    }
+
+
+# pump: currents and one cycle's ripple at the lock voltage
+
+def pump_deck(corner, vctrl):
+    """The pump bench's clock schedule at one control voltage (lockhalfstep.pump reads it)."""
+    vdd = corner.vdd
+    lines = header(corner, "model bench: pump at the lock voltage")
+    lines += [
+        f"vdd_bias vdd_bias 0 {vdd}",
+        "xbias vdd_bias 0 vdd_bias ib ibn bias",
+        "xmring ibn ibn vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        f"ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "ren en_src en 1k",
+        _pulses("ref", vdd, [5, 25, 45, 65, 105]),
+        _pulses("div", vdd, [5, 25, 45, 80, 90]),
+        "rref ref_src ref 1k", "rdiv div_src div 1k", "cw_ref ref 0 2f", "cw_div div 0 2f",
+        "xpfd vdd 0 ref div en up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb en ib cp chargepump",
+        "xlf vdd 0 cp vctrl 0 0 0 loopfilter",
+        f"vhold vctrl 0 {vctrl}",
+        "xmload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        ".option method=trap trtol=1",
+        ".control", "set wr_singlescale", "tran 20p 107n",
+        "wrdata pump.txt i(vhold) v(up) v(dn) i(vdd)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _pulses(name, vdd, starts_ns):
+    points = ["0 0"]
+    for start in starts_ns:
+        points += [f"{start}n 0", f"{start + 0.1}n {vdd}", f"{start + 5}n {vdd}", f"{start + 5.1}n 0"]
+    return f"v{name} {name}_src 0 pwl({' '.join(points)})"
+
+
+def read_pump(folder, vdd):
+    waves = loopbench.read_waves(folder / "pump.txt", pump.WAVE_NAMES)
+    figures = pump.point_figures(waves["time"], waves["i_hold"])
+    figures["overlap_s"] = pump.overlap_s(waves["time"], waves["up"], waves["dn"], vdd)
+    edge = pump.ZERO_EDGES_S[-1]
+    start = edge - pump.WINDOW_BEFORE_S
+    keep = (waves["time"] >= start) & (waves["time"] <= start + pump.PERIOD_S)
+    figures["cycle"] = (waves["time"][keep] - edge, waves["i_hold"][keep])
+    return figures
+
+
+# standby: the isolated filter's droop and the kicks at entry and wake
+
+def standby_deck(corner, vctrl):
+    vdd = corner.vdd
+    entry = 20e-9
+    wake = entry + STANDBY_S
+    stop = wake + 200e-9
+    lines = header(corner, "model bench: standby droop and iso kicks")
+    lines += [
+        "xbias vdd 0 vdd ibp ibn bias",
+        "xcp vdd 0 0 vdd 0 vdd cp_en ibp cp chargepump",
+        "xlf vdd 0 cp vctrl 0 0 iso loopfilter",
+        "xring vdd 0 vctrl 0 0 0 0 ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+        f"viso iso 0 pwl(0 0 {entry} 0 {entry + 100e-12} {vdd} {wake} {vdd} {wake + 100e-12} 0)",
+        f"vcp_en cp_en 0 pwl(0 {vdd} {entry} {vdd} {entry + 100e-12} 0 {wake} 0 {wake + 100e-12} {vdd})",
+        ".ic " + " ".join(f"v({node})={vctrl}" for node in ("vctrl", "cp", "xlf.zc", "xlf.mid")),
+        ".option method=trap",
+        ".save v(vctrl) v(xlf.zc)",
+        ".control", "set wr_singlescale",
+        f"tran 20n {stop:.6g}",
+        "wrdata standby.txt v(vctrl) v(xlf.zc)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines), entry, wake
+
+
+def read_standby(folder, entry, wake):
+    waves = loopbench.read_waves(folder / "standby.txt", ["vctrl", "zc"])
+    time = waves["time"]
+
+    def at(t):
+        if not time[0] <= t <= time[-1]:
+            raise BenchError(f"standby run does not reach {t:.3g} s")
+        vctrl = np.interp(t, time, waves["vctrl"])
+        zc = np.interp(t, time, waves["zc"])
+        return vctrl, zc
+
+    before, _ = at(entry - 2e-9)
+    settled = at(entry + 150e-9)
+    end = at(wake - 2e-9)
+    after = at(wake + 150e-9)
+    return {
+        "entry_kick_v": float(settled[0] - before),
+        "droop_v": float(end[0] - settled[0]),
+        "wake_kick_v": float(after[0] - end[0]),
+        "total_v": float(after[0] - before),
+        "total_zc_v": float(after[1] - before),
+    }
+
+
+# passives of the loop filter, read from the netlist and measured at the corner
+
+@dataclass
+class Passive:
+    kind: str         # "r", "c1" or "c2"
+    line: str
+
+
+def filter_passives(netlist_text):
+    """Lines of R, C1 and C2 in the loopfilter subcircuit, by the nodes they join."""
+    match = re.search(r"^\.subckt\s+loopfilter\b(.*?)^\.ends", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("the netlist has no loopfilter subcircuit")
+    found = []
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+            continue
+        nodes = [f.lower() for f in fields[1:3]]
+        if "res_high_po" in line and set(nodes) == {"vctrl", "zc"}:
+            found.append(Passive("r", line))
+        elif "cap_mim" in line and nodes[0] == "zc":
+            found.append(Passive("c1", line))
+        elif "cap_mim" in line and nodes[0] == "vctrl":
+            found.append(Passive("c2", line))
+    kinds = [p.kind for p in found]
+    if kinds.count("r") != 1 or "c1" not in kinds or kinds.count("c2") < 1:
+        raise BenchError(f"loopfilter: expected one R, some C1 and C2 devices, found {kinds}")
+    return found
+
+
+def passives_deck(corner, passives, frequency_hz=1e6):
+    lines = ["* model bench: loop filter passives", f".include {corner.header}"]
+    for index, part in enumerate(passives):
+        fields = part.line.split("$")[0].split()
+        model = next(k for k, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
+        node = f"{part.kind}_{index}"
+        # a resistor keeps its body terminal, tied to ground like the filter's
+        terminals = [node, "0"] + (["0"] if model == 4 else [])
+        lines += [" ".join([f"x{node}"] + terminals + fields[model:]),
+                  f"v{node} {node} 0 dc 1 ac 1"]
+    lines += [".control", "op"]
+    lines += [f"print i(v{p.kind}_{k})" for k, p in enumerate(passives) if p.kind == "r"]
+    lines += [f"ac lin 1 {frequency_hz} {frequency_hz}"]
+    lines += [f"print mag(i(v{p.kind}_{k}))" for k, p in enumerate(passives) if p.kind != "r"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_passives(log_text, passives, frequency_hz=1e6):
+    values = {"r": 0.0, "c1": 0.0, "c2": 0.0}
+    for index, part in enumerate(passives):
+        name = f"i(v{part.kind}_{index})"
+        pattern = (rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)" if part.kind == "r"
+                   else rf"^\s*mag\({re.escape(name)}\)\s*=\s*([-+0-9.eE]+)")
+        found = re.search(pattern, log_text, re.IGNORECASE | re.MULTILINE)
+        if not found:
+            raise BenchError(f"passives run printed no {name}")
+        current = abs(float(found.group(1)))
+        if current == 0:
+            raise BenchError(f"passives run: {name} is zero")
+        if part.kind == "r":
+            values["r"] = 1 / current
+        else:
+            values[part.kind] += current / (2 * np.pi * frequency_hz)
+    return values

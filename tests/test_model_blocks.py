@@ -1,0 +1,128 @@
+import os
+
+import numpy as np
+import pytest
+
+from lockhalfstep.loopbench import BenchError
+from model import bench, blocks
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def filter_text():
+    with open(os.path.join(CASES, "model_loopfilter.spice")) as handle:
+        return handle.read()
+
+
+def test_alternation_known_answer():
+    k = np.arange(9)
+    periods = 20e-9 + 1e-15 * k + 0.5e-12 * (-1.0) ** k
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    shift, sigma = blocks.alternation(edges)
+    assert shift == pytest.approx(1e-12, rel=1e-6)
+    assert sigma < 1e-15
+    # the other phase of the alternation gives the other sign
+    shift, _ = blocks.alternation(edges[1:])
+    assert shift == pytest.approx(-1e-12, rel=1e-6)
+
+
+def test_alternation_needs_six_periods():
+    with pytest.raises(BenchError):
+        blocks.alternation(np.arange(6) * 20e-9)
+
+
+def test_filter_passives_by_their_nodes():
+    parts = blocks.filter_passives(filter_text())
+    assert [p.kind for p in parts] == ["r", "c1", "c1", "c2"]
+    assert "l=34" in parts[0].line
+
+
+def test_filter_passives_missing():
+    with pytest.raises(BenchError):
+        blocks.filter_passives(".subckt other a b\n.ends other\n")
+    without_r = filter_text().replace("XRZ vctrl zc", "XRZ vctrl zd")
+    with pytest.raises(BenchError):
+        blocks.filter_passives(without_r)
+
+
+class FakeCorner:
+    header = "header.spice"
+
+
+def test_passives_deck_and_reader():
+    parts = blocks.filter_passives(filter_text())
+    deck = blocks.passives_deck(FakeCorner(), parts)
+    assert "xr_0 r_0 0 0 sky130_fd_pr__res_high_po w=1.41 l=34" in deck
+    assert "xc2_3 c2_3 0 sky130_fd_pr__cap_mim_m3_1 w=35.9 l=35.9" in deck
+    log = "\n".join([
+        "i(vr_0) = -1.23457e-04",
+        "mag(i(vc1_1)) = 2.29336e-04",
+        "mag(i(vc1_2)) = 2.29336e-04",
+        "mag(i(vc2_3)) = 1.63363e-05",
+    ])
+    values = blocks.read_passives(log, parts)
+    assert values["r"] == pytest.approx(8100, rel=1e-4)
+    assert values["c1"] == pytest.approx(73e-12, rel=1e-3)
+    assert values["c2"] == pytest.approx(2.6e-12, rel=1e-3)
+    with pytest.raises(BenchError):
+        blocks.read_passives(log.replace("mag(i(vc2_3))", "i(vc2_3)"), parts)
+
+
+def write_waves(path, time, *columns):
+    np.savetxt(path, np.column_stack([time, *columns]))
+
+
+def test_read_standby(tmp_path):
+    entry, wake = 20e-9, 20e-9 + blocks.STANDBY_S
+    time = np.unique(np.concatenate([np.linspace(0, wake + 400e-9, 2001),
+                                     np.linspace(0, 400e-9, 401), wake + np.linspace(-1e-6, 400e-9, 1401)]))
+    vctrl = 0.9 + np.where(time > entry, 1e-3, 0) - 2e-3 * np.clip((time - entry) / blocks.STANDBY_S, 0, 1) \
+        + np.where(time > wake, -0.5e-3, 0)
+    write_waves(tmp_path / "standby.txt", time, vctrl, vctrl)
+    result = blocks.read_standby(tmp_path, entry, wake)
+    assert result["entry_kick_v"] == pytest.approx(1e-3, abs=1e-5)
+    assert result["droop_v"] == pytest.approx(-2e-3, abs=1e-5)
+    assert result["wake_kick_v"] == pytest.approx(-0.5e-3, abs=1e-5)
+    assert result["total_v"] == pytest.approx(-1.5e-3, abs=1e-5)
+    with pytest.raises(BenchError):
+        blocks.read_standby(tmp_path, entry, wake + 1e-6)
+
+
+def square(time, hz):
+    phase = np.cumsum(np.concatenate(([0.0], np.diff(time) * hz[1:])))
+    return 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * phase + 0.3))
+
+
+def test_read_drift(tmp_path):
+    time = np.arange(0, 1.001e-6, 2e-12)
+    hz = 800e6 * (1 + 0.004 * np.exp(-time / 0.3e-6))
+    write_waves(tmp_path / "drift.txt", time, square(time, hz))
+    drift = blocks.read_drift(tmp_path, 1.8)
+    assert drift[-1, 1] == 0.0
+    middle = drift[:, 0]
+    expected = (1 + 0.004 * np.exp(-middle / 0.3e-6)) / (1 + 0.004 * np.exp(-middle[-1] / 0.3e-6)) - 1
+    assert drift[:, 1] == pytest.approx(expected, abs=2e-4)
+    assert drift[0, 1] > drift[1, 1] > drift[2, 1] > 0
+
+
+def test_read_drift_garbled(tmp_path):
+    (tmp_path / "drift.txt").write_text("0 0.1\n1e-9 nonsense\n")
+    with pytest.raises(BenchError):
+        blocks.read_drift(tmp_path, 1.8)
+
+
+def test_settled_curves_take_the_drift_out():
+    early = {0: np.array([[0.54, 600e6], [0.74, 700e6], [0.94, 800e6], [1.15, 900e6]])}
+    drift = np.array([[0.0, 0.01], [100e-9, 0.0]])
+    settled = bench.settled_curves(early, drift)[0]
+    shares = 0.01 * (1 - np.array(bench.point_times()) / 100e-9)
+    assert settled[:, 1] == pytest.approx(early[0][:, 1] / (1 + shares))
+    assert np.all(settled[:, 1] < early[0][:, 1])
+
+
+def test_level_source_steps():
+    spans = blocks.segment_times()
+    source = blocks.level_source(1.8, blocks.LEVELS, spans)
+    assert source.startswith("vvctrl vctrl 0 pwl(0 0.54 ")
+    assert source.endswith(f"{0.64 * 1.8})")
+    assert len(spans) == len(blocks.LEVELS)
