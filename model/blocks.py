@@ -13,11 +13,11 @@ from . import rules
 RING_STEPS = 25                 # steps a cycle of the fastest band in the band decks
 DIVIDER_STEPS = 40              # steps a VCO cycle in the wake deck
 LEVELS = (0.30, 0.4133, 0.5267, 0.64)
-FIRST_SEGMENT_S = 25e-9
-SEGMENT_S = 15e-9
-WINDOW_S = 10e-9
-DRIFT_WINDOWS_S = ((20e-9, 40e-9), (40e-9, 70e-9), (200e-9, 230e-9), (470e-9, 500e-9),
-                   (970e-9, 1000e-9))
+FIRST_SEGMENT_S = 22e-9
+SEGMENT_S = 13e-9
+WINDOW_S = 8e-9
+DRIFT_WINDOWS_S = ((14e-9, 30e-9), (30e-9, 60e-9), (200e-9, 230e-9), (470e-9, 500e-9),
+                   (770e-9, 800e-9))
 WAKE_S = 10e-9
 STANDBY_S = 100e-6
 
@@ -119,10 +119,10 @@ cout out 0 5f
 
 
 def drift_deck(corner, code, vctrl, target_hz):
-    """One microsecond of the ring from en at a fixed control voltage.
+    """0.8 us of the ring from en at a fixed control voltage.
 
     The phase buffers are cut to their first stages here, as in the ring bench,
-    because with the 50 fF stages the microsecond costs three times the CPU.
+    because with the 50 fF stages the run costs three times the CPU.
     Only the ratio of late to early frequency is taken from this run.
     """
     vdd = corner.vdd
@@ -157,13 +157,13 @@ def read_drift(folder, vdd):
 
 # wake: ring restart, the divider's first edge and its period alternation
 
-def wake_deck(corner, code, vctrl, ratio, periods=7):
+def wake_deck(corner, code, vctrl, ratio, periods=6):
     """Ring, buffers and divider from a stop, vctrl held; run is released two reference cycles after en."""
     vdd = corner.vdd
     step = 1 / (ratio * REFERENCE_HZ * DIVIDER_STEPS)
     period = 1 / REFERENCE_HZ
     run_s = WAKE_S + 2 * period
-    stop = run_s + (periods + 1.5) * period
+    stop = run_s + (periods + 2.3) * period
     lines = header(corner, f"model bench: wake at N = {ratio}")
     lines.append(f".include {loopbench.ROOT / 'circuits' / 'divider.spice'}")
     lines += band_sources(code, vdd) + ring_core(vdd, divider=True)
@@ -200,14 +200,14 @@ def alternation(edges):
     return 2 * float(fit[2]), 2 * float(sigma)
 
 
-def read_wake(folder, vdd, run_s):
+def read_wake(folder, vdd, run_s, periods=6):
     waves = loopbench.read_waves(folder / "wake.txt", ["div", "ph0"])
     time = waves["time"]
     ring = measure.crossings(time, waves["ph0"], vdd / 2, "rise")
     reference = WAKE_S + np.arange(1, 40) / REFERENCE_HZ
     divider = measure.crossings(time, waves["div"], vdd / 2, "rise")
     after = divider[divider > run_s]
-    if ring.size < 4 or after.size < 8:
+    if ring.size < 4 or after.size < periods + 2:
         raise BenchError(f"wake run: {ring.size} ring edges and {after.size} divider edges after run")
     following = reference[reference > run_s + 1e-9]
     if following.size == 0:

@@ -442,8 +442,33 @@ def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ):
             lock = None
         inside = None if lock is None else min(lock - v_lo, v_hi - lock) / vdd
         rows.append({"ratio": ratio, "band": result.band, "cal_fail": result.cal_fail,
-                     "lock_v": lock, "margin_vdd": inside, "missed": lock is None})
+                     "lock_v": lock, "margin_vdd": inside, "missed": lock is None,
+                     "allowed_vdd": _best_margin(rings, target, v_lo, v_hi, vdd)})
     return rows
+
+
+def _best_margin(rings, target_hz, v_lo, v_hi, vdd):
+    """Largest margin that any band gives the target, what the curves allow; None if none reaches."""
+    best = None
+    for ring in rings.values():
+        lock = ring.voltage_for(target_hz)
+        if lock is not None and v_lo <= lock <= v_hi:
+            inside = min(lock - v_lo, v_hi - lock) / vdd
+            best = inside if best is None else max(best, inside)
+    return best
+
+
+def margin_shortfalls(rows, wanted_vdd=0.08):
+    """Codes whose margin falls short of wanted_vdd, or of what the curves allow where that is less."""
+    short = 0
+    for row in rows:
+        if row["missed"]:
+            short += 1
+            continue
+        goal = wanted_vdd if row["allowed_vdd"] is None else min(wanted_vdd, row["allowed_vdd"])
+        if row["margin_vdd"] < goal - 1e-9:
+            short += 1
+    return short
 
 
 def _curve_parameters(points, vdd):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 CODES = 8                    # band codes 0..7, code 0 the fastest
 SEARCH_CYCLES = 128          # reference cycles a search count lasts
 SEARCH_SETTLE_S = 0.5e-6     # settling after each band change, before counting
-MARGIN = 0.15                # a count above SEARCH_CYCLES / (1 + MARGIN) is too fast
+MARGIN = 0.18                # a count above SEARCH_CYCLES / (1 + MARGIN) is too fast
 V_LO = 0.30                  # preset levels, share of vdd
 V_MID = 0.47
 V_HI = 0.64
@@ -24,7 +24,7 @@ class RuleError(ValueError):
 # band search
 
 def too_fast_above(margin=MARGIN):
-    """Largest count that is not too fast (111 for a margin of 0.15)."""
+    """Largest count that is not too fast (108 for a margin of 0.18)."""
     if not 0 <= margin < 1:
         raise RuleError(f"margin {margin} is outside 0 to 1")
     return int(SEARCH_CYCLES / (1 + margin) + 1e-9)
@@ -37,6 +37,11 @@ def too_fast(count, margin=MARGIN):
 def too_slow(count):
     """Ring below the target at v_hi: fewer divider cycles than reference cycles."""
     return _count(count) < SEARCH_CYCLES
+
+
+def below_band(count):
+    """Ring above the target at v_lo: more divider cycles than reference cycles."""
+    return _count(count) > SEARCH_CYCLES
 
 
 def search_count(divider_hz, reference_hz=50e6, cycles=SEARCH_CYCLES):
@@ -60,7 +65,9 @@ def search_band(count, margin=MARGIN):
     count(code, level) returns the divider cycles counted over SEARCH_CYCLES
     reference cycles with the band at code and vctrl preset to level ("v_lo"
     or "v_hi"). A fourth count settles the ends: code 7 at v_lo when the search
-    ends on 7, code 0 at v_hi when it ends on 0.
+    ends on 7, code 0 at v_hi when it ends on 0. Both end counts are judged
+    without the margin, so a target that band 7 or band 0 can still reach is
+    kept with whatever room the range gives there.
     """
     taken = []
 
@@ -78,7 +85,7 @@ def search_band(count, margin=MARGIN):
             high = middle
 
     band, reason = low, ""
-    if band == CODES - 1 and too_fast(measure(band, "v_lo"), margin):
+    if band == CODES - 1 and below_band(measure(band, "v_lo")):
         reason = "below"
     elif band == 0 and too_slow(measure(band, "v_hi")):
         reason = "above"

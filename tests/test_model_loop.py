@@ -156,7 +156,7 @@ def test_searched_bands_hold_every_code():
 
 def test_searched_bands_miss_a_band_too_short_to_reach():
     # with little overlap the band that is not too fast at v_lo tops out under N = 13
-    rows = loop.searched_bands(band_curves(spread=1.4, step=1.25), VDD)
+    rows = loop.searched_bands(band_curves(spread=1.4, step=1.25), VDD, margin=0.15)
     missed = [row["ratio"] for row in rows if row["missed"]]
     assert missed == [13.0]
 
@@ -180,3 +180,14 @@ def test_parameters_are_checked():
         plan(r_ohm=-1)
     with pytest.raises(loop.ModelError):
         plan(curve_hz=np.array([4e8, 3e8, 5e8, 6e8]))
+
+
+def test_margin_shortfalls():
+    rows = [
+        {"missed": False, "margin_vdd": 0.10, "allowed_vdd": 0.15},
+        {"missed": False, "margin_vdd": 0.05, "allowed_vdd": 0.05},
+        {"missed": False, "margin_vdd": 0.07, "allowed_vdd": 0.12},
+        {"missed": True, "margin_vdd": None, "allowed_vdd": None},
+    ]
+    assert loop.margin_shortfalls(rows) == 2
+    assert loop.margin_shortfalls(rows[:2]) == 0

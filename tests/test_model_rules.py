@@ -25,15 +25,19 @@ def ring_counts(target_code, at_low=None, at_high=None):
 
 def test_threshold():
     assert rules.too_fast_above(0.15) == 111
-    assert not rules.too_fast(111)
-    assert rules.too_fast(112)
+    assert rules.too_fast(112, 0.15) and not rules.too_fast(111, 0.15)
+    assert rules.too_fast_above() == 108
+    assert not rules.too_fast(108)
+    assert rules.too_fast(109)
     assert rules.too_fast_above(0.28) == 100
     assert rules.too_fast_above(0.0) == 128
 
 
-def test_too_slow_at_high():
+def test_end_counts():
     assert rules.too_slow(127)
     assert not rules.too_slow(128)
+    assert rules.below_band(129)
+    assert not rules.below_band(128)
 
 
 def test_search_finds_every_code():
@@ -55,8 +59,12 @@ def test_fourth_count_at_slowest_band():
     assert result.counts[-1][:2] == (7, "v_lo")
     assert len(result.counts) == 4
 
-    below = rules.search_band(ring_counts(7, at_low={(7, "v_lo"): 112}))
+    below = rules.search_band(ring_counts(7, at_low={(7, "v_lo"): 129}))
     assert below.cal_fail and below.reason == "below" and below.band == 7
+
+    # too fast by the margin but still reachable: band 7 is kept
+    kept = rules.search_band(ring_counts(7, at_low={(7, "v_lo"): 128}))
+    assert kept.band == 7 and not kept.cal_fail
 
 
 def test_fourth_count_at_fastest_band():
