@@ -125,7 +125,7 @@ def figures(params, measured, log):
         "relock_us": relock * 1e6,
         "unreachable_codes": len(missed),
         "least_margin_vdd": min(inside) if inside else 0.0,
-        "codes_under_008_vdd": sum(1 for m in inside if m < 0.08) + len(missed),
+        "margin_short_codes": loop.margin_shortfalls(rows),
         "phase_margin_deg": phase_margin,
         "crossover_mhz": crossover / 1e6,
         "kvco_mhz_per_v": params.kvco_hz_per_v / 1e6,
