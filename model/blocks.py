@@ -16,6 +16,7 @@ LEVELS = (0.30, 0.4133, 0.5267, 0.64)
 FIRST_SEGMENT_S = 22e-9
 SEGMENT_S = 13e-9
 WINDOW_S = 8e-9
+SETTLE_S = 4e-9                 # after a level step, or after the ring's own start at 2 ns
 DRIFT_WINDOWS_S = ((14e-9, 30e-9), (30e-9, 60e-9), (200e-9, 230e-9), (470e-9, 500e-9),
                    (770e-9, 800e-9))
 WAKE_S = 10e-9
@@ -101,10 +102,20 @@ def read_bands(folder, vdd):
     for code in range(rules.CODES):
         edges = edges_of(folder / f"bands_{code}.txt", vdd)
         points = []
-        for level, (_, end) in zip(LEVELS, segment_times()):
-            points.append((level * vdd, measure.frequency(edges, end - WINDOW_S, end)))
+        for level, (start, end) in zip(LEVELS, segment_times()):
+            points.append((level * vdd, segment_frequency(edges, start, end)))
         curves[code] = np.array(points)
     return curves
+
+
+def segment_frequency(edges, start, end, least=3):
+    """Frequency over the last WINDOW_S of a segment, reaching back to SETTLE_S after its start
+    when a slow band has fewer than least edges there."""
+    edges = np.asarray(edges, dtype=float)
+    begin = end - WINDOW_S
+    if np.count_nonzero((edges >= begin) & (edges <= end)) < least:
+        begin = max(start, 2e-9) + SETTLE_S
+    return measure.frequency(edges, begin, end)
 
 
 # drift after en, with light loads on the ring

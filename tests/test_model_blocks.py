@@ -126,3 +126,12 @@ def test_level_source_steps():
     assert source.startswith("vvctrl vctrl 0 pwl(0 0.54 ")
     assert source.endswith(f"{0.64 * 1.8})")
     assert len(spans) == len(blocks.LEVELS)
+
+
+def test_segment_frequency_reaches_back_for_a_slow_band():
+    fast = np.arange(0, 40e-9, 1e-9)
+    assert blocks.segment_frequency(fast, 22e-9, 35e-9) == pytest.approx(1e9)
+    slow = np.arange(1e-9, 40e-9, 4.7e-9)
+    assert blocks.segment_frequency(slow, 22e-9, 35e-9) == pytest.approx(1 / 4.7e-9)
+    with pytest.raises(Exception):
+        blocks.segment_frequency(np.array([30e-9]), 22e-9, 35e-9)
