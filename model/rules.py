@@ -108,7 +108,9 @@ class LockDetector:
     is frozen there and keeps its outputs and history. locked holds while the
     last four full windows are each within one count and their sum is within
     one of 1024. A window off by two or more clears the history and locked,
-    and sets lost_lock when it was spent wholly in closed loop.
+    and sets lost_lock when it was spent wholly in closed loop. Once locked,
+    the errors of later windows are summed, and a sum of two or more either
+    way counts as such a window, so a slow slip at a rail is lost too.
     """
 
     def __init__(self):
@@ -116,6 +118,14 @@ class LockDetector:
         self.lost_lock = False
         self.history = []          # errors of the last full windows, oldest first
         self.short_next = False
+        self.slip = None           # error sum since locked first rose, None before
+
+    def _lose(self, closed_loop):
+        self.history = []
+        self.locked = False
+        self.slip = None
+        if closed_loop:
+            self.lost_lock = True
 
     @property
     def next_length(self):
@@ -126,10 +136,17 @@ class LockDetector:
         self.locked = False
         self.history = []
         self.short_next = False
+        self.slip = None
+
+    def calibrate(self):
+        """Calibration starts with the loop open: locked cleared, lost_lock kept."""
+        self.start()
 
     def wake(self):
-        """Leaving standby: the next window is WAKE_CYCLES long."""
+        """Leaving standby: the next window is WAKE_CYCLES long and the slip sum starts again."""
         self.short_next = True
+        if self.slip is not None:
+            self.slip = 0
 
     def clear_lost_lock(self):
         self.lost_lock = False
@@ -141,10 +158,7 @@ class LockDetector:
         error = _count(count) - length
 
         if abs(error) >= LOST_TOLERANCE:
-            self.history = []
-            self.locked = False
-            if closed_loop:
-                self.lost_lock = True
+            self._lose(closed_loop)
             return error
 
         # a wake window only checks the restart, it never counts towards lock
@@ -154,11 +168,20 @@ class LockDetector:
         if not closed_loop:
             self.history = []
             self.locked = False
+            self.slip = None
             return error
+
+        if self.slip is not None:
+            self.slip += error
+            if abs(self.slip) >= LOST_TOLERANCE:
+                self._lose(closed_loop)
+                return error
 
         self.history = (self.history + [error])[-LOCK_WINDOWS:]
         self.locked = (len(self.history) == LOCK_WINDOWS
                        and abs(sum(self.history)) <= LOCK_TOLERANCE)
+        if self.locked and self.slip is None:
+            self.slip = 0
         return error
 
 

@@ -180,3 +180,26 @@ def test_window_rejects_a_garbled_count():
 def test_times():
     assert rules.lock_time_s() == pytest.approx(20.48e-6)
     assert rules.search_time_s() == pytest.approx(4 * (0.5e-6 + 2.56e-6))
+
+
+def test_slow_slip_after_lock_is_lost():
+    detector = rules.LockDetector()
+    good_windows(detector, [0, 0, 0, 0])
+    assert detector.locked
+    good_windows(detector, [-1, 0])
+    assert detector.locked and not detector.lost_lock
+    good_windows(detector, [-1])
+    assert detector.lost_lock and not detector.locked
+
+
+def test_gray_crossing_jitter_stays_locked():
+    detector = rules.LockDetector()
+    good_windows(detector, [1, -1] * 10)
+    assert detector.locked and not detector.lost_lock
+
+
+def test_calibrate_clears_locked():
+    detector = rules.LockDetector()
+    good_windows(detector, [0] * 4)
+    detector.calibrate()
+    assert not detector.locked and not detector.lost_lock
