@@ -38,19 +38,39 @@ def alter_band(code, vdd):
 
 # ring with its bias, eight phase buffers and their loads
 
+FIRST_STAGE = """.subckt firststage vdd in out
+xm1p x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n x1 in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2p out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm2n out x1 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+cout out 0 5f
+.ends firststage"""
+
+
 def ring_core(vdd, divider=False):
+    """Bias, ring and its eight phase buffers with their loads.
+
+    With the divider, taps 0 and 4 drive it, and the other six nodes carry only the
+    buffers' first stages, which is all the ring sees of them; the 50 fF output
+    stages there would double the CPU of the wake run and move no divider edge.
+    """
     lines = [
         "xbias vdd 0 vdd ibp ibn bias",
         # the pump's input diode on ibp
         "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
     ]
+    if divider:
+        lines.append(FIRST_STAGE)
     nodes = ["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]
     for k, node in enumerate(nodes):
+        if divider and k not in (0, 4):
+            lines.append(f"xfirst{k} vdd {node} out{k} firststage")
+            continue
         lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} phasebuf")
         lines.append(f"cload{k} ph{k} 0 {loopbench.PHASE_LOAD_F}")
         lines.append(f"cw_tap{k} tap{k} 0 3f")
-        if divider and k in (0, 4):
+        if divider:
             continue
         # a tap without the divider carries one divider clock input's gate area, as in the loop
         lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26")
@@ -120,13 +140,7 @@ def segment_frequency(edges, start, end, least=3):
 
 # drift after en, with light loads on the ring
 
-FIRST_STAGE = """.subckt firststage vdd in out
-xm1p x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1n x1 in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2p out x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xm2n out x1 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-cout out 0 5f
-.ends firststage"""
+
 
 
 def drift_deck(corner, code, vctrl, target_hz):
