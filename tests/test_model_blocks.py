@@ -135,3 +135,27 @@ def test_segment_frequency_reaches_back_for_a_slow_band():
     assert blocks.segment_frequency(slow, 22e-9, 35e-9) == pytest.approx(1 / 4.7e-9)
     with pytest.raises(Exception):
         blocks.segment_frequency(np.array([30e-9]), 22e-9, 35e-9)
+
+
+def test_read_wake(tmp_path):
+    run_s = blocks.WAKE_S + 40e-9
+    time = np.arange(0, run_s + 190e-9, 5e-12)
+    ring = square(time, np.full(time.size, 775e6)) * (time > blocks.WAKE_S + 4e-9)
+    # divider edges from 12 ns after run, periods alternating by 2 ps
+    edges = [run_s + 12e-9]
+    for k in range(9):
+        edges.append(edges[-1] + 20e-9 + (1e-12 if k % 2 else -1e-12))
+    divider = np.zeros(time.size)
+    for edge in edges:
+        # 50 ps ramps, so the edges fall between samples
+        divider += 1.8 * (np.clip((time - edge) / 50e-12, 0, 1) - np.clip((time - edge - 10e-9) / 50e-12, 0, 1))
+    write_waves(tmp_path / "wake.txt", time, divider, ring)
+    result = blocks.read_wake(tmp_path, 1.8, run_s)
+    # crossings at half swing, 25 ps up the ramps
+    assert result["start_error_s"] == pytest.approx(-8e-9 + 25e-12, abs=2e-12)
+    assert abs(result["alternation_s"]) == pytest.approx(2e-12, abs=0.3e-12)
+    assert 3e-9 < result["restart_s"] < 6e-9
+    write_waves(tmp_path / "wake.txt", time[time < run_s + 60e-9], divider[time < run_s + 60e-9],
+                ring[time < run_s + 60e-9])
+    with pytest.raises(BenchError):
+        blocks.read_wake(tmp_path, 1.8, run_s)
