@@ -414,7 +414,7 @@ def acquisition_s(params, vctrl_v, limit_s=100e-12, stop_s=20e-6):
 
 # band search over the 16 ratios
 
-def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ):
+def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ, level="v_lo"):
     """Search rule on one corner's curves for N = 8 to 15.5: band, lock voltage and margin a code.
 
     curves[code] is an array of (vctrl, hz) rows in the settled frame. A code is missed
@@ -432,11 +432,11 @@ def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ):
         ratio = doubled / 2
         target = ratio * reference_hz
 
-        def count(code, level):
-            v = v_lo if level == "v_lo" else v_hi
+        def count(code, preset):
+            v = {"v_lo": v_lo, "v_mid": rules.V_MID * vdd, "v_hi": v_hi}[preset]
             return rules.search_count(float(rings[code].frequency(v)) / ratio, reference_hz)
 
-        result = rules.search_band(count, margin)
+        result = rules.search_band(count, margin, level)
         lock = None if result.cal_fail else rings[result.band].voltage_for(target)
         if lock is not None and not v_lo <= lock <= v_hi:
             lock = None

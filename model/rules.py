@@ -25,8 +25,8 @@ class RuleError(ValueError):
 
 def too_fast_above(margin=MARGIN):
     """Largest count that is not too fast (108 for a margin of 0.18)."""
-    if not 0 <= margin < 1:
-        raise RuleError(f"margin {margin} is outside 0 to 1")
+    if not -0.5 < margin < 1:
+        raise RuleError(f"margin {margin} is outside -0.5 to 1")
     return int(SEARCH_CYCLES / (1 + margin) + 1e-9)
 
 
@@ -59,7 +59,7 @@ class SearchResult:
     counts: list = field(default_factory=list)   # (code, level, count) in the order taken
 
 
-def search_band(count, margin=MARGIN):
+def search_band(count, margin=MARGIN, level="v_lo"):
     """Three-step binary search for the fastest band that is not too fast at v_lo.
 
     count(code, level) returns the divider cycles counted over SEARCH_CYCLES
@@ -67,7 +67,9 @@ def search_band(count, margin=MARGIN):
     or "v_hi"). A fourth count settles the ends: code 7 at v_lo when the search
     ends on 7, code 0 at v_hi when it ends on 0. Both end counts are judged
     without the margin, so a target that band 7 or band 0 can still reach is
-    kept with whatever room the range gives there.
+    kept with whatever room the range gives there. The search itself runs at
+    v_lo; level="v_mid" with a negative margin is the alternative studied for
+    the crossings, where the band nearest the target at mid-window is kept.
     """
     taken = []
 
@@ -79,7 +81,7 @@ def search_band(count, margin=MARGIN):
     low, high = 0, CODES - 1
     while low < high:
         middle = (low + high) // 2
-        if too_fast(measure(middle, "v_lo"), margin):
+        if too_fast(measure(middle, level), margin):
             low = middle + 1
         else:
             high = middle
