@@ -1,9 +1,4 @@
-"""Sampled loop model: PFD, pump, filter, ring and divider, with its parameters measured at one corner.
-
-The filter is advanced exactly over each interval of constant pump current, the ring
-integrates phase on its measured band curve, and the divider fires an edge every N ring
-cycles. Small-signal figures come from the continuous-time loop with the same parameters.
-"""
+"""Sampled loop model with parameters measured at one corner, and its continuous-time figures."""
 
 import bisect
 from dataclasses import dataclass, field
