@@ -9,6 +9,9 @@ from . import blocks, loop, rules
 RATIO = 15.5
 TIMEOUT_S = 1800
 
+# the plan's first-cut loop: 35 uA, 8.1 kOhm, 510 MHz/V at N = 15.5
+TYPICAL_GAIN = 35e-6 * 510e6 * 8.1e3 / 15.5
+
 
 class Measured:
     """Everything the bench measured at one corner, with the CPU seconds of each run."""
@@ -155,6 +158,3 @@ def figures(params, measured, log):
         "cpu_minutes": sum(measured.cpu_s.values()) / 60,
     }
 
-
-# the plan's first-cut loop: 35 uA, 8.1 kOhm, 510 MHz/V at N = 15.5
-TYPICAL_GAIN = 35e-6 * 510e6 * 8.1e3 / 15.5

@@ -203,3 +203,17 @@ def test_calibrate_clears_locked():
     good_windows(detector, [0] * 4)
     detector.calibrate()
     assert not detector.locked and not detector.lost_lock
+
+
+def test_search_at_another_level():
+    levels = []
+
+    def count(code, level):
+        levels.append(level)
+        return 150 if code < 2 else 130
+
+    result = rules.search_band(count, margin=-0.09, level="v_mid")
+    assert result.band == 2 and not result.cal_fail
+    assert set(levels[:3]) == {"v_mid"}
+    with pytest.raises(rules.RuleError):
+        rules.too_fast_above(-0.6)
