@@ -45,3 +45,18 @@ behavioural: venv
 
 clean:
 	rm -rf build
+
+# model bench at the typical corner, and the band search study from fresh model runs at every corner
+.PHONY: model search-study
+model: venv
+	signoff sim signoff/lockhalfstep.toml model --corner tt
+
+search-study: venv
+	@for corner in tt ss ff; do \
+	    signoff sim signoff/lockhalfstep.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	done
+	$(VPY) studies/search/margins.py studies/search/margins.md $$(git rev-parse --short HEAD) \
+	    build/signoff/model_tt/spec/model/tt build/signoff/model_ss/spec/model/ss build/signoff/model_ff/spec/model/ff \
+	    $(addprefix ring:,$(wildcard studies/crossings/curves/ring_curves.*.txt))
+	$(VPY) studies/search/loop_crossings.py studies/search/loop_crossings.md \
+	    build/signoff/model_ss/spec/model/ss build/signoff/model_ff/spec/model/ff studies/crossings/curves

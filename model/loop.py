@@ -371,6 +371,22 @@ def step_response(params, step_s, cycles):
     return times[:cycles], errors[:cycles]
 
 
+def model_error_pct(model_errors, measured_errors, step_s):
+    """Largest difference of two phase-error responses, edge by edge, as a share of the step in %.
+
+    Both sequences hold one error a reference cycle from the first compared edge after
+    the step; the shorter one sets how many edges are compared.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    count = min(model_errors.size, measured_errors.size)
+    if count < 2 or step_s == 0:
+        raise ModelError("two responses of two edges or more and a step are needed")
+    if not (np.all(np.isfinite(model_errors[:count])) and np.all(np.isfinite(measured_errors[:count]))):
+        raise ModelError("a phase error is not finite")
+    return 100 * float(np.max(np.abs(model_errors[:count] - measured_errors[:count]))) / abs(step_s)
+
+
 def settling_s(times, errors, limit_s):
     """Time of the first error after which every error stays under limit_s, or None."""
     errors = np.abs(np.asarray(errors))

@@ -191,3 +191,14 @@ def test_margin_shortfalls():
     ]
     assert loop.margin_shortfalls(rows) == 2
     assert loop.margin_shortfalls(rows[:2]) == 0
+
+
+def test_model_error_pct():
+    model = np.array([2.0, 1.5, 1.0, 0.5]) * 1e-9
+    measured = np.array([2.0, 1.3, 1.1, 0.5, 0.2]) * 1e-9
+    assert loop.model_error_pct(model, measured, 2e-9) == pytest.approx(10.0)
+    assert loop.model_error_pct(measured, model, -2e-9) == pytest.approx(10.0)
+    with pytest.raises(loop.ModelError):
+        loop.model_error_pct(model[:1], measured, 2e-9)
+    with pytest.raises(loop.ModelError):
+        loop.model_error_pct(np.array([np.nan, 1e-9]), measured, 2e-9)
