@@ -208,21 +208,35 @@ def wake_deck(corner, code, vctrl, ratio, periods=6):
     return "\n".join(lines), run_s
 
 
-def alternation(edges):
-    """Period alternation of divider edges: least-squares fit of a + b k + c (-1)^k to the periods.
+def alternation(divider_edges, ring_edges):
+    """Period alternation of divider edges at a half-integer ratio, from each edge's delay within its ring cycle.
 
-    Returns (2c, its standard error), the difference between the two kinds of period.
+    At N = M + 0.5 the edges are launched alternately from the 0 and 180 degree taps.
+    Each edge's delay is taken from the ring edge of its own cycle (plus half that cycle
+    for the second kind), so a ring that is still settling after its start does not
+    leak into the result. Returns the difference between the two kinds of divider
+    period (twice the skew between the two kinds of delay) and its standard error.
     """
-    periods = np.diff(np.asarray(edges, dtype=float))
-    if periods.size < 6:
-        raise BenchError(f"{periods.size} divider periods, six or more are needed")
-    k = np.arange(periods.size)
-    basis = np.column_stack([np.ones_like(k, dtype=float), k, (-1.0) ** k])
-    fit, residual, _, _ = np.linalg.lstsq(basis, periods, rcond=None)
-    spread = periods - basis @ fit
-    dof = max(periods.size - 3, 1)
-    sigma = np.sqrt(np.sum(spread ** 2) / dof) / np.sqrt(periods.size)
-    return 2 * float(fit[2]), 2 * float(sigma)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    index = np.searchsorted(ring_edges, divider_edges, side="right") - 1
+    inside = (index >= 0) & (index < ring_edges.size - 1)
+    divider_edges, index = divider_edges[inside], index[inside]
+    if divider_edges.size < 6:
+        raise BenchError(f"{divider_edges.size} divider edges inside the ring's run, six or more are needed")
+    cycle = ring_edges[index + 1] - ring_edges[index]
+    delay = divider_edges - ring_edges[index]
+    delay[1::2] -= 0.5 * cycle[1::2]
+    means, errors = [], []
+    for kind in (slice(0, None, 2), slice(1, None, 2)):
+        values, periods = delay[kind], cycle[kind]
+        # keep each kind on one side of a ring edge
+        values = values - periods * np.round((values - values[0]) / periods)
+        means.append(np.mean(values))
+        errors.append(np.std(values, ddof=1) / np.sqrt(values.size))
+    period = np.mean(cycle)
+    skew = (means[1] - means[0] + 0.5 * period) % period - 0.5 * period
+    return 2 * float(skew), 2 * float(np.hypot(*errors))
 
 
 def read_wake(folder, vdd, run_s, periods=6):
@@ -239,7 +253,7 @@ def read_wake(folder, vdd, run_s, periods=6):
         raise BenchError("wake run: no reference edge after run")
     first = after[0]
     nearest = following[np.argmin(np.abs(following - first))]
-    shift, error = alternation(after[1:])
+    shift, error = alternation(after[1:], ring)
     return {
         "restart_s": float(ring[0] - WAKE_S),
         "start_error_s": float(first - nearest),

@@ -14,21 +14,39 @@ def filter_text():
         return handle.read()
 
 
+def ring_and_divider(skew_s, edges=9, wander=True):
+    """Ring edges whose period wanders by 0.2 % over the run, and divider edges at N = 15.5
+    launched alternately from the rising and falling half of the ring cycle."""
+    period = np.full(2000, 1.29e-9)
+    if wander:
+        period *= 1 + 0.002 * np.sin(np.arange(2000) / 300)
+    ring = 5e-9 + np.concatenate(([0.0], np.cumsum(period)))
+    divider = []
+    for k in range(edges):
+        cycle = 31 * k // 2
+        late = 0.5 if k % 2 else 0.0
+        start = ring[cycle]
+        divider.append(start + late * (ring[cycle + 1] - start) + 0.3e-9 + (skew_s if k % 2 else 0.0))
+    return np.array(divider), ring
+
+
 def test_alternation_known_answer():
-    k = np.arange(9)
-    periods = 20e-9 + 1e-15 * k + 0.5e-12 * (-1.0) ** k
-    edges = np.concatenate(([0.0], np.cumsum(periods)))
-    shift, sigma = blocks.alternation(edges)
-    assert shift == pytest.approx(1e-12, rel=1e-6)
-    assert sigma < 1e-15
-    # the other phase of the alternation gives the other sign
-    shift, _ = blocks.alternation(edges[1:])
-    assert shift == pytest.approx(-1e-12, rel=1e-6)
+    divider, ring = ring_and_divider(0.5e-12)
+    shift, sigma = blocks.alternation(divider, ring)
+    assert shift == pytest.approx(1e-12, abs=0.05e-12)
+    assert sigma < 0.3e-12
+    # starting on the other kind of edge gives the other sign
+    shift, _ = blocks.alternation(divider[1:], ring)
+    assert shift == pytest.approx(-1e-12, abs=0.05e-12)
+    # the wander alone gives nothing
+    shift, _ = blocks.alternation(*ring_and_divider(0.0))
+    assert abs(shift) < 0.05e-12
 
 
-def test_alternation_needs_six_periods():
+def test_alternation_needs_six_edges():
+    divider, ring = ring_and_divider(0.0, edges=5)
     with pytest.raises(BenchError):
-        blocks.alternation(np.arange(6) * 20e-9)
+        blocks.alternation(divider, ring)
 
 
 def test_filter_passives_by_their_nodes():
