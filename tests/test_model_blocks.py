@@ -177,3 +177,12 @@ def test_read_wake(tmp_path):
                 ring[time < run_s + 60e-9])
     with pytest.raises(BenchError):
         blocks.read_wake(tmp_path, 1.8, run_s)
+
+
+def test_search_for_fails_on_a_missed_ratio():
+    v = np.array([0.30, 0.4133, 0.5267, 0.64]) * 1.8
+    curves = {code: np.column_stack([v, (500e6 + 300e6 * (v - v[0])) / 1.2 ** code]) for code in range(8)}
+    with pytest.raises(BenchError):
+        bench.search_for(curves, 1.8, 15.5)
+    row, rows = bench.search_for(curves, 1.8, 13.0)
+    assert row["band"] == 0 and not row["missed"] and len(rows) == 16
