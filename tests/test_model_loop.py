@@ -1,3 +1,4 @@
+import control
 import numpy as np
 import pytest
 
@@ -202,3 +203,15 @@ def test_model_error_pct():
         loop.model_error_pct(model[:1], measured, 2e-9)
     with pytest.raises(loop.ModelError):
         loop.model_error_pct(np.array([np.nan, 1e-9]), measured, 2e-9)
+
+
+def test_sampled_loop_follows_the_continuous_one():
+    # at a twentieth of the reference the two agree within a few % of the step
+    params = plan(on_time_s=0.0)
+    times, errors = loop.step_response(params, 2e-9, 100)
+    error_response = control.feedback(1, loop.open_loop(params))
+    _, expected = control.step_response(error_response, times - times[0])
+    assert np.max(np.abs(errors - 2e-9 * expected)) < 0.1 * 2e-9
+    doubled = plan(on_time_s=0.0, i_up_a=70e-6, i_down_a=70e-6)
+    _, faster = loop.step_response(doubled, 2e-9, 100)
+    assert np.max(np.abs(faster - 2e-9 * expected)) > 0.2 * 2e-9
