@@ -84,6 +84,9 @@ def main():
         name = Path(folder).name
         if folder.startswith("ring:"):
             name = Path(folder).stem.replace("ring_curves.", "")
+        at = re.fullmatch(r"(\w+?)_temp_(-?[0-9.]+)_vdd_([0-9.]+)", name)
+        if at:
+            name = f"{at.group(1)} {float(at.group(2)):g} C {at.group(3)} V"
         corners[name] = corner_curves(folder)
     names = list(corners)
 
