@@ -62,9 +62,9 @@ class SearchResult:
 def search_band(count, margin=MARGIN, level="v_lo"):
     """Three-step binary search for the fastest band that is not too fast at v_lo.
 
-    count(code, level) returns the divider cycles counted over SEARCH_CYCLES
-    reference cycles with the band at code and vctrl preset to level ("v_lo"
-    or "v_hi"). A fourth count settles the ends: code 7 at v_lo when the search
+    count(code, preset) returns the divider cycles counted over SEARCH_CYCLES
+    reference cycles with the band at code and vctrl preset to "v_lo", "v_mid"
+    or "v_hi". A fourth count settles the ends: code 7 at v_lo when the search
     ends on 7, code 0 at v_hi when it ends on 0. Both end counts are judged
     without the margin, so a target that band 7 or band 0 can still reach is
     kept with whatever room the range gives there. The search itself runs at
@@ -73,9 +73,9 @@ def search_band(count, margin=MARGIN, level="v_lo"):
     """
     taken = []
 
-    def measure(code, level):
-        value = _count(count(code, level))
-        taken.append((code, level, value))
+    def measure(code, preset):
+        value = _count(count(code, preset))
+        taken.append((code, preset, value))
         return value
 
     low, high = 0, CODES - 1
