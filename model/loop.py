@@ -425,7 +425,7 @@ def acquisition_s(params, vctrl_v, limit_s=100e-12, stop_s=20e-6):
 
 # band search over the 16 ratios
 
-def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ, level="v_lo"):
+def searched_bands(curves, vdd, margin=rules.MARGIN, reference_hz=REFERENCE_HZ, level=rules.SEARCH_LEVEL):
     """Search rule on one corner's curves for N = 8 to 15.5: band, lock voltage and margin a code.
 
     curves[code] is an array of (vctrl, hz) rows in the settled frame. A code is missed

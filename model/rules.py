@@ -5,10 +5,16 @@ from dataclasses import dataclass, field
 CODES = 8                    # band codes 0..7, code 0 the fastest
 SEARCH_CYCLES = 128          # reference cycles a search count lasts
 SEARCH_SETTLE_S = 0.5e-6     # settling after each band change, before counting
-MARGIN = 0.18                # a count above SEARCH_CYCLES / (1 + MARGIN) is too fast
 V_LO = 0.30                  # preset levels, share of vdd
 V_MID = 0.47
 V_HI = 0.64
+
+# A band is too fast when its count at v_mid is above SEARCH_CYCLES / (1 + MARGIN),
+# that is above 141. Searching at mid-window keeps the band nearest the target
+# there, which leaves 0.08 vdd to both window edges at every corner and crossing
+# measured; a margin at v_lo could not do that at tt, ss and ff at once.
+SEARCH_LEVEL = "v_mid"
+MARGIN = -0.095
 
 LOCK_CYCLES = 256            # reference cycles in a lock-detect window
 LOCK_WINDOWS = 4             # good windows in a row before locked
@@ -24,7 +30,7 @@ class RuleError(ValueError):
 # band search
 
 def too_fast_above(margin=MARGIN):
-    """Largest count that is not too fast (108 for a margin of 0.18)."""
+    """Largest count that is not too fast (141 at the default, 108 for a margin of 0.18)."""
     if not -0.5 < margin < 1:
         raise RuleError(f"margin {margin} is outside -0.5 to 1")
     return int(SEARCH_CYCLES / (1 + margin) + 1e-9)
@@ -59,17 +65,16 @@ class SearchResult:
     counts: list = field(default_factory=list)   # (code, level, count) in the order taken
 
 
-def search_band(count, margin=MARGIN, level="v_lo"):
-    """Three-step binary search for the fastest band that is not too fast at v_lo.
+def search_band(count, margin=MARGIN, level=SEARCH_LEVEL):
+    """Three-step binary search for the fastest band that is not too fast at level.
 
     count(code, preset) returns the divider cycles counted over SEARCH_CYCLES
     reference cycles with the band at code and vctrl preset to "v_lo", "v_mid"
     or "v_hi". A fourth count settles the ends: code 7 at v_lo when the search
     ends on 7, code 0 at v_hi when it ends on 0. Both end counts are judged
     without the margin, so a target that band 7 or band 0 can still reach is
-    kept with whatever room the range gives there. The search itself runs at
-    v_lo; level="v_mid" with a negative margin is the alternative studied for
-    the crossings, where the band nearest the target at mid-window is kept.
+    kept with whatever room the range gives there. level="v_lo" with a
+    positive margin is the earlier rule, kept for the search study.
     """
     taken = []
 

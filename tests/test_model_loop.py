@@ -157,7 +157,7 @@ def test_searched_bands_hold_every_code():
 
 def test_searched_bands_miss_a_band_too_short_to_reach():
     # with little overlap the band that is not too fast at v_lo tops out under N = 13
-    rows = loop.searched_bands(band_curves(spread=1.4, step=1.25), VDD, margin=0.15)
+    rows = loop.searched_bands(band_curves(spread=1.4, step=1.25), VDD, margin=0.15, level="v_lo")
     missed = [row["ratio"] for row in rows if row["missed"]]
     assert missed == [13.0]
 

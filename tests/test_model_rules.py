@@ -11,11 +11,12 @@ def counter(table):
 
 
 def ring_counts(target_code, at_low=None, at_high=None):
-    """Bands faster than target_code are too fast at v_lo, the rest are not."""
+    """Bands faster than target_code are too fast at v_mid, the rest are not."""
     table = {}
     for code in range(rules.CODES):
-        table[(code, "v_lo")] = 120 if code < target_code else 100
-        table[(code, "v_hi")] = 150
+        table[(code, "v_mid")] = 150 if code < target_code else 130
+        table[(code, "v_lo")] = 100
+        table[(code, "v_hi")] = 160
     if at_low is not None:
         table.update(at_low)
     if at_high is not None:
@@ -26,9 +27,11 @@ def ring_counts(target_code, at_low=None, at_high=None):
 def test_threshold():
     assert rules.too_fast_above(0.15) == 111
     assert rules.too_fast(112, 0.15) and not rules.too_fast(111, 0.15)
-    assert rules.too_fast_above() == 108
-    assert not rules.too_fast(108)
-    assert rules.too_fast(109)
+    assert rules.too_fast_above(0.18) == 108
+    assert rules.too_fast_above() == 141
+    assert not rules.too_fast(141)
+    assert rules.too_fast(142)
+    assert rules.SEARCH_LEVEL == "v_mid"
     assert rules.too_fast_above(0.28) == 100
     assert rules.too_fast_above(0.0) == 128
 
@@ -50,7 +53,7 @@ def test_search_finds_every_code():
 def test_search_order():
     result = rules.search_band(ring_counts(5))
     assert [(code, level) for code, level, _ in result.counts] == [
-        (3, "v_lo"), (5, "v_lo"), (4, "v_lo")]
+        (3, "v_mid"), (5, "v_mid"), (4, "v_mid")]
 
 
 def test_fourth_count_at_slowest_band():
@@ -62,7 +65,7 @@ def test_fourth_count_at_slowest_band():
     below = rules.search_band(ring_counts(7, at_low={(7, "v_lo"): 129}))
     assert below.cal_fail and below.reason == "below" and below.band == 7
 
-    # too fast by the margin but still reachable: band 7 is kept
+    # fast at v_mid but still reachable below it: band 7 is kept
     kept = rules.search_band(ring_counts(7, at_low={(7, "v_lo"): 128}))
     assert kept.band == 7 and not kept.cal_fail
 

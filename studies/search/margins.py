@@ -98,21 +98,23 @@ def main():
              "curve is moved to the settled frame with the drift measured in the same run. A ring",
              "bench table is taken as it is: its nodes carry first-stage loads only and it has no",
              "drift run. Margins are in shares of vdd, and a missed code reads -1.", "",
-             "## Least margin over the 16 codes against the search margin m", "",
              "A code is short when its margin is under 0.08 vdd, or under the most that any band",
              "gives it where that is less (the ends of the range).", "",
+             "## Search at v_mid against its threshold", "",
+             "The search keeps the fastest band whose count at v_mid is at most 128 / (1 + m), so",
+             "the band nearest the target at mid-window. This is the rule in model/rules.py.", "",
              "| m | too fast from count | " + " | ".join(f"{name} least | {name} short" for name in names) + " |",
              "|---|---|" + "---|---|" * len(names)]
-    lines += sweep_lines(sweep(corners), names)
-    lines += ["", "## The same with the search at v_mid", "",
-              "Here a negative m keeps the fastest band whose count at v_mid is at most 128 / (1 + m),",
-              "so the band nearest the target at mid-window. This is not the rule in model/rules.py.", "",
+    lines += sweep_lines(sweep(corners, MID_MARGINS, "v_mid"), names)
+    lines += ["", "## Search at v_lo against its margin", "",
+              "The earlier rule: the fastest band not too fast at v_lo, too fast above 128 / (1 + m).", "",
               "| m | too fast from count | " + " | ".join(f"{name} least | {name} short" for name in names) + " |",
               "|---|---|" + "---|---|" * len(names)]
-    lines += sweep_lines(sweep(corners, MID_MARGINS, "v_mid"), names)
+    lines += sweep_lines(sweep(corners), names)
 
     chosen = rules.MARGIN
-    lines += ["", f"## Every code at m = {chosen} (too fast from a count of {rules.too_fast_above(chosen) + 1})", "",
+    lines += ["", f"## Every code under the rule (search at {rules.SEARCH_LEVEL}, too fast from a count of "
+              f"{rules.too_fast_above(chosen) + 1})", "",
               "| N | " + " | ".join(f"{name} band | {name} lock (V) | {name} margin | {name} allowed"
                                    for name in names) + " |",
               "|---|" + "---|---|---|---|" * len(names)]
