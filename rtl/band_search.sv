@@ -1,16 +1,16 @@
 // Band search: a three-step binary search for the fastest band that is not too fast with
-// vctrl preset to v_lo, then a fourth count at whichever end the search landed on. Each count
-// sums divider cycles over COUNT_CYCLES reference cycles after SETTLE_CYCLES of settling.
-// The end counts are judged without the margin: code 7 still faster than the target at v_lo
-// means the target is below every band, code 0 still slower at v_hi means it is above, and
-// either reports fail.
+// vctrl preset to v_mid, then a fourth count at whichever end the search landed on. Each count
+// sums divider cycles over COUNT_CYCLES reference cycles after SETTLE_CYCLES of settling, and
+// level gives the preset each count wants. The end counts are taken at the window edges and
+// judged against the target alone: code 7 still faster at v_lo means the target is below
+// every band, code 0 still slower at v_hi means it is above, and either reports fail.
 module band_search #(
     parameter int COUNT_WIDTH = 13,
     parameter int TICK_WIDTH = 5,
     parameter int SETTLE_CYCLES = 25,
     parameter int LATENCY = 3,
     parameter int COUNT_CYCLES = 128,
-    parameter int TOO_FAST_COUNT = 109,
+    parameter int TOO_FAST_COUNT = 142,
     parameter int END_SLOW_COUNT = 128,
     parameter int END_FAST_COUNT = 129
 ) (
@@ -23,7 +23,7 @@ module band_search #(
     output logic                   counting,
     output logic                   done,
     output logic                   fail,
-    output logic                   level_high,
+    output logic [1:0]             level,
     output logic [2:0]             band,
     output logic [COUNT_WIDTH-1:0] count,
     output logic                   count_done
@@ -34,6 +34,11 @@ module band_search #(
         SETTLE,
         COUNT
     } phase_t;
+
+    // preset codes, as the sequencer drives them
+    localparam logic [1:0] LEVEL_LO = 2'b01;
+    localparam logic [1:0] LEVEL_MID = 2'b10;
+    localparam logic [1:0] LEVEL_HI = 2'b11;
 
     phase_t phase;
     logic [7:0] cycle;
@@ -68,7 +73,7 @@ module band_search #(
             low <= 3'd0;
             high <= 3'd7;
             band <= 3'd3;
-            level_high <= 1'b0;
+            level <= LEVEL_MID;
             count <= '0;
             count_done <= 1'b0;
             done <= 1'b0;
@@ -86,7 +91,7 @@ module band_search #(
                 low <= 3'd0;
                 high <= 3'd7;
                 band <= 3'd3;
-                level_high <= 1'b0;
+                level <= LEVEL_MID;
                 fail <= 1'b0;
             end else begin
                 case (phase)
@@ -117,7 +122,7 @@ module band_search #(
                             if (step == 2'd3) begin
                                 phase <= IDLE;
                                 done <= 1'b1;
-                                if (level_high)
+                                if (level == LEVEL_HI)
                                     fail <= total < COUNT_WIDTH'(END_SLOW_COUNT);
                                 else
                                     fail <= total >= COUNT_WIDTH'(END_FAST_COUNT);
@@ -126,12 +131,13 @@ module band_search #(
                                 phase <= SETTLE;
                                 step <= 2'd3;
                                 band <= 3'd7;
+                                level <= LEVEL_LO;
                             end else if (step == 2'd2 && next_low == 3'd0) begin
                                 // ended on 0: count it at v_hi
                                 phase <= SETTLE;
                                 step <= 2'd3;
                                 band <= 3'd0;
-                                level_high <= 1'b1;
+                                level <= LEVEL_HI;
                             end else if (step == 2'd2) begin
                                 phase <= IDLE;
                                 done <= 1'b1;

@@ -41,7 +41,8 @@ module lhs_ctrl (
     logic [TICK_WIDTH-1:0] ticks;
 
     logic search_start, search_abort, search_busy, search_counting, search_done, search_fail;
-    logic search_level_high, search_count_done;
+    logic search_count_done;
+    logic [1:0] search_level;
     logic [2:0] search_band;
     logic [COUNT_WIDTH-1:0] search_count;
 
@@ -119,7 +120,7 @@ module lhs_ctrl (
         .counting(search_counting),
         .done(search_done),
         .fail(search_fail),
-        .level_high(search_level_high),
+        .level(search_level),
         .band(search_band),
         .count(search_count),
         .count_done(search_count_done)
@@ -139,7 +140,7 @@ module lhs_ctrl (
         .search_counting(search_counting),
         .search_done(search_done),
         .search_fail(search_fail),
-        .search_level_high(search_level_high),
+        .search_level(search_level),
         .search_band(search_band),
         .search_start(search_start),
         .search_abort(search_abort),

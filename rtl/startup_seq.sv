@@ -1,9 +1,9 @@
 // Start-up and calibration sequencer. After enable it waits for the bias (the ring's filtered
-// bias follows it while the ring is stopped), then loads the ratio with the divider held,
-// runs the band search at v_lo, presets vctrl to v_mid and closes the loop. A new ratio, a
-// manual band, a recalibrate write or, with autorecal, a lost lock starts the calibration
-// again, and a request made in standby waits for wake. Standby during calibration parks the
-// loop, and wake then calibrates from the start.
+// bias follows it while the ring is stopped), loads the ratio with the divider held, runs the
+// band search with vctrl preset to v_mid and closes the loop from there. A new ratio, a manual
+// band, a recalibrate write or, with autorecal, a lost lock starts the calibration again, and
+// a request made in standby waits for wake. Standby during calibration parks the loop, and
+// wake then calibrates from the start.
 module startup_seq #(
     parameter int BIAS_CYCLES = 320,
     parameter int PRESET_CYCLES = 25
@@ -23,7 +23,7 @@ module startup_seq #(
     input  logic       search_counting,
     input  logic       search_done,
     input  logic       search_fail,
-    input  logic       search_level_high,
+    input  logic [1:0] search_level,
     input  logic [2:0] search_band,
     output logic       search_start,
     output logic       search_abort,
@@ -63,9 +63,7 @@ module startup_seq #(
     } seq_t;
 
     localparam logic [1:0] PRESET_NONE = 2'b00;
-    localparam logic [1:0] PRESET_LO = 2'b01;
     localparam logic [1:0] PRESET_MID = 2'b10;
-    localparam logic [1:0] PRESET_HI = 2'b11;
 
     // STATUS.state
     localparam logic [3:0] STATE_OFF = 4'd0;
@@ -235,18 +233,18 @@ module startup_seq #(
                 bias_en = 1'b0;
             end
             BIAS_WAIT: begin
-                preset = PRESET_LO;
+                preset = PRESET_MID;
                 state = STATE_BIAS_WAIT;
             end
             LOAD: begin
                 ring_en = 1'b1;
-                preset = PRESET_LO;
+                preset = PRESET_MID;
                 state = STATE_LOAD;
             end
             SEARCH: begin
                 ring_en = 1'b1;
                 div_run = 1'b1;
-                preset = search_level_high ? PRESET_HI : PRESET_LO;
+                preset = search_level;
                 band = search_band;
                 state = search_counting ? STATE_COUNT : STATE_SETTLE;
             end

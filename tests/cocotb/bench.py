@@ -30,7 +30,9 @@ STATE_PARKED = 11
 # that ends on edge m holds the edges up to edge m-2.
 COUNT_LAG = 2
 
-LEVEL_NAMES = {False: "v_lo", True: "v_hi"}
+# preset code of the search's level output, and each level's share of vdd
+LEVEL_NAMES = {1: "v_lo", 2: "v_mid", 3: "v_hi"}
+LEVEL_SHARES = {"v_lo": rules.V_LO, "v_mid": rules.V_MID, "v_hi": rules.V_HI}
 
 # A divider edge this close to a reference edge lands in the first synchroniser stage's setup
 # and hold window, and that stage may settle to the old or the new value of each bit that
@@ -76,6 +78,7 @@ class Bench:
         self.search_counts = []
         self.count_starts = []
         self.counting_band = None
+        self.count_preset = None
         self.was_counting = 0
         self.was_calibrating = 0
         self.closed_cycles = []
@@ -145,9 +148,10 @@ class Bench:
                 self.compare_lost_at = None
             counting = value(search.counting)
             if counting:
-                self.counting_band = (value(search.band), bool(value(search.level_high)))
+                self.counting_band = (value(search.band), value(search.level))
                 if not self.was_counting:
                     self.count_starts.append(self.cycle)
+                    self.count_preset = controls.preset
                     self.gate_at_count.append(self.model.gate)
             self.was_counting = counting
             if value(search.count_done):
@@ -223,12 +227,16 @@ class Bench:
         return self.divider_edges_between(first, last), slack
 
     def search_count_done(self, count):
-        band, level_high = self.counting_band
+        band, level_code = self.counting_band
         expected, slack = self.counted_edges(rules.SEARCH_CYCLES)
         self.check(expected is not None and abs(count - expected) <= slack,
                    f"search count {count} at band {band}, divider edges {expected} (+-{slack})")
-        level = LEVEL_NAMES[level_high]
-        vctrl = self.model.window_volts(rules.V_HI if level_high else rules.V_LO)
+        level = LEVEL_NAMES.get(level_code)
+        if not self.check(level is not None, f"search count at band {band} with preset code {level_code}"):
+            return
+        self.check(self.count_preset == level_code,
+                   f"search count at {level} began with preset code {self.count_preset} driven")
+        vctrl = self.model.window_volts(LEVEL_SHARES[level])
         n = ratio(self.controls.n_code)
         settled = rules.search_count(self.model.settled_hz(band, vctrl) / n)
         self.check(count in (settled, settled + 1),

@@ -4,7 +4,7 @@ import cocotb
 
 from bench import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, CTRL_AUTORECAL, CTRL_BAND_MANUAL, CTRL_ENABLE,
                    CTRL_RECALIBRATE, CTRL_STANDBY, STATE_CAL_FAIL, STATE_CLOSED, STATE_LOAD, STATE_PARKED,
-                   STATE_STANDBY, Bench)
+                   STATE_STANDBY, LEVEL_SHARES, Bench)
 from loop_model import BIAS_SETTLED_S, PERIOD_PS, REFERENCE_HZ, ratio
 from model import rules
 
@@ -35,7 +35,7 @@ def rules_band(bench, n_code):
     n = ratio(n_code)
 
     def count(code, level):
-        share = rules.V_HI if level == "v_hi" else rules.V_LO
+        share = LEVEL_SHARES[level]
         return rules.search_count(bench.model.settled_hz(code, bench.model.window_volts(share)) / n)
 
     return rules.search_band(count)
@@ -47,7 +47,7 @@ def rules_outcomes(bench, n_code):
     n = ratio(n_code)
 
     def whole(code, level):
-        share = rules.V_HI if level == "v_hi" else rules.V_LO
+        share = LEVEL_SHARES[level]
         return rules.search_count(bench.model.settled_hz(code, bench.model.window_volts(share)) / n)
 
     outcomes = set()
