@@ -109,6 +109,33 @@ async def registers(dut):
     bench.finish()
 
 
+# the first search count on either side of the too-fast threshold
+
+@cocotb.test()
+@cocotb.parametrize(count=[rules.too_fast_above(), rules.too_fast_above() + 1])
+async def too_fast_threshold(dut, count):
+    n_code = 15
+    bench = Bench(dut, "tt")
+    band = 3
+    # A few hundredths of a cycle above the whole count, so a window at any phase but the
+    # rarest reads exactly count.
+    cycles = count + 0.02
+    middle = bench.model.settled_hz(band, bench.model.window_volts(rules.V_MID))
+    bench.model.scale = cycles * REFERENCE_HZ * ratio(n_code) / rules.SEARCH_CYCLES / middle
+    await bench.start()
+    await bench.write(ADDR_DIV, n_code)
+    await bench.until_calibrated()
+    search = bench.searches[-1] if bench.searches else None
+    if bench.check(search is not None and len(search["counts"]) >= 2, "no band search"):
+        first, second = search["counts"][:2]
+        bench.check(first == (band, "v_mid", count), f"first count {first}, expected {(band, 'v_mid', count)}")
+        fast = count > rules.too_fast_above()
+        bench.check(second[0] == (5 if fast else 1),
+                    f"count {count} at band {band} went on to band {second[0]}")
+    dut._log.info(f"count {count} at band {band}: search {search and search['counts']}")
+    bench.finish()
+
+
 # targets that no band reaches
 
 def scale_for_above(bench, n_code):
