@@ -182,7 +182,7 @@ def read_drift(folder, vdd):
 
 # wake: ring restart, the divider's first edge and its period alternation
 
-def wake_deck(corner, code, vctrl, ratio, periods=6):
+def wake_deck(corner, code, vctrl, ratio, periods=5):
     """Ring, buffers and divider from a stop, vctrl held; run is released two reference cycles after en."""
     vdd = corner.vdd
     step = 1 / (ratio * REFERENCE_HZ * DIVIDER_STEPS)
@@ -239,7 +239,7 @@ def alternation(divider_edges, ring_edges):
     return 2 * float(skew), 2 * float(np.hypot(*errors))
 
 
-def read_wake(folder, vdd, run_s, periods=6):
+def read_wake(folder, vdd, run_s, periods=5):
     waves = loopbench.read_waves(folder / "wake.txt", ["div", "ph0"])
     time = waves["time"]
     ring = measure.crossings(time, waves["ph0"], vdd / 2, "rise")
