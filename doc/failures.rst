@@ -250,3 +250,32 @@ Trying one fault through the sign-off reran everything
    bench at every corner before it applies a patch, so it is no quick way to try one fault.
    The run was stopped after 10.5 minutes. A fault is tried by hand on a copy made with
    ``git archive`` and ``patch -p1``.
+
+
+Loop model
+----------
+
+Model bench could not import its libraries
+   ``signoff sim`` starts the bench with the ``python3`` it finds on PATH, which had no
+   python-control, so the first run stopped on an import error. The bench is run with the
+   project's ``.venv/bin`` first on PATH, as ``make`` arranges for CI.
+
+Two runs of one bench shared a folder
+   A second ``signoff sim`` of the model bench, started while the first ran, stopped because the
+   first was using its output folder. Runs made side by side now get their own ``--out``.
+
+Slow bands at ss had too few edges
+   Band 7 at v_lo runs near 214 MHz at ss, and the 8 ns measurement window held a single edge,
+   so the band deck failed. A window with fewer than three edges now reaches back to 4 ns after
+   the control step.
+
+Looser simulator tolerances moved the ring
+   Raising trtol and reltol to save CPU on the ring decks moved the ring's frequency by 1 to 2 %,
+   and Kvco and drift with it, while 16 or 30 steps a cycle cost the same because the steps
+   are set by the truncation error. The default tolerances stay, and the long drift and wake
+   runs load the ring with the buffers' first stages only, except on the divider's taps.
+
+Margin on the end count refused reachable targets
+   With the search margin also applied to the fourth count (code 7 at v_lo), a target that band
+   7 still reaches (N = 8 at ff) gave cal_fail once the margin passed about 0.2. Both end counts
+   are now judged without the margin.
