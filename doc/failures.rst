@@ -245,6 +245,12 @@ Lost-lock threshold off by one went unseen
    cases then in the bench, because no case made a window off by exactly two counts. The case
    slip_two_counts (windows of exactly -2 and +2) was added, and the slip is now caught.
 
+Too-fast threshold one count low nearly unseen
+   After the search moved to v_mid, a threshold of 141 in place of 142 failed only one of 73
+   cases, because no search count landed exactly on the threshold. The case
+   too_fast_threshold puts the first count at exactly 141 and 142 and checks which way the
+   search goes next.
+
 Trying one fault through the sign-off reran everything
    ``signoff run signoff/lockhalfstep.toml --only faults`` first reruns the clean rows of every
    bench at every corner before it applies a patch, so it is no quick way to try one fault.
