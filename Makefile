@@ -43,5 +43,11 @@ sizing: venv
 behavioural: venv
 	signoff sim signoff/lockhalfstep.toml behavioural --corner tt
 
+# each block's shortest bench at the four crossings, outside CI, then the table
+.PHONY: crossings
+crossings: venv
+	$(VPY) studies/crossings/run.py
+	$(VPY) studies/crossings/table.py
+
 clean:
 	rm -rf build

@@ -47,9 +47,12 @@ def run_one(bench, crossing, tag, source, lock):
     with lock:
         print(f"start {bench} at {crossing}", flush=True)
 
+    # post scripts call python3, which should be this interpreter's
+    environment = dict(os.environ, PATH=os.path.dirname(sys.executable) + os.pathsep + os.environ["PATH"])
+
     # wait4 gives this run's own CPU, ngspice and the post script included
     with open(f"{folder}.log", "w") as log:
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     record["exit"] = process.returncode
