@@ -71,7 +71,8 @@ def main():
     lines += [f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner['res']} |"
               for corner in corners]
     lines += ["", "A figure marked (missed) misses the locked row of that name. Figures without a limit are printed "
-              "by the bench for information.", ""]
+              "by the bench for information, and those named m_ are the deck's own measures as its log last printed "
+              "them.", ""]
 
     os.makedirs(CURVES, exist_ok=True)
     every_run = []
