@@ -10,6 +10,7 @@ from lockhalfstep.measure import MeasurementError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+RING_BENCHES = ("ring", "phases", "divider")
 RECORD_KEYS = ("bench", "crossing", "command", "commit", "ring_revision", "changed", "source", "cpu_minutes", "exit")
 
 
@@ -117,7 +118,7 @@ def collect(folders):
             run["figures"] = run_figures(folder, bench, crossing)
         else:
             run["rows"], run["figures"] = {}, {}
-        key = (bench, record["ring_revision"] if bench in ("ring", "phases") else "", record["source"])
+        key = (bench, record["ring_revision"] if bench in RING_BENCHES else "", record["source"])
         if crossing in groups.setdefault(key, {}):
             raise MeasurementError(f"two runs of {bench} at {crossing} with the same revision: {folder}")
         groups[key][crossing] = run

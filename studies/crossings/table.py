@@ -30,7 +30,7 @@ for the ring and the divider.
 
 
 def revision_text(bench, revision, source):
-    if bench not in ("ring", "phases"):
+    if bench not in study.RING_BENCHES:
         return ""
     text = f" (circuits/ring.spice at {revision.replace('+changed', '')}"
     return text + (f", replaced by {source})" if source else ")")

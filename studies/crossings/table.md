@@ -77,6 +77,20 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | kvco_mhz_per_v | | 573.7 | 652.9 | 585.6 | 697.3 |
 | power_775_mw | | 1.208 | 1.011 | 1.195 | 1.172 |
 
+## divider (circuits/ring.spice at a24ce7b)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| divider_ratios (ratio_errors, periods) | at most 0 | 0 | 0 | 0 | 0 |
+| m_ring_span | | 3.346e-08 | 2.278e-08 | 2.703e-08 | 2.564e-08 |
+| setup_slack_ps | | 336 | 216.7 | 211.4 | 290.5 |
+| hold_slack_ps | | 156 | 120 | 155.2 | 116.5 |
+| edge_skew_ps | | 3.212 | 8.499 | 1.324 | 1.046 |
+| delay_ps | | 239 | 166.8 | 237.6 | 125.4 |
+| start_min_periods | | 9.859 | 9.833 | 9.861 | 9.715 |
+| start_max_periods | | 11.04 | 11.16 | 10.73 | 9.884 |
+| power_uw | | 248 | 286.7 | 267 | 310.4 |
+
 ## Runs
 
 | Bench | Crossing | Command | Commit | Ring revision | CPU minutes | Exit |
@@ -97,5 +111,9 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 3696c36f4267 | a24ce7b | 1.63 | 0 |
 | ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 3696c36f4267 | a24ce7b | 1.68 | 0 |
 | ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 3696c36f4267 | a24ce7b | 1.73 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 3696c36f4267 | a24ce7b | 16.09 | 0 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | a24ce7b | 14.43 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | a24ce7b | 16.01 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | a24ce7b | 17.60 | 0 |
 
-The runs took 8.8 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 72.9 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
