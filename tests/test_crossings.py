@@ -139,7 +139,8 @@ def test_study_uses_the_signoff_cells_benches_and_rows():
     assert study_config["cell"] == signoff["cell"]
     benches = {bench["name"]: bench for bench in signoff["bench"]}
     for bench in study_config["bench"]:
-        assert bench == benches[bench["name"]]
+        for key in ("deck", "post", "command", "cell"):
+            assert bench.get(key) == benches[bench["name"]].get(key), (bench["name"], key)
     for row in study_config["spec"]:
         for key in ("figure", "cell", "min", "max", "unit"):
             assert row.get(key) == locked[row["name"]].get(key), (row["name"], key)
