@@ -59,6 +59,18 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | m_iddp | | -0.002131 | -0.002145 | -0.002225 | -0.002188 |
 | f_mhz | | 773.5 | 774.7 | 776.8 | 774.3 |
 
+## phases (circuits/ring.spice at a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| phase_spacing (spacing_error_pct, %) | at most 2 | 0.03209 | 0.1041 | 0.08744 | 0.1031 |
+| m_a1 | | 1.332e-08 | 1.317e-08 | 1.416e-08 | 1.459e-08 |
+| m_a2 | | 1.929e-08 | 1.692e-08 | 1.827e-08 | 1.942e-08 |
+| m_b1 | | 1.338e-08 | 1.386e-08 | 1.384e-08 | 1.394e-08 |
+| m_b2 | | 1.738e-08 | 1.674e-08 | 1.702e-08 | 1.722e-08 |
+| m_iddp | | -0.002129 | -0.002145 | -0.002226 | -0.00219 |
+| f_mhz | | 773 | 774.4 | 776.8 | 774.7 |
+
 ## ring (circuits/ring.spice at a24ce7b)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
@@ -76,6 +88,24 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | vctrl_775_v | | 1.025 | 0.5653 | 0.6806 | 0.8851 |
 | kvco_mhz_per_v | | 573.7 | 652.9 | 585.6 | 697.3 |
 | power_775_mw | | 1.208 | 1.011 | 1.195 | 1.172 |
+
+## ring (circuits/ring.spice at a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| range_low (fmin_mhz, MHz) | at most 400 | 163.8 | 359.6 | 333.9 | 200.5 |
+| range_high (fmax_mhz, MHz) | at least 775 | 809.7 | 1103 | 992.4 | 994 |
+| band_overlap (overlap_pct, %) | at least 10 | 72.15 | 70.39 | 70.43 | 70.82 |
+| ring_start (start_ns, ns) | at most 20 | 9.171 | 3.806 | 4.392 | 6.78 |
+| m_ta | | 1.856e-07 | 1.841e-07 | 1.858e-07 | 1.864e-07 |
+| m_tb | | 1.922e-07 | 1.878e-07 | 1.898e-07 | 1.918e-07 |
+| m_idd | | -0.0007432 | -0.0009802 | -0.0009862 | -0.0008153 |
+| m_vring | | 1.358 | 1.186 | 1.332 | 1.243 |
+| span_ratio_min | | 1.848 | 1.498 | 1.481 | 1.833 |
+| band_775 | | 0 | 0 | 0 | 0 |
+| vctrl_775_v | | 1.034 | 0.5772 | 0.6927 | 0.8964 |
+| kvco_mhz_per_v | | 578.5 | 651.3 | 587.2 | 696.2 |
+| power_775_mw | | 1.209 | 1.013 | 1.197 | 1.173 |
 
 ## divider (circuits/ring.spice at a24ce7b)
 
@@ -107,13 +137,21 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 4ff2a0943c9c | a24ce7b | 0.17 | 0 |
 | phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 4ff2a0943c9c | a24ce7b | 0.16 | 0 |
 | phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high` | 4ff2a0943c9c | a24ce7b | 0.23 | 0 |
+| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.17 | 0 |
+| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.16 | 0 |
+| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.16 | 0 |
+| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.21 | 0 |
 | ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold` | 3696c36f4267 | a24ce7b | 1.56 | 0 |
 | ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 3696c36f4267 | a24ce7b | 1.63 | 0 |
 | ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 3696c36f4267 | a24ce7b | 1.68 | 0 |
 | ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 3696c36f4267 | a24ce7b | 1.73 | 0 |
+| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.56 | 0 |
+| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.58 | 0 |
+| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.88 | 0 |
+| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.90 | 0 |
 | divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 3696c36f4267 | a24ce7b | 16.09 | 0 |
 | divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | a24ce7b | 14.43 | 0 |
 | divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | a24ce7b | 16.01 | 0 |
 | divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | a24ce7b | 17.60 | 0 |
 
-The runs took 72.9 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 80.5 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
