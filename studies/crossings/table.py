@@ -8,6 +8,7 @@ import tomllib
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
 from lockhalfstep import crossings as study  # noqa: E402
+from lockhalfstep import ring  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
 
 CONFIG = "studies/crossings/crossings.toml"
@@ -41,10 +42,9 @@ def copy_curves(run):
     source = os.path.join(run["folder"], "spec", "ring", run["crossing"], "ring_curves.txt")
     tag = os.path.basename(run["folder"]).split(".", 2)[2:]
     target = os.path.join(CURVES, f"ring_curves.{run['crossing']}" + "".join(f".{word}" for word in tag) + ".txt")
+    ring.read_curves(source)
     with open(source) as handle:
         body = handle.read()
-    if not body.strip():
-        raise MeasurementError(f"{source} is empty")
     where = f"circuits/ring.spice at {run['ring_revision'].replace('+changed', '')}"
     if run["source"]:
         where += f", replaced by {run['source']}"
