@@ -44,9 +44,10 @@ behavioural: venv
 	signoff sim signoff/lockhalfstep.toml behavioural --corner tt
 
 # each block's shortest bench at the four crossings, outside CI, then the table
+# (CROSSINGS_ARGS="--bench ring" reruns some benches and keeps the other runs)
 .PHONY: crossings
 crossings: venv
-	$(VPY) studies/crossings/run.py
+	$(VPY) studies/crossings/run.py $(CROSSINGS_ARGS)
 	$(VPY) studies/crossings/table.py
 
 clean:
