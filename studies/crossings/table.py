@@ -30,11 +30,11 @@ for the ring and the divider.
 """
 
 
-def revision_text(bench, revision, source):
-    if bench not in study.RING_BENCHES:
-        return ""
-    text = f" (circuits/ring.spice at {revision.replace('+changed', '')}"
-    return text + (f", replaced by {source})" if source else ")")
+def revision_text(revision, source):
+    """Which circuits a run used: the committed ring, or files from another branch that stood in."""
+    if source:
+        return f"{source}, not committed on this branch"
+    return f"circuits/ring.spice at {revision.replace('+changed', '')}"
 
 
 def copy_curves(run):
@@ -45,9 +45,7 @@ def copy_curves(run):
     ring.read_curves(source)
     with open(source) as handle:
         body = handle.read()
-    where = f"circuits/ring.spice at {run['ring_revision'].replace('+changed', '')}"
-    if run["source"]:
-        where += f", replaced by {run['source']}"
+    where = revision_text(run["ring_revision"], run["source"])
     header = (f"# Band curves of the ring bench at {run['crossing']} ({where}), copied by "
               f"studies/crossings/table.py from `{run['command']}` at commit {run['commit']}\n")
     with open(target, "w") as handle:
@@ -79,7 +77,10 @@ def main():
     for key in sorted(groups, key=lambda key: (ORDER.index(key[0]), key[2], key[1])):
         bench, revision, source = key
         runs = groups[key]
-        lines += [f"## {bench}{revision_text(bench, revision, source)}", ""]
+        heading = f"## {bench}"
+        if bench in study.RING_BENCHES or source:
+            heading += f" ({revision_text(revision, source)})"
+        lines += [heading, ""]
         lines += study.bench_table(bench, runs, crossings, rows)
         lines.append("")
         every_run += [runs[crossing] for crossing in crossings if crossing in runs]
@@ -88,11 +89,11 @@ def main():
                 if crossing in runs and runs[crossing]["exit"] in (0, 1):
                     copy_curves(runs[crossing])
 
-    lines += ["## Runs", "", "| Bench | Crossing | Command | Commit | Ring revision | CPU minutes | Exit |",
+    lines += ["## Runs", "", "| Bench | Crossing | Command | Commit | Circuits | CPU minutes | Exit |",
               "|---|---|---|---|---|---|---|"]
     total = 0.0
     for run in every_run:
-        revision = run["ring_revision"].replace("+changed", "") + (f", replaced by {run['source']}" if run["source"] else "")
+        revision = revision_text(run["ring_revision"], run["source"])
         if run["changed"] and not run["source"]:
             revision += ", uncommitted: " + " ".join(line.split()[-1] for line in run["changed"])
         lines.append(f"| {run['bench']} | {run['crossing']} | `{run['command']}` | {run['commit']} | {revision} | "

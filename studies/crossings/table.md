@@ -59,7 +59,7 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | m_iddp | | -0.002131 | -0.002145 | -0.002225 | -0.002188 |
 | f_mhz | | 773.5 | 774.7 | 776.8 | 774.3 |
 
-## phases (circuits/ring.spice at a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa)
+## phases (circuits/ring.spice of work-ring at c59afaa, not committed on this branch)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | kvco_mhz_per_v | | 573.7 | 652.9 | 585.6 | 697.3 |
 | power_775_mw | | 1.208 | 1.011 | 1.195 | 1.172 |
 
-## ring (circuits/ring.spice at a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa)
+## ring (circuits/ring.spice of work-ring at c59afaa, not committed on this branch)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -123,35 +123,35 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 
 ## Runs
 
-| Bench | Crossing | Command | Commit | Ring revision | CPU minutes | Exit |
+| Bench | Crossing | Command | Commit | Circuits | CPU minutes | Exit |
 |---|---|---|---|---|---|---|
-| bias | ss_cold | `signoff sim studies/crossings/crossings.toml bias --corner ss_cold -j 1 --samples 0 --out build/crossings/bias.ss_cold` | 576532b41d65 | a24ce7b | 0.02 | 0 |
-| bias | ff_hot | `signoff sim studies/crossings/crossings.toml bias --corner ff_hot -j 1 --samples 0 --out build/crossings/bias.ff_hot` | 576532b41d65 | a24ce7b | 0.02 | 0 |
-| bias | ss_passives_low | `signoff sim studies/crossings/crossings.toml bias --corner ss_passives_low -j 1 --samples 0 --out build/crossings/bias.ss_passives_low` | 576532b41d65 | a24ce7b | 0.02 | 0 |
-| bias | ff_passives_high | `signoff sim studies/crossings/crossings.toml bias --corner ff_passives_high -j 1 --samples 0 --out build/crossings/bias.ff_passives_high` | 576532b41d65 | a24ce7b | 0.02 | 0 |
-| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 576532b41d65 | a24ce7b | 0.28 | 0 |
-| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 576532b41d65 | a24ce7b | 0.27 | 0 |
-| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 576532b41d65 | a24ce7b | 0.28 | 0 |
-| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 576532b41d65 | a24ce7b | 0.29 | 0 |
-| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold` | 576532b41d65 | a24ce7b | 0.15 | 0 |
-| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 576532b41d65 | a24ce7b | 0.15 | 0 |
-| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 576532b41d65 | a24ce7b | 0.14 | 0 |
-| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high` | 576532b41d65 | a24ce7b | 0.19 | 0 |
-| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.17 | 0 |
-| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.16 | 0 |
-| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.16 | 0 |
-| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 0.21 | 0 |
-| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold` | 576532b41d65 | a24ce7b | 1.40 | 0 |
-| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 576532b41d65 | a24ce7b | 1.44 | 0 |
-| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 576532b41d65 | a24ce7b | 1.52 | 0 |
-| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 576532b41d65 | a24ce7b | 1.59 | 0 |
-| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.56 | 0 |
-| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.58 | 0 |
-| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.88 | 0 |
-| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | a24ce7b, replaced by circuits/ring.spice of work-ring at c59afaa | 1.90 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 3696c36f4267 | a24ce7b | 16.09 | 0 |
-| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | a24ce7b | 14.43 | 0 |
-| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | a24ce7b | 16.01 | 0 |
-| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | a24ce7b | 17.60 | 0 |
+| bias | ss_cold | `signoff sim studies/crossings/crossings.toml bias --corner ss_cold -j 1 --samples 0 --out build/crossings/bias.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
+| bias | ff_hot | `signoff sim studies/crossings/crossings.toml bias --corner ff_hot -j 1 --samples 0 --out build/crossings/bias.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
+| bias | ss_passives_low | `signoff sim studies/crossings/crossings.toml bias --corner ss_passives_low -j 1 --samples 0 --out build/crossings/bias.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
+| bias | ff_passives_high | `signoff sim studies/crossings/crossings.toml bias --corner ff_passives_high -j 1 --samples 0 --out build/crossings/bias.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
+| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.28 | 0 |
+| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.27 | 0 |
+| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.28 | 0 |
+| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.29 | 0 |
+| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
+| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
+| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.14 | 0 |
+| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.19 | 0 |
+| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.17 | 0 |
+| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.16 | 0 |
+| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.16 | 0 |
+| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.21 | 0 |
+| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.40 | 0 |
+| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.44 | 0 |
+| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.52 | 0 |
+| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.59 | 0 |
+| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.56 | 0 |
+| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.58 | 0 |
+| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.88 | 0 |
+| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.90 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 3696c36f4267 | circuits/ring.spice at a24ce7b | 16.09 | 0 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | circuits/ring.spice at a24ce7b | 14.43 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 16.01 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 17.60 | 0 |
 
 The runs took 79.5 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
