@@ -37,6 +37,17 @@ def revision_text(revision, source):
     return f"circuits/ring.spice at {revision.replace('+changed', '')}"
 
 
+def missed_rows(run):
+    """signoff's own words for each row that a run did not meet, from the log beside its folder."""
+    path = run["folder"].rstrip("/") + ".log"
+    with open(path) as handle:
+        lines = [" ".join(line.split()) for line in handle if line.startswith("row ")]
+    if not lines:
+        raise MeasurementError(f"{path} reports no row")
+    words = [line for line in lines if ", met " not in line]
+    return [text if len(text) < 400 else text[:400] + " ..." for text in words]
+
+
 def copy_curves(run):
     """The ring bench's band curves of one run, under a first line that says where they came from."""
     source = os.path.join(run["folder"], "spec", "ring", run["crossing"], "ring_curves.txt")
@@ -83,6 +94,9 @@ def main():
         lines += [heading, ""]
         lines += study.bench_table(bench, runs, crossings, rows)
         lines.append("")
+        for crossing in crossings:
+            if crossing in runs and runs[crossing]["exit"] != 0:
+                lines += [f"At {crossing}: {text.replace('|', '/')}" for text in missed_rows(runs[crossing])] + [""]
         every_run += [runs[crossing] for crossing in crossings if crossing in runs]
         if bench == "ring":
             for crossing in crossings:

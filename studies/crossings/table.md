@@ -121,6 +121,25 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | start_max_periods | | 11.04 | 11.16 | 10.73 | 9.884 |
 | power_uw | | 248 | 286.7 | 267 | 310.4 |
 
+## divider (divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| divider_ratios (ratio_errors, periods) | at most 0 | no value (missed) | 0 | 0 | 0 |
+| m_first | | 1.429e-08 | 8.448e-09 | 9.621e-09 | 8.578e-09 |
+| m_ring_span | | none | 2.279e-08 | 2.704e-08 | 2.565e-08 |
+| m_ring_hz | | none | 1.316e+09 | 1.11e+09 | 1.169e+09 |
+| ring_fast_mhz | | none | 1317 | 1109 | 1169 |
+| setup_slack_ps | | none | 129.2 | 112.8 | 268.9 |
+| hold_slack_ps | | none | 104.2 | 136.9 | 103 |
+| alternation_ps | | none | -0.03263 | -0.03926 | -0.1039 |
+| delay_ps | | none | 212.8 | 280.4 | 163.4 |
+| start_min_periods | | none | 7.622 | 7.67 | 7.209 |
+| start_max_periods | | none | 8.92 | 8.778 | 7.725 |
+| power_uw | | none | 328.2 | 297.6 | 353.4 |
+
+At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_c5ddded/spec/divider/ss_cold/run.log
+
 ## Runs
 
 | Bench | Crossing | Command | Commit | Circuits | CPU minutes | Exit |
@@ -153,5 +172,9 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | circuits/ring.spice at a24ce7b | 14.43 | 0 |
 | divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 16.01 | 0 |
 | divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 17.60 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.10 | 1 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.87 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.71 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 3.14 | 0 |
 
-The runs took 79.5 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 90.3 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
