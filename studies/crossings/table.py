@@ -27,6 +27,9 @@ locked rows of these benches as information, so a missed row here gates nothing 
 figure is from the schematic, since no block is drawn yet. The pump and phases benches ran their
 typical sample only. The ss_cold and ff_hot points are also held in CI by the `*_crossings` rows
 for the ring and the divider.
+
+A section whose heading names another branch holds runs made with that branch's files copied into
+the worktree and not committed here, to see how work in progress fares at the crossings.
 """
 
 
