@@ -143,6 +143,42 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 
 At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_c5ddded/spec/divider/ss_cold/run.log
 
+## divider (divider circuits, bench and post script of work-divider at d508a73, not committed on this branch)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| divider_ratios (ratio_errors, periods) | at most 0 | no value (missed) | 0 | 0 | 0 |
+| m_first | | 1.362e-08 | 8.049e-09 | 9.598e-09 | 9.416e-09 |
+| m_ring_span | | none | 2.279e-08 | 2.704e-08 | 2.565e-08 |
+| m_ring_hz | | none | 1.316e+09 | 1.11e+09 | 1.169e+09 |
+| ring_fast_mhz | | none | 1317 | 1109 | 1169 |
+| setup_slack_ps | | none | 191.2 | 171.9 | 277.3 |
+| hold_slack_ps | | none | 128.1 | 167.7 | 118.8 |
+| alternation_ps | | none | -0.01815 | -0.01372 | -0.06981 |
+| delay_ps | | none | 195.1 | 255.8 | 149.8 |
+| start_min_periods | | none | 7.616 | 7.661 | 7.593 |
+| start_max_periods | | none | 8.896 | 8.759 | 8.705 |
+| power_uw | | none | 343.3 | 311.4 | 370.2 |
+
+At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_d508a73/spec/divider/ss_cold/run.log
+
+## divider (work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| divider_ratios (ratio_errors, periods) | at most 0 | 0 | not run | not run | not run |
+| m_ring_span | | 3.348e-08 | not run | not run | not run |
+| m_ring_hz | | 8.96e+08 | not run | not run | not run |
+| m_first | | 1.182e-08 | not run | not run | not run |
+| ring_fast_mhz | | 895.9 | not run | not run | not run |
+| setup_slack_ps | | 281.4 | not run | not run | not run |
+| hold_slack_ps | | 162.8 | not run | not run | not run |
+| alternation_ps | | -0.04754 | not run | not run | not run |
+| delay_ps | | 261.7 | not run | not run | not run |
+| start_min_periods | | 7.669 | not run | not run | not run |
+| start_max_periods | | 8.739 | not run | not run | not run |
+| power_uw | | 289 | not run | not run | not run |
+
 ## Runs
 
 | Bench | Crossing | Command | Commit | Circuits | CPU minutes | Exit |
@@ -179,5 +215,10 @@ At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_c
 | divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.87 | 0 |
 | divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.71 | 0 |
 | divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 3.14 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 2.25 | 1 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.03 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 2.92 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.15 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73_ring70` | 3351ffed4f43 | work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch | 3.09 | 0 |
 
-The runs took 90.3 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 104.8 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
