@@ -162,6 +162,22 @@ At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_c
 
 At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_d508a73/spec/divider/ss_cold/run.log
 
+## divider (divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch)
+
+| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| divider_ratios (ratio_errors, periods) | at most 0 | 0 | 0 | 0 | 0 |
+| m_ring_span | | 2.231e-08 | 1.52e-08 | 1.802e-08 | 1.71e-08 |
+| m_ring_hz | | 8.963e+08 | 1.316e+09 | 1.11e+09 | 1.169e+09 |
+| ring_fast_mhz | | 896.2 | 1317 | 1109 | 1170 |
+| setup_slack_ps | | 280.5 | 190.4 | 171.1 | 276.8 |
+| hold_slack_ps | | 163.8 | 128.7 | 168.2 | 119.6 |
+| alternation_ps | | -0.03387 | -0.002932 | -0.01129 | -0.008651 |
+| delay_ps | | 260.9 | 194.2 | 254.6 | 148.6 |
+| start_min_periods | | 7.668 | 7.424 | 7.66 | 7.593 |
+| start_max_periods | | 8.41 | 8.275 | 8.84 | 8.704 |
+| power_uw | | 257.3 | 308.7 | 278.5 | 328.1 |
+
 ## divider (work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
@@ -219,6 +235,10 @@ At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_c
 | divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.03 | 0 |
 | divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 2.92 | 0 |
 | divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.15 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.91 | 0 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 3.00 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.69 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.97 | 0 |
 | divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73_ring70` | 3351ffed4f43 | work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch | 3.09 | 0 |
 
-The runs took 104.8 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 116.3 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
