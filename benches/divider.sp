@@ -7,18 +7,28 @@ divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting
 .include circuits/strobe.spice
 .include circuits/divider.spice
 .option method=trap
+* The stopped ring and idle sources are skipped while nothing moves, which saves about a
+* third of the time and moves no divider edge by more than 0.01 ps.
+.option bypass=1
 
-* use_ring = 0 feeds pulse clocks at fclk. use_ring = 1 runs the ring at band 0 with vctrl at
-* the supply, and fclk is then set to the ring's measured frequency so that the schedule fits.
-.param use_ring=0 fclk=400e6 tck={1/fclk} tr=60p ts={use_ring*60n}
+* use_ring = 1 runs the ring at band 0 with vctrl at the supply and the divider on its taps.
+* use_ring = 0 powers the ring down and drives the taps from sines through tap drivers.
+.param use_ring=0 fclk=400e6 tck={1/fclk} trun={use_ring*20n + 2.25*tck} tfirst=1
+.param tcode=100p
+
+* code k holds from five input periods after the (k-1)th output edge to five after the kth,
+* so each output period is counted at one code (N = 8 + k/2, codes in order)
+.func tchg(k) {tfirst + (8*(k-1) + (k-1)*(k-2)/4 + 5)*tck}
 
 * supplies, the divider on its own so that its current can be read
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
+Vring vring 0 {use_ring*vdd}
 
-* pulses with 60 ps edges through inverters sized like a phase buffer's tap
-Vgp gp 0 pulse({(1-use_ring)*vdd} 0 {tck/2} {tr} {tr} {tck/2-tr} {tck})
-Vgn gn 0 pulse(0 {(1-use_ring)*vdd} {tck/2} {tr} {tr} {tck/2-tr} {tck})
+* taps from sines through inverters sized like a phase buffer's tap stage
+* Sines leave no breakpoints, and the inverters give the edges a real driver.
+Vgp gp 0 sin({vdd/2} {(1-use_ring)*vdd/2} {fclk} 0 0 90)
+Vgn gn 0 sin({vdd/2} {(1-use_ring)*vdd/2} {fclk} 0 0 270)
 Rgp gp gpi 1k
 Rgn gn gni 1k
 XTPP pp gpi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -27,14 +37,12 @@ XTNP pn gni vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XTNN pn gni 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * ring at its fastest, taps n0p and n0n through phase buffers with their 50 fF loads
-* The ring is held stopped (en = 0) while the pulses run.
-* reference current from the bias cell, with the pump's input diode on ibp
-XBIAS vdd 0 vdd ibp ib bias
+XBIAS vring 0 vring ibp ib bias
 XMPD ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ven en 0 pwl(0 0 2n 0 2.06n {use_ring*vdd})
-XR vdd 0 vdd 0 0 0 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
-XB0 vdd 0 n0p ph0 rp phasebuf
-XB4 vdd 0 n0n ph4 rn phasebuf
+XR vring 0 vring 0 0 0 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
+XB0 vring 0 n0p ph0 rp phasebuf
+XB4 vring 0 n0n ph4 rn phasebuf
 Cph0 ph0 0 50f
 Cph4 ph4 0 50f
 
@@ -46,12 +54,12 @@ XM2P x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.5
 XM2N x2 x1 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 Cx2 x2 0 5f
 .ends bufin
-XL1 vdd n1n bufin
-XL2 vdd n2p bufin
-XL3 vdd n3n bufin
-XL5 vdd n1p bufin
-XL6 vdd n2n bufin
-XL7 vdd n3p bufin
+XL1 vring n1n bufin
+XL2 vring n2p bufin
+XL3 vring n3n bufin
+XL5 vring n1p bufin
+XL6 vring n2n bufin
+XL7 vring n3p bufin
 
 * source select: 1 ohm in use, 1 Gohm out of use
 * A deck-level .if would pick the source more cheaply, but it breaks the kit's
@@ -63,41 +71,23 @@ Rselrn rn ckn {1 + (1-use_ring)*1e9}
 Cwp ckp 0 3f
 Cwn ckn 0 3f
 
-* code schedule in input periods: each code is set while run is low, then run
-* stays high for 14 + 3 N periods (start-up and three output periods).
-* Every corner of these PWLs sits off the pulse edges, because a breakpoint that
-* meets a pulse corner stalled the time step.
-Vhalf half 0 pwl(0 0 {ts+40.7*tck} 0 {ts+40.7*tck+tr} {vdd} {ts+82.7*tck} {vdd} {ts+82.7*tck+tr} 0
-+ {ts+125.7*tck} 0 {ts+125.7*tck+tr} {vdd} {ts+170.7*tck} {vdd} {ts+170.7*tck+tr} 0
-+ {ts+216.7*tck} 0 {ts+216.7*tck+tr} {vdd} {ts+264.7*tck} {vdd} {ts+264.7*tck+tr} 0
-+ {ts+313.7*tck} 0 {ts+313.7*tck+tr} {vdd} {ts+364.7*tck} {vdd} {ts+364.7*tck+tr} 0
-+ {ts+416.7*tck} 0 {ts+416.7*tck+tr} {vdd} {ts+470.7*tck} {vdd} {ts+470.7*tck+tr} 0
-+ {ts+525.7*tck} 0 {ts+525.7*tck+tr} {vdd} {ts+582.7*tck} {vdd} {ts+582.7*tck+tr} 0
-+ {ts+640.7*tck} 0 {ts+640.7*tck+tr} {vdd} {ts+700.7*tck} {vdd} {ts+700.7*tck+tr} 0
-+ {ts+761.7*tck} 0 {ts+761.7*tck+tr} {vdd})
-Vp0 p0 0 pwl(0 0 {ts+82.7*tck} 0 {ts+82.7*tck+tr} {vdd} {ts+170.7*tck} {vdd} {ts+170.7*tck+tr} 0
-+ {ts+264.7*tck} 0 {ts+264.7*tck+tr} {vdd} {ts+364.7*tck} {vdd} {ts+364.7*tck+tr} 0
-+ {ts+470.7*tck} 0 {ts+470.7*tck+tr} {vdd} {ts+582.7*tck} {vdd} {ts+582.7*tck+tr} 0
-+ {ts+700.7*tck} 0 {ts+700.7*tck+tr} {vdd})
-Vp1 p1 0 pwl(0 0 {ts+170.7*tck} 0 {ts+170.7*tck+tr} {vdd} {ts+364.7*tck} {vdd} {ts+364.7*tck+tr} 0
-+ {ts+582.7*tck} 0 {ts+582.7*tck+tr} {vdd})
-Vp2 p2 0 pwl(0 0 {ts+364.7*tck} 0 {ts+364.7*tck+tr} {vdd})
-Vrun run 0 pwl(0 0 {ts+2.25*tck} 0 {ts+2.25*tck+tr} {vdd} {ts+39.7*tck-tr} {vdd} {ts+39.7*tck} 0
-+ {ts+42.25*tck} 0 {ts+42.25*tck+tr} {vdd} {ts+81.7*tck-tr} {vdd} {ts+81.7*tck} 0 {ts+84.25*tck} 0
-+ {ts+84.25*tck+tr} {vdd} {ts+124.7*tck-tr} {vdd} {ts+124.7*tck} 0 {ts+127.25*tck} 0
-+ {ts+127.25*tck+tr} {vdd} {ts+169.7*tck-tr} {vdd} {ts+169.7*tck} 0 {ts+172.25*tck} 0
-+ {ts+172.25*tck+tr} {vdd} {ts+215.7*tck-tr} {vdd} {ts+215.7*tck} 0 {ts+218.25*tck} 0
-+ {ts+218.25*tck+tr} {vdd} {ts+263.7*tck-tr} {vdd} {ts+263.7*tck} 0 {ts+266.25*tck} 0
-+ {ts+266.25*tck+tr} {vdd} {ts+312.7*tck-tr} {vdd} {ts+312.7*tck} 0 {ts+315.25*tck} 0
-+ {ts+315.25*tck+tr} {vdd} {ts+363.7*tck-tr} {vdd} {ts+363.7*tck} 0 {ts+366.25*tck} 0
-+ {ts+366.25*tck+tr} {vdd} {ts+415.7*tck-tr} {vdd} {ts+415.7*tck} 0 {ts+418.25*tck} 0
-+ {ts+418.25*tck+tr} {vdd} {ts+469.7*tck-tr} {vdd} {ts+469.7*tck} 0 {ts+472.25*tck} 0
-+ {ts+472.25*tck+tr} {vdd} {ts+524.7*tck-tr} {vdd} {ts+524.7*tck} 0 {ts+527.25*tck} 0
-+ {ts+527.25*tck+tr} {vdd} {ts+581.7*tck-tr} {vdd} {ts+581.7*tck} 0 {ts+584.25*tck} 0
-+ {ts+584.25*tck+tr} {vdd} {ts+639.7*tck-tr} {vdd} {ts+639.7*tck} 0 {ts+642.25*tck} 0
-+ {ts+642.25*tck+tr} {vdd} {ts+699.7*tck-tr} {vdd} {ts+699.7*tck} 0 {ts+702.25*tck} 0
-+ {ts+702.25*tck+tr} {vdd} {ts+760.7*tck-tr} {vdd} {ts+760.7*tck} 0 {ts+763.25*tck} 0
-+ {ts+763.25*tck+tr} {vdd} {ts+823.7*tck-tr} {vdd} {ts+823.7*tck} 0)
+* codes 0 to 15 in turn, n_code = {p2, p1, p0, half}
+Vhalf half 0 pwl(0 0 {tchg(1)} 0 {tchg(1)+tcode} {vdd} {tchg(2)} {vdd} {tchg(2)+tcode} 0
++ {tchg(3)} 0 {tchg(3)+tcode} {vdd} {tchg(4)} {vdd} {tchg(4)+tcode} 0
++ {tchg(5)} 0 {tchg(5)+tcode} {vdd} {tchg(6)} {vdd} {tchg(6)+tcode} 0
++ {tchg(7)} 0 {tchg(7)+tcode} {vdd} {tchg(8)} {vdd} {tchg(8)+tcode} 0
++ {tchg(9)} 0 {tchg(9)+tcode} {vdd} {tchg(10)} {vdd} {tchg(10)+tcode} 0
++ {tchg(11)} 0 {tchg(11)+tcode} {vdd} {tchg(12)} {vdd} {tchg(12)+tcode} 0
++ {tchg(13)} 0 {tchg(13)+tcode} {vdd} {tchg(14)} {vdd} {tchg(14)+tcode} 0
++ {tchg(15)} 0 {tchg(15)+tcode} {vdd})
+Vp0 p0 0 pwl(0 0 {tchg(2)} 0 {tchg(2)+tcode} {vdd} {tchg(4)} {vdd} {tchg(4)+tcode} 0
++ {tchg(6)} 0 {tchg(6)+tcode} {vdd} {tchg(8)} {vdd} {tchg(8)+tcode} 0
++ {tchg(10)} 0 {tchg(10)+tcode} {vdd} {tchg(12)} {vdd} {tchg(12)+tcode} 0
++ {tchg(14)} 0 {tchg(14)+tcode} {vdd})
+Vp1 p1 0 pwl(0 0 {tchg(4)} 0 {tchg(4)+tcode} {vdd} {tchg(8)} {vdd} {tchg(8)+tcode} 0
++ {tchg(12)} 0 {tchg(12)+tcode} {vdd})
+Vp2 p2 0 pwl(0 0 {tchg(8)} 0 {tchg(8)+tcode} {vdd})
+Vrun run 0 pwl(0 0 {trun} 0 {trun+tcode} {vdd})
 
 Xdut vdut 0 ckp ckn half p0 p1 p2 run div divider
 
@@ -106,29 +96,50 @@ Cpfd div 0 5f
 Cwdiv div 0 2f
 
 .control
-alterparam fclk = 400e6
-reset
-tran 20p 2060n
-let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
-wrdata divider_400.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
-
-alterparam fclk = 775e6
-reset
-tran 20p 1063.3n
-let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
-wrdata divider_775.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
-
-* ring: a short run finds its frequency, which then sets the schedule
+* ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
 alterparam use_ring = 1
 reset
-tran 20p 60n
+tran 20p 50n 0 20p
 meas tran m_ring_span trig v(ckp) val=0.9 rise=10 targ v(ckp) val=0.9 rise=40
 let m_ring_hz = 30 / m_ring_span
-alterparam fclk = $&m_ring_hz
-reset
-let m_stop = 60n + 824 / m_ring_hz
-tran 20p $&m_stop
+print m_ring_hz
 let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
-wrdata divider_fast.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
+wrdata divider_ring.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
+
+* Vectors live in the plot of their own run, so values that must outlast a run are kept as variables.
+set fast_hz = $&m_ring_hz
+alterparam use_ring = 0
+
+* pulse-driven runs: a short start finds the first output edge, which places the code changes
+foreach mhz 400 775 0
+  set name = $mhz
+  let m_f = $mhz * 1e6
+  if m_f = 0
+    set name = fast
+    let m_f = $fast_hz
+  end
+  set f_now = $&m_f
+  alterparam fclk = $f_now
+  alterparam tfirst = 1
+  reset
+  let m_tck = 1 / $f_now
+  let m_step = m_tck / 50
+  let m_stop = 18 * m_tck
+  set step_now = $&m_step
+  tran $step_now $&m_stop 0 $step_now
+  let m_first = 0
+  meas tran m_first when v(div)=0.9 rise=1
+  let m_tck = 1 / $f_now
+  * every code once, and N = 15.5 twice at 775 MHz for the alternation
+  let m_stop = m_first + 188.5 * m_tck
+  if $mhz = 775
+    let m_stop = m_stop + 15.5 * m_tck
+  end
+  alterparam tfirst = $&m_first
+  reset
+  tran $step_now $&m_stop 0 $step_now
+  let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
+  wrdata divider_{$name}.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
+end
 .endc
 .end

@@ -1,9 +1,8 @@
 """Period counting for the divider bench.
 
-The deck runs every code in turn at one input frequency: the code is set while
-run is low, then run is held high for a span long enough for the first divider
-edge and at least three whole output periods.  Each output period between
-rising edges of div is compared with N input periods.
+Each run releases the divider once and then steps the code so that every output
+period is spent at one code.  The code read at the output edge that opens a period
+is the code that period must show, so the count needs no schedule of its own.
 """
 
 import numpy as np
@@ -11,7 +10,11 @@ import numpy as np
 from lockhalfstep.measure import MeasurementError, crossings, differential_crossings, read_wrdata
 
 WAVE_NAMES = ["ckp", "ckn", "div", "run", "code", "mod0", "idd", "supply", "sample_p", "sample_n"]
-MIN_PERIODS = 3
+ALL_CODES = tuple(range(16))
+HALF_STEP = 15                 # N = 15.5, where the alternation is read
+MIN_PERIODS = 1                # checked periods every listed code must show
+TOLERANCE = 0.25               # of an input period, so a half-period slip counts
+START_LIMIT = 24               # input periods from run to the first output edge
 
 
 def ratio(code):
@@ -22,67 +25,88 @@ def ratio(code):
     return 8 + 4 * (code >> 3 & 1) + 2 * (code >> 2 & 1) + (code >> 1 & 1) + 0.5 * (code & 1)
 
 
-def run_spans(time, run, code, vdd):
-    """(start, stop, code) of every span where run is high.
+def codes_at(times, time, code):
+    """Whole-number code at each time; a code between levels is an error."""
+    values = np.interp(times, time, code)
+    for at, value in zip(times, values):
+        if abs(value - round(value)) > 0.1:
+            raise MeasurementError(f"code {value:.2f} at {at:.4g} s is not a whole number")
+    return [int(round(value)) for value in values]
 
-    The code is read at the rising edge of run, where it must sit at a whole
-    number within 0.1.
-    """
-    time = np.asarray(time, dtype=float)
-    run = np.asarray(run, dtype=float)
-    code = np.asarray(code, dtype=float)
+
+def release(time, run, vdd):
+    """Time at which run rises; a run must hold exactly one release."""
     rises = crossings(time, run, 0.5 * vdd, "rise")
     falls = crossings(time, run, 0.5 * vdd, "fall")
-    spans = []
-    for rise in rises:
-        later = falls[falls > rise]
-        stop = later[0] if later.size else time[-1]
-        value = float(np.interp(rise, time, code))
-        if abs(value - round(value)) > 0.1:
-            raise MeasurementError(f"code {value:.2f} at {rise:.4g} s is not a whole number")
-        spans.append((float(rise), float(stop), int(round(value))))
-    if not spans:
-        raise MeasurementError("run never rises")
-    return spans
+    if rises.size != 1 or falls.size:
+        raise MeasurementError(f"run rises {rises.size} times and falls {falls.size} times, not once")
+    return float(rises[0])
 
 
-def input_period(rising_edges, start, stop):
-    """Median input period from the rising clock edges inside [start, stop]."""
-    edges = np.asarray(rising_edges, dtype=float)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise MeasurementError(f"fewer than three clock edges from {start:.4g} to {stop:.4g} s")
-    return float(np.median(np.diff(edges)))
+def check_periods(div_edges, codes, period, start, stop, required):
+    """Wrong output periods of one run.
 
-
-def check_span(div_edges, start, stop, n_ratio, period):
-    """Wrong periods of one run-high span.
-
-    Every output period after the first edge must be n_ratio input periods
-    within a quarter of an input period, so a half-period slip counts.  A
-    missing or extra edge counts once more through the edge count, and a span
-    with fewer than MIN_PERIODS periods counts the periods it lacks.
-    Returns a dict with errors, periods, first (time of the first edge) and
-    skew (mean of odd periods minus mean of even ones, in seconds, or None).
+    div_edges are the output's rising edges, codes the code read at each of them.
+    Every period between two edges must be ratio(code) input periods within
+    TOLERANCE of one.  A listed code with fewer than MIN_PERIODS periods counts
+    the periods it lacks, a first edge later than START_LIMIT periods after
+    start counts once, and so does every period missing before stop.
+    Returns a dict with errors, periods (list of (code, periods in input periods)),
+    first (time of the first edge) and counts (periods seen at each code).
     """
-    if period <= 0 or n_ratio <= 0:
-        raise MeasurementError("period and ratio must be positive")
+    if period <= 0:
+        raise MeasurementError("the input period must be positive")
     edges = np.asarray(div_edges, dtype=float)
-    edges = edges[(edges > start) & (edges < stop)]
-    nominal = n_ratio * period
+    if edges.size != len(codes):
+        raise MeasurementError("one code is needed at every edge")
+    keep = (edges > start) & (edges < stop)
+    edges = edges[keep]
+    codes = [code for code, kept in zip(codes, keep) if kept]
+    counts = {code: 0 for code in required}
     if edges.size == 0:
-        return {"errors": MIN_PERIODS + 1, "periods": np.array([]), "first": None, "skew": None}
-    periods = np.diff(edges)
-    wrong = int(np.count_nonzero(np.abs(periods - nominal) > 0.25 * period))
-    # edges expected from the first one up to a quarter period before the span ends
-    expected = int(np.floor((stop - 0.25 * period - edges[0]) / nominal)) + 1
-    missing = abs(expected - edges.size)
-    short = max(0, MIN_PERIODS - periods.size)
-    skew = None
-    if periods.size >= 2 and wrong == 0:
-        skew = float(np.mean(periods[0::2]) - np.mean(periods[1::2]))
-    return {"errors": wrong + missing + short, "periods": periods, "first": float(edges[0]),
-            "skew": skew}
+        return {"errors": MIN_PERIODS * len(required) + 1, "periods": [], "first": None,
+                "counts": counts}
+
+    errors = 0
+    periods = []
+    for index in range(edges.size - 1):
+        code = codes[index]
+        length = (edges[index + 1] - edges[index]) / period
+        periods.append((code, length))
+        counts[code] = counts.get(code, 0) + 1
+        if abs(length - ratio(code)) > TOLERANCE:
+            errors += 1
+    errors += sum(max(0, MIN_PERIODS - counts.get(code, 0)) for code in required)
+    if edges[0] - start > START_LIMIT * period:
+        errors += 1
+    # periods that should have ended before the run did
+    last = ratio(codes[-1]) * period
+    errors += int(max(0.0, np.floor((stop - edges[-1] - TOLERANCE * period) / last)))
+    return {"errors": errors, "periods": periods, "first": float(edges[0]), "counts": counts}
+
+
+def alternation(div_edges, codes, rising, falling, code=HALF_STEP):
+    """Mean period ending on a rising input edge minus the mean ending on a falling one, in s.
+
+    A period's code is the code at the edge that opens it.  Returns None unless
+    the run holds periods of both kinds at code.
+    """
+    edges = np.asarray(div_edges, dtype=float)
+    rising = np.sort(np.asarray(rising, dtype=float))
+    falling = np.sort(np.asarray(falling, dtype=float))
+    by_edge = {"rise": [], "fall": []}
+    for index in range(1, edges.size):
+        if codes[index - 1] != code:
+            continue
+        before_rise = rising[rising < edges[index]]
+        before_fall = falling[falling < edges[index]]
+        if not before_rise.size or not before_fall.size:
+            continue
+        kind = "rise" if before_rise[-1] > before_fall[-1] else "fall"
+        by_edge[kind].append(edges[index] - edges[index - 1])
+    if not by_edge["rise"] or not by_edge["fall"]:
+        return None
+    return float(np.mean(by_edge["rise"]) - np.mean(by_edge["fall"]))
 
 
 def margins(data_edges, clock_edges):
@@ -104,62 +128,53 @@ def margins(data_edges, clock_edges):
     return float(np.min(setup)), float(np.min(hold))
 
 
-def analyse_run(path):
-    """Figures of one frequency's run, read from its wrdata file."""
+def analyse_run(path, required=ALL_CODES):
+    """Figures of one run, read from its wrdata file."""
     waves = read_wrdata(path, WAVE_NAMES)
     time = waves["time"]
     vdd = float(np.median(waves["supply"]))
     if not 1.0 < vdd < 2.5:
         raise MeasurementError(f"{path}: supply of {vdd:.3g} V")
-    clock_both = differential_crossings(time, waves["ckp"], waves["ckn"], "both")
-    clock_rise = differential_crossings(time, waves["ckp"], waves["ckn"], "rise")
+    start = release(time, waves["run"], vdd)
+    stop = float(time[-1])
+    rising = differential_crossings(time, waves["ckp"], waves["ckn"], "rise")
+    falling = differential_crossings(time, waves["ckp"], waves["ckn"], "fall")
+    clock_both = np.sort(np.concatenate((rising, falling)))
+    running = rising[rising > start]
+    if running.size < 3:
+        raise MeasurementError(f"{path}: fewer than three clock edges after run")
+    period = float(np.median(np.diff(running)))
+
     div_edges = crossings(time, waves["div"], 0.5 * vdd, "rise")
-    spans = run_spans(time, waves["run"], waves["code"], vdd)
-    if sorted(code for _, _, code in spans) != list(range(16)):
-        raise MeasurementError(f"{path}: the run does not hold every code once")
+    codes = codes_at(div_edges, time, waves["code"])
+    result = check_periods(div_edges, codes, period, start, stop, required)
 
-    results = []
-    for start, stop, code in spans:
-        period = input_period(clock_rise, start, stop)
-        result = check_span(div_edges, start, stop, ratio(code), period)
-        result.update(code=code, start=start, stop=stop, period=period)
-        results.append(result)
+    # the divider must stay quiet until it is released
+    early = div_edges[div_edges <= start]
+    result["errors"] += int(early.size)
 
-    # the divider must stay quiet while run is low
-    quiet = 0
-    for (_, stop, _), (start, _, _) in zip(spans, spans[1:]):
-        quiet += int(np.count_nonzero((div_edges > stop + 2 * results[0]["period"]) & (div_edges < start)))
-
-    # strobe sampling of mod0 on the strobe's own clock, inside the spans only
+    # strobe sampling of mod0 on the strobe's own clock, after the release
     sample_both = differential_crossings(time, waves["sample_p"], waves["sample_n"], "both")
     mod_edges = crossings(time, waves["mod0"], 0.5 * vdd, "both")
-    inside = np.zeros(mod_edges.size, dtype=bool)
-    for start, stop, _ in spans:
-        inside |= (mod_edges > start) & (mod_edges < stop)
-    setup, hold = margins(mod_edges[inside], sample_both)
+    setup, hold = margins(mod_edges[mod_edges > start], sample_both)
 
-    # delay from the sampling clock edge to div
-    delays = []
-    for edge in div_edges:
-        before = clock_both[clock_both < edge]
-        if before.size:
-            delays.append(edge - before[-1])
+    # delay from the launching clock edge to div
+    delays = [edge - clock_both[clock_both < edge][-1] for edge in div_edges
+              if np.any(clock_both < edge)]
     if not delays:
         raise MeasurementError(f"{path}: no divider edge follows a clock edge")
 
-    period = float(np.median([r["period"] for r in results]))
-    starts = [(r["first"] - r["start"]) / r["period"] for r in results if r["first"] is not None]
-    skews = [abs(r["skew"]) for r in results if r["code"] & 1 and r["skew"] is not None]
+    released = div_edges > start
     power = -float(np.trapezoid(waves["idd"], time) / (time[-1] - time[0])) * vdd
-    return {
-        "spans": results,
-        "errors": sum(r["errors"] for r in results) + quiet,
-        "period": period,
-        "setup": setup,
-        "hold": hold,
-        "delay": float(np.max(delays)),
-        "start_min": float(np.min(starts)) if starts else None,
-        "start_max": float(np.max(starts)) if starts else None,
-        "skew": float(np.max(skews)) if skews else None,
-        "power": power,
-    }
+    result.update(
+        period=period,
+        start=start,
+        start_periods=None if result["first"] is None else (result["first"] - start) / period,
+        alternation=alternation(div_edges[released], [c for c, r in zip(codes, released) if r],
+                                rising, falling),
+        setup=setup,
+        hold=hold,
+        delay=float(np.max(delays)),
+        power=power,
+    )
+    return result

@@ -1,10 +1,16 @@
 import os
+import sys
 
 import numpy as np
 import pytest
 
 from lockhalfstep import divider
 from lockhalfstep.measure import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import divider_post  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 1e-9
@@ -22,53 +28,87 @@ def test_ratio_bit_weights():
         divider.ratio(16)
 
 
-def test_clean_span_has_no_error():
-    edges = 5e-9 + np.arange(5) * 11.5 * PERIOD
-    result = divider.check_span(edges, 0.0, edges[-1] + 5 * PERIOD, 11.5, PERIOD)
+def sequence(codes, first=10.0, lengths=None):
+    """Output edges, in input periods, for one period at each code."""
+    lengths = [divider.ratio(code) for code in codes] if lengths is None else lengths
+    edges = first + np.concatenate(([0.0], np.cumsum(lengths)))
+    return edges, list(codes) + [codes[-1]]
+
+
+def check(edges, codes, required=divider.ALL_CODES, stop=None):
+    stop = edges[-1] + 0.5 if stop is None else stop
+    return divider.check_periods(np.asarray(edges) * PERIOD, codes, PERIOD, 2 * PERIOD,
+                                 stop * PERIOD, required)
+
+
+def test_every_code_once_is_clean():
+    edges, codes = sequence(divider.ALL_CODES)
+    result = check(edges, codes)
     assert result["errors"] == 0
-    assert result["first"] == pytest.approx(5e-9)
-    assert len(result["periods"]) == 4
+    assert result["first"] == pytest.approx(10 * PERIOD)
+    assert [code for code, _ in result["periods"]] == list(divider.ALL_CODES)
 
 
-def test_double_ratio_is_caught():
-    edges = 5e-9 + np.arange(5) * 16 * PERIOD
-    result = divider.check_span(edges, 0.0, edges[-1] + 5 * PERIOD, 8, PERIOD)
-    assert result["errors"] >= 4
+def test_doubled_ratio_is_caught():
+    lengths = [divider.ratio(code) for code in divider.ALL_CODES]
+    lengths[3] *= 2
+    edges, codes = sequence(divider.ALL_CODES, lengths=lengths)
+    assert check(edges, codes)["errors"] == 1
 
 
 def test_half_period_slip_is_caught():
-    periods = [11.5, 11.0, 12.0, 11.5]
-    edges = 5e-9 + np.concatenate(([0.0], np.cumsum(periods))) * PERIOD
-    result = divider.check_span(edges, 0.0, edges[-1] + 5 * PERIOD, 11.5, PERIOD)
-    assert result["errors"] == 2
+    lengths = [divider.ratio(code) for code in divider.ALL_CODES]
+    lengths[15] -= 0.5
+    edges, codes = sequence(divider.ALL_CODES, lengths=lengths)
+    assert check(edges, codes)["errors"] == 1
 
 
-def test_missing_and_extra_edges_count():
-    edges = 5e-9 + np.arange(6) * 9 * PERIOD
-    stop = edges[-1] + 4 * PERIOD
-    missing = divider.check_span(np.delete(edges, 5), 0.0, stop, 9, PERIOD)
-    assert missing["errors"] == 1
-    extra = divider.check_span(np.sort(np.append(edges, edges[2] + 3 * PERIOD)), 0.0, stop, 9,
-                               PERIOD)
-    assert extra["errors"] == 3
+def test_missing_code_and_missing_tail_count():
+    codes = [code for code in divider.ALL_CODES if code != 7]
+    edges, at_edges = sequence(codes)
+    assert check(edges, at_edges)["errors"] == divider.MIN_PERIODS
+    edges, at_edges = sequence(divider.ALL_CODES)
+    # two more N = 15.5 periods fit before this stop
+    assert check(edges, at_edges, stop=edges[-1] + 31.5)["errors"] == 2
 
 
-def test_short_or_empty_span_fails():
-    edges = 5e-9 + np.arange(2) * 8 * PERIOD
-    short = divider.check_span(edges, 0.0, edges[-1] + 2 * PERIOD, 8, PERIOD)
-    assert short["errors"] == 2
-    empty = divider.check_span([], 0.0, 100e-9, 8, PERIOD)
-    assert empty["errors"] == divider.MIN_PERIODS + 1
+def test_late_or_absent_start_counts():
+    edges, codes = sequence(divider.ALL_CODES, first=2 + divider.START_LIMIT + 1)
+    assert check(edges, codes)["errors"] == 1
+    empty = divider.check_periods([], [], PERIOD, 0.0, 100 * PERIOD, (0,))
+    assert empty["errors"] > 0 and empty["first"] is None
 
 
-def test_skew_sign_follows_the_order():
-    skew = 20e-12
+def test_code_between_levels_fails():
+    time = np.linspace(0.0, 10e-9, 101)
+    code = np.where(time < 5e-9, 3.0, 3.5)
+    assert divider.codes_at([1e-9], time, code) == [3]
+    with pytest.raises(MeasurementError):
+        divider.codes_at([8e-9], time, code)
+
+
+def test_release_must_be_single():
+    time = np.linspace(0.0, 100e-9, 1001)
+    assert divider.release(time, np.where(time > 10e-9, VDD, 0.0), VDD) == pytest.approx(
+        10e-9, abs=0.2e-9)
+    with pytest.raises(MeasurementError):
+        divider.release(time, np.zeros_like(time), VDD)
+    with pytest.raises(MeasurementError):
+        divider.release(time, np.where((time > 10e-9) & (time < 40e-9), VDD, 0.0), VDD)
+
+
+def test_alternation_sign_follows_the_edges():
+    rising = np.arange(0, 100) * PERIOD
+    falling = rising + 0.5 * PERIOD
+    skew = 3e-12
     for sign in (1, -1):
-        periods = 15.5 * PERIOD + sign * skew * np.array([1, -1, 1, -1])
-        edges = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
-        result = divider.check_span(edges, 0.0, edges[-1] + 5 * PERIOD, 15.5, PERIOD)
-        assert result["errors"] == 0
-        assert result["skew"] == pytest.approx(2 * sign * skew, rel=1e-6)
+        # 15.5 periods from a rising edge end on a falling one, and back
+        edges = [2 * PERIOD, 17.5 * PERIOD + sign * skew, 33 * PERIOD, 48.5 * PERIOD + sign * skew]
+        edges = np.asarray(edges) + 50e-12
+        value = divider.alternation(edges, [15] * 4, rising, falling)
+        # periods ending on a falling edge are longer by skew, ending on a rising one shorter
+        assert value == pytest.approx(-2 * sign * skew, abs=1e-15)
+    assert divider.alternation(edges, [14] * 4, rising, falling) is None
 
 
 def test_margins_pick_the_worst_in_either_order():
@@ -83,44 +123,25 @@ def test_margins_pick_the_worst_in_either_order():
         divider.margins([], clock)
 
 
-def test_run_spans_reads_code_at_the_rise():
-    time = np.linspace(0.0, 100e-9, 1001)
-    run = np.where(((time > 10e-9) & (time < 40e-9)) | (time > 60e-9), VDD, 0.0)
-    code = np.where(time < 50e-9, 3.0, 12.0)
-    spans = divider.run_spans(time, run, code, VDD)
-    assert [s[2] for s in spans] == [3, 12]
-    assert spans[0][0] == pytest.approx(10e-9, abs=0.2e-9)
-    with pytest.raises(MeasurementError):
-        divider.run_spans(time, run, code + 0.4, VDD)
-
-
-def synthetic_run(path, slip_code=None):
-    """A wrdata file of ideal waveforms: every code with its own run span."""
-    step = PERIOD / 40
-    spans, start = [], 0.0
-    for code in range(16):
-        length = (13 + np.ceil(3.5 * divider.ratio(code))) * PERIOD
-        spans.append((start + 3.25 * PERIOD, start + length, code))
-        start += length
-    time = np.arange(0.0, start, step)
-    ckp = np.where((time / PERIOD) % 1.0 >= 0.5, VDD, 0.0)
-    run = np.zeros_like(time)
-    code = np.zeros_like(time)
+def synthetic_run(path, codes=divider.ALL_CODES, period=PERIOD, slip_code=None):
+    """A wrdata file of ideal waveforms: one release, then one output period at each code."""
+    step = period / 40
+    run_at = 2.25 * period
+    first = run_at + 10.25 * period
+    lengths = [divider.ratio(code) - (0.5 if code == slip_code else 0.0) for code in codes]
+    edges = first + np.concatenate(([0.0], np.cumsum(lengths))) * period
+    stop = edges[-1] + 0.5 * period
+    time = np.arange(0.0, stop, step)
+    ckp = np.where((time / period) % 1.0 >= 0.5, VDD, 0.0)
+    run = np.where(time >= run_at, VDD, 0.0)
+    code = np.full_like(time, float(codes[0]))
     div = np.zeros_like(time)
     mod0 = np.zeros_like(time)
-    for rise, stop, value in spans:
-        run[(time >= rise) & (time < stop)] = VDD
-        code[(time >= rise - 2 * PERIOD) & (time < stop)] = value
-        n_ratio = divider.ratio(value)
-        first = rise + 9.35 * PERIOD
-        edge = first
-        while edge < stop - PERIOD:
-            width = n_ratio * PERIOD
-            if value == slip_code and edge > first:
-                width -= 0.5 * PERIOD
-            div[(time >= edge) & (time < edge + PERIOD)] = VDD
-            mod0[(time >= edge - 0.4 * PERIOD) & (time < edge + 0.6 * PERIOD)] = VDD
-            edge += width
+    for index, edge in enumerate(edges):
+        if index + 1 < len(codes):
+            code[time >= edge + 5 * period] = codes[index + 1]
+        div[(time >= edge) & (time < edge + period)] = VDD
+        mod0[(time >= edge - 0.4 * period) & (time < edge + 0.6 * period)] = VDD
     idd = np.full_like(time, -100e-6)
     supply = np.full_like(time, VDD)
     columns = [ckp, VDD - ckp, div, run, code, mod0, idd, supply, ckp, VDD - ckp]
@@ -134,14 +155,15 @@ def test_analyse_run_clean_and_slipped(tmp_path):
     result = divider.analyse_run(path)
     assert result["errors"] == 0
     assert result["period"] == pytest.approx(PERIOD, rel=1e-3)
+    assert result["start_periods"] == pytest.approx(10.25, abs=0.05)
     assert result["power"] == pytest.approx(180e-6, rel=1e-6)
-    assert result["setup"] == pytest.approx(0.3 * PERIOD, abs=0.03 * PERIOD)
-    assert result["hold"] == pytest.approx(0.2 * PERIOD, abs=0.03 * PERIOD)
+    assert result["setup"] == pytest.approx(0.4 * PERIOD, abs=0.03 * PERIOD)
+    assert result["hold"] == pytest.approx(0.1 * PERIOD, abs=0.03 * PERIOD)
     slipped = str(tmp_path / "slipped.dat")
     synthetic_run(slipped, slip_code=9)
     result = divider.analyse_run(slipped)
     assert result["errors"] > 0
-    assert [s["code"] for s in result["spans"] if s["errors"]] == [9]
+    assert [code for code, length in result["periods"] if abs(length - divider.ratio(code)) > 0.25] == [9]
 
 
 def test_missing_or_garbled_file_fails(tmp_path):
@@ -151,3 +173,31 @@ def test_missing_or_garbled_file_fails(tmp_path):
         divider.analyse_run(os.path.join(CASES, "divider_garbled.dat"))
     with pytest.raises(MeasurementError):
         divider.analyse_run(os.path.join(CASES, "divider_empty.dat"))
+
+
+def bench_folder(folder, fast_period=0.9 * PERIOD, ring_period=0.9 * PERIOD, seq_775=None):
+    synthetic_run(str(folder / "divider_ring.dat"), codes=(0, 0), period=ring_period)
+    synthetic_run(str(folder / "divider_400.dat"), period=2.5 * PERIOD)
+    codes = list(divider.ALL_CODES) + [15] if seq_775 is None else seq_775
+    synthetic_run(str(folder / "divider_775.dat"), codes=codes, period=PERIOD / 0.775)
+    synthetic_run(str(folder / "divider_fast.dat"), period=fast_period)
+
+
+def test_bench_figures(tmp_path):
+    bench_folder(tmp_path)
+    figures = divider_post.figures(str(tmp_path))
+    assert figures["ratio_errors"] == 0
+    assert figures["ring_fast_mhz"] == pytest.approx(1111.1, rel=1e-3)
+    assert figures["start_min_periods"] == pytest.approx(10.25, abs=0.05)
+
+
+def test_bench_fails_on_a_wrong_fast_frequency_or_a_missing_run(tmp_path):
+    bench_folder(tmp_path, fast_period=0.8 * PERIOD)
+    with pytest.raises(MeasurementError):
+        divider_post.figures(str(tmp_path))
+    bench_folder(tmp_path, seq_775=list(divider.ALL_CODES))
+    with pytest.raises(MeasurementError):
+        divider_post.figures(str(tmp_path))
+    os.remove(tmp_path / "divider_400.dat")
+    with pytest.raises(MeasurementError):
+        divider_post.figures(str(tmp_path))
