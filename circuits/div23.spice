@@ -1,5 +1,5 @@
 * div23: 2/3 divider cell, static transmission-gate latches
-.subckt div23 vdd vss ck modin p rst out modout
+.subckt div23 vdd vss ck modin p rst out modout pre pm
 
 * clock and reset complements
 XMP1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -34,10 +34,14 @@ XMN10 qs ck qmb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.8
 XMP10 qs ckb qmb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP11 out qs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next cell's clock
 XMN11 out qs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP12 qsf out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, held high by rst
-XMP13 qsf rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP12 qsf out qsu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ keeper, out = pre while rst
+XMP13 qsf rstb qsu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ shared diffusion
+XMP12P qsu pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
+XMP13P qsu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
 XMN12 qsf out qs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7
 XMN13 qs1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42 $ shared diffusion
+XMN12P qsf pre qs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7
+XMN13P qs2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42 $ shared diffusion
 XMN14 qs ckb qsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP14 qs ck qsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_out out vss 2f $ est. wire
@@ -65,10 +69,14 @@ XMN21 ms ck mmf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XMN22 msc ck mmb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP23 msc ms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN23 msc ms vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP24 ms msc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ held high by rst
-XMP25 ms rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP24 ms msc msu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ modout = pm while rst
+XMP25 ms rstb msu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ shared diffusion
+XMP24P msu pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
+XMP25P msu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
 XMN24 ms msc ms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7
 XMN25 ms1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42 $ shared diffusion
+XMN24P ms pm ms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7
+XMN25P ms2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42 $ shared diffusion
 XMP22 modout ms vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the strobe and the 1/1.5 cell
 XMN26 modout ms vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_modout modout vss 2f $ est. wire

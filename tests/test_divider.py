@@ -201,3 +201,34 @@ def test_bench_fails_on_a_wrong_fast_frequency_or_a_missing_run(tmp_path):
     os.remove(tmp_path / "divider_400.dat")
     with pytest.raises(MeasurementError):
         divider_post.figures(str(tmp_path))
+
+
+def wake_waves(first_div_s, run_at_s=170.3e-9, runs=1, vco_hz=775e6):
+    """Ideal wake waveforms: reference, ring on 10 to 50 ns and from 130 ns, one divider edge."""
+    time = np.arange(0.0, 200e-9, 5e-12)
+    ref = np.where(((time - 10e-9) % 20e-9 < 10e-9) & (time >= 10e-9), VDD, 0.0)
+    running = ((time > 10e-9) & (time < 50e-9)) | (time > 130e-9)
+    ph0 = np.where(running & ((time * vco_hz) % 1.0 < 0.5), VDD, 0.0)
+    run = np.where(time >= run_at_s, VDD, 0.0)
+    if runs == 2:
+        run[(time > 175e-9) & (time < 176e-9)] = 0.0
+    div = np.where((time >= first_div_s) & (time < first_div_s + 2e-9), VDD, 0.0)
+    vctrl = np.where(time < 170e-9, 0.8, 0.803)
+    return {"time": time, "ref": ref, "div": div, "ph0": ph0, "vctrl": vctrl, "run": run}
+
+
+def test_wake_figures_known_answer_and_sign():
+    sys.path.insert(0, os.path.join(ROOT, "studies", "wake"))
+    import wake
+
+    late = wake.wake_figures("tt", 15.5, None, wake_waves(190.5e-9))
+    assert late["error_ns"] == pytest.approx(0.5, abs=0.02)
+    assert late["wake_mhz"] == pytest.approx(775, rel=0.01)
+    assert late["divider_error_periods"] == pytest.approx(0.5 * 0.775, abs=0.03)
+    assert late["wake_kick_mv"] == pytest.approx(3.0, abs=0.01)
+    early = wake.wake_figures("tt", 15.5, None, wake_waves(189.0e-9))
+    assert early["error_ns"] == pytest.approx(-1.0, abs=0.02)
+    with pytest.raises(SystemExit):
+        wake.wake_figures("tt", 15.5, None, wake_waves(190.5e-9, runs=2))
+    with pytest.raises(SystemExit):
+        wake.wake_figures("tt", 15.5, None, wake_waves(300e-9))
