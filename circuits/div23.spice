@@ -69,10 +69,10 @@ XMN21 ms ck mmf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XMN22 msc ck mmb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP23 msc ms vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN23 msc ms vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP24 ms msc msu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ modout = pm while rst
+XMP24 ms msc msu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.1 $ modout = pm while rst
 XMP25 ms rstb msu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7 $ shared diffusion
-XMP24P msu pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
-XMP25P msu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42
+XMP24P msu pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.1 ps=2.26 $ two of 0.84 in series, as strong as one 0.42
+XMP25P msu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.1 ps=2.26
 XMN24 ms msc ms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7
 XMN25 ms1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.07 as=0.12 pd=0.7 ps=1.42 $ shared diffusion
 XMN24P ms pm ms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.07 pd=1.42 ps=0.7

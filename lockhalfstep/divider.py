@@ -1,9 +1,4 @@
-"""Period counting for the divider bench.
-
-Each run releases the divider once and then steps the code so that every output
-period is spent at one code.  The code read at the output edge that opens a period
-is the code that period must show, so the count needs no schedule of its own.
-"""
+"""Period counting for the divider bench, one release a run and one code an output period."""
 
 import numpy as np
 
@@ -46,7 +41,8 @@ def release(time, run, vdd):
 def check_periods(div_edges, codes, period, start, stop, required):
     """Wrong output periods of one run.
 
-    div_edges are the output's rising edges, codes the code read at each of them.
+    div_edges are the output's rising edges, codes the code read at each of them, and a
+    period must show the code read at the edge that opens it, so no schedule is needed.
     Every period between two edges must be ratio(code) input periods within
     TOLERANCE of one.  A listed code with fewer than MIN_PERIODS periods counts
     the periods it lacks, a first edge later than START_LIMIT periods after
@@ -153,10 +149,12 @@ def analyse_run(path, required=ALL_CODES):
     early = div_edges[div_edges <= start]
     result["errors"] += int(early.size)
 
-    # strobe sampling of mod0 on the strobe's own clock, after the release
+    # strobe sampling of mod0 on the strobe's own clock from the first output edge on
+    # The preset modout falls just after release while div is still held, so that edge is left out.
     sample_both = differential_crossings(time, waves["sample_p"], waves["sample_n"], "both")
     mod_edges = crossings(time, waves["mod0"], 0.5 * vdd, "both")
-    setup, hold = margins(mod_edges[mod_edges > start], sample_both)
+    running_from = start if result["first"] is None else result["first"]
+    setup, hold = margins(mod_edges[mod_edges > running_from], sample_both)
 
     # delay from the launching clock edge to div
     delays = [edge - clock_both[clock_both < edge][-1] for edge in div_edges

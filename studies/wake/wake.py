@@ -89,8 +89,9 @@ def band_curve(name, folder, band):
     """Ring frequency over the control window with the PLL's own loads, loop open."""
     vdd = CORNERS[name]["vdd"]
     levels = np.linspace(0.30, 0.64, 7) * vdd
-    start = [10e-9 + k * 15e-9 for k in range(7)]
-    points = " ".join(f"{t + (1e-9 if k else 0):.4g} {v:.4f} {t + 15e-9:.4g} {v:.4f}"
+    # the first level is long because at ff the ring can take 35 ns to start
+    start = [40e-9 + k * 20e-9 for k in range(7)]
+    points = " ".join(f"{t + (1e-9 if k else 0):.4g} {v:.4f} {t + 20e-9:.4g} {v:.4f}"
                       for k, (t, v) in enumerate(zip(start, levels)))
     lines = [header(name)] + [f".include {ROOT / 'circuits' / c}.spice" for c in CELLS]
     lines += [
@@ -106,12 +107,12 @@ def band_curve(name, folder, band):
         "+ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll",
     ] + [f"Cl{k} ph{k} 0 50f" for k in range(8)] + [
         ".option method=trap", ".option bypass=1",
-        ".control", "tran 20p 115n 0 20p",
+        ".control", "tran 20p 180n 0 20p",
         "wrdata curve_waves.txt v(ph0)", ".endc", ".end"]
     cpu = run_ngspice(folder, f"band{band}", "\n".join(lines) + "\n")
     data = np.loadtxt(folder / "curve_waves.txt", ndmin=2)
     edges = crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
-    curve = [frequency(edges, t + 5e-9, t + 15e-9, least=3) for t in start]
+    curve = [frequency(edges, t + 5e-9, t + 20e-9, least=3) for t in start]
     return levels, np.array(curve), cpu
 
 
@@ -158,8 +159,8 @@ def wake_figures(name, ratio, folder, waves):
     first = div[div > run[0]]
     if not following.size or not first.size:
         raise SystemExit(f"{name}: no reference edge or no divider edge after the release")
-    before_hz = frequency(ring, 25e-9, 50e-9)
-    wake_hz = frequency(ring, 145e-9, released)
+    before_hz = frequency(ring, 25e-9, 50e-9, least=3)
+    wake_hz = frequency(ring, 155e-9, released)
     vctrl = lambda at: float(np.interp(at, time, waves["vctrl"]))  # noqa: E731
     return {
         "ring_mhz": before_hz / 1e6,
