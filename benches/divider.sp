@@ -13,11 +13,15 @@ divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting
 
 * use_ring = 1 runs the ring at band 0 with vctrl at the supply and the divider on its taps.
 * use_ring = 0 powers the ring down and drives the taps from sines through tap drivers.
-.param use_ring=0 fclk=400e6 tck={1/fclk} trun={use_ring*20n + 2.25*tck} tfirst=1
+.param use_ring=0 fclk=400e6 tck={1/fclk} trun={use_ring*12n + 2.25*tck}
+* expected first output edge at N = 8; it comes 7.7 to 8.8 input periods after run
+.param tfirst={use_ring + trun + 8.3*tck}
 .param tcode=100p
 
 * code k holds from five input periods after the (k-1)th output edge to five after the kth,
-* so each output period is counted at one code (N = 8 + k/2, codes in order)
+* so each output period is counted at one code (N = 8 + k/2, codes in order). A change 3.5
+* to 7.5 periods after an output edge leaves that period at the old code and the next at the
+* new one, so the expected edges may be off by a period.
 .func tchg(k) {tfirst + (8*(k-1) + (k-1)*(k-2)/4 + 5)*tck}
 
 * supplies, the divider on its own so that its current can be read
@@ -99,9 +103,9 @@ Cwdiv div 0 2f
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
 alterparam use_ring = 1
 reset
-tran 20p 50n 0 20p
-meas tran m_ring_span trig v(ckp) val=0.9 rise=10 targ v(ckp) val=0.9 rise=40
-let m_ring_hz = 30 / m_ring_span
+tran 20p 42n 0 20p
+meas tran m_ring_span trig v(ckp) val=0.9 rise=8 targ v(ckp) val=0.9 rise=28
+let m_ring_hz = 20 / m_ring_span
 print m_ring_hz
 let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
 wrdata divider_ring.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
@@ -110,7 +114,7 @@ wrdata divider_ring.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(
 set fast_hz = $&m_ring_hz
 alterparam use_ring = 0
 
-* pulse-driven runs: a short start finds the first output edge, which places the code changes
+* pulse-driven runs, every code once, and N = 15.5 twice at 775 MHz for the alternation
 foreach mhz 400 775 0
   set name = $mhz
   let m_f = $mhz * 1e6
@@ -120,24 +124,14 @@ foreach mhz 400 775 0
   end
   set f_now = $&m_f
   alterparam fclk = $f_now
-  alterparam tfirst = 1
   reset
-  let m_tck = 1 / $f_now
+  let m_tck = 1 / m_f
   let m_step = m_tck / 50
-  let m_stop = 18 * m_tck
-  set step_now = $&m_step
-  tran $step_now $&m_stop 0 $step_now
-  let m_first = 0
-  meas tran m_first when v(div)=0.9 rise=1
-  let m_tck = 1 / $f_now
-  * every code once, and N = 15.5 twice at 775 MHz for the alternation
-  let m_stop = m_first + 188.5 * m_tck
+  let m_stop = 199.55 * m_tck
   if $mhz = 775
     let m_stop = m_stop + 15.5 * m_tck
   end
-  alterparam tfirst = $&m_first
-  reset
-  tran $step_now $&m_stop 0 $step_now
+  tran $&m_step $&m_stop 0 $&m_step
   let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)
   wrdata divider_{$name}.dat v(ckp) v(ckn) v(div) v(run) code v(xdut.mod0) i(vdut) v(vdut) v(xdut.xstrobe.cp) v(xdut.xstrobe.cn)
 end
