@@ -30,6 +30,10 @@ CORNERS = {
 }
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "phasebuf", "halfstep", "div23",
          "strobe", "divider", "pll"]
+BIAS_HINTS = [("xbias.enb", 0), ("xbias.ngate", 0.7525), ("xbias.pgate", 0.6804),
+              ("xbias.nsource", 0.09419), ("xbias.kick", 0.01599), ("xbias.follow", 0.7798),
+              ("xbias.sense", 0.5761), ("xbias.ctat", 0.6604), ("xbias.sum", 0.6667),
+              ("ibp", 0.7656), ("xbias.outgate", 0.7375), ("ibn", 0.709)]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -106,6 +110,7 @@ def band_curve(name, folder, band):
         "xpll vdd 0 ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso",
         "+ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll",
     ] + [f"Cl{k} ph{k} 0 50f" for k in range(8)] + [
+        ".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS),
         ".option method=trap", ".option bypass=1",
         ".control", "tran 20p 180n 0 20p",
         "wrdata curve_waves.txt v(ph0)", ".endc", ".end"]
@@ -127,6 +132,9 @@ def wake_deck(name, ratio, band, vlock):
     lines.append(f".include {ROOT / 'studies' / 'wake' / 'wake.sp'}")
     lines.append(".ic " + " ".join(f"v({n})={vlock:.5f}" for n in
                                    ("vctrl", "xpll.cp", "xpll.xfilter.zc")))
+    # Without hints the operating point can settle with the bias half enabled (enb near 0.64 V)
+    # and the ring far off, so the bias nodes start from a tt solution that converged.
+    lines.append(".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS))
     lines += [".control", "tran 20p 200n 0 20p",
               "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -160,7 +168,7 @@ def wake_figures(name, ratio, folder, waves):
     if not following.size or not first.size:
         raise SystemExit(f"{name}: no reference edge or no divider edge after the release")
     before_hz = frequency(ring, 25e-9, 50e-9, least=3)
-    wake_hz = frequency(ring, 155e-9, released)
+    wake_hz = frequency(ring, 155e-9, released, least=4)
     vctrl = lambda at: float(np.interp(at, time, waves["vctrl"]))  # noqa: E731
     return {
         "ring_mhz": before_hz / 1e6,
@@ -190,6 +198,9 @@ def study(name, ratio, out):
     vlock = float(np.interp(target, curve, levels))
     cpu += run_ngspice(folder, "wake", wake_deck(name, ratio, band, vlock))
     figures = wake_figures(name, ratio, folder, read_waves(folder / "wake_waves.txt"))
+    if abs(figures["wake_mhz"] * 1e6 / target - 1) > 0.05:
+        raise SystemExit(f"{name}: ring at {figures['wake_mhz']:.1f} MHz at wake, "
+                         f"far from {target / 1e6:.1f} MHz; see {folder / 'wake.log'}")
     figures.update(corner=name, ratio=ratio, band=band, vlock_v=vlock, cpu_min=cpu / 60)
     return figures
 

@@ -47,22 +47,32 @@ N = 15.5, tt (first divider edge after run, in input periods):
 ## Results
 
 Schematic, every block as transistors, 200 ns a run, filter preset to the interpolated lock
-voltage. Error is the first divider edge minus the next reference edge, in ns and in periods of
-the ring measured 15 ns before release. "Divider only" refers the first edge to the releasing
-reference edge plus N such periods, which removes the ring's own error.
+voltage, design at commit f0407ac (ss at N = 8 at commit c5ddded, which differs only in the
+strobe's later clocks and the modout pull-up). Error is the first divider edge minus the next
+reference edge, in ns and in periods of the ring measured over the 15 ns before release. "Divider
+only" refers the first edge to the releasing reference edge plus N such periods, which removes
+the ring's own error.
 
 | Corner | N | Band | vctrl (V) | Ring at wake (MHz) | run after edge (ns) | Error (ns) | Error (periods) | Divider only (periods) | vctrl kick at entry / wake (mV) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.5 | 0 | 0.781 | 775.3 | 0.28 | -0.90 | -0.70 | -0.69 | 0.35 / 2.56 | 3.0 |
-| ss | 15.5 | 0 | 0.998 | 775.4 | 0.38 | +0.29 | +0.23 | +0.24 | 0.77 / 0.97 | 2.6 |
-| ff | 15.5 | 0 | 0.823 | 800.1 | 0.22 | -1.20 | -0.96 | -0.46 | -0.30 / 3.26 | 3.8 |
-| tt | 8 | 7 | 1.030 | 399.9 | 0.28 | -1.07 | -0.43 | -0.43 | 0.37 / -0.31 | 2.9 |
+| tt | 15.5 | 0 | 0.781 | 775.4 | 0.28 | +0.36 | +0.28 | +0.29 | 0.39 / 2.58 | 4.5 |
+| ss | 15.5 | 0 | 0.998 | 775.3 | 0.38 | +0.27 | +0.21 | +0.22 | 0.77 / 0.96 | 3.8 |
+| tt | 8 | 7 | 1.030 | 400.1 | 0.28 | -1.10 | -0.44 | -0.44 | 0.35 / -0.32 | 3.5 |
+| ss | 8 | 4 | 0.931 | 400.3 | 0.38 | +0.15 | +0.06 | +0.07 | 0.93 / 1.88 | 7.1 |
 
-At ff the ring ran at 800 MHz 25 to 40 ns after its restart, 3.2 % above the 775 MHz that the
-open-loop sweep measured 40 ns and more after en, so half of the error there is the ring's start-up
-drift and not the divider. The entry kick was taken with the pump already off, so it is the
-isolation switch alone. At wake the pump is enabled at the same edge but sees no edge pair before
-180 ns, so the wake kick is also the switch.
+At tt the run falls right at the synchroniser's decision point: with the design one commit
+earlier (c5ddded), which differs only in the strobe's later clocks and the modout pull-up, the
+same wake gave -0.90 ns (-0.70 periods), the other end of the one-period spread.
+
+There is no valid ff row yet. At ff the operating point of both the band sweep and the wake deck
+settled with the bias enable inverter's output near 0.6 V instead of 0 (the .nodeset hints, taken
+from a tt solution, did not always hold it), so the bias and the ring's current were wrong: the
+ring ran at 530 MHz before standby and 800 MHz at wake, and the one ff wake run with a sound
+operating point had a control voltage from an unsound sweep (949 MHz at wake). Those runs gave
+-0.97 periods raw and -0.47 periods divider only at N = 15.5, which is not taken as a figure.
+The entry kick was taken with the pump already off, so it is the isolation switch alone. At wake the pump is enabled at the same edge but sees no edge pair before
+180 ns, so the wake kick is also the switch. At 510 MHz/V the largest kick (2.6 mV) moves the ring by about
+1.3 MHz, which is small against the 0.08 vdd that the lock voltage keeps from the window edges.
 
 With the earlier reset (every 2/3 cell's out and modout low, two synchroniser stages) the first
 edge came 9.6 to 10.2 input periods after run whatever the ratio (divider bench at tt), which at
