@@ -70,9 +70,10 @@ from a tt solution, did not always hold it), so the bias and the ring's current 
 ring ran at 530 MHz before standby and 800 MHz at wake, and the one ff wake run with a sound
 operating point had a control voltage from an unsound sweep (949 MHz at wake). Those runs gave
 -0.97 periods raw and -0.47 periods divider only at N = 15.5, which is not taken as a figure.
-The entry kick was taken with the pump already off, so it is the isolation switch alone. At wake the pump is enabled at the same edge but sees no edge pair before
-180 ns, so the wake kick is also the switch. At 510 MHz/V the largest kick (2.6 mV) moves the ring by about
-1.3 MHz, which is small against the 0.08 vdd that the lock voltage keeps from the window edges.
+The entry kick was taken with the pump already off, so it is the isolation switch alone. At wake the
+pump is enabled at the same edge but sees no edge pair before 180 ns, so the wake kick is also the
+switch. At 510 MHz/V the largest kick (2.6 mV) moves the ring by about 1.3 MHz, which is small
+against the 0.08 vdd that the lock voltage keeps from the window edges.
 
 With the earlier reset (every 2/3 cell's out and modout low, two synchroniser stages) the first
 edge came 9.6 to 10.2 input periods after run whatever the ratio (divider bench at tt), which at
