@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock test pytest signoff sizing behavioural clean
+.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural clean
 
 all: test
 
@@ -18,9 +18,14 @@ $(VENV)/.installed: requirements.txt
 
 venv: $(VENV)/.installed
 
-# typical transistor loop, figures on the terminal
+# full 3 us transistor loop outside CI, recorded in studies/lock/runs.md
+LOCK_OPTIONS := --full-us 3 --record studies/lock/runs.md
+
 lock: venv
-	signoff sim signoff/lockhalfstep.toml loop --corner tt
+	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim signoff/lockhalfstep.toml loop --corner tt --out build/lock/tt
+
+lock-corners: venv
+	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim signoff/lockhalfstep.toml loop --corner ss,ff -j 2 --out build/lock/corners
 
 # what CI runs
 test: pytest signoff

@@ -14,12 +14,34 @@ XMHBN holdb hdly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMHLP hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the stop hold gates
 XMHLN hold holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* bypass release
+* The bypass holds pf on ib until well after the feed switch has closed, because
+* the fixed source's drain falls about 0.6 V then and kicks pf through its Cgd.
+* The kick decays through the reference diode while pf is still tied to it.
+XMBDP bdly en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBDN bdlyr en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBD bdly bdlyr vss sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kOhm
+XCBD bdly vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, release about 150 ns after en
+XMB1P bypb bdly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, the input ramps slowly
+XMB1N bypb bdly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB2P byp bypb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2N byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* kick cancel
+* enbb rises as the drain falls, and XCK puts back the charge that the drain's
+* fall takes from pf through the fixed source's gate-drain capacitance.
+XMKP enbb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN enbb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCK enbb pf sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 12 fF, balanced over tt, ss and ff in studies/ring_drift
+
 * reference diode and filtered gate
 XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA from the bias
 XRF ib pf vss sky130_fd_pr__res_high_po w=0.35 l=400 $ with CF, about 80 kHz
 XCF pf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdd, so the gate follows the supply
-XMBYN ib enb pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while stopped
-XMBYP ib en pf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBYN ib byp pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while stopped and for about 150 ns after en
+XMBYP ib bypb pf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDYN pf bypb pf vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummies take back the bypass's channel charge
+XMDYP pf byp pf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed source
 XMFIX fixd pf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of ib
@@ -53,6 +75,9 @@ XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ rail decoupling
 Cw_vring vring vss 3f $ est. wire
 Cw_pf pf vss 1f $ est. wire
 Cw_gv gv vss 1f $ est. wire
+Cw_byp byp vss 1f $ est. wire
+Cw_bypb bypb vss 1f $ est. wire
+Cw_enbb enbb vss 1f $ est. wire
 
 * stage 0, inputs crossed
 XM0PP n0p n3n vring vring sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ minimum length, |Vt| rises steeply above it

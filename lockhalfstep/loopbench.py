@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,9 +14,22 @@ from . import measure
 ROOT = Path(__file__).resolve().parents[1]
 
 REFERENCE_HZ = 50e6
+REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 WINDOW = (0.30, 0.64)          # control window, share of vdd
 PHASE_LOAD_F = 50e-15
 STEPS_PER_CYCLE = 50
+
+LOCK_LIMIT_S = 100e-12
+HOLD_S = 0.5e-6
+SETTLE_BAND_S = 40e-12
+SEGMENT_CYCLES = 10
+MAX_CYCLES = 150
+FIRST_ERROR_TOLERANCE = 0.10
+MODEL_CYCLES = 10
+
+RING_EN_S = 2e-9
+DIV_RUN_S = 20e-9
+PROBE_S = 90e-9
 
 
 class BenchError(RuntimeError):
@@ -104,6 +116,113 @@ def lock_voltage(vctrl, frequency_hz, target_hz):
     return float(np.interp(target_hz, frequency_hz, vctrl))
 
 
+def fitted_lock_voltage(vctrl, frequency_hz, target_hz):
+    """Lock voltage from a straight line through a few close points around it."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if vctrl.size < 2 or vctrl.size != frequency_hz.size:
+        raise BenchError("a fit needs two points or more")
+    slope, offset = np.polyfit(vctrl, frequency_hz, 1)
+    if slope <= 0:
+        raise BenchError("the fine points do not rise with the control voltage")
+    return float((target_hz - offset) / slope), float(slope)
+
+
+# step placement
+
+def place_step(divider_edges, step_s, after_s, period_s=REFERENCE_PERIOD_S, guard_s=1e-9):
+    """Reference and enable times that make the first compared pair carry step_s.
+
+    The divider edges seen so far give its period, and the later edges are
+    predicted from it.  The reference is placed step_s ahead of a predicted
+    divider edge (positive step_s: the divider is late), and the PFD and pump
+    are enabled halfway between that pair's earlier edge and the divider edge
+    before it, so no other edge reaches the PFD first.  Every time lies after
+    after_s.  Returns (reference_s, enable_s, divider_s).
+    """
+    edges = np.asarray(divider_edges, dtype=float)
+    if edges.size < 2:
+        raise BenchError("the divider gave fewer than two edges before the step")
+    divider_period = float(np.median(np.diff(edges)))
+    if abs(step_s) > 0.4 * min(divider_period, period_s):
+        raise BenchError(f"a step of {step_s * 1e9:.2f} ns is too large to place")
+    for count in range(1, 50):
+        divider = edges[-1] + count * divider_period
+        previous = divider - divider_period
+        reference = divider - step_s
+        first = min(reference, divider)
+        enable = 0.5 * (previous + first)
+        if enable > after_s + guard_s and first - enable > guard_s:
+            return reference, enable, divider
+    raise BenchError("no place for the step was found")
+
+
+def first_compared_error(reference_edges, divider_edges, enable_s):
+    """Error of the first pair the PFD compares: the first divider edge after the
+    enable minus the first reference edge after it (positive: divider late)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    reference = reference_edges[reference_edges > enable_s]
+    divider = divider_edges[divider_edges > enable_s]
+    if reference.size == 0 or divider.size == 0:
+        raise BenchError("no reference or divider edge after the enable")
+    return float(divider[0] - reference[0])
+
+
+def check_first_error(first_s, requested_s, tolerance=FIRST_ERROR_TOLERANCE):
+    if requested_s == 0:
+        raise BenchError("a step of zero cannot be checked")
+    if abs(first_s - requested_s) > tolerance * abs(requested_s):
+        raise BenchError(f"the first compared error is {first_s * 1e9:.3f} ns against a step of "
+                         f"{requested_s * 1e9:.3f} ns")
+
+
+# settling
+
+def settling_time(times, errors, limit_s):
+    """Time of the first phase error from which every later one stays under limit_s.
+
+    Returns None when the last error is still over the limit.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if times.size == 0 or times.size != errors.size:
+        raise BenchError("no phase errors to judge settling")
+    over = np.nonzero(errors >= limit_s)[0]
+    if over.size == 0:
+        return float(times[0])
+    if over[-1] == times.size - 1:
+        return None
+    return float(times[over[-1] + 1])
+
+
+def steady_time(times, errors, band_s=SETTLE_BAND_S, limit_s=LOCK_LIMIT_S):
+    """Time of the first phase error from which every later one lies within a
+    band_s wide band and under limit_s.  Returns None when the last one does not."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.size != errors.size:
+        raise BenchError("no phase errors to judge settling")
+    low = high = None
+    start = None
+    for index in range(times.size - 1, -1, -1):
+        error = errors[index]
+        low = error if low is None else min(low, error)
+        high = error if high is None else max(high, error)
+        if high - low > band_s or max(abs(low), abs(high)) >= limit_s:
+            break
+        start = index
+    return None if start is None else float(times[start])
+
+
+def should_stop(times, errors, hold_s=HOLD_S, band_s=SETTLE_BAND_S, limit_s=LOCK_LIMIT_S):
+    """True once the errors have been steady for hold_s."""
+    if len(times) == 0:
+        return False
+    since = steady_time(times, errors, band_s, limit_s)
+    return since is not None and times[-1] - since >= hold_s - 0.5 * REFERENCE_PERIOD_S
+
+
 # simulation
 
 SPICEINIT = """set num_threads=1
@@ -112,42 +231,105 @@ set norefvalue
 set ngbehavior=hsa
 """
 
+FAILURES = (r"^\s*Error", r"Transient solution failed", r"timestep too small",
+            r"could not find a valid modelname")
 
-def run_ngspice(deck_text, folder, name, timeout_s):
+
+def check_log(name, text, log_path):
+    for pattern in FAILURES:
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise BenchError(f"{name}: ngspice reported '{found.group(0).strip()}'; see {log_path}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck_text, folder, name):
     """Run one deck in batch mode; returns the log text and the CPU seconds it took."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.monotonic()
+    before = cpu_seconds()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout_s)
+                                text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} did not finish within {timeout_s:.0f} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log.write_text(result.stdout + result.stderr)
-    text = log.read_text()
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_s = cpu_seconds() - before
+    text = result.stdout + result.stderr
+    log.write_text(text)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
-    for pattern in (r"^\s*Error", r"Transient solution failed", r"timestep too small",
-                    r"could not find a valid modelname"):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            raise BenchError(f"{name}: ngspice reported '{found.group(0).strip()}'; see {log}")
-    return text, cpu_s, time.monotonic() - started
+    check_log(name, text, log)
+    return text, cpu_s
+
+
+class Session:
+    """ngspice in pipe mode, so a transient can be paused, read and resumed."""
+
+    MARKER = "@@lockhalfstep@@"
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        self.name = name
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.cpu_before = cpu_seconds()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+
+    def command(self, *lines):
+        text = "".join(f"{line}\n" for line in lines) + f"echo {self.MARKER}\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice stopped; see {self.log_path}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                self.log.flush()
+                raise BenchError(f"{self.name}: ngspice stopped; see {self.log_path}")
+            if line.strip() == self.MARKER:
+                break
+            output.append(line)
+        reply = "".join(output)
+        self.log.write(reply)
+        self.log.flush()
+        check_log(self.name, reply, self.log_path)
+        return reply
+
+    def close(self):
+        """Ends ngspice and returns its CPU seconds."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.communicate()
+        self.log.close()
+        return cpu_seconds() - self.cpu_before
 
 
 def transient_points(log_text):
-    match = re.search(r"Transient timepoints\s*=?\s*(\d+)", log_text, re.IGNORECASE)
-    if not match:
+    found = re.findall(r"Transient timepoints\s*=?\s*(\d+)", log_text, re.IGNORECASE)
+    if not found:
         raise BenchError("the log has no count of transient timepoints")
-    return int(match.group(1))
+    return int(found[-1])
 
 
 # decks
@@ -157,37 +339,128 @@ class LoopSetup:
     ratio: float = 15.5
     band: int = 0
     vctrl: float = 0.9
-    reference_delay_s: float = 60e-9
-    stop_s: float = 3e-6
-    run_s: float = 20e-9
-    enable_s: float = 40e-9
     steps_per_cycle: int = STEPS_PER_CYCLE
     extra: dict = field(default_factory=dict)
 
 
-def includes(corner):
-    return "\n".join([
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'divider.spice'}",
-        f".include {ROOT / 'circuits' / 'pll.spice'}",
-    ])
-
-
-def controls(vdd, setup, pulses):
-    """DC and PWL sources for the logic's outputs, as the logic would hold them during the run."""
-    bits = {**band_bits(setup.band), **n_code(setup.ratio)}
-    lines = []
-    for name, level in bits.items():
-        lines.append(f"v{name} {name} 0 {vdd * level}")
-    for name, start in pulses.items():
-        if start is None:
-            lines.append(f"v{name} {name} 0 0")
-        elif start <= 0:
-            lines.append(f"v{name} {name} 0 {vdd}")
-        else:
-            lines.append(f"v{name} {name} 0 pwl(0 0 {start} 0 {start + 100e-12} {vdd})")
+def includes(corner, levels=True):
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    if levels:
+        lines += [f".include {ROOT / 'circuits' / 'divider.spice'}",
+                  f".include {ROOT / 'circuits' / 'pll.spice'}"]
     return "\n".join(lines)
+
+
+def band_sources(vdd, code):
+    return "\n".join(f"v{name} {name} 0 {vdd * level}" for name, level in band_bits(code).items())
+
+
+def reference_source(vdd, delay_s):
+    # 100 ps edges through 500 Ohm, as from an on-chip buffer
+    period = REFERENCE_PERIOD_S
+    return (f"vrefsrc refsrc 0 pulse(0 {vdd} {delay_s} 100p 100p {period / 2 - 100e-12} {period})\n"
+            f"rref refsrc ref 500")
+
+
+def reference_pulse(vdd, delay_s):
+    period = REFERENCE_PERIOD_S
+    return f"[ 0 {vdd} {delay_s} 100p 100p {period / 2 - 100e-12} {period} ]"
+
+
+RING_INSTANCES = """xbias vdd 0 vdd ibp ibn bias
+xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring vdd 0 vctrl band0 band1 band2 en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
+xbuf0 vdd 0 n0p ph0 tap0 phasebuf
+xbuf1 vdd 0 n1n ph1 tap1 phasebuf
+xbuf2 vdd 0 n2p ph2 tap2 phasebuf
+xbuf3 vdd 0 n3n ph3 tap3 phasebuf
+xbuf4 vdd 0 n0n ph4 tap4 phasebuf
+xbuf5 vdd 0 n1p ph5 tap5 phasebuf
+xbuf6 vdd 0 n2n ph6 tap6 phasebuf
+xbuf7 vdd 0 n3p ph7 tap7 phasebuf"""
+
+
+def tap_loads():
+    # the pump's input diode on ibp, and on every tap the gate area of one divider clock input
+    lines = []
+    for k in range(8):
+        lines += [f"xmtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 "
+                  f"pd=6.26 ps=6.26",
+                  f"xmtp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 "
+                  f"as=1.53 pd=11.1 ps=11.1",
+                  f"cwtap{k} tap{k} 0 3f"]
+    return "\n".join(lines)
+
+
+def phase_loads():
+    return "\n".join(f"cload{k} ph{k} 0 {PHASE_LOAD_F}" for k in range(8))
+
+
+LEVELS = 8
+
+
+def ring_deck(corner, runs, title):
+    """The ring with its bias and loaded buffers, one transient a run.
+
+    runs is a list of (code, levels, start_s, dwell_s): vctrl holds the first
+    level until start_s + dwell_s and then steps to the next level every
+    dwell_s.  Run k writes ph0 to {title}_k.txt.
+    """
+    vdd = corner.vdd
+    parameters = " ".join(f"l{k}={runs[0][1][0]}" for k in range(LEVELS))
+    points = ["0 {l0}"]
+    for k in range(1, LEVELS):
+        points.append(f"{{t0+{k}*dw-0.5n}} {{l{k - 1}}} {{t0+{k}*dw}} {{l{k}}}")
+    lines = [
+        f"* lockhalfstep loop bench: {title}",
+        includes(corner, levels=False),
+        f".param code=0 t0=50n dw=30n {parameters}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 pwl(0 0 {RING_EN_S} 0 {RING_EN_S + 100e-12} {vdd})",
+        f"vband0 band0 0 {{{vdd}*(code-2*floor(code/2))}}",
+        f"vband1 band1 0 {{{vdd}*(floor(code/2)-2*floor(code/4))}}",
+        f"vband2 band2 0 {{{vdd}*floor(code/4)}}",
+        f"vvctrl vctrl 0 pwl({' '.join(points)})",
+        RING_INSTANCES,
+        tap_loads(),
+        phase_loads(),
+        ".option method=trap",
+        ".save v(ph0)",
+        ".control",
+        "set wr_singlescale",
+    ]
+    step = 1 / (1.0e9 * STEPS_PER_CYCLE)
+    for index, (code, levels, start_s, dwell_s) in enumerate(runs):
+        if not 1 <= len(levels) <= LEVELS:
+            raise BenchError(f"a run holds 1 to {LEVELS} levels")
+        padded = list(levels) + [levels[-1]] * (LEVELS - len(levels))
+        values = " ".join(f"l{k}={level}" for k, level in enumerate(padded))
+        stop = start_s + len(levels) * dwell_s
+        lines += [f"alterparam code={code}",
+                  f"alterparam t0={start_s}",
+                  f"alterparam dw={dwell_s}"]
+        lines += [f"alterparam {value}" for value in values.split()]
+        lines += ["reset",
+                  f"tran {step} {stop} 0 {step}",
+                  f"wrdata {title}_{index}.txt v(ph0)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_frequencies(time, value, level, levels, start_s, dwell_s):
+    """Mean frequency of the rising edges in the last three quarters of each dwell."""
+    edges = measure.crossings(time, value, level, "rise")
+    frequencies = []
+    for index in range(len(levels)):
+        begin = start_s + (index + 0.25) * dwell_s
+        end = start_s + (index + 1) * dwell_s
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < 4:
+            raise BenchError(f"only {inside.size} edges between {begin * 1e9:.1f} and "
+                             f"{end * 1e9:.1f} ns")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
 
 
 PLL_INSTANCE = (
@@ -196,87 +469,35 @@ PLL_INSTANCE = (
 )
 
 
-def phase_loads():
-    return "\n".join(f"cload{k} ph{k} 0 {PHASE_LOAD_F}" for k in range(8))
-
-
-def reference_source(vdd, delay_s):
-    # 100 ps edges through 500 Ohm, as from an on-chip buffer
-    period = 1 / REFERENCE_HZ
-    return (f"vrefsrc refsrc 0 pulse(0 {vdd} {delay_s} 100p 100p {period / 2 - 100e-12} {period})\n"
-            f"rref refsrc ref 500")
-
-
-def band_sweep_deck(corner, points, settle_s=25e-9, measure_s=35e-9):
-    """Frequency of ph0 for each (band, vctrl) point, the loop open and vctrl forced."""
-    vdd = corner.vdd
-    setup = LoopSetup(band=0)
-    stop = settle_s + measure_s
-    step = 1 / (1.0e9 * 40)
-    lines = [
-        "* lockhalfstep loop bench: band measurement",
-        includes(corner),
-        f"vdd vdd 0 {vdd}",
-        controls(vdd, setup, {"bias_en": 0, "ring_en": 2e-9, "div_run": None, "cp_en": None,
-                              "preset0": None, "preset1": None, "iso": 0}),
-        f"vvctrl vctrl 0 {points[0][1]}",
-        reference_source(vdd, 10e-9),
-        PLL_INSTANCE,
-        phase_loads(),
-        ".option method=trap",
-        ".control",
-        "set wr_singlescale",
-        "echo \"# code vctrl f_hz\" > band_points.txt",
-    ]
-    for code, vctrl in points:
-        bits = band_bits(code)
-        lines += [f"alter vband0 dc = {vdd * bits['band0']}",
-                  f"alter vband1 dc = {vdd * bits['band1']}",
-                  f"alter vband2 dc = {vdd * bits['band2']}",
-                  f"alter vvctrl dc = {vctrl}",
-                  f"tran {step} {stop} 0 {step}",
-                  f"meas tran m_t1 when v(ph0)={vdd / 2} rise=1 from={settle_s}",
-                  f"meas tran m_t2 when v(ph0)={vdd / 2} rise=6 from={settle_s}",
-                  "let m_f = 5 / (m_t2 - m_t1)",
-                  f"echo {code} {vctrl} $&m_f >> band_points.txt",
-                  "let m_t1 = 0", "let m_t2 = 0",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
+def pll_controls(vdd, setup):
+    """Sources for the logic's outputs. ref and cp_en start idle and are set at the step."""
+    bits = {**band_bits(setup.band), **n_code(setup.ratio)}
+    lines = [f"v{name} {name} 0 {vdd * level}" for name, level in bits.items()]
+    lines += [f"vbias_en bias_en 0 {vdd}",
+              f"vring_en ring_en 0 pwl(0 0 {RING_EN_S} 0 {RING_EN_S + 100e-12} {vdd})",
+              f"vdiv_run div_run 0 pwl(0 0 {DIV_RUN_S} 0 {DIV_RUN_S + 100e-12} {vdd})",
+              f"vcp_en cp_en 0 pwl(0 0 1 0 {1 + 100e-12} {vdd})",
+              "vpreset0 preset0 0 0", "vpreset1 preset1 0 0", "viso iso 0 0"]
     return "\n".join(lines)
 
 
-def read_band_points(path):
-    table = measure.read_table(path, ["code", "vctrl", "f_hz"])
-    return table
-
-
-def loop_deck(corner, setup, stop_s, save_waves=True):
+def loop_deck(corner, setup):
     vdd = corner.vdd
-    vco_hz = setup.ratio * REFERENCE_HZ
-    step = 1 / (vco_hz * setup.steps_per_cycle)
-    lines = [
+    return "\n".join([
         f"* lockhalfstep loop bench: closed loop at N = {setup.ratio}",
         includes(corner),
         f"vdd vdd 0 {vdd}",
-        controls(vdd, setup, {"bias_en": 0, "ring_en": 2e-9, "div_run": setup.run_s,
-                              "cp_en": setup.enable_s, "preset0": None, "preset1": None,
-                              "iso": None}),
-        reference_source(vdd, setup.reference_delay_s),
+        pll_controls(vdd, setup),
+        reference_source(vdd, 1.0),
         PLL_INSTANCE,
         phase_loads(),
         # preset of the filter: both capacitors at the lock voltage
         ".ic " + " ".join(f"v({node})={setup.vctrl}" for node in filter_nodes()),
         ".option method=trap",
         ".save v(ref) v(div) v(ph0) v(vctrl) i(vdd)",
-        ".control",
-        "set wr_singlescale",
-        f"tran {step} {stop_s} 0 {step}",
-        "rusage all",
-    ]
-    if save_waves:
-        lines.append("wrdata loop_waves.txt v(ref) v(div) v(ph0) v(vctrl) i(vdd)")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        ".end",
+        "",
+    ])
 
 
 def filter_nodes():
@@ -285,6 +506,7 @@ def filter_nodes():
 
 
 WAVE_NAMES = ["ref", "div", "ph0", "vctrl", "ivdd"]
+WAVE_VECTORS = "v(ref) v(div) v(ph0) v(vctrl) i(vdd)"
 
 
 def read_waves(path, names):
@@ -305,123 +527,192 @@ def read_waves(path, names):
     return waves
 
 
-def settling_time(times, errors, limit_s):
-    """Time of the first phase error from which every later one stays under limit_s.
-
-    Returns None when the last error is still over the limit.
-    """
-    times = np.asarray(times, dtype=float)
-    errors = np.abs(np.asarray(errors, dtype=float))
-    if times.size == 0 or times.size != errors.size:
-        raise BenchError("no phase errors to judge settling")
-    over = np.nonzero(errors >= limit_s)[0]
-    if over.size == 0:
-        return float(times[0])
-    if over[-1] == times.size - 1:
-        return None
-    return float(times[over[-1] + 1])
-
-
 # the whole bench
 
-def measure_bands(corner, points, name, log):
-    deck = band_sweep_deck(corner, points)
-    _, cpu_s, _ = run_ngspice(deck, corner.folder, name, timeout_s=1800)
-    table = read_band_points(corner.folder / "band_points.txt")
-    (corner.folder / "band_points.txt").rename(corner.folder / f"{name}.txt")
-    if table["code"].size != len(points):
-        raise BenchError(f"{name}: {table['code'].size} points measured of {len(points)}")
-    print(f"{name}: {len(points)} points in {cpu_s / 60:.1f} CPU minutes", file=log)
-    return table, cpu_s
+def measure_bands(corner, runs, title, log):
+    """Table of code, vctrl and frequency for every level of every run."""
+    _, cpu_s = run_ngspice(ring_deck(corner, runs, title), corner.folder, title)
+    rows = []
+    for index, (code, levels, start_s, dwell_s) in enumerate(runs):
+        waves = read_waves(corner.folder / f"{title}_{index}.txt", ["ph0"])
+        found = window_frequencies(waves["time"], waves["ph0"], corner.vdd / 2, levels,
+                                   start_s, dwell_s)
+        rows += [(code, level, frequency) for level, frequency in zip(levels, found)]
+    with open(corner.folder / f"{title}.txt", "w") as table:
+        table.write("# code vctrl f_hz\n")
+        for code, level, frequency in rows:
+            table.write(f"{code} {level:.5f} {frequency:.6e}\n")
+    print(f"{title}: {len(rows)} points in {cpu_s / 60:.2f} CPU minutes", file=log)
+    return {"code": np.array([row[0] for row in rows], dtype=float),
+            "vctrl": np.array([row[1] for row in rows]),
+            "f_hz": np.array([row[2] for row in rows])}, cpu_s
 
 
-def first_divider_edge(corner, setup, log):
-    """Open-loop start, the same as the closed run up to the pump's enable: divider edge times."""
-    probe = LoopSetup(**{**setup.__dict__, "reference_delay_s": 10e-6, "enable_s": 10e-6})
-    stop = setup.enable_s + 3 / REFERENCE_HZ
-    deck = loop_deck(corner, probe, stop)
-    _, cpu_s, _ = run_ngspice(deck, corner.folder, "loop_start", timeout_s=1800)
-    waves = read_waves(corner.folder / "loop_waves.txt", WAVE_NAMES)
-    (corner.folder / "loop_waves.txt").rename(corner.folder / "loop_start_waves.txt")
-    edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
-    print(f"loop_start: divider edges at {[round(e * 1e9, 2) for e in edges]} ns", file=log)
-    return edges, cpu_s
+def lock_point(corner, target_hz, forced_band, log):
+    """Searched band, chosen band and its lock voltage, measured on the ring alone.
 
-
-def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, stop_s=3e-6,
-        step_error_s=2e-9, log=None):
-    target_hz = target_ratio * REFERENCE_HZ
+    The search runs each band at v_lo from 45 ns after en.  The lock voltage
+    comes from four points 6 mV apart, measured 300 ns and more after en, when
+    the ring's start-up has settled.
+    """
     v_lo, v_hi = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
     cpu_total = 0.0
 
-    # every band at v_lo, then the chosen band across the window
-    low, cpu_s = measure_bands(corner, [(code, v_lo) for code in range(8)], "bands_low", log)
+    search = [(code, [v_lo], 45e-9, 40e-9) for code in range(8)]
+    low, cpu_s = measure_bands(corner, search, "bands_low", log)
     cpu_total += cpu_s
     searched = search_band(low["f_hz"], target_hz)
-    band = searched if forced_band is None else forced_band
-    if band is None:
-        band = 7
-    levels = np.linspace(v_lo, v_hi, 4)
-    curve, cpu_s = measure_bands(corner, [(band, level) for level in levels], "band_curve", log)
+    band = forced_band if forced_band is not None else (7 if searched is None else searched)
+
+    levels = list(np.linspace(v_lo, v_hi, 7))
+    curve, cpu_s = measure_bands(corner, [(band, levels, 60e-9, 30e-9)], "band_curve", log)
     cpu_total += cpu_s
-    vctrl = lock_voltage(curve["vctrl"], curve["f_hz"], target_hz)
-    reachable = vctrl is not None
-    if vctrl is None:
+    rough = lock_voltage(curve["vctrl"], curve["f_hz"], target_hz)
+    if rough is None:
         vctrl = v_hi if target_hz > curve["f_hz"].max() else v_lo
+        return {"searched": searched, "band": band, "vctrl": vctrl, "reachable": False,
+                "kvco": float("nan"), "cpu_s": cpu_total}
 
-    # reference placed step_error_s ahead of a divider edge after the pump is enabled
-    setup = LoopSetup(ratio=ratio, band=band, vctrl=vctrl)
-    edges, cpu_s = first_divider_edge(corner, setup, log)
+    fine_levels = [rough + offset for offset in (-9e-3, -3e-3, 3e-3, 9e-3)]
+    fine, cpu_s = measure_bands(corner, [(band, fine_levels, 300e-9, 40e-9)], "band_fine", log)
     cpu_total += cpu_s
-    later = edges[edges - step_error_s > setup.enable_s + 2e-9]
-    if later.size == 0:
-        raise BenchError("the divider gave no edge after the pump's enable in the open-loop start")
-    setup.reference_delay_s = float(later[0] - step_error_s)
+    vctrl, kvco = fitted_lock_voltage(fine["vctrl"], fine["f_hz"], target_hz)
+    print(f"lock point: band {band}, {rough:.4f} V from the curve, {vctrl:.4f} V from the fine "
+          f"points", file=log)
+    return {"searched": searched, "band": band, "vctrl": vctrl, "reachable": True,
+            "kvco": kvco, "cpu_s": cpu_total}
 
-    # closed loop
-    deck = loop_deck(corner, setup, stop_s)
-    text, cpu_s, _ = run_ngspice(deck, corner.folder, "loop", timeout_s=3300)
-    cpu_total += cpu_s
-    points = transient_points(text)
-    waves = read_waves(corner.folder / "loop_waves.txt", WAVE_NAMES)
-    return evaluate(corner, waves, setup, target_hz, stop_s, points, cpu_s, cpu_total, {
-        "searched_band": -1 if searched is None else searched,
-        "band": band,
-        "band_reaches_target": int(reachable),
-        "vctrl_preset_v": round(vctrl, 4),
+
+def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e-9,
+        full_s=None, max_cycles=MAX_CYCLES, log=None):
+    """Band measurement, then the closed loop from a preset and a phase step.
+
+    The loop runs in segments of SEGMENT_CYCLES reference cycles until its
+    errors have been steady for HOLD_S, or for max_cycles cycles.  With
+    full_s the run goes on to full_s with no early stop.
+    """
+    target_hz = target_ratio * REFERENCE_HZ
+    point = lock_point(corner, target_hz, forced_band, log)
+    setup = LoopSetup(ratio=ratio, band=point["band"], vctrl=point["vctrl"])
+
+    outcome = closed_loop(corner, setup, step_error_s, full_s, max_cycles, log)
+    figures = evaluate(corner, outcome["waves"], setup, target_hz, outcome, {
+        "searched_band": -1 if point["searched"] is None else point["searched"],
+        "band": point["band"],
+        "band_reaches_target": int(point["reachable"]),
+        "vctrl_preset_v": round(point["vctrl"], 4),
+        "kvco_mhz_per_v": round(point["kvco"] / 1e6, 1),
+        "band_cpu_minutes": round(point["cpu_s"] / 60, 2),
     })
+    figures["bench_cpu_minutes"] = round((point["cpu_s"] + outcome["cpu_s"]) / 60, 2)
+    return figures
 
 
-def evaluate(corner, waves, setup, target_hz, stop_s, points, cpu_loop_s, cpu_total_s, extra):
+def closed_loop(corner, setup, step_error_s, full_s, max_cycles, log):
+    vco_hz = setup.ratio * REFERENCE_HZ
+    step = 1 / (vco_hz * setup.steps_per_cycle)
+    session = Session(loop_deck(corner, setup), corner.folder, "loop")
+    wave_path = corner.folder / "loop_waves.txt"
+    try:
+        session.command("set wr_singlescale", f"stop when time > {PROBE_S}")
+        session.command(f"tran {step} {PROBE_S + (max_cycles + 2) * REFERENCE_PERIOD_S} 0 {step}")
+        session.command(f"wrdata {wave_path.name} {WAVE_VECTORS}")
+        waves = read_waves(wave_path, WAVE_NAMES)
+        edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
+        edges = edges[edges > DIV_RUN_S]
+        reference_s, enable_s, divider_s = place_step(edges, step_error_s, PROBE_S)
+        print(f"step: divider edges at {[round(e * 1e9, 2) for e in edges]} ns, reference at "
+              f"{reference_s * 1e9:.3f} ns, enable at {enable_s * 1e9:.3f} ns", file=log)
+        session.command(f"alter @vrefsrc[pulse] = {reference_pulse(corner.vdd, reference_s)}",
+                        f"alter @vcp_en[pwl] = [ 0 0 {enable_s} 0 {enable_s + 100e-12} "
+                        f"{corner.vdd} ]")
+
+        stop_s = (full_s if full_s is not None
+                  else reference_s + max_cycles * REFERENCE_PERIOD_S + 1e-9)
+        pause_s = reference_s
+        stopped_early = False
+        while True:
+            pause_s = min(pause_s + SEGMENT_CYCLES * REFERENCE_PERIOD_S, stop_s)
+            session.command("delete all", f"stop when time > {pause_s}")
+            session.command("resume")
+            session.command(f"wrdata {wave_path.name} {WAVE_VECTORS}")
+            waves = read_waves(wave_path, WAVE_NAMES)
+            if waves["time"][-1] >= stop_s - 1e-12:
+                break
+            if full_s is None:
+                times, errors = loop_errors(corner, waves, enable_s)
+                if should_stop(times, errors):
+                    stopped_early = True
+                    break
+        reply = session.command("rusage all")
+        points = transient_points(reply)
+    finally:
+        cpu_s = session.close()
+    print(f"loop: {waves['time'][-1] * 1e6:.3f} us, {points} time points, "
+          f"{cpu_s / 60:.2f} CPU minutes", file=log)
+    return {"waves": waves, "reference_s": reference_s, "enable_s": enable_s,
+            "points": points, "cpu_s": cpu_s, "stopped_early": stopped_early,
+            "step_s": step_error_s}
+
+
+def loop_errors(corner, waves, enable_s):
+    reference = measure.crossings(waves["time"], waves["ref"], corner.vdd / 2, "rise")
+    divider = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
+    reference = reference[reference > enable_s]
+    divider = divider[divider > enable_s]
+    if reference.size < 2 or divider.size < 1:
+        return np.array([]), np.array([])
+    return measure.phase_errors(reference, divider)
+
+
+def evaluate(corner, waves, setup, target_hz, outcome, extra):
     vdd = corner.vdd
     time_s = waves["time"]
+    enable_s = outcome["enable_s"]
     reference = measure.crossings(time_s, waves["ref"], vdd / 2, "rise")
     divider = measure.crossings(time_s, waves["div"], vdd / 2, "rise")
     output = measure.crossings(time_s, waves["ph0"], vdd / 2, "rise")
+    reference = reference[reference > enable_s]
+    divider = divider[divider > enable_s]
     if reference.size < 10:
         raise BenchError(f"only {reference.size} reference edges in the run")
+
+    first = first_compared_error(reference, divider, enable_s)
+    check_first_error(first, outcome["step_s"])
     locked, details = measure.lock_decision(reference, divider, output, target_hz)
     times, errors = measure.phase_errors(reference, divider)
     with open(corner.folder / "phase_errors.txt", "w") as table:
         table.write("# reference edge (ns), phase error (ps), divider minus reference\n")
         for edge, error in zip(times, errors):
             table.write(f"{edge * 1e9:.3f} {error * 1e12:.2f}\n")
+
     last = time_s >= time_s[-1] - 0.5e-6
     power_w = -float(np.mean(waves["ivdd"][last])) * vdd
-    settle = settling_time(times, errors, 100e-12) if times.size else None
+    vctrl_end = float(np.mean(waves["vctrl"][last]))
+    settle = settling_time(times, errors, LOCK_LIMIT_S)
+    steady = steady_time(times, errors)
+    run_s = time_s[-1] - outcome["reference_s"]
     figures = dict(extra)
     figures.update({
         "locked": int(locked),
-        "first_error_ns": round(float(errors[0]) * 1e9, 3) if errors.size else float("nan"),
+        "first_error_ns": round(first * 1e9, 3),
         "worst_error_ps": round(details["worst_error_s"] * 1e12, 2),
+        "margin_ps": round((LOCK_LIMIT_S - details["worst_error_s"]) * 1e12, 2),
+        "mean_error_ps": round(float(np.mean(errors[times >= time_s[-1] - 0.5e-6])) * 1e12, 2),
         "reference_edges": details["reference_count"],
         "divider_edges": details["divider_count"],
         "output_mhz": round(details["output_hz"] / 1e6, 4),
+        "vctrl_end_v": round(vctrl_end, 4),
+        "preset_error_mv": round((vctrl_end - setup.vctrl) * 1e3, 2),
         "power_mw": round(power_w * 1e3, 3),
-        "steps_per_cycle": round(points / (stop_s * setup.ratio * REFERENCE_HZ), 1),
-        "cpu_minutes": round(cpu_loop_s / 60, 2),
-        "bench_cpu_minutes": round(cpu_total_s / 60, 2),
+        "run_us": round(run_s * 1e6, 3),
+        "stopped_early": int(outcome["stopped_early"]),
+        "steps_per_cycle": round(outcome["points"] / (time_s[-1] * setup.ratio * REFERENCE_HZ), 1),
+        "cpu_minutes": round(outcome["cpu_s"] / 60, 2),
+        "step_errors_s": [float(error) for error in errors[:MODEL_CYCLES]],
     })
     if settle is not None:
-        figures["settle_us"] = round(settle * 1e6, 3)
+        figures["settle_us"] = round((settle - outcome["reference_s"]) * 1e6, 3)
+    if steady is not None:
+        figures["steady_us"] = round((steady - outcome["reference_s"]) * 1e6, 3)
     return figures

@@ -83,7 +83,7 @@ def test_corner_needs_signoff_environment(monkeypatch):
         loopbench.Corner.from_environment()
 
 
-def synthetic_run(output_hz, divider_delay_s, supply_a=-2e-3, stop_s=1.2e-6):
+def synthetic_run(output_hz, divider_delay_s, supply_a=-2e-3, stop_s=1.2e-6, step_s=None):
     time = np.arange(0.0, stop_s, 20e-12)
     vdd = 1.8
 
@@ -92,35 +92,152 @@ def synthetic_run(output_hz, divider_delay_s, supply_a=-2e-3, stop_s=1.2e-6):
         phase = (time - delay) * frequency
         return vdd * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
+    divider = square(50e6, 0.5e-9 + divider_delay_s)
+    if step_s is not None:
+        # the first divider edge after the enable carries the step
+        first = time < 10.4e-9
+        divider[first] = square(50e6, 0.5e-9 + step_s)[first]
     return {
         "time": time,
         "ref": square(50e6, 0.5e-9),
-        "div": square(50e6, 0.5e-9 + divider_delay_s),
+        "div": divider,
         "ph0": square(output_hz, 0.1e-9),
         "vctrl": np.full(time.size, 0.8),
         "ivdd": np.full(time.size, supply_a),
     }
 
 
-def test_evaluate_locked_run_and_power(tmp_path):
+def outcome(waves, step_s):
+    return {"waves": waves, "reference_s": 0.5e-9, "enable_s": 0.2e-9, "points": 120000,
+            "cpu_s": 60.0, "stopped_early": True, "step_s": step_s}
+
+
+def evaluate(tmp_path, waves, step_s, target_hz=775e6):
     corner = loopbench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
-    setup = loopbench.LoopSetup(ratio=15.5)
-    figures = loopbench.evaluate(corner, synthetic_run(775e6, 40e-12), setup, 775e6, 1.2e-6,
-                                 120000, 60.0, 120.0, {})
+    setup = loopbench.LoopSetup(ratio=15.5, vctrl=0.79)
+    return loopbench.evaluate(corner, waves, setup, target_hz, outcome(waves, step_s), {})
+
+
+def test_evaluate_locked_run_and_power(tmp_path):
+    figures = evaluate(tmp_path, synthetic_run(775e6, 40e-12, step_s=2e-9), 2e-9)
     assert figures["locked"] == 1
+    assert figures["first_error_ns"] == pytest.approx(2.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
     assert figures["worst_error_ps"] == pytest.approx(40, abs=2)
-    assert figures["steps_per_cycle"] == pytest.approx(120000 / (1.2e-6 * 775e6), rel=1e-3)
+    assert figures["margin_ps"] == pytest.approx(60, abs=2)
+    assert figures["preset_error_mv"] == pytest.approx(10, abs=1e-6)
+    assert figures["steps_per_cycle"] == pytest.approx(120000 / (1.2e-6 * 775e6), rel=1e-2)
+    errors = figures["step_errors_s"]
+    assert len(errors) == loopbench.MODEL_CYCLES
+    assert errors[0] == pytest.approx(2e-9, abs=1e-12)
+    assert errors[1] == pytest.approx(40e-12, abs=1e-12)
     assert (tmp_path / "phase_errors.txt").is_file()
 
 
 def test_evaluate_wrong_frequency_or_phase_is_not_lock(tmp_path):
-    corner = loopbench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
-    setup = loopbench.LoopSetup(ratio=15.5)
-    off = loopbench.evaluate(corner, synthetic_run(750e6, 30e-12), setup, 775e6, 1.2e-6,
-                             120000, 60.0, 120.0, {})
+    off = evaluate(tmp_path, synthetic_run(750e6, 30e-12, step_s=2e-9), 2e-9)
     assert off["locked"] == 0
-    late = loopbench.evaluate(corner, synthetic_run(775e6, -150e-12), setup, 775e6, 1.2e-6,
-                              120000, 60.0, 120.0, {})
+    late = evaluate(tmp_path, synthetic_run(775e6, -150e-12, step_s=2e-9), 2e-9)
     assert late["locked"] == 0
     assert late["worst_error_ps"] == pytest.approx(150, abs=2)
+    assert late["margin_ps"] == pytest.approx(-50, abs=2)
+
+
+def test_evaluate_fails_on_a_misplaced_step(tmp_path):
+    # the first compared pair carries 40 ps, not the 2 ns asked for
+    with pytest.raises(loopbench.BenchError):
+        evaluate(tmp_path, synthetic_run(775e6, 40e-12), 2e-9)
+
+
+def test_place_step_first_pair_carries_the_step():
+    # divider every 20 ns from 31 ns, enable allowed from 90 ns
+    edges = 31e-9 + 20e-9 * np.arange(4)
+    reference, enable, divider = loopbench.place_step(edges, 2e-9, 90e-9)
+    assert divider == pytest.approx(111e-9)
+    assert reference == pytest.approx(109e-9)
+    assert enable == pytest.approx(100e-9)
+    # divider early: the divider edge comes first and the enable precedes it
+    reference, enable, divider = loopbench.place_step(edges, -2e-9, 90e-9)
+    assert divider == pytest.approx(111e-9)
+    assert reference == pytest.approx(113e-9)
+    assert enable == pytest.approx(101e-9)
+
+
+def test_place_step_skips_an_edge_too_close_to_the_enable():
+    # at N = 8 the divider runs at 20 ns too; an edge 3.5 ns after the earliest
+    # enable leaves no room, so the next one is taken
+    edges = 26.5e-9 + 20e-9 * np.arange(4)
+    reference, enable, divider = loopbench.place_step(edges, 2e-9, 90e-9)
+    assert divider == pytest.approx(106.5e-9)
+    assert enable > 90e-9
+    with pytest.raises(loopbench.BenchError):
+        loopbench.place_step(edges[:1], 2e-9, 90e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.place_step(edges, 9e-9, 90e-9)
+
+
+def test_first_compared_error_and_its_check():
+    reference = 109e-9 + 20e-9 * np.arange(5)
+    # a stray divider edge 3.5 ns after the enable reaches the PFD first
+    stray = np.concatenate(([103.5e-9], 111e-9 + 20e-9 * np.arange(5)))
+    clean = 111e-9 + 20e-9 * np.arange(5)
+    first = loopbench.first_compared_error(reference, clean, 100e-9)
+    assert first == pytest.approx(2e-9)
+    loopbench.check_first_error(first, 2e-9)
+    loopbench.check_first_error(1.85e-9, 2e-9)
+    wrong = loopbench.first_compared_error(reference, stray, 100e-9)
+    assert wrong == pytest.approx(-5.5e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.check_first_error(wrong, 2e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.check_first_error(2.25e-9, 2e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.check_first_error(-2e-9, 2e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.first_compared_error(reference, clean, 300e-9)
+
+
+def test_steady_time_and_stop_rule():
+    times = 20e-9 * np.arange(60)
+    errors = np.full(60, 30e-12)
+    errors[:10] = np.linspace(2e-9, 200e-12, 10)
+    errors[10:20] = -60e-12
+    # steady from edge 20 (0.4 us); 25 later edges make 0.5 us
+    assert loopbench.steady_time(times, errors) == pytest.approx(0.4e-6)
+    assert loopbench.steady_time(times, -errors) == pytest.approx(0.4e-6)
+    assert not loopbench.should_stop(times[:40], errors[:40])
+    assert loopbench.should_stop(times[:46], errors[:46])
+    # a static error over the limit never counts as steady
+    assert loopbench.steady_time(times, errors + 80e-12) is None
+    assert not loopbench.should_stop(times, errors + 80e-12)
+    # still moving at the end
+    moving = errors.copy()
+    moving[-1] = 80e-12
+    assert loopbench.steady_time(times, moving) == pytest.approx(times[-1])
+    assert not loopbench.should_stop([], [])
+
+
+def test_fitted_lock_voltage():
+    vctrl = np.array([0.771, 0.777, 0.783, 0.789])
+    frequency = 775e6 + 640e6 * (vctrl - 0.7805)
+    where, slope = loopbench.fitted_lock_voltage(vctrl, frequency, 775e6)
+    assert where == pytest.approx(0.7805)
+    assert slope == pytest.approx(640e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.fitted_lock_voltage(vctrl, frequency[::-1], 775e6)
+
+
+def test_window_frequencies():
+    time = np.arange(0.0, 200e-9, 10e-12)
+    frequency = np.where(time < 110e-9, 700e6, 800e6)
+    phase = np.cumsum(frequency) * 10e-12
+    value = 0.9 + 0.9 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1)
+    found = loopbench.window_frequencies(time, value, 0.9, [0.7, 0.8], 50e-9, 60e-9)
+    assert found[0] == pytest.approx(700e6, rel=2e-3)
+    assert found[1] == pytest.approx(800e6, rel=2e-3)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.window_frequencies(time, value, 0.9, [0.7, 0.8, 0.9, 1.0], 50e-9, 60e-9)
+
+
+def test_transient_points_takes_the_last_count():
+    assert loopbench.transient_points("Transient timepoints = 10\nTransient timepoints = 155591\n") == 155591
