@@ -22,7 +22,7 @@ STEPS_PER_CYCLE = 50
 LOCK_LIMIT_S = 100e-12
 HOLD_S = 0.5e-6
 SETTLE_BAND_S = 40e-12
-SEGMENT_CYCLES = 10
+SEGMENT_CYCLES = 5
 MAX_CYCLES = 150
 FIRST_ERROR_TOLERANCE = 0.10
 MODEL_CYCLES = 10
@@ -215,11 +215,11 @@ def steady_time(times, errors, band_s=SETTLE_BAND_S, limit_s=LOCK_LIMIT_S):
     return None if start is None else float(times[start])
 
 
-def should_stop(times, errors, hold_s=HOLD_S, band_s=SETTLE_BAND_S, limit_s=LOCK_LIMIT_S):
-    """True once the errors have been steady for hold_s."""
+def should_stop(times, errors, hold_s=HOLD_S, limit_s=LOCK_LIMIT_S):
+    """True once every error of the last hold_s, and every later one, is under limit_s."""
     if len(times) == 0:
         return False
-    since = steady_time(times, errors, band_s, limit_s)
+    since = settling_time(times, errors, limit_s)
     return since is not None and times[-1] - since >= hold_s - 0.5 * REFERENCE_PERIOD_S
 
 
@@ -588,7 +588,7 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     """Band measurement, then the closed loop from a preset and a phase step.
 
     The loop runs in segments of SEGMENT_CYCLES reference cycles until its
-    errors have been steady for HOLD_S, or for max_cycles cycles.  With
+    errors have stayed under the lock limit for HOLD_S, or for max_cycles cycles.  With
     full_s the run goes on to full_s with no early stop.
     """
     target_hz = target_ratio * REFERENCE_HZ
@@ -621,7 +621,7 @@ def closed_loop(corner, setup, step_error_s, full_s, max_cycles, log):
         edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
         edges = edges[edges > DIV_RUN_S]
         reference_s, enable_s, divider_s = place_step(edges, step_error_s, PROBE_S)
-        print(f"step: divider edges at {[round(e * 1e9, 2) for e in edges]} ns, reference at "
+        print(f"step: divider edges at {[round(float(e) * 1e9, 2) for e in edges]} ns, reference at "
               f"{reference_s * 1e9:.3f} ns, enable at {enable_s * 1e9:.3f} ns", file=log)
         session.command(f"alter @vrefsrc[pulse] = {reference_pulse(corner.vdd, reference_s)}",
                         f"alter @vcp_en[pwl] = [ 0 0 {enable_s} 0 {enable_s + 100e-12} "

@@ -197,23 +197,34 @@ def test_first_compared_error_and_its_check():
         loopbench.first_compared_error(reference, clean, 300e-9)
 
 
-def test_steady_time_and_stop_rule():
+def test_steady_time():
     times = 20e-9 * np.arange(60)
     errors = np.full(60, 30e-12)
     errors[:10] = np.linspace(2e-9, 200e-12, 10)
     errors[10:20] = -60e-12
-    # steady from edge 20 (0.4 us); 25 later edges make 0.5 us
+    # within a 40 ps band from edge 20 (0.4 us)
     assert loopbench.steady_time(times, errors) == pytest.approx(0.4e-6)
     assert loopbench.steady_time(times, -errors) == pytest.approx(0.4e-6)
-    assert not loopbench.should_stop(times[:40], errors[:40])
-    assert loopbench.should_stop(times[:46], errors[:46])
     # a static error over the limit never counts as steady
     assert loopbench.steady_time(times, errors + 80e-12) is None
-    assert not loopbench.should_stop(times, errors + 80e-12)
-    # still moving at the end
     moving = errors.copy()
     moving[-1] = 80e-12
     assert loopbench.steady_time(times, moving) == pytest.approx(times[-1])
+
+
+def test_stop_rule_holds_under_the_limit_for_half_a_microsecond():
+    times = 20e-9 * np.arange(60)
+    errors = np.full(60, -40e-12)
+    errors[:10] = np.linspace(2e-9, 200e-12, 10)
+    errors[10:15] = -150e-12
+    # under 100 ps from edge 15 (0.3 us), so 0.5 us later at edge 40
+    assert not loopbench.should_stop(times[:39], errors[:39])
+    assert loopbench.should_stop(times[:41], errors[:41])
+    assert loopbench.should_stop(times[:41], -errors[:41])
+    # an error back over the limit starts the hold again
+    late = errors.copy()
+    late[38] = 120e-12
+    assert not loopbench.should_stop(times[:41], late[:41])
     assert not loopbench.should_stop([], [])
 
 
