@@ -49,7 +49,7 @@ def commit():
     return result.stdout.strip()
 
 
-def record(path, corner, options, figures):
+def record(path, corner, options, figures, revision):
     """Keep one row a corner, ratio and run length in a generated Markdown table."""
     length = f"{options.full_us} us" if options.full_us else "settled + 0.5 us"
     key = (corner.name, f"{options.ratio:g}", length)
@@ -59,7 +59,7 @@ def record(path, corner, options, figures):
         # ss and ff of make lock-corners finish in either order
         fcntl.flock(guard, fcntl.LOCK_EX)
         write_record(path, key, columns, list(key) + [str(figures.get(name, "")) for name in RECORD_FIGURES]
-                     + [commit()])
+                     + [revision])
 
 
 def write_record(path, key, columns, row):
@@ -84,6 +84,7 @@ def write_record(path, key, columns, row):
 
 def main():
     options = parse()
+    revision = commit()
     corner = loopbench.Corner.from_environment()
     corner.check()
     figures = loopbench.run(corner, ratio=options.ratio,
@@ -97,7 +98,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     if options.record:
-        record(ROOT / options.record, corner, options, figures)
+        record(ROOT / options.record, corner, options, figures, revision)
 
 
 if __name__ == "__main__":
