@@ -12,7 +12,8 @@ once it has started. We hold it to 0.05 % from 50 ns to 3 us.
 
 The corners are those of the locked rows, with the kit's model files named directly in the deck.
 A 3 us run takes 2.5 to 3 CPU minutes. `results.md` holds the latest run of each setting with
-the commit it ran on.
+the commit it ran on. The ss band 0 and ff rows were made at c59afaa with only the loop bench's
+code uncommitted, hence the -dirty mark; ring.spice was the committed one.
 
 ## What moved the ring
 
@@ -33,8 +34,8 @@ to XCK from ss to ff, so 2.3 um leaves tt near zero, ss slightly over and ff sli
 
 ## Switched-off bank nodes
 
-At ss in band 0 the ring still rises about 0.24 % over 3 us while pf, ib and vring stay put
-(XCK 2.2 um). In band 7 at ss the same run is flat to 0.005 %. When a bank is switched off, the
+At ss in band 0 the ring still rises 0.26 % over 3 us while pf, ib and vring stay within
+0.01 mV. In band 7 at ss, with every bank switch closed, it stays within 0.022 %. When a bank is switched off, the
 node between its MIM capacitors and its switch floats. It is clamped near vss at the bottom of
 each swing by the switch, and its level creeps with the switch's leakage, which is largest at
 125 C. A DC pull-up on every off bank node removes the creep (PMOS w=0.42 l=4 to vdd: flat from
