@@ -5,6 +5,7 @@ ratio and run length, from the latest run of each. `make lock` and `make lock-co
 
 | corner | N | run | locked | worst_error_ps | margin_ps | mean_error_ps | output_mhz | first_error_ns | settle_us | steady_us | run_us | band | vctrl_preset_v | preset_error_mv | steps_per_cycle | cpu_minutes | bench_cpu_minutes | commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 15.5 | 3.0 us | 1 | 23.64 | 76.36 | -20.43 | 775.0003 | 1.954 | 0.66 | 1.02 | 2.89 | 0 | 0.6393 | -0.08 | 110.6 | 40.79 | 44.16 | 8612b5ba0149-dirty |
 | ss | 15.5 | 3.0 us | 1 | 95.03 | 4.97 | -89.74 | 774.9834 | 1.932 | 2.28 | 2.28 | 2.889 | 0 | 1.005 | -0.9 | 77.8 | 24.84 | 26.95 | 3569f75fd141 |
 | tt | 15.5 | 3.0 us | 1 | 32.54 | 67.46 | -28.0 | 774.9909 | 1.951 | 1.08 | 1.38 | 2.89 | 0 | 0.7923 | -1.26 | 92.1 | 32.48 | 35.13 | 8612b5ba0149-dirty |
 | tt | 8 | settled + 0.5 us | 1 | 99.26 | 0.74 | -69.14 | 399.9612 | 1.937 | 0.68 | 0.9 | 1.2 | 3 | 0.57 | 0.67 | 139.0 | 10.64 | 13.17 | 8612b5ba0149 |
