@@ -11,7 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from lockhalfstep import loopbench  # noqa: E402
+from model import blocks, loop as model_loop  # noqa: E402
 
 # figures written to the record, in this order
 RECORD_FIGURES = ["locked", "worst_error_ps", "margin_ps", "mean_error_ps", "output_mhz", "first_error_ns",
@@ -31,7 +34,7 @@ def parse():
                         help="phase error of the first compared pair, positive with the divider late")
     parser.add_argument("--full-us", type=float, default=None,
                         help="run the closed loop to this time with no early stop")
-    parser.add_argument("--max-cycles", type=int, default=loopbench.MAX_CYCLES,
+    parser.add_argument("--max-cycles", type=int, default=None,
                         help="reference cycles after the step at which the run stops unsettled")
     parser.add_argument("--record", type=Path, default=None,
                         help="table in which to record this run's figures with the commit")
@@ -82,6 +85,33 @@ def write_record(path, key, columns, row):
     path.write_text("\n".join(lines) + "\n")
 
 
+def model_agreement(corner, figures, errors, ratio):
+    """The model's step response against the transistor loop's, with the same blocks at this corner.
+
+    The model takes the filter as drawn, the pump's currents and on-time at the preset
+    voltage, and the band curve and Kvco that this bench measured.
+    """
+    parts = blocks.filter_passives(corner.netlist.read_text())
+    text, _ = loopbench.run_ngspice(blocks.passives_deck(corner, parts), corner.folder, "passives")
+    passives = blocks.read_passives(text, parts)
+    loopbench.run_ngspice(blocks.pump_deck(corner, figures["vctrl_preset_v"]), corner.folder, "pump")
+    pump = blocks.read_pump(corner.folder, corner.vdd)
+    curve = np.loadtxt(corner.folder / "band_curve.txt", ndmin=2)
+    try:
+        params = model_loop.Parameters(
+            r_ohm=passives["r"], c1_f=passives["c1"], c2_f=passives["c2"],
+            i_up_a=pump["i_up_a"], i_down_a=pump["i_down_a"], on_time_s=pump["overlap_s"],
+            curve_v=curve[:, 1], curve_hz=curve[:, 2], kvco_hz_per_v=figures["kvco_mhz_per_v"] * 1e6,
+            vdd=corner.vdd, ratio=ratio)
+        _, expected = model_loop.step_response(params, errors[0], len(errors))
+        share = model_loop.model_error_pct(expected, errors, errors[0])
+    except model_loop.ModelError as error:
+        raise loopbench.BenchError(f"model comparison: {error}") from None
+    print("loop.py: model phase errors of the same cycles (ps): "
+          + " ".join(f"{error * 1e12:.1f}" for error in expected), file=sys.stderr)
+    return round(share, 2)
+
+
 def main():
     options = parse()
     revision = commit()
@@ -91,10 +121,12 @@ def main():
                             target_ratio=options.target_ratio or options.ratio,
                             forced_band=options.band, step_error_s=options.step_ns * 1e-9,
                             full_s=options.full_us * 1e-6 if options.full_us else None,
-                            max_cycles=options.max_cycles, log=sys.stderr)
+                            max_cycles=options.max_cycles or loopbench.max_cycles(corner.name),
+                            log=sys.stderr)
     errors = figures.pop("step_errors_s")
     print("loop.py: phase errors of the first reference cycles (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in errors), file=sys.stderr)
+    figures["model_error_pct"] = model_agreement(corner, figures, errors, options.ratio)
     for name, value in figures.items():
         print(f"{name} = {value}")
     if options.record:

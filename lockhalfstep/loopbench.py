@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import rules
+
 from . import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 WINDOW = (0.30, 0.64)          # control window, share of vdd
+V_MID = rules.V_MID
 PHASE_LOAD_F = 50e-15
 STEPS_PER_CYCLE = 50
 
@@ -24,6 +27,18 @@ HOLD_S = 0.5e-6
 SETTLE_BAND_S = 40e-12
 SEGMENT_CYCLES = 5
 MAX_CYCLES = 150
+
+# Reference cycles after the step at which the CI run stops unsettled, so that no corner's
+# bench passes 25 CPU minutes: 11.2, 8.3 and 16 CPU minutes a microsecond of closed loop
+# and 2.7, 2.2 and 3.4 of band decks were measured at tt, ss and ff.
+CYCLE_LIMITS = {"tt": 95, "ss": 128, "ff": 64}
+
+
+def max_cycles(corner_name):
+    try:
+        return CYCLE_LIMITS[corner_name]
+    except KeyError:
+        raise BenchError(f"no cycle limit for corner {corner_name}") from None
 FIRST_ERROR_TOLERANCE = 0.10
 MODEL_CYCLES = 10
 
@@ -81,21 +96,19 @@ def band_bits(code):
 
 # band choice
 
-def search_band(frequencies_at_low, target_hz):
-    """The search rule: at v_lo, the fastest band that is not too fast.
+def search_band(frequencies, ratio):
+    """The logic's band search (model/rules.py) on measured band frequencies.
 
-    frequencies_at_low[code] is band code's frequency at v_lo, code 0 fastest.
-    Returns the code, or None when every band is too fast at v_lo.
+    frequencies maps (code, level) to the ring's frequency in Hz, level "v_lo",
+    "v_mid" or "v_hi".  Returns the rules' SearchResult.
     """
-    frequencies_at_low = list(frequencies_at_low)
-    if len(frequencies_at_low) != 8:
-        raise BenchError("eight band frequencies are needed")
-    for code, frequency_hz in enumerate(frequencies_at_low):
-        if not np.isfinite(frequency_hz) or frequency_hz <= 0:
-            raise BenchError(f"band {code} has no frequency at v_lo")
-        if frequency_hz <= target_hz:
-            return code
-    return None
+    def count(code, level):
+        frequency_hz = frequencies.get((code, level))
+        if frequency_hz is None or not np.isfinite(frequency_hz) or frequency_hz <= 0:
+            raise BenchError(f"band {code} has no frequency at {level}")
+        return rules.search_count(frequency_hz / ratio, REFERENCE_HZ)
+
+    return rules.search_band(count)
 
 
 def lock_voltage(vctrl, frequency_hz, target_hz):
@@ -551,18 +564,22 @@ def measure_bands(corner, runs, title, log):
 def lock_point(corner, target_hz, forced_band, log):
     """Searched band, chosen band and its lock voltage, measured on the ring alone.
 
-    The search runs each band at v_lo from 45 ns after en.  The lock voltage
+    The search counts each band at v_mid from 45 ns after en, as the logic does.  The lock voltage
     comes from four points 6 mV apart, measured 300 ns and more after en, when
     the ring's start-up has settled.
     """
     v_lo, v_hi = WINDOW[0] * corner.vdd, WINDOW[1] * corner.vdd
     cpu_total = 0.0
 
-    search = [(code, [v_lo], 45e-9, 40e-9) for code in range(8)]
-    low, cpu_s = measure_bands(corner, search, "bands_low", log)
+    # the search counts at v_mid, and the two end counts
+    levels_by_name = {"v_lo": v_lo, "v_mid": V_MID * corner.vdd, "v_hi": v_hi}
+    wanted = [(code, "v_mid") for code in range(8)] + [(7, "v_lo"), (0, "v_hi")]
+    search = [(code, [levels_by_name[level]], 45e-9, 40e-9) for code, level in wanted]
+    counted, cpu_s = measure_bands(corner, search, "bands_search", log)
     cpu_total += cpu_s
-    searched = search_band(low["f_hz"], target_hz)
-    band = forced_band if forced_band is not None else (7 if searched is None else searched)
+    result = search_band(dict(zip(wanted, counted["f_hz"])), target_hz / REFERENCE_HZ)
+    searched = None if result.cal_fail else result.band
+    band = forced_band if forced_band is not None else result.band
 
     levels = list(np.linspace(v_lo, v_hi, 7))
     curve, cpu_s = measure_bands(corner, [(band, levels, 60e-9, 30e-9)], "band_curve", log)

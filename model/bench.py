@@ -7,7 +7,6 @@ from lockhalfstep.loopbench import BenchError, run_ngspice
 from . import blocks, loop, rules
 
 RATIO = 15.5
-TIMEOUT_S = 1800
 
 # the plan's first-cut loop: 35 uA, 8.1 kOhm, 510 MHz/V at N = 15.5
 TYPICAL_GAIN = 35e-6 * 510e6 * 8.1e3 / 15.5
@@ -22,7 +21,7 @@ class Measured:
 
 
 def _run(corner, deck, name, measured, log):
-    text, cpu_s, _ = run_ngspice(deck, corner.folder, name, TIMEOUT_S)
+    text, cpu_s = run_ngspice(deck, corner.folder, name)
     measured.cpu_s[name] = cpu_s
     print(f"{name}: {cpu_s / 60:.2f} CPU minutes", file=log)
     return text

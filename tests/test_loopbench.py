@@ -22,16 +22,30 @@ def test_band_bits():
         loopbench.band_bits(8)
 
 
-def test_search_band_fastest_not_too_fast():
-    # code 0 fastest; target 775 MHz at v_lo
-    low = [900e6, 800e6, 700e6, 600e6, 520e6, 450e6, 400e6, 350e6]
-    assert loopbench.search_band(low, 775e6) == 2
-    assert loopbench.search_band(low, 900e6) == 0
-    assert loopbench.search_band(low, 300e6) is None
+def test_search_band_follows_the_rules():
+    # code 0 fastest; N = 15.5, so a count of 142 (too fast) is 859.8 MHz at v_mid
+    mid = [1000e6, 900e6, 800e6, 700e6, 600e6, 520e6, 450e6, 400e6]
+    frequencies = {(code, "v_mid"): f for code, f in enumerate(mid)}
+    frequencies[(7, "v_lo")] = 350e6
+    frequencies[(0, "v_hi")] = 1100e6
+    result = loopbench.search_band(frequencies, 15.5)
+    assert (result.band, result.cal_fail) == (2, False)
+    swapped = dict(frequencies)
+    swapped[(1, "v_mid")], swapped[(2, "v_mid")] = 800e6, 900e6
+    assert loopbench.search_band(swapped, 15.5).band != 2
+
+    # above band 0 and below band 7
+    assert loopbench.search_band(frequencies, 25).cal_fail
+    assert loopbench.search_band(frequencies, 6).cal_fail
+
+    missing = dict(frequencies)
+    del missing[(3, "v_mid")]
     with pytest.raises(loopbench.BenchError):
-        loopbench.search_band(low[:7], 775e6)
+        loopbench.search_band(missing, 15.5)
+    garbled = dict(frequencies)
+    garbled[(3, "v_mid")] = float("nan")
     with pytest.raises(loopbench.BenchError):
-        loopbench.search_band([900e6, float("nan")] + low[2:], 775e6)
+        loopbench.search_band(garbled, 15.5)
 
 
 def test_lock_voltage_interpolates_and_refuses_out_of_band():
@@ -252,3 +266,9 @@ def test_window_frequencies():
 
 def test_transient_points_takes_the_last_count():
     assert loopbench.transient_points("Transient timepoints = 10\nTransient timepoints = 155591\n") == 155591
+
+
+def test_cycle_limit_by_corner():
+    assert loopbench.max_cycles("ss") > loopbench.max_cycles("tt") > loopbench.max_cycles("ff")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.max_cycles("nokit")

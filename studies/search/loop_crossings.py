@@ -57,7 +57,7 @@ def main():
         header.write_text(crossing_header((runs[base] / "header.spice").read_text(), temp, rescap))
         vdd, curves = ring_bench_curves(curves_folder / f"ring_curves.{name}.txt")
         corner = Corner(name, vdd, header, netlist, work)
-        text, _, _ = run_ngspice(blocks.passives_deck(corner, parts), work, f"passives_{name}", 600)
+        text, _ = run_ngspice(blocks.passives_deck(corner, parts), work, f"passives_{name}")
         passives = blocks.read_passives(text, parts)
         row = next(r for r in loop.searched_bands(curves, vdd) if r["ratio"] == RATIO)
         if row["missed"]:
