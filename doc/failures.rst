@@ -285,3 +285,79 @@ Margin on the end count refused reachable targets
    With the search margin also applied to the fourth count (code 7 at v_lo), a target that band
    7 still reaches (N = 8 at ff) gave cal_fail once the margin passed about 0.2. Both end counts
    are now judged without the margin.
+
+
+Ring start-up drift
+-------------------
+
+Kick-cancel capacitor sized at one corner
+   The first capacitor from the inverted enable to the fixed source's filtered gate (2.35 um,
+   chosen at tt) over-cancelled at ss (+0.088 % from 50 to 250 ns after en) and
+   under-cancelled at ff (-0.035 %), because the fixed source's gate-drain kick does not scale
+   like a MIM capacitor over process and temperature. It was set to 2.3 um from runs at tt and
+   ss, which leaves tt near zero, ss slightly over and ff slightly under.
+
+Bank pull-up too strong
+   At ss the ring in band 0 still rises 0.26 % over 3 us after en. The nodes between the bank
+   capacitors and their open switches float and creep with leakage at 125 C (band 7, with every
+   switch closed, drifts 0.022 %). A PMOS pull-up (w=0.42 l=4) to vdd on every open bank node
+   stopped the creep but loaded the bank and dropped band 0 at ss from 771 to 670 MHz, so it was
+   not kept. A much weaker pull-up is the candidate fix and stays open.
+
+Looser time steps moved the loop
+   ``.option trtol=25`` halved the loop's time steps a cycle (51.8 against 92 at tt) but saved
+   under 10 % of CPU and moved the phase errors after the step by up to 180 ps. The default
+   tolerance stays. ``.option bypass=1`` saved about a third of the closed loop's CPU at tt but
+   moved the undershoot after a 2 ns step from -330 to -432 ps, so it was not kept either.
+
+
+Divider start and wake alignment
+--------------------------------
+
+False divider edge after release
+   The first reset state kept ck0 running while the chain was held and forced the first cell's
+   modout master as well. At 1154 MHz the release came 0.23 period before the first ck0 edge,
+   the forced node could not recover, and the output hold let a false edge through 4.9 periods
+   after run, from which the bench placed its code changes and counted 4 wrong periods. ck0 is
+   now held low while the chain is held, and the master is no longer forced.
+
+Half-step codes started half a period early
+   The 1/1.5 cell swallows a half period after each output edge, and there is none at release,
+   so N = 15.5 woke 1.2 periods early at tt. While held, latch b now copies and the old sample
+   reads low, so latch a copies once after release. The output hold then needed a sixth stage
+   to avoid a runt div pulse 4.8 periods after run.
+
+Strobe setup slack fell to 124 ps
+   With the new start state the first cell's modout pull-up became two 0.42 um PMOS in series
+   and the added stages loaded the strobe's clocks, so setup slack at the fastest setting (tt,
+   125 C, 1.71 V) fell from 226 to 124 ps. The series PMOS are now 0.84 um and the later stages
+   run on their own buffered clocks, which gives 216 ps there.
+
+Alternation from unequal clock loads
+   The later release stages first gated their clocks with a NOR on one tap and a NAND on the
+   other, which loaded the two taps unequally and raised the output period alternation to
+   4.3 ps. Both are now driven from one tap with an equal dummy on the other (-0.03 ps at tt).
+
+Divider bench's ring run too short at ss, -40 C
+   A 50 ns ring run measured the fastest setting from its 10th to its 40th rising edge, and at
+   ss, -40 C, 1.71 V the 40th edge came at 51.3 ns, so the bench printed no figure there (the
+   point of the row divider_ratios_crossings). The run now measures from the 8th to the 28th
+   edge within 42 ns, which counts right at all four crossings of the crossings study, with the
+   28th edge at 37.9 ns at ss, -40 C.
+
+Wake study's operating point at ff
+   In the wake study's decks at ff the bias can converge with its enable inverter near 0.6 V,
+   so the ring runs at the wrong speed and the first-edge figure at ff is not valid. Node
+   hints that serve at tt were not enough at ff. This stays open.
+
+
+Crossings
+---------
+
+Pump down current 11 % low at ss, -40 C, at the window top
+   At ss, -40 C, 1.71 V and vctrl at the top of the window the pump's down current was 26.96 uA
+   against 30.08 uA up. The filter's isolation switch drops 0.31 V at 27 uA there because both
+   halves are near threshold, and with the pump output 0.3 V below the filtered replica node
+   the replica's 100 kOhm low-pass carries about 2.8 uA of a long down pulse. At lock the pulses
+   overlap for 0.5 ns and the output stays near vctrl, so static_phase_error is still met
+   (23.3 ps). Doubling the switch's PMOS width barely helps. This stays open.
