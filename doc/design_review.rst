@@ -180,3 +180,129 @@ Cases from a second reading of the plan
        before the loop closes; a cocotb case for this sequence.
      - Built in rtl/startup_seq.sv and rtl/standby_ctrl.sv; cocotb case div_write_in_standby
        (ratio, state and ring untouched until wake, full search before the pump runs).
+
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop locked at every corner, but its runs showed seven faults. Each line names the
+run or test that shows the repair today. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 36
+
+   * - #
+     - Fault
+     - Repair
+     - Shown by
+   * - R1
+     - CI took 88 minutes on 8 cores. The loop bench was 46 CPU-minutes a corner and the
+       divider bench 15 a run over 9 runs.
+     - The loop bench measures its bands on ring-only decks and runs the closed loop in
+       segments of five reference cycles until its phase error has stayed under 100 ps for
+       0.5 us, or up to a cycle limit set for each corner so that no run passes 25
+       CPU-minutes. The divider bench drives the divider from real-edged tap stages at the
+       ring's fastest frequency, found in one short ring run, and steps through all 16 codes
+       in one release a frequency.
+     - The CPU table in the README, from the clean-clone CI run. Divider bench: 16.7 CPU-minutes
+       at tt before, 2.8 a run after (nine runs 25.3 CPU-minutes, every code right at every
+       corner and crossing).
+   * - R2
+     - The ring slowed by about 0.7 % over 3 us after en, because the fixed source's filtered
+       gate was kicked when its bypass opened, and the loop chased the drift.
+     - The bypass is released from its own RC about 150 ns after en, half-size dummy switches
+       take back its charge, and a 12 fF MIM from an inverted copy of en cancels the kick of
+       the fixed source's drain.
+     - ``studies/ring_drift/results.md`` (3 us, ring with bias and buffer loads): spread from
+       50 ns to 3 us after en 0.035 % at tt and 0.042 % at ff, against 0.26 % from 50 to
+       750 ns before. At ss band 0 still rises 0.26 %, from a second cause (the floating nodes
+       of open bank switches, band 7 drifts 0.022 %). It stays open as ``ring_bank_drift``.
+   * - R3
+     - Icp times Kvco at ff was about 1.9 times the plan's typical value, which a
+       continuous-time estimate put near the 3.5 MHz limit.
+     - Not confirmed in the searched band, so no design change. At ff the search puts N = 15.5
+       in band 1 (Kvco about 730 MHz/V). Band 0 there (907 MHz/V, 3.52 MHz) is reached only
+       with a manual band.
+     - Rows bandwidth and peaking (model bench): 2.58, 2.06 and 2.82 MHz, 0.97, 0.92 and
+       1.11 dB at tt, ss and ff. ``studies/search/loop_crossings.md`` for the crossings (an
+       estimate joined from other runs, 2.2 to 2.7 MHz).
+   * - R4
+     - The lock decision at ff passed with 2 ps of margin.
+     - After R2 the margin is set by the tail of the 2 ns step's own response (the filter zero),
+       not by drift: vctrl ends within 1.3 mV of its preset at every corner.
+     - Figure ``margin_ps`` of the loop bench at each corner (README). The 3 us runs of
+       ``make lock`` and ``make lock-corners`` give 67.5 ps at tt and 76.4 ps at ff, near the
+       static error, and 5.0 ps at ss, where the tail is longest.
+   * - R5
+     - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
+       at tt), with no room for drift over temperature.
+     - The three search counts are taken at v_mid, and a band is too fast when it counts more
+       than 141 over 128 reference cycles. No threshold at v_lo kept 0.08 vdd at tt, ss, ff and
+       the cold corners together. The end counts stay at v_lo and v_hi without the margin.
+     - ``studies/search/margins.md`` (model bench curves at tt, ss, ff, tt at -40 and 125 C,
+       ss at -40 C and ff at 125 C, and the crossings' ring curves): no code short of 0.08 vdd
+       except where the range gives less (N = 15.5 at ss, 0.051 vdd, only band 0 reaches).
+       Row searched_bands; cocotb cases lock_every_code, too_fast_threshold and band_drift.
+   * - R6
+     - At N = 8 the PFD compared an edge 16 ns early instead of the intended 2 ns late, so the
+       run judged a different transient from the one it reported.
+     - The PFD and pump are enabled halfway between two divider edges, the reference is placed
+       the step ahead of the later one, and the bench fails when the first compared error is
+       more than 10 % off the step.
+     - pytest ``test_place_step_*``, ``test_first_compared_error_and_its_check`` and
+       ``test_evaluate_fails_on_a_misplaced_step``. Loop at N = 8 at tt: first error 1.937 ns
+       for 2 ns, locked (``studies/lock/runs.md``).
+   * - R7
+     - After standby the divider's first edge came about ten VCO periods after run, 6.95 ns
+       before the next reference edge, and relock took 1.67 us of the 2 us allowed.
+     - The 2/3 chain is held N0 - 4 first-cell edges before the end of its cycle, run passes
+       four synchroniser stages, and half-step codes swallow their half period once after
+       release, so the first edge comes N - 0.9 to N + 0.1 periods after run.
+     - ``studies/wake/README.md`` (wake decks on the PLL): +0.28 and +0.21 periods at N = 15.5
+       at tt and ss, -0.44 at N = 8 at tt. ff has no valid figure yet (pending
+       ``wake_alignment_ff``). Iso kicks at most 2.6 mV. Row relock (model bench, measured
+       start error and kicks): 0.18, 0.06 and 0.16 us at tt, ss and ff, so the 1 us stretch
+       row is met too.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Shown by
+   * - C1
+     - A behavioural ring fitted to band curves taken just after en carries no drift, so a
+       two-run form would pass where the transistors barely did.
+     - R2 removes the drift at tt and ff. The model bench measures the drift after en at every
+       corner and its ring carries it. No two-run form was built.
+     - Model bench drift figures and ``studies/ring_drift/results.md``. At ss the bank-node
+       drift remains (``ring_bank_drift``).
+   * - C2
+     - The plan's CPU table did not add up against measured runs.
+     - Budget from measured runs, faults aimed at their cheapest row: the model fault at the
+       model bench (about 3 CPU-minutes a corner), the logic fault at the logic bench (one run).
+     - The CPU table in the README.
+   * - C3
+     - A search margin of 15 % cannot keep 0.08 vdd at the range's ends.
+     - The end counts are judged without the margin, and the search runs at v_mid (R5). Where
+       the range gives less than 0.08 vdd, the logic answers drift with lost_lock and autorecal.
+     - ``studies/search/margins.md``; cocotb case band_drift (ss, N = 15.5, curves x0.88:
+       lost lock, recalibration, cal_fail "above").
+   * - C4
+     - The drawn cell's edge skew does not reach the divider output, while the strobe's does.
+     - spur_half_ref comes from the period alternation measured at the divider's output, driven
+       from the ring's taps, at each corner. edge_skew stays the cell's own budget.
+     - Row spur_half_ref (model bench, schematic divider): -92.3, -100.5 and -83.0 dBc at tt,
+       ss and ff. The extracted cell is not in it yet, because the cell is not drawn yet.
+   * - C5
+     - Two runs were planned where one transistor run fits.
+     - The whole-transistor loop runs until settled plus 0.5 us wherever that fits 25
+       CPU-minutes, which it does at tt and ff.
+     - Loop bench at tt and ff (README). At ss it does not fit and reads unlocked within its
+       limit; the two-run form there is not built (pending ``loop_ss_time``).
