@@ -29,9 +29,10 @@ SEGMENT_CYCLES = 5
 MAX_CYCLES = 150
 
 # Reference cycles after the step at which the CI run stops unsettled, so that no corner's
-# bench passes 25 CPU minutes: 11.2, 8.3 and 16 CPU minutes a microsecond of closed loop
-# and 2.7, 2.2 and 3.4 of band decks were measured at tt, ss and ff.
-CYCLE_LIMITS = {"tt": 95, "ss": 128, "ff": 64}
+# bench passes 25 CPU minutes. Measured with the machine loaded: 13, 10 and 16 CPU minutes a
+# microsecond of closed loop and 2.9, 2.4 and 3.7 of band decks at tt, ss and ff. At ss the
+# loop needs about 2.9 us to settle and hold, which does not fit.
+CYCLE_LIMITS = {"tt": 95, "ss": 100, "ff": 64}
 
 
 def max_cycles(corner_name):

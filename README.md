@@ -105,8 +105,13 @@ header that signoff wrote for the tt loop run.
 
 | Command | What it does |
 |---|---|
-| `make lock` | runs the transistor loop at the typical corner and prints its figures |
+| `make lock` | runs the transistor loop at the typical corner for 3 us and records it in `studies/lock/runs.md` |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make lock-corners` | the same 3 us loop at ss and ff |
+| `make model` | the model bench at tt |
+| `make logic` | the cocotb bench of the control logic and its reset test |
+| `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
+| `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
 `make behavioural` runs the loop on ideal stand-ins. `.ci/run` installs what is missing and
@@ -118,28 +123,34 @@ calls `make test`.
 |---|---|
 | ngspice (45) | every bench; one thread a run |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined` |
-| Python 3.10 or newer | bench scripts, measurements and tests; `make` builds `.venv` with numpy, scipy, control, matplotlib and pytest from `requirements.txt` |
-| `signoff` | the project's sign-off. It runs the benches at the typical, slow and fast corners and at the crossings and holds every figure to the locked rows. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
+| Icarus Verilog | the logic's cocotb bench and reset test |
+| Yosys with `read_slang` | a synthesis check of the logic, by hand |
+| Python 3.10 or newer | bench scripts, the model, measurements and tests; `make` builds `.venv` with numpy, scipy, control, matplotlib, pytest and cocotb from `requirements.txt` |
+| `signoff` | the project's sign-off, a tool that the project needs and does not install. It runs the benches at the typical, slow and fast corners and at the crossings and holds every figure to the locked rows. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE; `divider.spice` and `pll.spice` are levels |
-| `benches/` | ngspice decks, their post scripts and the loop bench |
+| `benches/` | ngspice decks, their post scripts, the loop, model and logic benches |
 | `lockhalfstep/` | measurement and bench code in Python |
+| `model/` | the sampled loop model, its block decks, and the band search and lock rules (`rules.py`) |
+| `rtl/` | the control logic in SystemVerilog |
+| `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
-| `tests/` | pytest; `tests/cases/` holds inputs written here |
+| `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
 
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the loop model and every row it gives (bandwidth, peaking, both spurs,
-relock, searched bands, agreement with the transistors), the jitter estimate, the logic with its
-cocotb bench, the OpenROAD flow, the drawn 1/1.5 cell, the four planted faults, the datasheet and
-the crossing runs outside CI. The plan's five later cases (drift after calibration, temperature rows for bandwidth, slow
-slips, start-up order and a DIV write in standby) are kept there as rules for the logic and the
-model.
+the sign-off. In short: the transistor loop at ss does not settle within
+the 25 CPU-minutes a CI run may take (it locks in the 3 us run outside CI), the ring's bank-node
+drift at ss, the wake alignment figure at ff, the pump's mismatch at the top of the window at
+ss and -40 C, the jitter estimate, the OpenROAD flow and its rows, the drawn 1/1.5 cell with its
+layout fault, the second circuit fault, the datasheet, and the model's part of two of the plan's
+later cases (start-up order from bias_en, and bandwidth at every temperature and process from the
+model bench itself).
