@@ -49,57 +49,80 @@ the ring current at mid-window rather than 60 %, because a larger V-to-I share w
 band span and for the top of band 0 at ss, -40 C. The ring's devices are at minimum length,
 because the pfet threshold rises steeply with length and the ring ran too slow at 0.3 um.
 
+## Logic and model
+
+The control logic (`rtl/`, SystemVerilog on the 50 MHz reference) starts the bias, holds the
+divider, runs the band search, presets the control voltage to mid-window, closes the loop and
+watches lock. The band search counts divider cycles over 128 reference cycles with vctrl preset
+to v_mid and keeps the fastest band that counts at most 141, in three binary steps, then counts
+once more at the end band it landed on (code 7 at v_lo, code 0 at v_hi) to raise cal_fail for a
+target outside every band. Lock detect counts over windows of 256 reference cycles. The registers
+are on APB.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x0 | CTRL | enable (bit 0, reset 1), standby, band_manual_en, recalibrate (write 1), autorecal |
+| 0x1 | DIV | n_code[3:0] (reset 0xF, N = 15.5) |
+| 0x2 | BAND | band_manual[2:0] on write, band in use on read |
+| 0x3 | STATUS | locked, lost_lock (write 1 to clear), cal_done, cal_fail, state[3:0] |
+
+The loop model (`model/`) is a sampled model of the charge-pump loop whose parameters the model
+bench measures at each corner on small decks: R, C1 and C2 as drawn, the eight band curves of the
+ring with its bias and loaded buffers, the ring's drift after en, the pump's currents and on-time
+at the lock voltage, the isolated filter's droop over 100 us of standby with the iso kicks, and
+the ring's restart with the divider's first edge and period alternation on wake. Between PFD
+events the filter is advanced exactly for the constant pump current, the ring integrates phase on
+its band curve, and the divider fires every N ring cycles. Bandwidth and peaking come from the
+continuous-time loop with the same parameters. `model/rules.py` holds the band search and lock
+rules, and the cocotb bench holds the logic to them.
+
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and was printed by the named
-bench through `signoff sim signoff/lockhalfstep.toml BENCH --corner CORNER`; `make test` runs the
-same benches through `signoff run`, and a clean-clone run of it gave the same loop figures and
-ended SIGNOFF OPEN (18 of 35 rows met, the rest in `signoff/pending`) after 88 minutes on 8 cores. The loop model is not built yet, so no figure here comes from
-it.
+Every figure here is from the schematic (no block is drawn yet). The last clean-clone run of
+`.ci/run` (commit fdb47e1, 8 cores, 38 minutes, 172 CPU-minutes in all) ended SIGNOFF FAIL: 25 of
+35 rows passed, and the row divider_ratios gave no value at ff, because the divider bench's two
+measures of the ring's fastest frequency (from its 8th to 28th edge in the deck, 1215 MHz, and
+over the whole ring run in the post script, 1264 MHz) differ by 4 % after the ring's start-up
+change. That is open, with every other failed row on the pending list.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (range_low) | at most 400 MHz | 264.8 | 213.6 | 338.5 | ring |
-| Highest frequency of the fastest band (range_high) | at least 775 MHz | 1005 | 821.6 | 1257 | ring |
-| Least overlap of adjacent bands (band_overlap) | at least 10 % | 70.0 | 60.7 | 77.5 | ring |
-| Ring start from en, no initial condition (ring_start) | at most 20 ns | 5.5 | 6.7 | 4.1 | ring |
-| Wrong divider periods, 16 codes at 400 and 775 MHz and at the ring's fastest setting (divider_ratios) | 0 | 0 | 0 | 0 | divider |
-| Bias settling after a supply ramp (bias_startup) | at most 5 us | 0.09 | 0.09 | 0.06 | bias |
-| Static phase error over the window (static_phase_error) | at most 100 ps | 30.9 | 38.3 | 26.8 | pump |
-| Static phase error, worst of 20 mismatch samples | at most 100 ps | 52.5 | | | pump |
-| Phase spacing error at 775 MHz (phase_spacing) | at most 2 % | 0.065 | 0.091 | 0.123 | phases |
-| Phase spacing error, worst of 30 mismatch samples | at most 2 % | 1.06 | 1.14 | 1.11 | phases |
-| Transistor loop locked at N = 15.5 from a 2 ns step (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
-| Analog power at 775 MHz with eight 50 fF loads (power) | at most 8.5 mW | 4.53 | | | loop |
+| bandwidth | 1.2 to 3.5 MHz | 2.58 | 2.06 | 2.82 | model bench |
+| peaking | at most 2 dB | 0.97 | 0.92 | 1.11 | model bench |
+| spur_half_ref | at most -35 dBc | -92.3 | -100.5 | -83.0 | model bench |
+| spur_ref | at most -35 dBc | -75.7 | -78.8 | -75.2 | model bench |
+| relock (stretch 1 us) | at most 2 us | 0.18 | 0.06 | 0.16 | model bench |
+| searched_bands | 0 codes | 0 | 0 | 0 | model bench |
+| lock_typical, lock_corners | 1 | 1 | 0 | 1 | loop bench (transistors) |
+| worst phase error, last 0.5 us | under 100 ps | 90.0 | 118.5 (2.56 us run) | 90.9 | loop bench |
+| model_agreement | at most 20 % | 2.88 | 8.37 | 3.54 | loop bench against the model |
+| power | at most 8.5 mW | 4.54 | | | loop bench |
 
-The ring, range and overlap rows also hold at -40 and 125 C at 1.71 V at each corner (the
-crossings rows); their worst figures are 166.9 MHz, 815.1 MHz (band 0 at ss, -40 C) and 60.7 %.
-The divider counts right at the crossings too.
+The model and loop figures above are from `signoff sim signoff/lockhalfstep.toml BENCH --corner
+C` at commit 4743eb4 (model and loop), the same circuits as the CI run. The 3 us transistor runs
+of `make lock` and `make lock-corners` are in `studies/lock/runs.md` (tt 32.5 ps, ss 95.0 ps, ff
+23.6 ps worst error over the last 0.5 us, all locked; ff there ran in band 0, before the search
+moved to v_mid). The logic bench passes 75 of 75 cases (logic_failures 0). Ring, pump, phases,
+bias and divider rows are met at tt and ss and at the crossings in the CI run, and the crossings
+study (`studies/crossings/table.md`) meets every row of the shortest benches at four more points.
 
-The loop bench measures the ring's bands at the corner, picks the fastest band that is not too
-fast at v_lo, presets that band and the control voltage interpolated from the band's curve,
-places the reference 2 ns ahead of a divider edge, closes the loop and runs 3 us with a time step
-of at most a fiftieth of a cycle. Its figures at tt were locked = 1, worst phase error over the last 0.5 us 83.1 ps,
-output 775.04 MHz, settling under 100 ps from 2.07 us, 92.9 time steps a cycle and 41.5 CPU minutes
-for the 3 us run (51.5 for the whole bench). At ss they were locked = 1, 6.9 ps, settling from 1.25
-us, 77.3 steps a cycle and 35.4 CPU minutes. A first ff run did not finish within the 60 minutes it
-then had on a loaded machine, so the bench's time limit is now 90 minutes. In the sign-off run of `make test` the ff corner
-read locked = 1, 97.94 ps, settling from 2.41 us, 111.7 steps a cycle and
-47.41 CPU minutes for the 3 us run (59.7 for the whole bench). The ff margin is thin: the worst
-phase error sits 2 ps under the limit, for the same reason as at tt (the preset voltage comes
-from a four-point band curve, so C1 is still charging at the end of the run).
+CPU by bench, from the clean-clone CI run where its log gave it and from single runs otherwise:
 
-Two runs check that the lock figure can fail. With band 3 preset in place of the searched band 0,
-the loop railed the control at the top of the window, ran at 733 MHz and counted 24 divider edges
-against 26 reference edges, so locked = 0. With the divider set to N = 15 while the lock decision
-still asks for 775 MHz, the phase error settled to 50 ps but the output ran at 750.0 MHz, so
-locked = 0. Both ran at tt with `python3 benches/loop.py --band 3` and
-`python3 benches/loop.py --ratio 15 --target-ratio 15.5`, outside signoff but on the netlists and
-header that signoff wrote for the tt loop run.
+| Bench | Runs | CPU-minutes a run | Total |
+|---|---|---|---|
+| loop | 3 | 32.4 (tt), 27.4 (ss), 31.9 (ff) in CI; 25.3, 28.2, 24.6 beside six runs | 91.7 |
+| divider | 9 | about 2.8 | 25 |
+| phases | 93 | about 0.2 | 19 |
+| ring | 9 | about 1.7 | 16 |
+| model | 3 | 2.7, 2.2, 3.8 | 8.7 |
+| model fault | 3 | about 3 | 9 |
+| pump | 23 | about 0.36 | 8 |
+| logic and its fault | 2 | 0.7, 0.9 | 1.6 |
+| bias, pytest, set-up | | | about 1 |
 
-![Tuning curves at tt](doc/tuning_curves.png)
+The whole run took 172 CPU-minutes, inside 200, but each loop run is over the 25 a run allows on
+a fully loaded machine (pending row ``ci_cpu_loop``).
 
-![Lock transient at tt](doc/lock_transient.png)
 
 ## Commands
 
