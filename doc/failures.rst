@@ -361,3 +361,11 @@ Pump down current 11 % low at ss, -40 C, at the window top
    the replica's 100 kOhm low-pass carries about 2.8 uA of a long down pulse. At lock the pulses
    overlap for 0.5 ns and the output stays near vctrl, so static_phase_error is still met
    (23.3 ps). Doubling the switch's PMOS width barely helps. This stays open.
+
+Divider bench's fastest frequency measured two ways
+   After the ring's start-up change was merged, the clean-clone CI run gave no divider_ratios
+   figure at ff. The deck sets the pulse-driven fastest run from the ring's 8th to 28th edge
+   (1215.2 MHz), while the post script takes the median period of the whole ring run
+   (1264.1 MHz) and refuses a difference over 1 %. The ring is still speeding up within the
+   deck's early span at ff. Both must measure the same settled span; this is open and CI is red
+   on it.
