@@ -103,8 +103,8 @@ Cwdiv div 0 2f
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
 alterparam use_ring = 1
 reset
-tran 20p 42n 0 20p
-meas tran m_ring_span trig v(ckp) val=0.9 rise=8 targ v(ckp) val=0.9 rise=28
+tran 20p 55n 0 20p
+meas tran m_ring_span trig v(ckp) val=0.9 rise=16 targ v(ckp) val=0.9 rise=36
 let m_ring_hz = 20 / m_ring_span
 print m_ring_hz
 let code = (8 * v(p2) + 4 * v(p1) + 2 * v(p0) + v(half)) / v(vdd)

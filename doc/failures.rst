@@ -367,5 +367,7 @@ Divider bench's fastest frequency measured two ways
    figure at ff. The deck sets the pulse-driven fastest run from the ring's 8th to 28th edge
    (1215.2 MHz), while the post script takes the median period of the whole ring run
    (1264.1 MHz) and refuses a difference over 1 %. The ring is still speeding up within the
-   deck's early span at ff. Both must measure the same settled span; this is open and CI is red
-   on it.
+   deck's early span at ff. The deck now runs the ring for 55 ns and measures from its 16th to
+   its 36th edge, which at ff reads 1281 to 1313 MHz and counts right at ff and ss and their
+   crossings (`signoff sim signoff/lockhalfstep.toml divider --corner ff,ss`). tt and a whole
+   CI run have not been repeated since.
