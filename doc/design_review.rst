@@ -201,8 +201,9 @@ run or test that shows the repair today. Every figure is from the schematic.
        divider bench 15 a run over 9 runs.
      - The loop bench measures its bands on ring-only decks and runs the closed loop in
        segments of five reference cycles until its phase error has stayed under 100 ps for
-       0.5 us, or up to a cycle limit set for each corner so that no run passes 25
-       CPU-minutes. The divider bench drives the divider from real-edged tap stages at the
+       0.5 us, or up to a cycle limit set for each corner from runs on a partly loaded machine
+       (25.3, about 23 and 24.6 CPU-minutes at tt, ss and ff). In the fully loaded CI run the
+       same runs took 32.4, 27.4 and 31.9, so the 25 a run is not held yet (``ci_cpu_loop``). The divider bench drives the divider from real-edged tap stages at the
        ring's fastest frequency, found in one short ring run, and steps through all 16 codes
        in one release a frequency.
      - The CPU table in the README, from the clean-clone CI run. Divider bench: 16.7 CPU-minutes
@@ -303,6 +304,7 @@ Review of the changed plan
    * - C5
      - Two runs were planned where one transistor run fits.
      - The whole-transistor loop runs until settled plus 0.5 us wherever that fits 25
-       CPU-minutes, which it does at tt and ff.
+       CPU-minutes. It locks at tt and ff, but its CPU a run is over 25 under full load
+       (``ci_cpu_loop``).
      - Loop bench at tt and ff (README). At ss it does not fit and reads unlocked within its
        limit; the two-run form there is not built (pending ``loop_ss_time``).

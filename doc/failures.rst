@@ -371,3 +371,10 @@ Divider bench's fastest frequency measured two ways
    its 36th edge, which at ff reads 1281 to 1313 MHz and counts right at ff and ss and their
    crossings (`signoff sim signoff/lockhalfstep.toml divider --corner ff,ss`). tt and a whole
    CI run have not been repeated since.
+
+Loop cycle limits set on a partly loaded machine
+   The loop bench's cycle limits (95, 100 and 64 reference cycles at tt, ss and ff) were set
+   from runs that took 25.3, 28.2 and 24.6 CPU-minutes beside six other simulations. In the
+   clean-clone CI run, with every core busy, the same benches took 32.4, 27.4 and 31.9, because
+   the CPU time of a run grows with the machine's load here. The limits, or the band decks, must
+   leave room for that; this is open (``ci_cpu_loop`` in the pending list).

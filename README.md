@@ -22,8 +22,8 @@ Supply is 1.8 V +-5 %, -40 to 125 C.
 The loop is a type-II charge-pump loop with a second-order passive filter (R 8.1 kOhm in series
 with C1 73.5 pF, C2 2.6 pF across both, in res_high_po and cap_mim_m3_1). The pump sets
 Icp = 35 uA from the bias, and the ring's V-to-I turns the control voltage into the ring's rail
-current over the control window, 0.30 to 0.64 of vdd. The band search picks the fastest band that
-is not too fast at the bottom of the window, so the target lies inside the chosen band.
+current over the control window, 0.30 to 0.64 of vdd. The band search keeps the fastest band whose
+count at mid-window is not too fast, so the lock voltage sits well inside the chosen band.
 
 | Block | File | Notes |
 |---|---|---|
