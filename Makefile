@@ -19,7 +19,7 @@ $(VENV)/.installed: requirements.txt
 venv: $(VENV)/.installed
 
 # full 3 us transistor loop outside CI, recorded in studies/lock/runs.md
-LOCK_OPTIONS := --full-us 3 --record studies/lock/runs.md
+LOCK_OPTIONS := --form whole --full-us 3 --record studies/lock/runs.md
 
 lock: venv
 	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim signoff/lockhalfstep.toml loop --corner tt --out build/lock/tt

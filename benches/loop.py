@@ -36,6 +36,9 @@ def parse():
                         help="run the closed loop to this time with no early stop")
     parser.add_argument("--max-cycles", type=int, default=None,
                         help="reference cycles after the step at which the run stops unsettled")
+    parser.add_argument("--form", choices=[loopbench.WHOLE, loopbench.TWO_RUN], default=None,
+                        help="whole transistor loop, or settling run plus short transistor run "
+                             "(default: the corner's form)")
     parser.add_argument("--record", type=Path, default=None,
                         help="table in which to record this run's figures with the commit")
     # signoff runs the bench as a fixed command, so make targets pass options through the environment
@@ -122,6 +125,7 @@ def main():
                             forced_band=options.band, step_error_s=options.step_ns * 1e-9,
                             full_s=options.full_us * 1e-6 if options.full_us else None,
                             max_cycles=options.max_cycles or loopbench.max_cycles(corner.name),
+                            form=options.form or loopbench.corner_form(corner.name),
                             log=sys.stderr)
     errors = figures.pop("step_errors_s")
     print("loop.py: phase errors of the first reference cycles (ps): "

@@ -40,6 +40,27 @@ def max_cycles(corner_name):
         return CYCLE_LIMITS[corner_name]
     except KeyError:
         raise BenchError(f"no cycle limit for corner {corner_name}") from None
+# Form of the CI run at each corner. The whole-transistor run to settled plus 0.5 us took
+# 32.4, 27.4 (stopped unsettled at its limit) and 31.9 CPU minutes at tt, ss and ff in a
+# clean-clone CI run on eight busy cores, over 30 at each corner, so the two-run form serves
+# at all three. make lock and make lock-corners keep the whole form.
+WHOLE = "whole"
+TWO_RUN = "two-run"
+FORMS = {"tt": TWO_RUN, "ss": TWO_RUN, "ff": TWO_RUN}
+
+
+def corner_form(corner_name):
+    try:
+        return FORMS[corner_name]
+    except KeyError:
+        raise BenchError(f"no loop form for corner {corner_name}") from None
+
+
+# the ring held at the rough lock voltage, for its drift
+DRIFT_START_S = 50e-9
+DRIFT_HOLD_S = 0.6e-6
+DRIFT_WINDOW_S = 100e-9
+
 FIRST_ERROR_TOLERANCE = 0.10
 MODEL_CYCLES = 10
 
@@ -591,38 +612,79 @@ def lock_point(corner, target_hz, forced_band, log):
         return {"searched": searched, "band": band, "vctrl": vctrl, "reachable": False,
                 "kvco": float("nan"), "cpu_s": cpu_total}
 
-    fine_levels = [rough + offset for offset in (-9e-3, -3e-3, 3e-3, 9e-3)]
-    fine, cpu_s = measure_bands(corner, [(band, fine_levels, 300e-9, 40e-9)], "band_fine", log)
+    from . import tworun
+
+    # the ring held at the rough lock voltage gives its drift, then the fine points
+    fine_levels = [rough] + [rough + offset for offset in (-9e-3, -3e-3, 3e-3, 9e-3)]
+    fine, cpu_s = measure_bands(corner, [(band, fine_levels, DRIFT_HOLD_S, 40e-9)], "band_fine",
+                                log)
     cpu_total += cpu_s
     vctrl, kvco = fitted_lock_voltage(fine["vctrl"], fine["f_hz"], target_hz)
+    held = read_waves(corner.folder / "band_fine_0.txt", ["ph0"])
+    centres, drift_hz = tworun.drift_table(held["time"], held["ph0"], corner.vdd / 2,
+                                           DRIFT_START_S, DRIFT_HOLD_S, DRIFT_WINDOW_S)
+    drift = tworun.drift_gain(centres, drift_hz, fine["f_hz"][0], DRIFT_HOLD_S)
     print(f"lock point: band {band}, {rough:.4f} V from the curve, {vctrl:.4f} V from the fine "
-          f"points", file=log)
+          f"points; drift from {centres[0] * 1e9:.0f} ns to {centres[-1] * 1e9:.0f} ns after en: "
+          + " ".join(f"{(gain - 1) * 100:+.3f}" for gain in drift[1][1:-2]) + " %", file=log)
     return {"searched": searched, "band": band, "vctrl": vctrl, "reachable": True,
-            "kvco": kvco, "cpu_s": cpu_total}
+            "kvco": kvco, "cpu_s": cpu_total,
+            "curve": (curve["vctrl"], curve["f_hz"]), "fine": (fine["vctrl"], fine["f_hz"]),
+            "drift": drift, "drift_pct": round((drift[1][1] - 1) * 100, 3)}
 
 
 def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e-9,
-        full_s=None, max_cycles=MAX_CYCLES, log=None):
+        full_s=None, max_cycles=MAX_CYCLES, form=WHOLE, log=None):
     """Band measurement, then the closed loop from a preset and a phase step.
 
-    The loop runs in segments of SEGMENT_CYCLES reference cycles until its
-    errors have stayed under the lock limit for HOLD_S, or for max_cycles cycles.  With
-    full_s the run goes on to full_s with no early stop.
+    In the whole form the transistor loop runs in segments of SEGMENT_CYCLES
+    reference cycles until its errors have stayed under the lock limit for
+    HOLD_S, or for max_cycles cycles; with full_s it goes on to full_s with no
+    early stop.  In the two-run form a settling run on a behavioural ring and
+    divider does the settling, and a short transistor run started in lock shows
+    the count and the corrections.
     """
     target_hz = target_ratio * REFERENCE_HZ
     point = lock_point(corner, target_hz, forced_band, log)
     setup = LoopSetup(ratio=ratio, band=point["band"], vctrl=point["vctrl"])
-
-    outcome = closed_loop(corner, setup, step_error_s, full_s, max_cycles, log)
-    figures = evaluate(corner, outcome["waves"], setup, target_hz, outcome, {
+    extra = {
         "searched_band": -1 if point["searched"] is None else point["searched"],
         "band": point["band"],
         "band_reaches_target": int(point["reachable"]),
         "vctrl_preset_v": round(point["vctrl"], 4),
         "kvco_mhz_per_v": round(point["kvco"] / 1e6, 1),
+        "drift_pct": point.get("drift_pct", float("nan")),
         "band_cpu_minutes": round(point["cpu_s"] / 60, 2),
-    })
-    figures["bench_cpu_minutes"] = round((point["cpu_s"] + outcome["cpu_s"]) / 60, 2)
+    }
+
+    if form == WHOLE:
+        outcome = closed_loop(corner, setup, step_error_s, full_s, max_cycles, log)
+        figures = evaluate(corner, outcome["waves"], setup, target_hz, outcome, extra)
+        figures["bench_cpu_minutes"] = round((point["cpu_s"] + outcome["cpu_s"]) / 60, 2)
+        return figures
+    if form != TWO_RUN:
+        raise BenchError(f"unknown form {form!r} of the loop bench")
+    if not point["reachable"]:
+        raise BenchError("the chosen band does not reach the target, so there is no lock voltage")
+
+    from . import tworun
+
+    curve = tworun.behavioural_curve(*point["curve"], *point["fine"])
+    settling = tworun.settling_run(corner, setup, curve, point["drift"], step_error_s,
+                                   MAX_CYCLES, log)
+    # the short run starts in lock, so at the lock voltage for the time it runs
+    short_vctrl = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
+                                      tworun.short_preset_time())
+    short = tworun.short_run(corner, LoopSetup(ratio=ratio, band=point["band"], vctrl=short_vctrl),
+                             log)
+    short["short_vctrl_preset_v"] = round(short_vctrl, 4)
+    figures = dict(extra)
+    figures.update(settling)
+    figures.update(short)
+    figures["locked"] = int(settling["settling_locked"] and short["short_count_ok"]
+                            and short["short_up_ok"] and short["short_down_ok"])
+    figures["bench_cpu_minutes"] = round(point["cpu_s"] / 60 + settling["settling_cpu_minutes"]
+                                         + short["short_cpu_minutes"], 2)
     return figures
 
 
