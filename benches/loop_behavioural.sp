@@ -1,6 +1,6 @@
 * lockhalfstep loop on behavioural stand-ins
-* Ring, divider, PFD and pump are ideal models here; this deck is the settling
-* stand-in and the first closing of the loop, never a figure of the IP itself.
+* Ring, divider, PFD and pump are ideal models here. It was the first closing of the
+* loop and stays for bring-up; it is never a figure of the IP itself.
 .param fref=50e6 nratio=15.5 kvco=510e6 fcenter=775e6 vcenter=0.85
 .param icp=35e-6 rzero=8.1k cone=73.5p ctwo=2.6p
 

@@ -199,16 +199,20 @@ run or test that shows the repair today. Every figure is from the schematic.
    * - R1
      - CI took 88 minutes on 8 cores. The loop bench was 46 CPU-minutes a corner and the
        divider bench 15 a run over 9 runs.
-     - The loop bench measures its bands on ring-only decks and runs the closed loop in
-       segments of five reference cycles until its phase error has stayed under 100 ps for
-       0.5 us, or up to a cycle limit set for each corner from runs on a partly loaded machine
-       (25.3, about 23 and 24.6 CPU-minutes at tt, ss and ff). In the fully loaded CI run the
-       same runs took 32.4, 27.4 and 31.9, so the 25 a run is not held yet (``ci_cpu_loop``). The divider bench drives the divider from real-edged tap stages at the
-       ring's fastest frequency, found in one short ring run, and steps through all 16 codes
-       in one release a frequency.
-     - The CPU table in the README, from the clean-clone CI run. Divider bench: 16.7 CPU-minutes
-       at tt before, 2.8 a run after (nine runs 25.3 CPU-minutes, every code right at every
-       corner and crossing).
+     - The loop bench measures its bands on ring-only decks. Its whole-transistor run to
+       settled plus 0.5 us took 32.4, 27.4 (stopped unsettled at its cycle limit) and 31.9
+       CPU-minutes at tt, ss and ff in the fully loaded clean-clone CI run, over the 30 a
+       corner above which two runs may serve, so CI runs the two-run form at every corner: a
+       settling run with the PFD, pump, filter and bias as transistors and the ring and
+       divider as a phase integrator on the bench's own band curve and drift, and a short run
+       with every block on transistors, started in lock, with an offset of each sign. The
+       divider bench drives the divider from real-edged tap stages at the ring's fastest
+       frequency, found in one short ring run, and steps through all 16 codes in one release
+       a frequency.
+     - The CPU table in the README. Loop bench, two-run form: 11.0, 9.5 and 13.5 CPU-minutes
+       at tt, ss and ff beside four other simulations (``signoff sim``, commit 01c6ebf and
+       its parent's drift window). Divider bench: 16.7 CPU-minutes at tt before, 2.8 a run
+       after (nine runs 25.3 CPU-minutes, every code right at every corner and crossing).
    * - R2
      - The ring slowed by about 0.7 % over 3 us after en, because the fixed source's filtered
        gate was kicked when its bypass opened, and the loop chased the drift.

@@ -369,12 +369,30 @@ Divider bench's fastest frequency measured two ways
    (1264.1 MHz) and refuses a difference over 1 %. The ring is still speeding up within the
    deck's early span at ff. The deck now runs the ring for 55 ns and measures from its 16th to
    its 36th edge, which at ff reads 1281 to 1313 MHz and counts right at ff and ss and their
-   crossings (`signoff sim signoff/lockhalfstep.toml divider --corner ff,ss`). tt and a whole
-   CI run have not been repeated since.
+   crossings (`signoff sim signoff/lockhalfstep.toml divider --corner ff,ss`), and the
+   clean-clone CI run of the landing that carried it passed.
 
 Loop cycle limits set on a partly loaded machine
    The loop bench's cycle limits (95, 100 and 64 reference cycles at tt, ss and ff) were set
    from runs that took 25.3, 28.2 and 24.6 CPU-minutes beside six other simulations. In the
    clean-clone CI run, with every core busy, the same benches took 32.4, 27.4 and 31.9, because
    the CPU time of a run grows with the machine's load here. The limits, or the band decks, must
-   leave room for that; this is open (``ci_cpu_loop`` in the pending list).
+   leave room for that. Since the whole-transistor run took over 30 CPU-minutes at every
+   corner in that CI run, CI now runs the loop's two-run form at every corner, and the whole
+   run stays in ``make lock`` and ``make lock-corners``.
+
+Settling run's drift table went on rising
+   The first settling runs at ss settled 247 ps off, with vctrl falling 2.7 mV/us at a
+   steady phase error, a loop chasing a frequency ramp. The behavioural ring's drift table is
+   a ``pwl(time, ...)`` in a B-source, and ngspice's pwl() goes on along its last segment
+   past its last point, so the ring kept speeding up at the rate of the table's last step
+   (0.17 %/us). The table now ends on a flat segment a second long, and the run settles to
+   -85 ps at ss.
+
+Short run at ss started off lock
+   The short transistor run's span in lock showed the ring 0.155 % slow at ss, outside the
+   0.1 % it must hold, although the preset was the bench's lock voltage. That voltage comes
+   from points measured well after en, and the ring in its first 200 ns still runs 0.09 to
+   0.12 % slower than later at ss (the bank-node drift). The short run is now preset to the
+   lock voltage for its own time, from the drift the bench measures (774.5 MHz in lock at
+   ss).

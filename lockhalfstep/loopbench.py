@@ -58,7 +58,7 @@ def corner_form(corner_name):
 
 # the ring held at the rough lock voltage, for its drift
 DRIFT_START_S = 50e-9
-DRIFT_HOLD_S = 0.6e-6
+DRIFT_HOLD_S = 2.0e-6
 DRIFT_WINDOW_S = 100e-9
 
 FIRST_ERROR_TOLERANCE = 0.10

@@ -4,11 +4,11 @@ short run with every block on transistors, started in lock."""
 import numpy as np
 
 from . import measure
-from .loopbench import (BenchError, LOCK_LIMIT_S, MAX_CYCLES, REFERENCE_HZ, REFERENCE_PERIOD_S,
+from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, MAX_CYCLES, REFERENCE_HZ, REFERENCE_PERIOD_S,
                         SEGMENT_CYCLES, PROBE_S, DIV_RUN_S, FIRST_ERROR_TOLERANCE, MODEL_CYCLES,
                         Session, check_first_error, filter_nodes, first_compared_error, includes,
                         loop_deck, place_step, read_waves, reference_pulse, reference_source,
-                        settling_time, should_stop, steady_time, transient_points)
+                        settling_time, steady_time, transient_points)
 
 # settling run
 SETTLE_STEPS_PER_REFERENCE = 400
@@ -176,7 +176,7 @@ def output_edges(time, phase, ratio):
 
 
 def settling_run(corner, setup, curve, drift, step_error_s, max_cycles, log):
-    """The behavioural loop from the preset and a phase step, until settled plus 0.5 us."""
+    """The behavioural loop from the preset and a phase step, until steady for 0.5 us."""
     step = 1 / (REFERENCE_HZ * SETTLE_STEPS_PER_REFERENCE)
     session = Session(settling_deck(corner, setup, curve, drift), corner.folder, "settling")
     wave_path = corner.folder / "settling_waves.txt"
@@ -202,7 +202,7 @@ def settling_run(corner, setup, curve, drift, step_error_s, max_cycles, log):
             if waves["time"][-1] >= stop_s - 1e-12:
                 break
             times, errors = edge_errors(corner, waves, enable_s)
-            if should_stop(times, errors):
+            if steady_stop(times, errors):
                 stopped_early = True
                 break
         points = transient_points(session.command("rusage all"))
@@ -212,6 +212,15 @@ def settling_run(corner, setup, curve, drift, step_error_s, max_cycles, log):
           f"{cpu_s / 60:.2f} CPU minutes", file=log)
     return judge_settling(corner, waves, setup, step_error_s, reference_s, enable_s,
                           stopped_early, cpu_s)
+
+
+def steady_stop(times, errors, hold_s=HOLD_S):
+    """True once the errors have stayed within the steady band, and under the lock limit,
+    for hold_s, so the last 0.5 us shows the static error and not the tail."""
+    if len(times) == 0:
+        return False
+    since = steady_time(times, errors)
+    return since is not None and times[-1] - since >= hold_s - 0.5 * REFERENCE_PERIOD_S
 
 
 def edge_errors(corner, waves, enable_s):

@@ -151,3 +151,15 @@ def test_drift_preset_moves_against_the_drift():
     assert tworun.drift_preset(0.8, 500e6, 775e6, drift, 700e-9) == pytest.approx(0.8)
     with pytest.raises(loopbench.BenchError):
         tworun.drift_preset(0.8, -500e6, 775e6, drift, 100e-9)
+
+
+def test_steady_stop_waits_for_the_tail():
+    times = np.arange(60) * 20e-9
+    # a tail falling from 140 ps to a static 60 ps, under 100 ps from 208 ns
+    errors = (60 + 80 * np.exp(-times / 0.3e-6)) * 1e-12
+    assert not tworun.steady_stop(times[:34], errors[:34])
+    assert tworun.steady_stop(times[:37], errors[:37])
+    assert tworun.steady_stop(times, errors)
+    # under the limit throughout, but still moving by more than the band
+    assert not tworun.steady_stop(times, (99 - 198 * times / times[-1]) * 1e-12)
+    assert not tworun.steady_stop([], [])
