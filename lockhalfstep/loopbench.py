@@ -671,7 +671,7 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
 
     curve = tworun.behavioural_curve(*point["curve"], *point["fine"])
     settling = tworun.settling_run(corner, setup, curve, point["drift"], step_error_s,
-                                   MAX_CYCLES, log)
+                                   tworun.SETTLE_CYCLES, log)
     # the short run starts in lock, so at the lock voltage for the time it runs
     short_vctrl = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
                                       tworun.short_preset_time())

@@ -4,14 +4,15 @@ short run with every block on transistors, started in lock."""
 import numpy as np
 
 from . import measure
-from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, MAX_CYCLES, REFERENCE_HZ, REFERENCE_PERIOD_S,
+from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, REFERENCE_HZ, REFERENCE_PERIOD_S,
                         SEGMENT_CYCLES, PROBE_S, DIV_RUN_S, FIRST_ERROR_TOLERANCE, MODEL_CYCLES,
-                        Session, check_first_error, filter_nodes, first_compared_error, includes,
+                        Session, check_first_error, first_compared_error, includes,
                         loop_deck, place_step, read_waves, reference_pulse, reference_source,
                         settling_time, steady_time, transient_points)
 
 # settling run
 SETTLE_STEPS_PER_REFERENCE = 400
+SETTLE_CYCLES = 200            # 4 us, about 2 CPU minutes; the settling needs 1.5 to 3
 EDGE_SHARPNESS = 70            # tanh(70 sin) gives about 130 ps edges at 50 MHz
 SOURCE_OHMS = 500
 
