@@ -90,27 +90,36 @@ XM0XNP n0n n0p vring vring sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.30
 XM0XNN n0n n0p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHN0P n0p hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stop hold, n0p low
 XC0a_n0p n0p b0_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ unit, 0.2 of the node's fixed load
+* The keeper ties an open bank's lower plate to its node at the top of each swing,
+* so the switch never clamps the plate below vss and leakage cannot move it after en
+* or a band change. It is off while the bank is on.
 XS0_n0p b0_n0p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch scaled with its capacitors
+XK0_n0p n0p band0 b0_n0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its own capacitance slows band 0
 XC1a_n0p n0p b1_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n0p n0p b1_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n0p b1_n0p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n0p n0p band1 b1_n0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n0p n0p b2_n0p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n0p b2_n0p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n0p n0p band2 b2_n0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n0p n0p vss 2f $ est. wire
 XMHN0N n0n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy hold, equal load on every node
 XC0a_n0n n0n b0_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n0n b0_n0n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n0n n0n band0 b0_n0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n0n n0n b1_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n0n n0n b1_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n0n b1_n0n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n0n n0n band1 b1_n0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n0n n0n b2_n0n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n0n b2_n0n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n0n n0n band2 b2_n0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n0n n0n vss 2f $ est. wire
 
 * stage 1
@@ -125,26 +134,32 @@ XM1XNN n1n n1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMHN1P n1p vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC0a_n1p n1p b0_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n1p b0_n1p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n1p n1p band0 b0_n1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n1p n1p b1_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n1p n1p b1_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n1p b1_n1p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n1p n1p band1 b1_n1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n1p n1p b2_n1p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n1p b2_n1p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n1p n1p band2 b2_n1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n1p n1p vss 2f $ est. wire
 XMHN1N n1n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC0a_n1n n1n b0_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n1n b0_n1n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n1n n1n band0 b0_n1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n1n n1n b1_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n1n n1n b1_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n1n b1_n1n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n1n n1n band1 b1_n1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n1n n1n b2_n1n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n1n b2_n1n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n1n n1n band2 b2_n1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n1n n1n vss 2f $ est. wire
 
 * stage 2
@@ -159,26 +174,32 @@ XM2XNN n2n n2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMHN2P n2p vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC0a_n2p n2p b0_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n2p b0_n2p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n2p n2p band0 b0_n2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n2p n2p b1_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n2p n2p b1_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n2p b1_n2p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n2p n2p band1 b1_n2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n2p n2p b2_n2p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n2p b2_n2p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n2p n2p band2 b2_n2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n2p n2p vss 2f $ est. wire
 XMHN2N n2n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC0a_n2n n2n b0_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n2n b0_n2n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n2n n2n band0 b0_n2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n2n n2n b1_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n2n n2n b1_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n2n b1_n2n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n2n n2n band1 b1_n2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n2n n2n b2_n2n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n2n b2_n2n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n2n n2n band2 b2_n2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n2n n2n vss 2f $ est. wire
 
 * stage 3
@@ -193,26 +214,32 @@ XM3XNN n3n n3p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMHN3P n3p hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stop hold, n3p low sets n0n high
 XC0a_n3p n3p b0_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n3p b0_n3p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n3p n3p band0 b0_n3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n3p n3p b1_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n3p n3p b1_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n3p b1_n3p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n3p n3p band1 b1_n3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n3p n3p b2_n3p sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n3p b2_n3p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n3p n3p band2 b2_n3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n3p n3p vss 2f $ est. wire
 XMHN3N n3n vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XC0a_n3n n3n b0_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS0_n3n b0_n3n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XK0_n3n n3n band0 b0_n3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1a_n3n n3n b1_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC1b_n3n n3n b1_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS1_n3n b1_n3n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK1_n3n n3n band1 b1_n3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2a_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2b_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2c_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XC2d_n3n n3n b2_n3n sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XS2_n3n b2_n3n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2_n3n n3n band2 b2_n3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_n3n n3n vss 2f $ est. wire
 
 .ends ring
