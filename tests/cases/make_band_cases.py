@@ -1,10 +1,12 @@
 """Writes bands_tt.txt, bands_ss.txt and bands_ff.txt from the ring bench.
 
-    python3 tests/cases/make_band_cases.py [--extract-only] [CORNER ...]
+    python3 tests/cases/make_band_cases.py [--extract-only] [--folder RUN] [CORNER ...]
 
 Each corner runs `signoff sim signoff/lockhalfstep.toml ring --corner CORNER` on the schematic and
 copies the band curves that the deck wrote at the corner itself (code, vctrl, f_mhz over 0.30 to
 0.64 of vdd). --extract-only reads the run folder that such a run left, without simulating.
+--folder reads the ring bench's curves from another run folder (one made with --out), without
+simulating.
 """
 
 import subprocess
@@ -28,14 +30,19 @@ def commit():
     return result.stdout.strip()
 
 
-def run_ring(corner, simulate=True):
+def run_ring(corner, simulate=True, folder=None):
     command = ["signoff", "sim", "-j", "2", CONFIG, "ring", "--corner", corner]
-    if simulate:
-        subprocess.run(command, cwd=ROOT, check=True)
-    source = RUN_FOLDER / "spec" / "ring" / corner / "ring_curves.txt"
+    if folder is None:
+        if simulate:
+            subprocess.run(command, cwd=ROOT, check=True)
+        folder = RUN_FOLDER
+        described = " ".join(command)
+    else:
+        described = f"signoff sim {CONFIG} ring --out {folder}, corner {corner}"
+    source = ROOT / folder / "spec" / "ring" / corner / "ring_curves.txt"
     if not source.is_file():
         raise SystemExit(f"{source} is missing")
-    return " ".join(command), source
+    return described, source
 
 
 def write(corner, command, source):
@@ -51,12 +58,20 @@ def write(corner, command, source):
 
 
 def main(arguments):
+    arguments = list(arguments)
+    folder = None
+    if "--folder" in arguments:
+        at = arguments.index("--folder")
+        if at + 1 >= len(arguments):
+            raise SystemExit("--folder needs a run folder")
+        folder = Path(arguments[at + 1])
+        del arguments[at:at + 2]
     simulate = "--extract-only" not in arguments
     corners = [name for name in arguments if name != "--extract-only"] or CORNERS
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner {corner}")
-        command, source = run_ring(corner, simulate)
+        command, source = run_ring(corner, simulate, folder)
         write(corner, command, source)
 
 
