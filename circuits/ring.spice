@@ -32,7 +32,7 @@ XMB2N byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * fall takes from pf through the fixed source's gate-drain capacitance.
 XMKP enbb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN enbb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCK enbb pf sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 12 fF, balanced over tt, ss and ff in studies/ring_drift
+XCK enbb pf sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ about 13 fF, balanced over tt, ss and ff (band 0) in studies/ring_drift
 
 * reference diode and filtered gate
 XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA from the bias
