@@ -1,6 +1,7 @@
 """Ring frequency against time after en, with vctrl and the band held, at one corner."""
 
 import argparse
+import fcntl
 import resource
 import subprocess
 import sys
@@ -178,11 +179,22 @@ def record(path, key, values):
 
     Text after the table is kept as it stands.
     """
+    with open(path, "a+") as handle:
+        # two runs may end together, so the read and the rewrite hold a lock
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.seek(0)
+        text = _table(path, handle.read(), key, values)
+        handle.seek(0)
+        handle.truncate()
+        handle.write(text)
+
+
+def _table(path, text, key, values):
     rows = {}
     tail = []
-    if path.is_file():
+    if text:
         seen_table = False
-        for line in path.read_text().splitlines():
+        for line in text.splitlines():
             if tail or (seen_table and not line.startswith("|")):
                 tail.append(line)
                 continue
@@ -206,7 +218,7 @@ def record(path, key, values):
              "| " + " | ".join(COLUMNS) + " |",
              "|" + "---|" * len(COLUMNS)]
     lines += ["| " + " | ".join(rows[name]) + " |" for name in sorted(rows)]
-    path.write_text("\n".join(lines + tail) + "\n")
+    return "\n".join(lines + tail) + "\n"
 
 
 if __name__ == "__main__":

@@ -6,14 +6,14 @@ en together with the filtered gate's offset from the reference diode (pf minus i
 bench presets the filter from a lock voltage measured on the ring alone, so the ring must not move
 once it has started. We hold it to 0.05 % from 50 ns to 3 us.
 
-    python3 studies/ring_drift/drift.py --corner tt --vctrl 0.78 --band 0 --record studies/ring_drift/results.md
-    python3 studies/ring_drift/drift.py --corner ss --vctrl 1.0 --band 0 --record studies/ring_drift/results.md
-    python3 studies/ring_drift/drift.py --corner ff --vctrl 0.8 --band 2 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner tt --vctrl 0.82 --band 0 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner ss --vctrl 1.042 --band 0 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner ff --vctrl 0.6559 --band 0 --record studies/ring_drift/results.md
 
-The corners are those of the locked rows, with the kit's model files named directly in the deck.
-A 3 us run takes 2.5 to 3 CPU minutes. `results.md` holds the latest run of each setting with
-the commit it ran on. The ss band 0 and ff rows were made at c59afaa with only the loop bench's
-code uncommitted, hence the -dirty mark; ring.spice was the committed one.
+Each corner runs band 0 at its lock voltage for 775 MHz (vctrl_775_v of the ring bench). The
+corners are those of the locked rows, with the kit's model files named directly in the deck.
+A 3 us run takes 2.5 to 3.7 CPU minutes. `results.md` holds the latest run of each setting
+with the commit it ran on, and below the table the attempts on the bank plates.
 
 ## What moved the ring
 
@@ -34,11 +34,27 @@ to XCK from ss to ff, so 2.3 um leaves tt near zero, ss slightly over and ff sli
 
 ## Switched-off bank nodes
 
-At ss in band 0 the ring still rises 0.26 % over 3 us while pf, ib and vring stay within
-0.01 mV. In band 7 at ss, with every bank switch closed, it stays within 0.022 %. When a bank is switched off, the
-node between its MIM capacitors and its switch floats. It is clamped near vss at the bottom of
-each swing by the switch, and its level creeps with the switch's leakage, which is largest at
-125 C. A DC pull-up on every off bank node removes the creep (PMOS w=0.42 l=4 to vdd: flat from
-75 ns), but at that strength it loads the bank and drops band 0 at ss from 771 to 670 MHz, so it
-is not in the ring. A pull-up of several MOhm should keep the range, and it needs its own band
-curves at every corner and crossing.
+Before the keepers, the ring at ss in band 0 still rose 0.26 % over 3 us while pf, ib and vring
+stayed within 0.01 mV, and in band 7, with every bank switch closed, it stayed within 0.022 %.
+An open bank leaves the plate between its MIM capacitors and its switch floating. While the ring
+is stopped the plate sits at 0 V, and a node held high then sits at the sagging vring (0.27 V at
+ss). On the first swing such a plate is pushed about 0.25 V below vss, where its own switch
+conducts in reverse and clamps it. It climbs back only through the switch's subthreshold
+current, logarithmically in time, and the plate's junction capacitance falls as it climbs. The
+plates of nodes held low start at their steady level and do not move. At tt and ff the currents
+are too small to move the clamped plates within 3 us, so only ss drifted.
+
+A keeper now ties every open bank's plate to its own node: a minimum PMOS from the node to the
+plate with its gate on the band bit, so it is on exactly while the bank is off. It conducts near
+the top of each swing, the plate then swings from about 0.08 V to the node's top, and the switch
+never clamps. The plate settles within a few ns after en and after a band change, because the
+keeper's on-resistance times the bank capacitance is about 1 ns. Placed across the MIM, the
+keeper's resistance does not load the node. What the node sees of an open bank is the switch's
+junction and overlap plus about 1 fF of keeper, instead of 0.93 of the junction through the MIM,
+which makes band 0 about 2 % slower at every corner.
+
+A pull-up to vdd (PMOS w=0.42 l=4) was tried first. It stopped the creep but dropped band 0 at ss
+from 771 to 670 MHz, because its 14 fF of gate sat on every plate and it lifted the plate's swing
+above vdd, where its drain forward-biased to the n-well at the top of each swing. A keeper of
+order MOhm would settle in 65 ns or more at every temperature, so it would bring a drift back at
+tt, and a MOhm of res_high_po carries tens of fF of its own substrate capacitance.
