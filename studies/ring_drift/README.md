@@ -28,9 +28,14 @@ Two changes fix it. The bypass is now released from its own RC (200 kOhm, 1.07 p
 after en, and half-size dummies on pf take back its channel charge. While the bypass is closed,
 the reference diode absorbs what is left of the kick, but it does so with a time constant of about
 57 ns (5.5 pF on a 10 uA diode), which alone leaves about 1.3 mV at 50 ns. So XCK, a small MIM
-capacitor from an internal copy of en (enbb) to pf, returns the charge at the same edge. Its size
-was set from runs of 2.1 to 3.2 um sides at tt and 1.8 to 2.35 um at ss. The kick grows relative
-to XCK from ss to ff, so 2.3 um leaves tt near zero, ss slightly over and ff slightly under.
+capacitor from an internal copy of en (enbb) to pf, returns the charge at the same edge.
+
+The kick grows relative to XCK from ss to ff, because the drain falls from a higher vdd to a
+lower rail there, so no size cancels it at every corner. XCK was first set to 2.3 um from runs
+at tt and ss, but those ss runs still carried the bank plates' creep. With the keepers in, 2.3 um
+over-cancels slightly at ss (0.021 %) and under-cancels at ff in band 0 at the bottom of the
+window (0.064 %), where the fixed source carries a large share of the ring's current. 2.4 um
+puts both just inside 0.05 % (ss 0.047 %, ff 0.044 %), with little margin.
 
 ## Switched-off bank nodes
 
