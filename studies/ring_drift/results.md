@@ -9,12 +9,14 @@ rewrites it.
 | corner | band | vctrl (V) | last window (ns) | f at 50 ns (MHz) | f at the end (MHz) | spread (%) | CPU minutes | commit |
 |---|---|---|---|---|---|---|---|---|
 | ff | 0 | 0.6559 | 2980 | 774.730 | 774.246 | 0.064 | 3.45 | 3015269de411-dirty |
+| ff | 0 | 0.6562 | 2980 | 774.832 | 774.548 | 0.039 | 3.55 | 7d7f19baa3c9-dirty |
 | ff | 2 | 0.8 | 2980 | 680.254 | 679.955 | 0.045 | 3.64 | 3015269de411-dirty |
 | ss | 0 | 1 | 2980 | 770.918 | 772.947 | 0.263 | 2.34 | c59afaa1def0-dirty |
-| ss | 0 | 1.042 | 2980 | 774.355 | 774.517 | 0.021 | 3.23 | aa069eacf7c6-dirty |
+| ss | 0 | 1.042 | 2980 | 774.143 | 774.507 | 0.047 | 2.58 | 7d7f19baa3c9 |
 | ss | 7 | 1 | 2980 | 309.001 | 309.068 | 0.022 | 2.10 | 20485a94b05b |
 | tt | 0 | 0.78 | 2980 | 765.894 | 766.034 | 0.035 | 2.42 | c59afaa1def0 |
 | tt | 0 | 0.82 | 2980 | 774.930 | 774.801 | 0.017 | 3.50 | aa069eacf7c6-dirty |
+| tt | 0 | 0.8202 | 2980 | 774.864 | 774.924 | 0.010 | 2.85 | 7d7f19baa3c9-dirty |
 
 ## Attempts on the bank plates at ss
 
@@ -36,3 +38,13 @@ aa069ea (`signoff sim signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --ou
    instead of 2.1 %) and one that acts only while the ring is stopped (0.020 %, 1.4 % slower).
    The first leaves the unit bank's plates floating. The second holds no plate while the ring
    runs, so a bank switched off during the band search would creep again. Neither was kept.
+
+2. Keepers as in 1 and XCK 2.4 um instead of 2.3 um (6031658; the rows marked 7d7f19baa3c9 ran
+   the same circuits, and their -dirty mark is this file alone, rewritten by the run that ended
+   first). Spread over 50 ns to 3 us: tt 0.010 % (band 0, 0.8202 V), ss 0.047 % (band 0,
+   1.042 V), ff 0.039 % (band 0, 0.6562 V). Band 0's top at ss is 799.4 MHz, 790.6 MHz at ss,
+   -40 C, 1.71 V. Every ring bench row is met at tt, ss, ff and the crossings (`signoff sim
+   signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --out build/ringsim` at 6031658). This is
+   the ring kept. The margins are thin (0.003 % at ss, 0.011 % at ff), because XCK cannot follow
+   the fixed source's kick over the corners: 2.45 um gave 0.057 % at ss and 0.032 % at ff over
+   the first 300 ns (0.4 us scratch runs).
