@@ -48,3 +48,8 @@ aa069ea (`signoff sim signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --ou
    the ring kept. The margins are thin (0.003 % at ss, 0.011 % at ff), because XCK cannot follow
    the fixed source's kick over the corners: 2.45 um gave 0.057 % at ss and 0.032 % at ff over
    the first 300 ns (0.4 us scratch runs).
+
+A band change with the ring running was checked on the same deck with band0 falling 200 ns
+after en (code 1 to 0, ss, 1.042 V, 1.2 us, band0 source edited by hand in a scratch copy of the
+deck). Over 250 ns to 1.2 us after en the ring without keepers (c59afaa) rose 0.147 % and
+kept rising, the kept ring (7d7f19b) stayed within 0.005 %.
