@@ -30,8 +30,8 @@ the reference diode absorbs what is left of the kick, but it does so with a time
 57 ns (5.5 pF on a 10 uA diode), which alone leaves about 1.3 mV at 50 ns. So XCK, a small MIM
 capacitor from an internal copy of en (enbb) to pf, returns the charge at the same edge.
 
-The kick grows relative to XCK from ss to ff, because the drain falls from a higher vdd to a
-lower rail there, so no size cancels it at every corner. XCK was first set to 2.3 um from runs
+The kick grows relative to XCK from ss to ff, because the drain falls further from the higher
+vdd at ff, so no size cancels it at every corner. XCK was first set to 2.3 um from runs
 at tt and ss, but those ss runs still carried the bank plates' creep. With the keepers in, 2.3 um
 over-cancels slightly at ss (0.021 %) and under-cancels at ff in band 0 at the bottom of the
 window (0.064 %), where the fixed source carries a large share of the ring's current. 2.4 um
