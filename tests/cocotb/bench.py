@@ -88,6 +88,7 @@ class Bench:
         self.random = random.Random(SEED)
         self.resolved = set()
         self.gray_fault = False
+        self.scales = []
 
     # set-up
 
@@ -131,6 +132,7 @@ class Bench:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
             self.cycle += 1
+            self.scales.append(self.model.scale)
             now = int(get_sim_time("ps"))
             self.edge_ps.append(now)
             controls = Controls(value(dut.bias_en), value(dut.ring_en), value(dut.band), value(dut.n_code),
@@ -238,9 +240,14 @@ class Bench:
                    f"search count at {level} began with preset code {self.count_preset} driven")
         vctrl = self.model.window_volts(LEVEL_SHARES[level])
         n = ratio(self.controls.n_code)
-        settled = rules.search_count(self.model.settled_hz(band, vctrl) / n)
-        self.check(count in (settled, settled + 1),
-                   f"search count {count} at band {band} {level}, settled ring gives {settled}")
+        # the band_drift cases may still be scaling the ring while a count runs
+        unit_hz = self.model.settled_hz(band, vctrl) / self.model.scale
+        last = self.cycle - COUNT_LAG
+        scales = self.scales[max(last - rules.SEARCH_CYCLES, 0):last + 1]
+        slowest = rules.search_count(unit_hz * min(scales) / n)
+        settled = rules.search_count(unit_hz * max(scales) / n)
+        self.check(slowest <= count <= settled + 1,
+                   f"search count {count} at band {band} {level}, settled ring gives {slowest} to {settled}")
         self.search_counts.append((band, level, count))
 
     def search_done(self, band, fail):
