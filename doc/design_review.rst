@@ -217,12 +217,15 @@ run or test that shows the repair today. Every figure is from the schematic.
      - The ring slowed by about 0.7 % over 3 us after en, because the fixed source's filtered
        gate was kicked when its bypass opened, and the loop chased the drift.
      - The bypass is released from its own RC about 150 ns after en, half-size dummy switches
-       take back its charge, and a 12 fF MIM from an inverted copy of en cancels the kick of
-       the fixed source's drain.
-     - ``studies/ring_drift/results.md`` (3 us, ring with bias and buffer loads): spread from
-       50 ns to 3 us after en 0.035 % at tt and 0.042 % at ff, against 0.26 % from 50 to
-       750 ns before. At ss band 0 still rises 0.26 %, from a second cause (the floating nodes
-       of open bank switches, band 7 drifts 0.022 %). It stays open as ``ring_bank_drift``.
+       take back its charge, and a 13 fF MIM from an inverted copy of en cancels the kick of
+       the fixed source's drain. A second cause at ss, the open bank capacitors' plates creeping
+       with leakage at 125 C, is removed by a minimum PMOS from every ring node to each of its
+       plates, on while its bank is off.
+     - ``studies/ring_drift/results.md`` (3 us, ring with bias and buffer loads, band 0 at the
+       775 MHz lock voltage): spread from 50 ns to 3 us after en 0.010, 0.047 and 0.039 % at
+       tt, ss and ff, against 0.26 % from 50 to 750 ns before. Every ring row is met at every
+       corner and crossing. The cost is about 2 % of band 0 (799.4 MHz at the top at ss, from
+       817.4), which leaves the ss lock voltage 0.029 vdd below the window's top.
    * - R3
      - Icp times Kvco at ff was about 1.9 times the plan's typical value, which a
        continuous-time estimate put near the 3.5 MHz limit.

@@ -235,6 +235,13 @@ Bench counted one edge high after a hold
    first edge after release was no rising edge for Icarus but was counted by the Python side.
    The stand-in now drives div_clk low on hold, as the chain's reset does.
 
+Search count checked against a moving ring
+   With the keepers' band curves, the case band_drift at ss with the curves scaled by 0.88 lost
+   lock while the stand-in ring was still slowing, and autorecal's count at v_hi (122) was
+   checked against the settled ring at the count's end (120, one over allowed). The logic was
+   right. The bench now accepts a count between the settled counts at the ring's scale at the
+   first and the last cycle of the count's window.
+
 Bench emitted a divider edge twice
    The pump's proportional kick in the stand-in could move the divider's phase backwards, so
    one edge crossed twice. The kick is now spread over the reference cycle and never turns the
@@ -295,14 +302,32 @@ Kick-cancel capacitor sized at one corner
    chosen at tt) over-cancelled at ss (+0.088 % from 50 to 250 ns after en) and
    under-cancelled at ff (-0.035 %), because the fixed source's gate-drain kick does not scale
    like a MIM capacitor over process and temperature. It was set to 2.3 um from runs at tt and
-   ss, which leaves tt near zero, ss slightly over and ff slightly under.
+   ss, which leaves tt near zero, ss slightly over and ff slightly under. That balance was
+   struck on ss runs that still carried the bank plates' creep (next notes). With the keepers
+   in, 2.3 um left ff in band 0 at the bottom of the window at 0.064 % (0.055 % on the ring
+   without keepers, which had only been run at ff in band 2), so it is now 2.4 um from 3 us runs
+   at ss and ff in band 0 (0.047 and 0.039 %). The margin is thin, because the kick and a MIM
+   do not track over the corners.
 
 Bank pull-up too strong
    At ss the ring in band 0 still rises 0.26 % over 3 us after en. The nodes between the bank
    capacitors and their open switches float and creep with leakage at 125 C (band 7, with every
    switch closed, drifts 0.022 %). A PMOS pull-up (w=0.42 l=4) to vdd on every open bank node
    stopped the creep but loaded the bank and dropped band 0 at ss from 771 to 670 MHz, so it was
-   not kept. A much weaker pull-up is the candidate fix and stays open.
+   not kept. It put about 14 fF of gate on every plate and lifted the plate's swing above vdd,
+   where its drain forward-biased to the n-well at the top of each swing. The cause of the creep
+   is that plates of nodes held high while the ring is stopped are pushed below vss on the first
+   swing, where their own switch clamps them, and climb back only through that switch's
+   subthreshold current. The fix is a minimum PMOS from each ring node to each of its plates,
+   gated by the band bit, so an open bank's plate follows its node and settles within about
+   1 ns (0.010, 0.047 and 0.039 % from 50 ns to 3 us at tt, ss and ff). It costs about 2 % of
+   band 0.
+
+Bank keepers that were too light
+   A keeper only on the 2x and 4x banks left the unit bank's plates floating (0.036 % at ss over
+   1 us), and a keeper that acts only while the ring is stopped holds no plate when a bank is
+   switched off during the band search with the ring running. Both cost less frequency (1.3 and
+   1.4 % against 2.1 %) but were not kept.
 
 Looser time steps moved the loop
    ``.option trtol=25`` halved the loop's time steps a cycle (51.8 against 92 at tt) but saved
