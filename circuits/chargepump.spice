@@ -74,21 +74,32 @@ XCD vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 
 * The replica follows out through a 100 ns low-pass, so that it tracks vctrl and
 * not the pump's own ripple, which would move the up current during each pulse.
-XRF out outf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm
-XCF outf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+* R is high so that the filter draws little of a long pulse while out sits away
+* from vctrl: the isolation switch drops 0.3 V at the window top at ss, -40 C.
+XRF out outf vss sky130_fd_pr__res_high_po w=0.35 l=800 $ about 800 kOhm, 0.4 uA at a 0.3 V drop
+XCF outf vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ about 0.12 pF
 
 * dump amplifier: unity-gain follower from out to dump
 * Each pair's 40 uA tail covers the full 35 uA that dump must sink or source when up and dn differ.
-XMNB0 tb ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units, 40 uA
+XMNB0 tb ibtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units, 40 uA
 XMNB3 lb out tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB4 dump dump tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB3 lb lb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB4 dump lb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB0 tbq tbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight of XMPT0, 40 uA
+XMPB0 tbq tbptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight of XMPT0, 40 uA
 XMPB1 lbq out tbq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPB2 dump dump tbq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNB6 lbq lbq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB7 dump lbq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail bias low-pass
+* The tails' drains swing with dump whenever up or dn runs alone, and through their
+* gates that moved ib and tbp enough to shift the sources by 1 to 2 % for the
+* rest of the pulse. The low-pass keeps those kicks off the source gates.
+XRTN ib ibtail vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm
+XCTN ibtail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+XRTP tbp tbptail vss sky130_fd_pr__res_high_po w=0.35 l=100
+XCTP vdd tbptail sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * output transmission gate, open when en = 0
 XMPEN enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -103,4 +114,6 @@ Cw_dump dump vss 2f $ est. wire
 Cw_outi outi vss 1f $ est. wire
 Cw_vbp vbp vss 2f $ est. wire
 Cw_ib ib vss 2f $ est. wire
+Cw_ibtail ibtail vss 1f $ est. wire
+Cw_tbptail tbptail vss 1f $ est. wire
 .ends chargepump

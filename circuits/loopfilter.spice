@@ -16,6 +16,9 @@ XC1_8 zc vss sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35.9 l=35.9 $ 2.6 pF
 
 * isolation T-switch, closed when iso = 0
+* At ss, -40 C, 1.71 V both halves are near threshold from about 0.85 to 1.05 V,
+* so the switch drops 0.3 V at the window top. Doubling the PMOS gains only 15 mV
+* there and adds channel charge to the iso kick, so the pump tolerates the drop.
 XMPISO isob iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNISO isob iso vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNS1 cp isob mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: the pump current passes through S1 and S2
