@@ -28,6 +28,11 @@ XMPS2 mid iso vctrl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 XMNS3 mid iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
 XMPS3 mid isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
+* The follower holds cp as well, because a floating cp drifts to about 1.5 V at ss
+* in a long standby and would dump that charge on vctrl at wake.
+XMNS4 cp iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
+XMPS4 cp isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * standby follower: holds mid at vctrl so the open S2 sees no voltage
 * Powered only while iso = 1. Complementary pairs cover the whole window.
 XMPFS fsw isob vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
