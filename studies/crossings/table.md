@@ -44,7 +44,7 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| static_phase_error (static_phase_error_ps, ps) | at most 100 | 23.49 | 39.36 | 38.82 | 27.04 |
+| static_phase_error (static_phase_error_ps, ps) | at most 100 | 23.49 | 39.36 | 38.82 | 27.32 |
 | overlap_ps | | 517.5 | 345 | 472.3 | 301.9 |
 | mismatch_pct | | 1.647 | 1.18 | 1.112 | 1.012 |
 | icp_ua | | 30.84 | 40.95 | 46.07 | 28.66 |
@@ -203,10 +203,10 @@ At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_c
 | bias | ff_hot | `signoff sim studies/crossings/crossings.toml bias --corner ff_hot -j 1 --samples 0 --out build/crossings/bias.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
 | bias | ss_passives_low | `signoff sim studies/crossings/crossings.toml bias --corner ss_passives_low -j 1 --samples 0 --out build/crossings/bias.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
 | bias | ff_passives_high | `signoff sim studies/crossings/crossings.toml bias --corner ff_passives_high -j 1 --samples 0 --out build/crossings/bias.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
-| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 5fc7b1d51221 | circuits/ring.spice at c59afaa | 0.34 | 0 |
-| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 5fc7b1d51221 | circuits/ring.spice at c59afaa | 0.31 | 0 |
-| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 5fc7b1d51221 | circuits/ring.spice at c59afaa | 0.32 | 0 |
-| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 5fc7b1d51221 | circuits/ring.spice at c59afaa | 0.31 | 0 |
+| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.32 | 0 |
+| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.35 | 0 |
+| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.33 | 0 |
+| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.34 | 0 |
 | phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
 | phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
 | phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.14 | 0 |
@@ -241,4 +241,4 @@ At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_c
 | divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.97 | 0 |
 | divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73_ring70` | 3351ffed4f43 | work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch | 3.09 | 0 |
 
-The runs took 116.5 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 116.6 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
