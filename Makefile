@@ -59,6 +59,11 @@ crossings: venv
 	$(VPY) studies/crossings/run.py $(CROSSINGS_ARGS)
 	$(VPY) studies/crossings/table.py
 
+# iso kick of the pump and filter at tt, ss and ff, outside CI (studies/pump_switch/results.md)
+.PHONY: iso-kick
+iso-kick: venv
+	signoff sim studies/pump_switch/switch.toml kick --corner tt,ss,ff -j 2 --out build/iso_kick
+
 clean:
 	rm -rf build
 

@@ -35,8 +35,20 @@ All figures are from the schematic.
 | kick_entry_mv | 0.00 | 0.03 | -1.10 | 0.04 | 0.01 | 0.01 |
 | kick_entry_peak_mv | 2.20 | 2.15 | 2.27 | 2.37 | 2.26 | 2.25 |
 
+| Figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after | ss_passives_low before | ss_passives_low after | ff_passives_high before | ff_passives_high after |
+|---|---|---|---|---|---|---|---|---|
+| cp before wake (V) | 0.855 | 0.796 | 1.347 | 0.802 | 1.528 | 0.800 | 0.945 | 0.884 |
+| kick_wake_mv | 0.95 | 0.12 | 7.75 | 0.34 | 10.2 | 0.22 | 1.01 | 0.14 |
+| kick_wake_peak_mv | 3.86 | 2.78 | 28.8 | 3.25 | 40.1 | 5.78 | 4.45 | 3.50 |
+| kick_entry_mv | -0.08 | -0.01 | 0.14 | 0.21 | -0.02 | 0.06 | -0.07 | 0.01 |
+| kick_entry_peak_mv | 1.02 | 1.02 | 4.43 | 4.33 | 3.04 | 2.99 | 1.81 | 1.79 |
+
 "Before" is `signoff sim studies/pump_switch/switch.toml kick --corner tt,ss,ff --out
-build/kick_base` with the circuits of 98e1fd0, and "after" is the same command at 5d497f4.
+build/kick_base` (and the four crossings) with the circuits of 98e1fd0, and "after" is the same
+command at 5d497f4 (`make iso-kick` runs tt, ss and ff). The peak is the step on C2 before the
+charge spreads into C1 through R, which takes about 20 ns. What remains after the change is the
+switches' own channel charge. Half-size dummies on vctrl were tried and traded a lower wake
+peak for a higher entry peak (3.4 to 3.6 mV), so they were left out.
 
 Largest up/down mismatch over the five window points of the pump bench (typical sample):
 
