@@ -15,7 +15,7 @@ We changed the pump, not the switch. The replica low-pass is now 800 kOhm and 0.
 the same time constant, so it draws 0.4 uA at a 0.3 V drop. The dump amplifier's tails take
 their bias through 100 kOhm and 0.8 pF. Widening the switch does little there (doubling its
 PMOS raised cp by 15 mV), and every variant tried that lowered the drop (PMOS or NMOS body
-on the middle node, a low-threshold PMOS) raised the iso kick to a peak of 8 to 30 mV.
+on the middle node, a low-threshold PMOS) raised the iso kick to a peak of 8 to 31 mV.
 
 The kick deck (`kick.sp`, run by `switch.toml`) presets vctrl to v_mid, releases the preset,
 wakes the pump and filter at 100 ns and puts them back in standby at 700 ns. It prints the
