@@ -16,6 +16,9 @@ XC1_8 zc vss sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35.9 l=35.9 $ 2.6 pF
 
 * isolation T-switch, closed when iso = 0
+* At ss, -40 C, 1.71 V both halves are near threshold from about 0.85 to 1.05 V,
+* so the switch drops 0.3 V at the window top. Doubling the PMOS gains only 15 mV
+* there and adds channel charge to the iso kick, so the pump tolerates the drop.
 XMPISO isob iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNISO isob iso vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNS1 cp isob mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: the pump current passes through S1 and S2
@@ -24,6 +27,11 @@ XMNS2 mid isob vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XMPS2 mid iso vctrl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNS3 mid iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
 XMPS3 mid isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* The follower holds cp as well, because a floating cp drifts to about 1.5 V at ss
+* in a long standby and would dump that charge on vctrl at wake.
+XMNS4 cp iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
+XMPS4 cp isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * standby follower: holds mid at vctrl so the open S2 sees no voltage
 * Powered only while iso = 1. Complementary pairs cover the whole window.
