@@ -273,6 +273,35 @@ run or test that shows the repair today. Every figure is from the schematic.
        start error and kicks): 0.18, 0.06 and 0.16 us at tt, ss and ff, so the 1 us stretch
        row is met too.
 
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Fault
+     - Repair
+     - Shown by
+   * - Pump down current 10.95 % under up at the window top at ss, -40 C, 1.71 V (plan 3 %).
+       The isolation switch and the pump's output gate drop 0.4 V there, and the replica's
+       100 kOhm low-pass on out took 2.8 uA of a long down pulse.
+     - Replica low-pass 800 kOhm and 0.12 pF. The switch was not widened: near threshold it
+       gains little and every variant tried raised the iso kick to 8 to 31 mV peak.
+     - Pump bench mismatch_pct at tt, ss, ff and the crossings study: at most 1.65 % over the
+       window at every point (``studies/crossings/table.md``).
+   * - Down current 2 to 4 % over up below mid-window at every corner, from the dump
+       amplifier's tails kicking ib and tbp.
+     - A 100 kOhm, 0.8 pF low-pass on each tail's gate.
+     - Pump bench mismatch_pct, at most 1.1 % at tt, ss and ff.
+   * - At ss and the hot crossings the isolated cp drifted to 1.35 to 1.53 V in standby and put
+       8 to 11 mV on vctrl at wake (29 to 40 mV peak).
+     - The standby follower holds cp as well as mid.
+     - ``studies/pump_switch/results.md`` (``make iso-kick``): at most 0.34 mV once settled at
+       entry and wake at every corner and crossing; peaks 1.0 to 5.8 mV for about 20 ns, the
+       switches' own channel charge. The dump amplifier still cannot hold dump at out while
+       one source runs alone; it no longer moves the mismatch.
+
 Review of the changed plan
 --------------------------
 

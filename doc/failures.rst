@@ -385,7 +385,17 @@ Pump down current 11 % low at ss, -40 C, at the window top
    halves are near threshold, and with the pump output 0.3 V below the filtered replica node
    the replica's 100 kOhm low-pass carries about 2.8 uA of a long down pulse. At lock the pulses
    overlap for 0.5 ns and the output stays near vctrl, so static_phase_error is still met
-   (23.3 ps). Doubling the switch's PMOS width barely helps. This stays open.
+   (23.3 ps). Doubling the switch's PMOS width barely helps, and every wider or low-threshold
+   variant tried raised the iso kick to 8 to 31 mV peak. The replica's low-pass is now
+   800 kOhm and 0.12 pF (the same time constant), which draws 0.4 uA at a 0.3 V drop, and the
+   mismatch there is 1.65 %.
+
+Pump down current 3 % high in the lower half of the window
+   At every corner the down current ran 2 to 4.4 % over the up current below mid-window (3.0 %
+   at tt, 0.385 vdd). The main sources matched their replicas, but the dump amplifier cannot
+   hold dump at out while one source runs alone, so its tail devices swing into triode and kick
+   ib and tbp through their gates. Each tail's gate now takes its bias through 100 kOhm and
+   0.8 pF, and the mismatch is at most 1.5 % over the window.
 
 Divider bench's fastest frequency measured two ways
    After the ring's start-up change was merged, the clean-clone CI run gave no divider_ratios

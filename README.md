@@ -31,7 +31,7 @@ count at mid-window is not too fast, so the lock voltage sits well inside the ch
 | pfd | `circuits/pfd.spice` | tristate PFD of two transistor-level flip-flops, reset by a NAND through an even delay chain |
 | chargepump | `circuits/chargepump.spice` | current steering, dump node held at the output by an amplifier, replica branch for equal up and down currents, tri-state with en = 0 |
 | loopfilter | `circuits/loopfilter.spice` | R, C1, C2, preset switches to 0.30, 0.47 and 0.64 of vdd, isolation T-switch whose middle node follows vctrl in standby |
-| ring | `circuits/ring.spice` | four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped, a 3-bit MIM bank on every node; en = 0 holds stage 0 differentially |
+| ring | `circuits/ring.spice` | four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped, a 3-bit MIM bank on every node whose open plates are held at their node by small keepers; en = 0 holds stage 0 differentially |
 | phasebuf | `circuits/phasebuf.spice` | restores full swing from the ring's rail, drives 50 fF, and a tap output feeds the divider (0 and 180 deg) or an equal dummy load |
 | halfstep | `circuits/halfstep.spice` | the dual-edge 1/1.5 cell, with one latch set on each input edge (nfet_01v8_lvt in its clock path) |
 | div23 | `circuits/div23.spice` | 2/3 cell of static CMOS latches, three in the chain |
@@ -75,6 +75,24 @@ events the filter is advanced exactly for the constant pump current, the ring in
 its band curve, and the divider fires every N ring cycles. Bandwidth and peaking come from the
 continuous-time loop with the same parameters. `model/rules.py` holds the band search and lock
 rules, and the cocotb bench holds the logic to them.
+
+## Loop bench
+
+The loop bench (`benches/loop.py`) first measures the ring alone at the corner, with its bias and
+loaded buffers: the eight bands at mid-window for the logic's search rule, the chosen band's
+curve, and the ring held for 2 us at the rough lock voltage, which gives the drift after en and
+then five close points for the lock voltage and Kvco. A whole-transistor loop from that preset
+and a 2 ns step costs over 30 CPU-minutes a corner here, so CI runs the two runs that the
+specification allows in its place. The settling run keeps the PFD, pump, filter and bias as
+transistors and replaces the ring and divider by a phase integrator on the measured curve and
+drift, with real-edged divider output through 500 Ohm; it runs from the 2 ns step until its
+error has stayed steady for 0.5 us and judges lock on that last 0.5 us. The short run has every
+block on transistors, starts in lock, and after four cycles moves the reference 2 ns one way for
+ten cycles and then 2 ns the other way for five. It must show one divider edge a reference edge,
+the output within 0.1 % of N times 50 MHz in lock, and each offset corrected with vctrl moving
+the right way. loop.locked is 1 only when both runs hold. The model is compared with the short
+run's ten cycles after the first offset, and power comes from its span in lock. `make lock` and
+`make lock-corners` run the whole transistor loop for 3 us outside CI.
 
 ## Results
 
