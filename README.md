@@ -153,6 +153,7 @@ a fully loaded machine (pending row ``ci_cpu_loop``).
 | `make logic` | the cocotb bench of the control logic and its reset test |
 | `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
+| `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
 `make behavioural` runs the loop on ideal stand-ins. `.ci/run` installs what is missing and
@@ -180,7 +181,7 @@ calls `make test`.
 | `rtl/` | the control logic in SystemVerilog |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
