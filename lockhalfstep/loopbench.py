@@ -56,9 +56,12 @@ def corner_form(corner_name):
         raise BenchError(f"no loop form for corner {corner_name}") from None
 
 
-# the ring held at the rough lock voltage, for its drift
+# The ring held at the rough lock voltage, for its drift. After the bank keepers the drift
+# is flat within 0.01 % from about 0.3 us at every corner (2 us runs of this bench), and
+# within 0.05 % from 50 ns to 3 us in the ring drift study, so 1 us is measured and the
+# behavioural ring holds the last value beyond it.
 DRIFT_START_S = 50e-9
-DRIFT_HOLD_S = 2.0e-6
+DRIFT_HOLD_S = 1.0e-6
 DRIFT_WINDOW_S = 100e-9
 
 FIRST_ERROR_TOLERANCE = 0.10
