@@ -80,7 +80,7 @@ rules, and the cocotb bench holds the logic to them.
 
 The loop bench (`benches/loop.py`) first measures the ring alone at the corner, with its bias and
 loaded buffers: the eight bands at mid-window for the logic's search rule, the chosen band's
-curve, and the ring held for 2 us at the rough lock voltage, which gives the drift after en and
+curve, and the ring held for 1 us at the rough lock voltage, which gives the drift after en and
 then five close points for the lock voltage and Kvco. A whole-transistor loop from that preset
 and a 2 ns step costs over 30 CPU-minutes a corner here, so CI runs the two runs that the
 specification allows in its place. The settling run keeps the PFD, pump, filter and bias as
