@@ -237,11 +237,13 @@ run or test that shows the repair today. Every figure is from the schematic.
        estimate joined from other runs, 2.2 to 2.7 MHz).
    * - R4
      - The lock decision at ff passed with 2 ps of margin.
-     - After R2 the margin is set by the tail of the 2 ns step's own response (the filter zero),
-       not by drift: vctrl ends within 1.3 mV of its preset at every corner.
-     - Figure ``margin_ps`` of the loop bench at each corner (README). The 3 us runs of
-       ``make lock`` and ``make lock-corners`` give 67.5 ps at tt and 76.4 ps at ff, near the
-       static error, and 5.0 ps at ss, where the tail is longest.
+     - After R2 the margin is set by the static phase error, not by drift. The settling run
+       now runs until its error has stayed within a 40 ps band for 0.5 us, so the last
+       0.5 us it judges shows the static error and not the end of the tail.
+     - Figures ``settling_margin_ps`` and ``settling_mean_error_ps`` of the loop bench at each
+       corner (README). The margin is thinnest at ss (about 10 ps), where the loop settles
+       84 ps early: the pump accounts for about 36 ps of that (pump bench at the ss lock
+       voltage), and the rest is not explained yet.
    * - R5
      - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
        at tt), with no room for drift over temperature.
@@ -316,10 +318,12 @@ Review of the changed plan
    * - C1
      - A behavioural ring fitted to band curves taken just after en carries no drift, so a
        two-run form would pass where the transistors barely did.
-     - R2 removes the drift at tt and ff. The model bench measures the drift after en at every
-       corner and its ring carries it. No two-run form was built.
-     - Model bench drift figures and ``studies/ring_drift/results.md``. At ss the bank-node
-       drift remains (``ring_bank_drift``).
+     - R2 removes the drift at tt, ss and ff. The loop bench holds the ring at the rough lock
+       voltage for 1 us, and its behavioural ring carries the frequency it measures in every
+       100 ns window from 50 ns, with the lock voltage and Kvco taken at the end of that hold.
+       The short transistor run is preset to the lock voltage for its own time.
+     - ``studies/ring_drift/results.md`` (0.010, 0.047 and 0.039 % from 50 ns to 3 us at tt,
+       ss and ff) and the drift the loop bench prints (``drift_pct``, at 100 ns against 1 us).
    * - C2
      - The plan's CPU table did not add up against measured runs.
      - Budget from measured runs, faults aimed at their cheapest row: the model fault at the
@@ -339,8 +343,9 @@ Review of the changed plan
        ss and ff. The extracted cell is not in it yet, because the cell is not drawn yet.
    * - C5
      - Two runs were planned where one transistor run fits.
-     - The whole-transistor loop runs until settled plus 0.5 us wherever that fits 25
-       CPU-minutes. It locks at tt and ff, but its CPU a run is over 25 under full load
-       (``ci_cpu_loop``).
-     - Loop bench at tt and ff (README). At ss it does not fit and reads unlocked within its
-       limit; the two-run form there is not built (pending ``loop_ss_time``).
+     - The whole-transistor loop was run until settled plus 0.5 us at every corner first. In the
+       clean-clone CI run it took 32.4 (tt), 27.4 (ss, stopped unsettled at its cycle limit)
+       and 31.9 (ff) CPU-minutes, over the 30 a corner above which the specification lets two
+       runs serve, so CI runs the two-run form at every corner and the whole runs stay in
+       ``make lock`` and ``make lock-corners``.
+     - Loop bench figures at each corner (README) and ``studies/lock/runs.md``.
