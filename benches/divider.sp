@@ -101,9 +101,13 @@ Cwdiv div 0 2f
 
 .control
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
+* Bypass is off for the ring's operating point: with it on, gmin stepping failed at ff, -40 C
+* and the bias came up from a wrong point, so the ring ran at a fifth of its speed.
 alterparam use_ring = 1
 reset
+option bypass=0
 tran 20p 55n 0 20p
+option bypass=1
 meas tran m_ring_span trig v(ckp) val=0.9 rise=16 targ v(ckp) val=0.9 rise=36
 let m_ring_hz = 20 / m_ring_span
 print m_ring_hz

@@ -407,6 +407,13 @@ Divider bench's fastest frequency measured two ways
    crossings (`signoff sim signoff/lockhalfstep.toml divider --corner ff,ss`), and the
    clean-clone CI run of the landing that carried it passed.
 
+Divider bench's ring from a wrong operating point at ff, -40 C
+   With the bank keepers in the ring, the divider bench's ring run at ff, -40 C, 1.71 V ran at
+   112 to 225 MHz, still speeding up at 55 ns, and the bench gave no figure in CI. The deck
+   sets ``.option bypass=1`` for its pulse-driven runs, and with it the ring run's dynamic gmin
+   stepping failed, so true gmin stepping found a point from which the bias came up slowly.
+   Bypass is now off for the ring run alone, and the ring starts at 1250 MHz there.
+
 Loop cycle limits set on a partly loaded machine
    The loop bench's cycle limits (95, 100 and 64 reference cycles at tt, ss and ff) were set
    from runs that took 25.3, 28.2 and 24.6 CPU-minutes beside six other simulations. In the
