@@ -30,10 +30,12 @@ CORNERS = {
 }
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "phasebuf", "halfstep", "div23",
          "strobe", "divider", "pll"]
-BIAS_HINTS = [("xbias.enb", 0), ("xbias.ngate", 0.7525), ("xbias.pgate", 0.6804),
-              ("xbias.nsource", 0.09419), ("xbias.kick", 0.01599), ("xbias.follow", 0.7798),
-              ("xbias.sense", 0.5761), ("xbias.ctat", 0.6604), ("xbias.sum", 0.6667),
-              ("ibp", 0.7656), ("xbias.outgate", 0.7375), ("ibn", 0.709)]
+# The plain operating point is unsound here: at ff, gmin stepping ends on a state with the bias
+# enable inverter near 0.64 V and 0.34 A from the supply. The decks therefore skip the Newton,
+# gmin and source steps and find their operating point by a transient from zero with the supplies
+# on, so the bias comes up through its own start-up. 20 us leaves every bias node within 1 mV
+# of a 60 us start at ff.
+OPERATING_POINT = "optran 0 0 0 50n 20u 0"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -110,9 +112,8 @@ def band_curve(name, folder, band):
         "xpll vdd 0 ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso",
         "+ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll",
     ] + [f"Cl{k} ph{k} 0 50f" for k in range(8)] + [
-        ".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS),
         ".option method=trap", ".option bypass=1",
-        ".control", "tran 20p 180n 0 20p",
+        ".control", OPERATING_POINT, "tran 20p 180n 0 20p",
         "wrdata curve_waves.txt v(ph0)", ".endc", ".end"]
     cpu = run_ngspice(folder, f"band{band}", "\n".join(lines) + "\n")
     data = np.loadtxt(folder / "curve_waves.txt", ndmin=2)
@@ -121,7 +122,25 @@ def band_curve(name, folder, band):
     return levels, np.array(curve), cpu
 
 
-def wake_deck(name, ratio, band, vlock):
+def start_state(folder, netlist):
+    """Node voltages once the supplies and the bias have come up from zero."""
+    text = netlist + "\n".join([".control", OPERATING_POINT, "save all", "op", "print all",
+                                ".endc", ".end", ""])
+    cpu = run_ngspice(folder, "start", text)
+    log = (folder / "start.log").read_text()
+    nodes = {}
+    for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
+        name, value = match.groups()
+        # device internals and source currents are no nodes
+        if name.startswith("m.") or name.endswith("#branch"):
+            continue
+        nodes[name] = float(value)
+    if len(nodes) < 100 or "xpll.ibn" not in nodes:
+        raise SystemExit(f"no start state in {folder / 'start.log'}")
+    return nodes, cpu
+
+
+def wake_netlist(name, ratio, band):
     bits = code_bits(ratio)
     lines = [header(name)]
     lines += [f".include {ROOT / 'circuits' / c}.spice" for c in CELLS]
@@ -130,19 +149,30 @@ def wake_deck(name, ratio, band, vlock):
                                       {"b0": band & 1, "b1": band >> 1 & 1, "b2": band >> 2 & 1,
                                        **bits}.items()))
     lines.append(f".include {ROOT / 'studies' / 'wake' / 'wake.sp'}")
-    lines.append(".ic " + " ".join(f"v({n})={vlock:.5f}" for n in
-                                   ("vctrl", "xpll.cp", "xpll.xfilter.zc")))
-    # Without hints the operating point can settle with the bias half enabled (enb near 0.64 V)
-    # and the ring far off, so the bias nodes start from a tt solution that converged.
-    lines.append(".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS))
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(netlist, nodes, vlock):
+    # The optran start cannot hold the filter at the lock voltage (the supply step alone moves
+    # vctrl by about 7 mV at ff), and nodesets from the started state still let gmin stepping
+    # fall back to the unsound point (ff, band 0). So every node is held at its started value
+    # by .ic in the operating point, the filter at the lock voltage, and released at t = 0.
+    state = dict(nodes)
+    state.update({n: vlock for n in ("vctrl", "xpll.cp", "xpll.xfilter.zc", "xpll.xfilter.mid")})
+    names = sorted(state)
+    lines = [netlist.rstrip("\n")]
+    for first in range(0, len(names), 8):
+        lines.append(".ic " + " ".join(f"v({n})={state[n]:.6g}" for n in names[first:first + 8]))
     lines += [".control", "tran 20p 200n 0 20p",
-              "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run)", ".endc", ".end"]
+              "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run) v(xpll.ibn) "
+              "v(xpll.xfilter.zc)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_waves(path):
     data = np.loadtxt(path, ndmin=2)
-    names = ["ref", "div", "ph0", "vctrl", "run"]
+    names = ["ref", "div", "ph0", "vctrl", "run", "ibn", "zc"]
     return {"time": data[:, 0], **{n: data[:, 2 * i + 1] for i, n in enumerate(names)}}
 
 
@@ -196,8 +226,17 @@ def study(name, ratio, out):
     else:
         raise SystemExit(f"{name}: no band holds {target / 1e6:.1f} MHz")
     vlock = float(np.interp(target, curve, levels))
-    cpu += run_ngspice(folder, "wake", wake_deck(name, ratio, band, vlock))
-    figures = wake_figures(name, ratio, folder, read_waves(folder / "wake_waves.txt"))
+    netlist = wake_netlist(name, ratio, band)
+    nodes, used = start_state(folder, netlist)
+    cpu += used
+    cpu += run_ngspice(folder, "wake", wake_deck(netlist, nodes, vlock))
+    waves = read_waves(folder / "wake_waves.txt")
+    # the plain operating point must land on the started state, with the filter preset
+    if abs(waves["ibn"][0] - nodes["xpll.ibn"]) > 5e-3 or abs(waves["vctrl"][0] - vlock) > 1e-3:
+        raise SystemExit(f"{name}: the wake deck did not start from the bias's start-up state "
+                         f"(ibn {waves['ibn'][0]:.4f} V against {nodes['xpll.ibn']:.4f} V, "
+                         f"vctrl {waves['vctrl'][0]:.4f} V against {vlock:.4f} V)")
+    figures = wake_figures(name, ratio, folder, waves)
     if abs(figures["wake_mhz"] * 1e6 / target - 1) > 0.05:
         raise SystemExit(f"{name}: ring at {figures['wake_mhz']:.1f} MHz at wake, "
                          f"far from {target / 1e6:.1f} MHz; see {folder / 'wake.log'}")

@@ -47,4 +47,4 @@ Cl7 ph7 0 50f
 
 .option method=trap
 .option bypass=1
-.save v(ref) v(div) v(ph0) v(vctrl) v(div_run) v(ring_en) v(iso)
+.save v(ref) v(div) v(ph0) v(vctrl) v(div_run) v(ring_en) v(iso) v(xpll.ibn) v(xpll.xfilter.zc)
