@@ -199,7 +199,6 @@ def wake_figures(name, ratio, folder, waves):
         raise SystemExit(f"{name}: no reference edge or no divider edge after the release")
     before_hz = frequency(ring, 25e-9, 50e-9, least=3)
     wake_hz = frequency(ring, 155e-9, released, least=4)
-    vctrl = lambda at: float(np.interp(at, time, waves["vctrl"]))  # noqa: E731
     return {
         "ring_mhz": before_hz / 1e6,
         "wake_mhz": wake_hz / 1e6,
@@ -208,9 +207,30 @@ def wake_figures(name, ratio, folder, waves):
         "error_ns": (first[0] - following[0]) * 1e9,
         "error_periods": (first[0] - following[0]) * wake_hz,
         "divider_error_periods": (first[0] - released) * wake_hz - ratio,
-        "entry_kick_mv": (vctrl(70e-9) - vctrl(49e-9)) * 1e3,
-        "wake_kick_mv": (vctrl(180e-9) - vctrl(169e-9)) * 1e3,
+        **kick("entry", time, waves, 49e-9, 60e-9, 70e-9),
+        **kick("wake", time, waves, 169e-9, 180e-9, 180e-9),
     }
+
+
+# C2 over C1 of the loop filter (2.6 pF against 8 x 9.2 pF, both MIM)
+C2_OVER_C1 = 2.6 / 73.6
+
+
+def kick(label, time, waves, before, peak_end, after):
+    """Peak step of vctrl and the step that its charge leaves once shared with C1.
+
+    The peak decays into C1 through the zero resistor (about 21 ns), so the lasting kick is the
+    charge on both capacitors over their sum, read while no pump current flows.
+    """
+    at = lambda wave, t: float(np.interp(t, time, waves[wave]))  # noqa: E731
+    span = (time >= before) & (time <= peak_end)
+    steps = waves["vctrl"][span] - at("vctrl", before)
+    if not steps.size:
+        raise SystemExit(f"no samples for the {label} kick")
+    peak = steps[np.argmax(np.abs(steps))]
+    shared = ((at("zc", after) - at("zc", before))
+              + C2_OVER_C1 * (at("vctrl", after) - at("vctrl", before))) / (1 + C2_OVER_C1)
+    return {f"{label}_kick_peak_mv": peak * 1e3, f"{label}_kick_mv": shared * 1e3}
 
 
 def study(name, ratio, out):
