@@ -214,7 +214,8 @@ def wake_waves(first_div_s, run_at_s=170.3e-9, runs=1, vco_hz=775e6):
         run[(time > 175e-9) & (time < 176e-9)] = 0.0
     div = np.where((time >= first_div_s) & (time < first_div_s + 2e-9), VDD, 0.0)
     vctrl = np.where(time < 170e-9, 0.8, 0.803)
-    return {"time": time, "ref": ref, "div": div, "ph0": ph0, "vctrl": vctrl, "run": run}
+    return {"time": time, "ref": ref, "div": div, "ph0": ph0, "vctrl": vctrl, "zc": vctrl.copy(),
+            "run": run}
 
 
 def test_wake_figures_known_answer_and_sign():
@@ -226,9 +227,32 @@ def test_wake_figures_known_answer_and_sign():
     assert late["wake_mhz"] == pytest.approx(775, rel=0.01)
     assert late["divider_error_periods"] == pytest.approx(0.5 * 0.775, abs=0.03)
     assert late["wake_kick_mv"] == pytest.approx(3.0, abs=0.01)
+    assert late["wake_kick_peak_mv"] == pytest.approx(3.0, abs=0.01)
     early = wake.wake_figures("tt", 15.5, None, wake_waves(189.0e-9))
     assert early["error_ns"] == pytest.approx(-1.0, abs=0.02)
     with pytest.raises(SystemExit):
         wake.wake_figures("tt", 15.5, None, wake_waves(190.5e-9, runs=2))
     with pytest.raises(SystemExit):
         wake.wake_figures("tt", 15.5, None, wake_waves(300e-9))
+
+
+def test_wake_kick_shares_charge_with_c1():
+    sys.path.insert(0, os.path.join(ROOT, "studies", "wake"))
+    import wake
+
+    time = np.arange(0.0, 200e-9, 5e-12)
+    after = time > 170e-9
+    # a -12 mV spike on vctrl that decays into C1, which keeps -2 mV
+    spike = np.where(after, -0.010 * np.exp(-(time - 170e-9) / 21e-9), 0.0)
+    vctrl = 0.8 + spike - np.where(after, 0.002, 0.0)
+    zc = 0.8 - np.where(after, 0.002, 0.0)
+    figures = wake.kick("wake", time, {"vctrl": vctrl, "zc": zc}, 169e-9, 180e-9, 180e-9)
+    assert figures["wake_kick_peak_mv"] == pytest.approx(-12.0, abs=0.05)
+    lasting = (-2.0 + wake.C2_OVER_C1 * (-2.0 - 10.0 * np.exp(-10 / 21))) / (1 + wake.C2_OVER_C1)
+    assert figures["wake_kick_mv"] == pytest.approx(lasting, abs=0.01)
+    assert -2.3 < figures["wake_kick_mv"] < -2.0
+    with pytest.raises(KeyError):
+        wake.kick("wake", time, {"vctrl": vctrl}, 169e-9, 180e-9, 180e-9)
+    with pytest.raises(SystemExit):
+        wake.kick("wake", time[:100], {"vctrl": vctrl[:100], "zc": zc[:100]}, 169e-9, 180e-9,
+                  180e-9)
