@@ -36,6 +36,7 @@ CELLS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "phasebuf", "halfste
 # on, so the bias comes up through its own start-up. 20 us leaves every bias node within 1 mV
 # of a 60 us start at ff.
 OPERATING_POINT = "optran 0 0 0 50n 20u 0"
+FILTER_NODES = ("vctrl", "xpll.cp", "xpll.xfilter.zc", "xpll.xfilter.mid")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -122,22 +123,31 @@ def band_curve(name, folder, band):
     return levels, np.array(curve), cpu
 
 
-def start_state(folder, netlist):
-    """Node voltages once the supplies and the bias have come up from zero."""
-    text = netlist + "\n".join([".control", OPERATING_POINT, "save all", "op", "print all",
-                                ".endc", ".end", ""])
-    cpu = run_ngspice(folder, "start", text)
-    log = (folder / "start.log").read_text()
-    nodes = {}
-    for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
-        name, value = match.groups()
-        # device internals and source currents are no nodes
-        if name.startswith("m.") or name.endswith("#branch"):
-            continue
-        nodes[name] = float(value)
-    if len(nodes) < 100 or "xpll.ibn" not in nodes:
-        raise SystemExit(f"no start state in {folder / 'start.log'}")
-    return nodes, cpu
+def filter_preset(netlist, preset):
+    return netlist + ".ic " + " ".join(f"v({n})={preset:.5f}" for n in FILTER_NODES) + "\n"
+
+
+def start_state(folder, netlist, vlock):
+    """Filter preset that leaves vctrl at vlock once the supplies and the bias have come up.
+
+    The supply step of the optran start moves vctrl by several mV (about 7 mV at ff), so the
+    preset is corrected by the error of the previous start until vctrl lands within 0.3 mV.
+    """
+    preset = vlock
+    cpu = 0.0
+    for attempt in range(4):
+        text = filter_preset(netlist, preset) + "\n".join(
+            [".control", OPERATING_POINT, "op", "print v(vctrl) v(xpll.ibn)", ".endc", ".end", ""])
+        cpu += run_ngspice(folder, "start", text)
+        log = (folder / "start.log").read_text()
+        found = dict(re.findall(r"^v\((vctrl|xpll\.ibn)\) = (\S+)$", log, re.M))
+        if set(found) != {"vctrl", "xpll.ibn"}:
+            raise SystemExit(f"no start state in {folder / 'start.log'}")
+        error = float(found["vctrl"]) - vlock
+        if abs(error) < 0.3e-3:
+            return preset, float(found["xpll.ibn"]), cpu
+        preset -= error
+    raise SystemExit(f"vctrl stays {error * 1e3:.2f} mV from {vlock:.4f} V after the start")
 
 
 def wake_netlist(name, ratio, band):
@@ -152,18 +162,9 @@ def wake_netlist(name, ratio, band):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(netlist, nodes, vlock):
-    # The optran start cannot hold the filter at the lock voltage (the supply step alone moves
-    # vctrl by about 7 mV at ff), and nodesets from the started state still let gmin stepping
-    # fall back to the unsound point (ff, band 0). So every node is held at its started value
-    # by .ic in the operating point, the filter at the lock voltage, and released at t = 0.
-    state = dict(nodes)
-    state.update({n: vlock for n in ("vctrl", "xpll.cp", "xpll.xfilter.zc", "xpll.xfilter.mid")})
-    names = sorted(state)
-    lines = [netlist.rstrip("\n")]
-    for first in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(f"v({n})={state[n]:.6g}" for n in names[first:first + 8]))
-    lines += [".control", "tran 20p 200n 0 20p",
+def wake_deck(netlist, preset):
+    lines = [filter_preset(netlist, preset).rstrip("\n")]
+    lines += [".control", OPERATING_POINT, "tran 20p 200n 0 20p",
               "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run) v(xpll.ibn) "
               "v(xpll.xfilter.zc)",
               ".endc", ".end"]
@@ -247,14 +248,14 @@ def study(name, ratio, out):
         raise SystemExit(f"{name}: no band holds {target / 1e6:.1f} MHz")
     vlock = float(np.interp(target, curve, levels))
     netlist = wake_netlist(name, ratio, band)
-    nodes, used = start_state(folder, netlist)
+    preset, ibn, used = start_state(folder, netlist, vlock)
     cpu += used
-    cpu += run_ngspice(folder, "wake", wake_deck(netlist, nodes, vlock))
+    cpu += run_ngspice(folder, "wake", wake_deck(netlist, preset))
     waves = read_waves(folder / "wake_waves.txt")
-    # the plain operating point must land on the started state, with the filter preset
-    if abs(waves["ibn"][0] - nodes["xpll.ibn"]) > 5e-3 or abs(waves["vctrl"][0] - vlock) > 1e-3:
-        raise SystemExit(f"{name}: the wake deck did not start from the bias's start-up state "
-                         f"(ibn {waves['ibn'][0]:.4f} V against {nodes['xpll.ibn']:.4f} V, "
+    # the wake transient must begin from the started state, at the lock voltage
+    if abs(waves["ibn"][0] - ibn) > 5e-3 or abs(waves["vctrl"][0] - vlock) > 1e-3:
+        raise SystemExit(f"{name}: the wake deck did not begin from the started state "
+                         f"(ibn {waves['ibn'][0]:.4f} V against {ibn:.4f} V, "
                          f"vctrl {waves['vctrl'][0]:.4f} V against {vlock:.4f} V)")
     figures = wake_figures(name, ratio, folder, waves)
     if abs(figures["wake_mhz"] * 1e6 / target - 1) > 0.05:
