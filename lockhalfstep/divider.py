@@ -10,6 +10,7 @@ HALF_STEP = 15                 # N = 15.5, where the alternation is read
 MIN_PERIODS = 1                # checked periods every listed code must show
 TOLERANCE = 0.25               # of an input period, so a half-period slip counts
 START_LIMIT = 24               # input periods from run to the first output edge
+EARLY_LIMIT = 1                # a first edge more than this before N periods after run is wrong
 
 
 def ratio(code):
@@ -46,7 +47,9 @@ def check_periods(div_edges, codes, period, start, stop, required):
     Every period between two edges must be ratio(code) input periods within
     TOLERANCE of one.  A listed code with fewer than MIN_PERIODS periods counts
     the periods it lacks, a first edge later than START_LIMIT periods after
-    start counts once, and so does every period missing before stop.
+    start counts once, as does one more than EARLY_LIMIT periods before N periods
+    after start (a release that skipped a synchroniser stage), and so does every period
+    missing before stop.
     Returns a dict with errors, periods (list of (code, periods in input periods)),
     first (time of the first edge) and counts (periods seen at each code).
     """
@@ -74,6 +77,8 @@ def check_periods(div_edges, codes, period, start, stop, required):
             errors += 1
     errors += sum(max(0, MIN_PERIODS - counts.get(code, 0)) for code in required)
     if edges[0] - start > START_LIMIT * period:
+        errors += 1
+    if edges[0] - start < (ratio(codes[0]) - EARLY_LIMIT) * period:
         errors += 1
     # periods that should have ended before the run did
     last = ratio(codes[-1]) * period

@@ -79,6 +79,20 @@ def test_late_or_absent_start_counts():
     assert empty["errors"] > 0 and empty["first"] is None
 
 
+def test_early_start_counts():
+    # start at 2, first code N = 8: 7.2 periods is in time, 6.8 is a skipped stage
+    edges, codes = sequence(divider.ALL_CODES, first=2 + 7.2)
+    assert check(edges, codes)["errors"] == 0
+    edges, codes = sequence(divider.ALL_CODES, first=2 + 6.8)
+    assert check(edges, codes)["errors"] == 1
+    # the limit follows the first code: N = 15.5 first, 14.8 periods is in time, 14.2 is not
+    order = list(reversed(divider.ALL_CODES))
+    edges, codes = sequence(order, first=2 + 14.8)
+    assert check(edges, codes)["errors"] == 0
+    edges, codes = sequence(order, first=2 + 14.2)
+    assert check(edges, codes)["errors"] == 1
+
+
 def test_code_between_levels_fails():
     time = np.linspace(0.0, 10e-9, 101)
     code = np.where(time < 5e-9, 3.0, 3.5)
