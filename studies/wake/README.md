@@ -26,19 +26,40 @@ The logic's outputs come from kit flip-flops (sky130_fd_sc_hd__dfrtp_1) clocked 
 so run rises one clock-to-output delay after the edge. The ring starts with no initial condition.
 Runs are kept under build/studies/wake/ and are not committed.
 
+Every deck finds its operating point by a transient from zero with the supplies on (ngspice's
+optran, 20 us), so the bias comes up through its own start-up. The plain operating point cannot
+be trusted here: at ff its gmin stepping ends on a point that is no solution of the circuit, with
+the bias enable inverter at 0.64 V, every flip-flop output near 0.85 V and 0.34 A drawn from the
+supply. The supply step of the start moves vctrl by a few mV (7 mV at ff), so the filter's
+initial charge is corrected from one start to the next until vctrl lands within 0.3 mV of the
+lock voltage, and the wake transient then follows that start in the same deck. The script stops
+if the bias current node or vctrl at t = 0 is off the started state.
+
 ## How the divider starts
 
 The 2/3 chain is held at a state N0 - 4 first-cell edges before its end (N0 = 8 + 4 p2 + 2 p1 + p0):
 the first two cells with out low and modout high, the last with out = not p2 and modout low. Run
-passes four synchroniser stages on falling tap edges before it releases the chain, so the first
-divider edge comes N - 0.9 to N + 0.1 VCO periods after run, depending on where run falls within
-a VCO period. At half-step codes the 1/1.5 cell swallows one half period right after release, as
-it does after every later output edge. A sixth stage holds div low until the first cell's preset
-modout has fallen. With run about 0.3 ns after the reference edge the first edge should lie
-between -0.7 and +0.3 periods of the next reference edge at tt.
+passes four synchroniser stages on falling tap edges before it releases the chain. At half-step
+codes the 1/1.5 cell swallows one half period right after release, as it does after every later
+output edge. A sixth stage holds div low until the first cell's preset modout has fallen.
+
+Stages 3 to 6 run on their own clocks (cps, cns), gated from cp and two gates late. A lock-up
+latch on those clocks, open while ckp is low, sits between the second and third stages. Without
+it q2, whose slave opens on cn from tap 0, reached the third master before that master closed,
+and the chain was released one period early (ff, N = 8: first edge 6.13 periods after run,
+-1.74 periods from the reference edge).
+
+The first divider edge then comes in a window exactly one VCO period wide whose place depends on
+where run falls within a VCO period: about N - 0.9 to N + 0.1 periods after run at tt and 775 MHz
+(the sweep below), reaching N - 0.96 at ff and 400 MHz. With run d periods after the reference
+edge, the error lies between about d - 0.96 and d + 0.1 periods. Run comes 0.23 ns (ff) to
+0.38 ns (ss) after the edge, which is 0.09 to 0.30 periods from 400 to 775 MHz, so the error
+stays within one period at every corner and ratio whatever the ring's phase. The worst case is
+N = 8 at ff, near -0.87 periods, which the ff run below meets.
 
 The sweep of run's phase below was made with the divider alone on sine-driven taps at 775 MHz,
-N = 15.5, tt (first divider edge after run, in input periods):
+N = 15.5, tt, design c5ddded, which has the same synchroniser latency (first divider edge after
+run, in input periods):
 
 | run phase (periods) | 2.0 | 2.2 | 2.4 | 2.6 | 2.8 | 2.9 |
 |---|---|---|---|---|---|---|
@@ -47,33 +68,42 @@ N = 15.5, tt (first divider edge after run, in input periods):
 ## Results
 
 Schematic, every block as transistors, 200 ns a run, filter preset to the interpolated lock
-voltage, design at commit f0407ac (ss at N = 8 at commit c5ddded, which differs only in the
-strobe's later clocks and the modout pull-up). Error is the first divider edge minus the next
+voltage, design and script at commit 5804879. Error is the first divider edge minus the next
 reference edge, in ns and in periods of the ring measured over the 15 ns before release. "Divider
 only" refers the first edge to the releasing reference edge plus N such periods, which removes
 the ring's own error.
 
-| Corner | N | Band | vctrl (V) | Ring at wake (MHz) | run after edge (ns) | Error (ns) | Error (periods) | Divider only (periods) | vctrl kick at entry / wake (mV) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.5 | 0 | 0.781 | 775.4 | 0.28 | +0.36 | +0.28 | +0.29 | 0.39 / 2.58 | 4.5 |
-| ss | 15.5 | 0 | 0.998 | 775.3 | 0.38 | +0.27 | +0.21 | +0.22 | 0.77 / 0.96 | 3.8 |
-| tt | 8 | 7 | 1.030 | 400.1 | 0.28 | -1.10 | -0.44 | -0.44 | 0.35 / -0.32 | 3.5 |
-| ss | 8 | 4 | 0.931 | 400.3 | 0.38 | +0.15 | +0.06 | +0.07 | 0.93 / 1.88 | 7.1 |
+| Corner | N | Band | vctrl (V) | Ring at wake (MHz) | run after edge (ns) | Error (ns) | Error (periods) | Divider only (periods) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.5 | 0 | 0.787 | 775.4 | 0.28 | -0.91 | -0.71 | -0.70 | 4.1 |
+| tt | 8 | 7 | 1.041 | 400.1 | 0.28 | -1.09 | -0.44 | -0.43 | 3.5 |
+| ss | 15.5 | 0 | 0.999 | 775.1 | 0.38 | +0.33 | +0.26 | +0.26 | 3.4 |
+| ss | 8 | 4 | 0.939 | 400.1 | 0.38 | +0.19 | +0.08 | +0.08 | 7.5 |
+| ff | 15.5 | 0 | 0.632 | 774.7 | 0.23 | -0.68 | -0.53 | -0.53 | 5.0 |
+| ff | 8 | 7 | 0.735 | 400.5 | 0.22 | -2.20 | -0.88 | -0.87 | 3.9 |
 
-At tt the run falls right at the synchroniser's decision point: with the design one commit
-earlier (c5ddded), which differs only in the strobe's later clocks and the modout pull-up, the
-same wake gave -0.90 ns (-0.70 periods), the other end of the one-period spread.
+At tt, N = 15.5 run falls close to the synchroniser's decision point: the same wake gave +0.28
+periods with the design before the lock-up latch (f0407ac) and -0.70 one commit before that,
+the two ends of the one-period spread.
 
-There is no valid ff row yet. At ff the operating point of both the band sweep and the wake deck
-settled with the bias enable inverter's output near 0.6 V instead of 0 (the .nodeset hints, taken
-from a tt solution, did not always hold it), so the bias and the ring's current were wrong: the
-ring ran at 530 MHz before standby and 800 MHz at wake, and the one ff wake run with a sound
-operating point had a control voltage from an unsound sweep (949 MHz at wake). Those runs gave
--0.97 periods raw and -0.47 periods divider only at N = 15.5, which is not taken as a figure.
-The entry kick was taken with the pump already off, so it is the isolation switch alone. At wake the
-pump is enabled at the same edge but sees no edge pair before 180 ns, so the wake kick is also the
-switch. At 510 MHz/V the largest kick (2.6 mV) moves the ring by about 1.3 MHz, which is small
-against the 0.08 vdd that the lock voltage keeps from the window edges.
+The isolation switch kicks vctrl at standby entry (iso rises at 50 ns, pump already off) and at
+wake (iso falls at 170 ns, pump enabled at the same edge but with no edge pair before 185 ns).
+The peak is the largest step of vctrl within 11 ns. It decays into C1 through the zero resistor
+(about 21 ns), and what stays is the kick's charge shared over C1 and C2, read at 70 ns and
+180 ns.
+
+| Corner | N | Entry peak (mV) | Entry lasting (mV) | Wake peak (mV) | Wake lasting (mV) |
+|---|---|---|---|---|---|
+| tt | 15.5 | +2.2 | +0.02 | +4.0 | +0.14 |
+| tt | 8 | +2.1 | +0.03 | -1.3 | -0.02 |
+| ss | 15.5 | +2.5 | +0.05 | -2.0 | -0.05 |
+| ss | 8 | +2.7 | +0.06 | -1.2 | -0.02 |
+| ff | 15.5 | -2.0 | -0.06 | +9.0 | +0.31 |
+| ff | 8 | +1.9 | -0.03 | +7.9 | +0.28 |
+
+The lasting part is at most 0.31 mV, about 0.16 MHz at 510 MHz/V, and the largest peak (9 mV
+at ff) is 7 % of the 0.08 vdd that the lock voltage keeps from the window edges and lasts some
+20 ns. Both are small against that tolerance.
 
 With the earlier reset (every 2/3 cell's out and modout low, two synchroniser stages) the first
 edge came 9.6 to 10.2 input periods after run whatever the ratio (divider bench at tt), which at
