@@ -8,14 +8,14 @@ Cw_ckb ckb vss 1f $ est. wire
 XMP27 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN27 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* next state, dq = not(out or modout and p or rst)
-* rst clears the master while ck is low, so a release during a high phase cannot pass a stale 1.
-XMP2 dq1 out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three in series
-XMP3 dq2 rst dq1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.2 as=0.2 pd=1.6 ps=1.6 $ shared diffusion
+* next state, dq = not(out or modout and p)
+* While rst every cell's clock rests low, so the master already holds the next state of the
+* preset and the first clock edge after release needs no settling of dq. Clearing dq with rst
+* made that edge late by a period at ss, 775 MHz whenever p = 0.
+XMP2 dq2 out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.2 pd=3.1 ps=1.6 $ two in series
 XMP4 dq modout dq2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.2 pd=3.1 ps=1.6 $ shared diffusion
 XMP5 dq p dq2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.2 pd=3.1 ps=1.6 $ shared diffusion
 XMN2 dq out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN3 dq rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN4 dq modout dq3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.1 pd=1.86 ps=0.8 $ two in series
 XMN5 dq3 p vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1 as=0.19 pd=0.8 ps=1.86 $ shared diffusion
 
