@@ -27,6 +27,7 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 25, "res": "nom", "cap": "nom"},
     "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
 }
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "phasebuf", "halfstep", "div23",
          "strobe", "divider", "pll"]
