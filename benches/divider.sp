@@ -103,7 +103,11 @@ Cwdiv div 0 2f
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
 alterparam use_ring = 1
 reset
+* The plain operating point of the ring run can end on gmin stepping's unsound point at ff,
+* -40 C, 1.71 V (too few ring edges), so this run starts from zero with the supplies on.
+optran 0 0 0 50n 20u 0
 tran 20p 55n 0 20p
+optran 1 1 1 100n 10u 0
 meas tran m_ring_span trig v(ckp) val=0.9 rise=16 targ v(ckp) val=0.9 rise=36
 let m_ring_hz = 20 / m_ring_span
 print m_ring_hz
