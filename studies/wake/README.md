@@ -43,6 +43,13 @@ passes four synchroniser stages on falling tap edges before it releases the chai
 codes the 1/1.5 cell swallows one half period right after release, as it does after every later
 output edge. A sixth stage holds div low until the first cell's preset modout has fallen.
 
+Every cell's clock rests low while the chain is held, so each master already holds the next
+state of the preset, and the next-state gate of the 2/3 cell does not take rst. When it did, a
+cell with p = 0 had to settle its master input after release, within the 0.26 period before the
+first ck0 edge at integer codes, and at ss above about 700 MHz the first edge came a period late
+(ss, N = 14: +0.85 periods, first edge 14.59 periods after run; divider bench, ss, 775 MHz,
+code 0: 8.76 periods after run).
+
 Stages 3 to 6 run on their own clocks (cps, cns), gated from cp and two gates late. A lock-up
 latch on those clocks, open while ckp is low, sits between the second and third stages. Without
 it q2, whose slave opens on cn from tap 0, reached the third master before that master closed,
@@ -55,7 +62,10 @@ where run falls within a VCO period: about N - 0.9 to N + 0.1 periods after run 
 edge, the error lies between about d - 0.96 and d + 0.1 periods. Run comes 0.23 ns (ff) to
 0.38 ns (ss) after the edge, which is 0.09 to 0.30 periods from 400 to 775 MHz, so the error
 stays within one period at every corner and ratio whatever the ring's phase. The worst case is
-N = 8 at ff, near -0.87 periods, which the ff run below meets.
+N = 8 at ff, near -0.87 periods, which the ff run below meets. At the ss crossing at -40 C the
+divider bench's 775 MHz start at code 0 comes half a period later than at 125 C (8.26 against
+7.76 periods after run), so integer codes near the top of the range may start half a period
+late there, which would move the window to about d - 0.46 to d + 0.6, still inside one period.
 
 The sweep of run's phase below was made with the divider alone on sine-driven taps at 775 MHz,
 N = 15.5, tt, design c5ddded, which has the same synchroniser latency (first divider edge after
@@ -68,19 +78,22 @@ run, in input periods):
 ## Results
 
 Schematic, every block as transistors, 200 ns a run, filter preset to the interpolated lock
-voltage, design and script at commit 5804879. Error is the first divider edge minus the next
-reference edge, in ns and in periods of the ring measured over the 15 ns before release. "Divider
-only" refers the first edge to the releasing reference edge plus N such periods, which removes
-the ring's own error.
+voltage, design and script at commit 5c3d136 (ss_cold at 352515d, which adds only that corner to
+the script). Error is the first divider edge minus the next reference edge, in ns and in periods
+of the ring measured over the 15 ns before release. "Divider only" refers the first edge to the
+releasing reference edge plus N such periods, which removes the ring's own error. ss_cold is the
+ss crossing at -40 C and 1.71 V. N = 14 is the fastest integer code with p0 = 0.
 
 | Corner | N | Band | vctrl (V) | Ring at wake (MHz) | run after edge (ns) | Error (ns) | Error (periods) | Divider only (periods) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15.5 | 0 | 0.787 | 775.4 | 0.28 | -0.91 | -0.71 | -0.70 | 4.1 |
-| tt | 8 | 7 | 1.041 | 400.1 | 0.28 | -1.09 | -0.44 | -0.43 | 3.5 |
-| ss | 15.5 | 0 | 0.999 | 775.1 | 0.38 | +0.33 | +0.26 | +0.26 | 3.4 |
-| ss | 8 | 4 | 0.939 | 400.1 | 0.38 | +0.19 | +0.08 | +0.08 | 7.5 |
-| ff | 15.5 | 0 | 0.632 | 774.7 | 0.23 | -0.68 | -0.53 | -0.53 | 5.0 |
-| ff | 8 | 7 | 0.735 | 400.5 | 0.22 | -2.20 | -0.88 | -0.87 | 3.9 |
+| tt | 15.5 | 0 | 0.787 | 775.4 | 0.28 | -0.91 | -0.71 | -0.70 | 4.4 |
+| tt | 8 | 7 | 1.041 | 400.1 | 0.28 | -1.09 | -0.44 | -0.44 | 4.1 |
+| ss | 15.5 | 0 | 0.999 | 775.1 | 0.38 | +0.33 | +0.25 | +0.26 | 3.6 |
+| ss | 14 | 0 | 0.846 | 700.2 | 0.38 | -0.21 | -0.15 | -0.14 | 3.4 |
+| ss | 8 | 4 | 0.939 | 400.1 | 0.38 | +0.18 | +0.07 | +0.08 | 8.4 |
+| ss_cold | 15.5 | 0 | 1.031 | 774.0 | 0.40 | -0.43 | -0.33 | -0.35 | 4.0 |
+| ff | 15.5 | 0 | 0.632 | 775.3 | 0.23 | -0.73 | -0.56 | -0.56 | 5.5 |
+| ff | 8 | 7 | 0.735 | 400.5 | 0.23 | -2.21 | -0.88 | -0.87 | 5.1 |
 
 At tt, N = 15.5 run falls close to the synchroniser's decision point: the same wake gave +0.28
 periods with the design before the lock-up latch (f0407ac) and -0.70 one commit before that,
@@ -94,14 +107,16 @@ The peak is the largest step of vctrl within 11 ns. It decays into C1 through th
 
 | Corner | N | Entry peak (mV) | Entry lasting (mV) | Wake peak (mV) | Wake lasting (mV) |
 |---|---|---|---|---|---|
-| tt | 15.5 | +2.2 | +0.02 | +4.0 | +0.14 |
-| tt | 8 | +2.1 | +0.03 | -1.3 | -0.02 |
-| ss | 15.5 | +2.5 | +0.05 | -2.0 | -0.05 |
-| ss | 8 | +2.7 | +0.06 | -1.2 | -0.02 |
-| ff | 15.5 | -2.0 | -0.06 | +9.0 | +0.31 |
-| ff | 8 | +1.9 | -0.03 | +7.9 | +0.28 |
+| tt | 15.5 | +2.2 | +0.02 | +4.2 | +0.15 |
+| tt | 8 | +2.1 | +0.02 | -1.3 | -0.02 |
+| ss | 15.5 | +2.5 | +0.05 | -2.0 | -0.06 |
+| ss | 14 | +3.0 | +0.07 | +1.1 | +0.04 |
+| ss | 8 | +2.7 | +0.06 | -1.1 | -0.02 |
+| ss_cold | 15.5 | +0.7 | -0.02 | +0.6 | +0.01 |
+| ff | 15.5 | -2.0 | -0.06 | +8.9 | +0.30 |
+| ff | 8 | +1.9 | -0.03 | +7.3 | +0.26 |
 
-The lasting part is at most 0.31 mV, about 0.16 MHz at 510 MHz/V, and the largest peak (9 mV
+The lasting part is at most 0.30 mV, about 0.15 MHz at 510 MHz/V, and the largest peak (8.9 mV
 at ff) is 7 % of the 0.08 vdd that the lock voltage keeps from the window edges and lasts some
 20 ns. Both are small against that tolerance.
 
