@@ -78,8 +78,8 @@ run, in input periods):
 ## Results
 
 Schematic, every block as transistors, 200 ns a run, filter preset to the interpolated lock
-voltage, design and script at commit 5c3d136 (ss_cold at 352515d, which adds only that corner to
-the script). Error is the first divider edge minus the next reference edge, in ns and in periods
+voltage, design and script at commit 5c3d136. The ss_cold row and tt at N = 14 were run later (352515d
+and 24315d9), which differ only by the ss_cold corner in the script and a bench change. Error is the first divider edge minus the next reference edge, in ns and in periods
 of the ring measured over the 15 ns before release. "Divider only" refers the first edge to the
 releasing reference edge plus N such periods, which removes the ring's own error. ss_cold is the
 ss crossing at -40 C and 1.71 V. N = 14 is the fastest integer code with p0 = 0.
@@ -87,6 +87,7 @@ ss crossing at -40 C and 1.71 V. N = 14 is the fastest integer code with p0 = 0.
 | Corner | N | Band | vctrl (V) | Ring at wake (MHz) | run after edge (ns) | Error (ns) | Error (periods) | Divider only (periods) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 15.5 | 0 | 0.787 | 775.4 | 0.28 | -0.91 | -0.71 | -0.70 | 4.4 |
+| tt | 14 | 0 | 0.673 | 700.1 | 0.28 | -0.02 | -0.01 | -0.01 | 4.9 |
 | tt | 8 | 7 | 1.041 | 400.1 | 0.28 | -1.09 | -0.44 | -0.44 | 4.1 |
 | ss | 15.5 | 0 | 0.999 | 775.1 | 0.38 | +0.33 | +0.25 | +0.26 | 3.6 |
 | ss | 14 | 0 | 0.846 | 700.2 | 0.38 | -0.21 | -0.15 | -0.14 | 3.4 |
@@ -108,6 +109,7 @@ The peak is the largest step of vctrl within 11 ns. It decays into C1 through th
 | Corner | N | Entry peak (mV) | Entry lasting (mV) | Wake peak (mV) | Wake lasting (mV) |
 |---|---|---|---|---|---|
 | tt | 15.5 | +2.2 | +0.02 | +4.2 | +0.15 |
+| tt | 14 | +1.8 | -0.01 | +5.9 | +0.21 |
 | tt | 8 | +2.1 | +0.02 | -1.3 | -0.02 |
 | ss | 15.5 | +2.5 | +0.05 | -2.0 | -0.06 |
 | ss | 14 | +3.0 | +0.07 | +1.1 | +0.04 |
