@@ -101,12 +101,15 @@ Cwdiv div 0 2f
 
 .control
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
-* Bypass is off for the ring's operating point: with it on, gmin stepping failed at ff, -40 C
-* and the bias came up from a wrong point, so the ring ran at a fifth of its speed.
+* The plain operating point of the ring run can end on gmin stepping's unsound point at ff,
+* -40 C, 1.71 V (the bias comes up slowly and the ring runs at a fifth of its speed), so this
+* run starts from zero with the supplies on, and without bypass.
 alterparam use_ring = 1
 reset
 option bypass=0
+optran 0 0 0 50n 20u 0
 tran 20p 55n 0 20p
+optran 1 1 1 100n 10u 0
 option bypass=1
 meas tran m_ring_span trig v(ckp) val=0.9 rise=16 targ v(ckp) val=0.9 rise=36
 let m_ring_hz = 20 / m_ring_span

@@ -27,13 +27,17 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 25, "res": "nom", "cap": "nom"},
     "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
 }
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "ring", "phasebuf", "halfstep", "div23",
          "strobe", "divider", "pll"]
-BIAS_HINTS = [("xbias.enb", 0), ("xbias.ngate", 0.7525), ("xbias.pgate", 0.6804),
-              ("xbias.nsource", 0.09419), ("xbias.kick", 0.01599), ("xbias.follow", 0.7798),
-              ("xbias.sense", 0.5761), ("xbias.ctat", 0.6604), ("xbias.sum", 0.6667),
-              ("ibp", 0.7656), ("xbias.outgate", 0.7375), ("ibn", 0.709)]
+# The plain operating point is unsound here: at ff, gmin stepping ends on a state with the bias
+# enable inverter near 0.64 V and 0.34 A from the supply. The decks therefore skip the Newton,
+# gmin and source steps and find their operating point by a transient from zero with the supplies
+# on, so the bias comes up through its own start-up. 20 us leaves every bias node within 1 mV
+# of a 60 us start at ff.
+OPERATING_POINT = "optran 0 0 0 50n 20u 0"
+FILTER_NODES = ("vctrl", "xpll.cp", "xpll.xfilter.zc", "xpll.xfilter.mid")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -110,9 +114,8 @@ def band_curve(name, folder, band):
         "xpll vdd 0 ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso",
         "+ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll",
     ] + [f"Cl{k} ph{k} 0 50f" for k in range(8)] + [
-        ".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS),
         ".option method=trap", ".option bypass=1",
-        ".control", "tran 20p 180n 0 20p",
+        ".control", OPERATING_POINT, "tran 20p 180n 0 20p",
         "wrdata curve_waves.txt v(ph0)", ".endc", ".end"]
     cpu = run_ngspice(folder, f"band{band}", "\n".join(lines) + "\n")
     data = np.loadtxt(folder / "curve_waves.txt", ndmin=2)
@@ -121,7 +124,34 @@ def band_curve(name, folder, band):
     return levels, np.array(curve), cpu
 
 
-def wake_deck(name, ratio, band, vlock):
+def filter_preset(netlist, preset):
+    return netlist + ".ic " + " ".join(f"v({n})={preset:.5f}" for n in FILTER_NODES) + "\n"
+
+
+def start_state(folder, netlist, vlock):
+    """Filter preset that leaves vctrl at vlock once the supplies and the bias have come up.
+
+    The supply step of the optran start moves vctrl by several mV (about 7 mV at ff), so the
+    preset is corrected by the error of the previous start until vctrl lands within 0.3 mV.
+    """
+    preset = vlock
+    cpu = 0.0
+    for attempt in range(4):
+        text = filter_preset(netlist, preset) + "\n".join(
+            [".control", OPERATING_POINT, "op", "print v(vctrl) v(xpll.ibn)", ".endc", ".end", ""])
+        cpu += run_ngspice(folder, "start", text)
+        log = (folder / "start.log").read_text()
+        found = dict(re.findall(r"^v\((vctrl|xpll\.ibn)\) = (\S+)$", log, re.M))
+        if set(found) != {"vctrl", "xpll.ibn"}:
+            raise SystemExit(f"no start state in {folder / 'start.log'}")
+        error = float(found["vctrl"]) - vlock
+        if abs(error) < 0.3e-3:
+            return preset, float(found["xpll.ibn"]), cpu
+        preset -= error
+    raise SystemExit(f"vctrl stays {error * 1e3:.2f} mV from {vlock:.4f} V after the start")
+
+
+def wake_netlist(name, ratio, band):
     bits = code_bits(ratio)
     lines = [header(name)]
     lines += [f".include {ROOT / 'circuits' / c}.spice" for c in CELLS]
@@ -130,19 +160,21 @@ def wake_deck(name, ratio, band, vlock):
                                       {"b0": band & 1, "b1": band >> 1 & 1, "b2": band >> 2 & 1,
                                        **bits}.items()))
     lines.append(f".include {ROOT / 'studies' / 'wake' / 'wake.sp'}")
-    lines.append(".ic " + " ".join(f"v({n})={vlock:.5f}" for n in
-                                   ("vctrl", "xpll.cp", "xpll.xfilter.zc")))
-    # Without hints the operating point can settle with the bias half enabled (enb near 0.64 V)
-    # and the ring far off, so the bias nodes start from a tt solution that converged.
-    lines.append(".nodeset " + " ".join(f"v(xpll.{node})={level}" for node, level in BIAS_HINTS))
-    lines += [".control", "tran 20p 200n 0 20p",
-              "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(netlist, preset):
+    lines = [filter_preset(netlist, preset).rstrip("\n")]
+    lines += [".control", OPERATING_POINT, "tran 20p 200n 0 20p",
+              "wrdata wake_waves.txt v(ref) v(div) v(ph0) v(vctrl) v(div_run) v(xpll.ibn) "
+              "v(xpll.xfilter.zc)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_waves(path):
     data = np.loadtxt(path, ndmin=2)
-    names = ["ref", "div", "ph0", "vctrl", "run"]
+    names = ["ref", "div", "ph0", "vctrl", "run", "ibn", "zc"]
     return {"time": data[:, 0], **{n: data[:, 2 * i + 1] for i, n in enumerate(names)}}
 
 
@@ -169,7 +201,6 @@ def wake_figures(name, ratio, folder, waves):
         raise SystemExit(f"{name}: no reference edge or no divider edge after the release")
     before_hz = frequency(ring, 25e-9, 50e-9, least=3)
     wake_hz = frequency(ring, 155e-9, released, least=4)
-    vctrl = lambda at: float(np.interp(at, time, waves["vctrl"]))  # noqa: E731
     return {
         "ring_mhz": before_hz / 1e6,
         "wake_mhz": wake_hz / 1e6,
@@ -178,9 +209,30 @@ def wake_figures(name, ratio, folder, waves):
         "error_ns": (first[0] - following[0]) * 1e9,
         "error_periods": (first[0] - following[0]) * wake_hz,
         "divider_error_periods": (first[0] - released) * wake_hz - ratio,
-        "entry_kick_mv": (vctrl(70e-9) - vctrl(49e-9)) * 1e3,
-        "wake_kick_mv": (vctrl(180e-9) - vctrl(169e-9)) * 1e3,
+        **kick("entry", time, waves, 49e-9, 60e-9, 70e-9),
+        **kick("wake", time, waves, 169e-9, 180e-9, 180e-9),
     }
+
+
+# C2 over C1 of the loop filter (2.6 pF against 8 x 9.2 pF, both MIM)
+C2_OVER_C1 = 2.6 / 73.6
+
+
+def kick(label, time, waves, before, peak_end, after):
+    """Peak step of vctrl and the step that its charge leaves once shared with C1.
+
+    The peak decays into C1 through the zero resistor (about 21 ns), so the lasting kick is the
+    charge on both capacitors over their sum, read while no pump current flows.
+    """
+    at = lambda wave, t: float(np.interp(t, time, waves[wave]))  # noqa: E731
+    span = (time >= before) & (time <= peak_end)
+    steps = waves["vctrl"][span] - at("vctrl", before)
+    if not steps.size:
+        raise SystemExit(f"no samples for the {label} kick")
+    peak = steps[np.argmax(np.abs(steps))]
+    shared = ((at("zc", after) - at("zc", before))
+              + C2_OVER_C1 * (at("vctrl", after) - at("vctrl", before))) / (1 + C2_OVER_C1)
+    return {f"{label}_kick_peak_mv": peak * 1e3, f"{label}_kick_mv": shared * 1e3}
 
 
 def study(name, ratio, out):
@@ -196,8 +248,17 @@ def study(name, ratio, out):
     else:
         raise SystemExit(f"{name}: no band holds {target / 1e6:.1f} MHz")
     vlock = float(np.interp(target, curve, levels))
-    cpu += run_ngspice(folder, "wake", wake_deck(name, ratio, band, vlock))
-    figures = wake_figures(name, ratio, folder, read_waves(folder / "wake_waves.txt"))
+    netlist = wake_netlist(name, ratio, band)
+    preset, ibn, used = start_state(folder, netlist, vlock)
+    cpu += used
+    cpu += run_ngspice(folder, "wake", wake_deck(netlist, preset))
+    waves = read_waves(folder / "wake_waves.txt")
+    # the wake transient must begin from the started state, at the lock voltage
+    if abs(waves["ibn"][0] - ibn) > 5e-3 or abs(waves["vctrl"][0] - vlock) > 1e-3:
+        raise SystemExit(f"{name}: the wake deck did not begin from the started state "
+                         f"(ibn {waves['ibn'][0]:.4f} V against {ibn:.4f} V, "
+                         f"vctrl {waves['vctrl'][0]:.4f} V against {vlock:.4f} V)")
+    figures = wake_figures(name, ratio, folder, waves)
     if abs(figures["wake_mhz"] * 1e6 / target - 1) > 0.05:
         raise SystemExit(f"{name}: ring at {figures['wake_mhz']:.1f} MHz at wake, "
                          f"far from {target / 1e6:.1f} MHz; see {folder / 'wake.log'}")
