@@ -269,11 +269,15 @@ run or test that shows the repair today. Every figure is from the schematic.
      - The 2/3 chain is held N0 - 4 first-cell edges before the end of its cycle, run passes
        four synchroniser stages, and half-step codes swallow their half period once after
        release, so the first edge comes N - 0.9 to N + 0.1 periods after run.
-     - ``studies/wake/README.md`` (wake decks on the PLL): +0.28 and +0.21 periods at N = 15.5
-       at tt and ss, -0.44 at N = 8 at tt. ff has no valid figure yet (pending
-       ``wake_alignment_ff``). Iso kicks at most 2.6 mV. Row relock (model bench, measured
-       start error and kicks): 0.18, 0.06 and 0.16 us at tt, ss and ff, so the 1 us stretch
-       row is met too.
+     - ``studies/wake/README.md`` (wake decks on the PLL, started from zero with the supplies
+       on): -0.71, +0.25 and -0.56 periods at N = 15.5 and -0.44, +0.07 and -0.88 at N = 8 at
+       tt, ss and ff; ss at N = 14 -0.15, ss at -40 C, 1.71 V at N = 15.5 -0.33. Two divider
+       faults found on the way are fixed: a hold race into the strobe's third synchroniser
+       stage (release a period early at ff; lock-up latch) and a next-state gate cleared by rst
+       (a period late at ss for p0 = 0 above about 700 MHz; rst removed from dq). The iso kick
+       peaks at 8.9 mV (ff wake) and leaves at most 0.30 mV once shared with C1. Row relock
+       (model bench, measured start error and kicks): 0.18, 0.06 and 0.16 us at tt, ss and ff,
+       so the 1 us stretch row is met too.
 
 Found at the crossings
 ----------------------

@@ -371,9 +371,30 @@ Divider bench's ring run too short at ss, -40 C
    28th edge at 37.9 ns at ss, -40 C.
 
 Wake study's operating point at ff
-   In the wake study's decks at ff the bias can converge with its enable inverter near 0.6 V,
-   so the ring runs at the wrong speed and the first-edge figure at ff is not valid. Node
-   hints that serve at tt were not enough at ff. This stays open.
+   In the wake study's decks at ff, ngspice's gmin stepping ends on a point that is no solution
+   of the circuit (the bias enable inverter at 0.64 V with en at 1.89 V, flip-flop outputs near
+   0.85 V, 0.34 A from the supply), and nodesets from a tt or ff solution do not hold it off.
+   The divider bench's ring run at ff was affected as well (1266 MHz against 1430 MHz). The
+   wake decks and the divider bench's ring run now take their operating point from a transient
+   from zero with the supplies on (optran), so the bias comes up through its own start-up. The
+   wake study corrects the filter preset for that start's supply step and stops if the
+   transient does not begin at the started state. A wake deck with .ic on every node from the
+   started state was tried first; it left the pump side out of equilibrium and pulled vctrl
+   30 mV low for 50 ns.
+
+Divider released a period early at ff
+   The strobe's synchroniser stages 3 to 6 run on clocks gated from cp, two gates late, while
+   q2's slave opens on cn from tap 0. With the ring's taps at ff, -40 C, 400 MHz, q2 reached
+   the third master 0.07 period before that master closed, and the first edge came 1.74
+   periods early at N = 8. The divider bench's sine-driven taps are exactly complementary and
+   did not show it. A lock-up latch on cps/cns between q2 and the third master fixes it, and
+   the bench now counts a first edge more than a period early as wrong.
+
+First edge a period late at ss for p0 = 0
+   The 2/3 cell's next-state gate included rst, so after release dq had to rise and pass the
+   master within the 0.26 period before the first ck0 edge, and at ss above about 700 MHz it
+   did not (+0.85 periods at N = 14). Every cell's clock rests low while held, so the master
+   already holds the preset's next state, and rst is now out of dq (-0.15 periods).
 
 
 Crossings
