@@ -452,6 +452,12 @@ Settling run's drift table went on rising
    (0.17 %/us). The table now ends on a flat segment a second long, and the run settles to
    -85 ps at ss.
 
+Settling run's time step too long
+   With a 50 ps step the settling run at ss settled 28 ps further from zero than with 20 or
+   10 ps, which agree within 2 ps (settling deck at ss, 2.2 us, plain ngspice). The divider
+   stand-in's edges, about 110 ps long, were resolved by two or three points at the PFD. The
+   step is now 20 ps, at about 1 CPU-minute a microsecond.
+
 Short run at ss started off lock
    The short transistor run's span in lock showed the ring 0.155 % slow at ss, outside the
    0.1 % it must hold, although the preset was the bench's lock voltage. That voltage comes

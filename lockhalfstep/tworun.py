@@ -11,8 +11,9 @@ from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, REFERENCE_HZ, REFERENC
                         settling_time, steady_time, transient_points)
 
 # settling run
-SETTLE_STEPS_PER_REFERENCE = 400
-SETTLE_CYCLES = 200            # 4 us, about 2 CPU minutes; the settling needs 1.5 to 3
+# At 50 ps the loop at ss settled 28 ps further from zero than at 20 or 10 ps, which agree.
+SETTLE_STEPS_PER_REFERENCE = 1000
+SETTLE_CYCLES = 200            # 4 us, about 4 CPU minutes; the settling needs 1.5 to 3
 EDGE_SHARPNESS = 70            # tanh(70 sin) gives about 130 ps edges at 50 MHz
 SOURCE_OHMS = 500
 
