@@ -189,10 +189,8 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the transistor loop at ss does not settle within
-the 25 CPU-minutes a CI run may take (it locks in the 3 us run outside CI), the ring's bank-node
-drift at ss, the wake alignment figure at ff, the pump's mismatch at the top of the window at
-ss and -40 C, the jitter estimate, the OpenROAD flow and its rows, the drawn 1/1.5 cell with its
-layout fault, the second circuit fault, the datasheet, and the model's part of two of the plan's
-later cases (start-up order from bias_en, and bandwidth at every temperature and process from the
-model bench itself).
+the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the drawn 1/1.5 cell
+with its layout fault, the second circuit fault, the datasheet, the model's part of two of the
+plan's later cases (start-up order from bias_en, and bandwidth at every temperature and process
+from the model bench itself), late first edges after release at ss, -40 C above about 775 MHz,
+and a check of the plainly started benches at ff against a start from zero.
