@@ -238,7 +238,7 @@ run or test that shows the repair today. Every figure is from the schematic.
    * - R4
      - The lock decision at ff passed with 2 ps of margin.
      - After R2 the margin is set by the static phase error, not by drift. The settling run
-       now runs until its error has stayed within a 40 ps band for 0.5 us, so the last
+       now runs until its errors have stayed within 20 ps of each other for 0.5 us, so the last
        0.5 us it judges shows the static error and not the end of the tail.
      - Figures ``settling_margin_ps`` and ``settling_mean_error_ps`` of the loop bench at each
        corner (README). The margin is thinnest at ss (about 10 ps), where the loop settles

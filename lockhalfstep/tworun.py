@@ -13,6 +13,7 @@ from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, REFERENCE_HZ, REFERENC
 # settling run
 # At 50 ps the loop at ss settled 28 ps further from zero than at 20 or 10 ps, which agree.
 SETTLE_STEPS_PER_REFERENCE = 1000
+STEADY_BAND_S = 20e-12         # the settling run stops 0.5 us after its errors stay this close
 SETTLE_CYCLES = 200            # 4 us, about 4 CPU minutes; the settling needs 1.5 to 3
 EDGE_SHARPNESS = 70            # tanh(70 sin) gives about 130 ps edges at 50 MHz
 SOURCE_OHMS = 500
@@ -216,12 +217,12 @@ def settling_run(corner, setup, curve, drift, step_error_s, max_cycles, log):
                           stopped_early, cpu_s)
 
 
-def steady_stop(times, errors, hold_s=HOLD_S):
-    """True once the errors have stayed within the steady band, and under the lock limit,
+def steady_stop(times, errors, hold_s=HOLD_S, band_s=STEADY_BAND_S):
+    """True once the errors have stayed within band_s of each other, and under the lock limit,
     for hold_s, so the last 0.5 us shows the static error and not the tail."""
     if len(times) == 0:
         return False
-    since = steady_time(times, errors)
+    since = steady_time(times, errors, band_s=band_s)
     return since is not None and times[-1] - since >= hold_s - 0.5 * REFERENCE_PERIOD_S
 
 

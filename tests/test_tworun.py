@@ -155,10 +155,12 @@ def test_drift_preset_moves_against_the_drift():
 
 def test_steady_stop_waits_for_the_tail():
     times = np.arange(60) * 20e-9
-    # a tail falling from 140 ps to a static 60 ps, under 100 ps from 208 ns
+    # a tail falling from 140 ps to a static 60 ps, within 20 ps of it from 416 ns
     errors = (60 + 80 * np.exp(-times / 0.3e-6)) * 1e-12
-    assert not tworun.steady_stop(times[:34], errors[:34])
-    assert tworun.steady_stop(times[:37], errors[:37])
+    assert not tworun.steady_stop(times[:43], errors[:43])
+    assert tworun.steady_stop(times[:44], errors[:44])
+    # with a 40 ps band it would have stopped 0.2 us sooner
+    assert tworun.steady_stop(times[:37], errors[:37], band_s=40e-12)
     assert tworun.steady_stop(times, errors)
     # under the limit throughout, but still moving by more than the band
     assert not tworun.steady_stop(times, (99 - 198 * times / times[-1]) * 1e-12)

@@ -86,9 +86,9 @@ and a 2 ns step costs over 30 CPU-minutes a corner here, so CI runs the two runs
 specification allows in its place. The settling run keeps the PFD, pump, filter and bias as
 transistors and replaces the ring and divider by a phase integrator on the measured curve and
 drift, with real-edged divider output through 500 Ohm; it runs from the 2 ns step until its
-error has stayed steady for 0.5 us and judges lock on that last 0.5 us. The short run has every
-block on transistors, starts in lock, and after four cycles moves the reference 2 ns one way for
-ten cycles and then 2 ns the other way for five. It must show one divider edge a reference edge,
+errors have stayed within 20 ps of each other for 0.5 us and judges lock on that last 0.5 us.
+The short run has every block on transistors, starts in lock, and after four cycles moves the
+reference 2 ns one way for ten cycles and then 2 ns the other way for five. It must show one divider edge a reference edge,
 the output within 0.1 % of N times 50 MHz in lock, and each offset corrected with vctrl moving
 the right way. loop.locked is 1 only when both runs hold. The model is compared with the short
 run's ten cycles after the first offset, and power comes from its span in lock. `make lock` and
