@@ -50,195 +50,75 @@ A figure marked (missed) misses the locked row of that name. Figures without a l
 | icp_ua | | 30.84 | 40.95 | 46.07 | 28.66 |
 | power_uw | | 204.6 | 257.8 | 263.7 | 215 |
 
-## phases (circuits/ring.spice at a24ce7b)
+## phases (circuits/ring.spice at 6031658)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| phase_spacing (spacing_error_pct, %) | at most 2 | 0.03527 | 0.09058 | 0.08695 | 0.1057 |
-| m_a1 | | 1.314e-08 | 1.31e-08 | 1.407e-08 | 1.445e-08 |
-| m_a2 | | 1.9e-08 | 1.681e-08 | 1.814e-08 | 1.921e-08 |
-| m_b1 | | 1.331e-08 | 1.381e-08 | 1.378e-08 | 1.386e-08 |
-| m_b2 | | 1.728e-08 | 1.668e-08 | 1.695e-08 | 1.71e-08 |
-| m_iddp | | -0.002131 | -0.002145 | -0.002225 | -0.002188 |
-| f_mhz | | 773.5 | 774.7 | 776.8 | 774.3 |
+| phase_spacing (spacing_error_pct, %) | at most 2 | 0.006825 | 0.008043 | 0.06814 | 0.002257 |
+| m_a1 | | 1.316e-08 | 1.336e-08 | 1.438e-08 | 1.312e-08 |
+| m_a2 | | 1.926e-08 | 1.719e-08 | 1.857e-08 | 1.805e-08 |
+| m_b1 | | 1.352e-08 | 1.31e-08 | 1.407e-08 | 1.411e-08 |
+| m_b2 | | 1.762e-08 | 1.605e-08 | 1.732e-08 | 1.746e-08 |
+| m_iddp | | -0.002145 | -0.002162 | -0.00225 | -0.002207 |
+| f_mhz | | 770.5 | 774.4 | 777.5 | 774.5 |
 
-## phases (circuits/ring.spice of work-ring at c59afaa, not committed on this branch)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| phase_spacing (spacing_error_pct, %) | at most 2 | 0.03209 | 0.1041 | 0.08744 | 0.1031 |
-| m_a1 | | 1.332e-08 | 1.317e-08 | 1.416e-08 | 1.459e-08 |
-| m_a2 | | 1.929e-08 | 1.692e-08 | 1.827e-08 | 1.942e-08 |
-| m_b1 | | 1.338e-08 | 1.386e-08 | 1.384e-08 | 1.394e-08 |
-| m_b2 | | 1.738e-08 | 1.674e-08 | 1.702e-08 | 1.722e-08 |
-| m_iddp | | -0.002129 | -0.002145 | -0.002226 | -0.00219 |
-| f_mhz | | 773 | 774.4 | 776.8 | 774.7 |
-
-## ring (circuits/ring.spice at a24ce7b)
+## ring (circuits/ring.spice at 6031658)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| range_low (fmin_mhz, MHz) | at most 400 | 166.9 | 363.4 | 337.4 | 204.2 |
-| range_high (fmax_mhz, MHz) | at least 775 | 815.1 | 1110 | 997.8 | 1001 |
-| band_overlap (overlap_pct, %) | at least 10 | 71.36 | 69.98 | 69.96 | 70.05 |
-| ring_start (start_ns, ns) | at most 20 | 9.024 | 3.799 | 4.367 | 6.717 |
-| m_ta | | 1.873e-07 | 1.847e-07 | 1.845e-07 | 1.849e-07 |
-| m_tb | | 1.938e-07 | 1.884e-07 | 1.886e-07 | 1.903e-07 |
-| m_idd | | -0.0007484 | -0.0009801 | -0.0009929 | -0.0008213 |
-| m_vring | | 1.36 | 1.188 | 1.335 | 1.245 |
-| span_ratio_min | | 1.825 | 1.491 | 1.473 | 1.812 |
-| band_775 | | 0 | 0 | 0 | 0 |
-| vctrl_775_v | | 1.025 | 0.5653 | 0.6806 | 0.8851 |
-| kvco_mhz_per_v | | 573.7 | 652.9 | 585.6 | 697.3 |
-| power_775_mw | | 1.208 | 1.011 | 1.195 | 1.172 |
-
-## ring (circuits/ring.spice of work-ring at c59afaa, not committed on this branch)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| range_low (fmin_mhz, MHz) | at most 400 | 163.8 | 359.6 | 333.9 | 200.5 |
-| range_high (fmax_mhz, MHz) | at least 775 | 809.7 | 1103 | 992.4 | 994 |
-| band_overlap (overlap_pct, %) | at least 10 | 72.15 | 70.39 | 70.43 | 70.82 |
-| ring_start (start_ns, ns) | at most 20 | 9.171 | 3.806 | 4.392 | 6.78 |
-| m_ta | | 1.856e-07 | 1.841e-07 | 1.858e-07 | 1.864e-07 |
-| m_tb | | 1.922e-07 | 1.878e-07 | 1.898e-07 | 1.918e-07 |
-| m_idd | | -0.0007432 | -0.0009802 | -0.0009862 | -0.0008153 |
+| range_low (fmin_mhz, MHz) | at most 400 | 162.9 | 357.8 | 332 | 199.6 |
+| range_high (fmax_mhz, MHz) | at least 775 | 790.6 | 1076 | 969.9 | 972.1 |
+| band_overlap (overlap_pct, %) | at least 10 | 73.23 | 71.79 | 71.8 | 71.92 |
+| ring_start (start_ns, ns) | at most 20 | 8.397 | 3.813 | 4.4 | 6.786 |
+| m_ta | | 1.858e-07 | 1.848e-07 | 1.845e-07 | 1.842e-07 |
+| m_tb | | 1.924e-07 | 1.885e-07 | 1.886e-07 | 1.897e-07 |
+| m_idd | | -0.000743 | -0.0009802 | -0.0009862 | -0.0008152 |
 | m_vring | | 1.358 | 1.186 | 1.332 | 1.243 |
-| span_ratio_min | | 1.848 | 1.498 | 1.481 | 1.833 |
+| span_ratio_min | | 1.846 | 1.498 | 1.48 | 1.831 |
 | band_775 | | 0 | 0 | 0 | 0 |
-| vctrl_775_v | | 1.034 | 0.5772 | 0.6927 | 0.8964 |
-| kvco_mhz_per_v | | 578.5 | 651.3 | 587.2 | 696.2 |
-| power_775_mw | | 1.209 | 1.013 | 1.197 | 1.173 |
+| vctrl_775_v | | 1.067 | 0.6031 | 0.7209 | 0.9206 |
+| kvco_mhz_per_v | | 562.5 | 630.7 | 555.9 | 678.5 |
+| power_775_mw | | 1.242 | 1.043 | 1.233 | 1.201 |
 
-## divider (circuits/ring.spice at a24ce7b)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| divider_ratios (ratio_errors, periods) | at most 0 | 0 | 0 | 0 | 0 |
-| m_ring_span | | 3.346e-08 | 2.278e-08 | 2.703e-08 | 2.564e-08 |
-| setup_slack_ps | | 336 | 216.7 | 211.4 | 290.5 |
-| hold_slack_ps | | 156 | 120 | 155.2 | 116.5 |
-| edge_skew_ps | | 3.212 | 8.499 | 1.324 | 1.046 |
-| delay_ps | | 239 | 166.8 | 237.6 | 125.4 |
-| start_min_periods | | 9.859 | 9.833 | 9.861 | 9.715 |
-| start_max_periods | | 11.04 | 11.16 | 10.73 | 9.884 |
-| power_uw | | 248 | 286.7 | 267 | 310.4 |
-
-## divider (divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| divider_ratios (ratio_errors, periods) | at most 0 | no value (missed) | 0 | 0 | 0 |
-| m_first | | 1.429e-08 | 8.448e-09 | 9.621e-09 | 8.578e-09 |
-| m_ring_span | | none | 2.279e-08 | 2.704e-08 | 2.565e-08 |
-| m_ring_hz | | none | 1.316e+09 | 1.11e+09 | 1.169e+09 |
-| ring_fast_mhz | | none | 1317 | 1109 | 1169 |
-| setup_slack_ps | | none | 129.2 | 112.8 | 268.9 |
-| hold_slack_ps | | none | 104.2 | 136.9 | 103 |
-| alternation_ps | | none | -0.03263 | -0.03926 | -0.1039 |
-| delay_ps | | none | 212.8 | 280.4 | 163.4 |
-| start_min_periods | | none | 7.622 | 7.67 | 7.209 |
-| start_max_periods | | none | 8.92 | 8.778 | 7.725 |
-| power_uw | | none | 328.2 | 297.6 | 353.4 |
-
-At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_c5ddded/spec/divider/ss_cold/run.log
-
-## divider (divider circuits, bench and post script of work-divider at d508a73, not committed on this branch)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| divider_ratios (ratio_errors, periods) | at most 0 | no value (missed) | 0 | 0 | 0 |
-| m_first | | 1.362e-08 | 8.049e-09 | 9.598e-09 | 9.416e-09 |
-| m_ring_span | | none | 2.279e-08 | 2.704e-08 | 2.565e-08 |
-| m_ring_hz | | none | 1.316e+09 | 1.11e+09 | 1.169e+09 |
-| ring_fast_mhz | | none | 1317 | 1109 | 1169 |
-| setup_slack_ps | | none | 191.2 | 171.9 | 277.3 |
-| hold_slack_ps | | none | 128.1 | 167.7 | 118.8 |
-| alternation_ps | | none | -0.01815 | -0.01372 | -0.06981 |
-| delay_ps | | none | 195.1 | 255.8 | 149.8 |
-| start_min_periods | | none | 7.616 | 7.661 | 7.593 |
-| start_max_periods | | none | 8.896 | 8.759 | 8.705 |
-| power_uw | | none | 343.3 | 311.4 | 370.2 |
-
-At ss_cold: row divider_ratios, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: fast_hz equals what?., Error: unknown parameter (inf): vhalf half 0 pwl(0 0 inf 0 inf 1.710000000000000e+00 inf 1.710000000000000e+00 and 7 more; see build/crossings/divider.ss_cold.divider_d508a73/spec/divider/ss_cold/run.log
-
-## divider (divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch)
+## divider (circuits/ring.spice at 6031658)
 
 | Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | divider_ratios (ratio_errors, periods) | at most 0 | 0 | 0 | 0 | 0 |
-| m_ring_span | | 2.231e-08 | 1.52e-08 | 1.802e-08 | 1.71e-08 |
-| m_ring_hz | | 8.963e+08 | 1.316e+09 | 1.11e+09 | 1.169e+09 |
-| ring_fast_mhz | | 896.2 | 1317 | 1109 | 1170 |
-| setup_slack_ps | | 280.5 | 190.4 | 171.1 | 276.8 |
-| hold_slack_ps | | 163.8 | 128.7 | 168.2 | 119.6 |
-| alternation_ps | | -0.03387 | -0.002932 | -0.01129 | -0.008651 |
-| delay_ps | | 260.9 | 194.2 | 254.6 | 148.6 |
-| start_min_periods | | 7.668 | 7.424 | 7.66 | 7.593 |
-| start_max_periods | | 8.41 | 8.275 | 8.84 | 8.704 |
-| power_uw | | 257.3 | 308.7 | 278.5 | 328.1 |
-
-## divider (work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch)
-
-| Figure | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| divider_ratios (ratio_errors, periods) | at most 0 | 0 | not run | not run | not run |
-| m_ring_span | | 3.348e-08 | not run | not run | not run |
-| m_ring_hz | | 8.96e+08 | not run | not run | not run |
-| m_first | | 1.182e-08 | not run | not run | not run |
-| ring_fast_mhz | | 895.9 | not run | not run | not run |
-| setup_slack_ps | | 281.4 | not run | not run | not run |
-| hold_slack_ps | | 162.8 | not run | not run | not run |
-| alternation_ps | | -0.04754 | not run | not run | not run |
-| delay_ps | | 261.7 | not run | not run | not run |
-| start_min_periods | | 7.669 | not run | not run | not run |
-| start_max_periods | | 8.739 | not run | not run | not run |
-| power_uw | | 289 | not run | not run | not run |
+| m_ring_span | | 2.302e-08 | 1.562e-08 | 1.85e-08 | 1.761e-08 |
+| m_ring_hz | | 8.69e+08 | 1.28e+09 | 1.081e+09 | 1.136e+09 |
+| ring_fast_mhz | | 868.9 | 1280 | 1081 | 1136 |
+| setup_slack_ps | | 297.8 | 200.8 | 183.4 | 288.9 |
+| hold_slack_ps | | 164.9 | 129.4 | 168.7 | 120.2 |
+| alternation_ps | | -0.03098 | -0.003013 | -0.009513 | -0.00708 |
+| delay_ps | | 260.2 | 194.2 | 254.6 | 148.6 |
+| start_min_periods | | 7.209 | 7.616 | 7.66 | 7.593 |
+| start_max_periods | | 8.289 | 8.269 | 8.333 | 7.924 |
+| power_uw | | 254.8 | 305.1 | 275.7 | 324.8 |
 
 ## Runs
 
 | Bench | Crossing | Command | Commit | Circuits | CPU minutes | Exit |
 |---|---|---|---|---|---|---|
-| bias | ss_cold | `signoff sim studies/crossings/crossings.toml bias --corner ss_cold -j 1 --samples 0 --out build/crossings/bias.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
-| bias | ff_hot | `signoff sim studies/crossings/crossings.toml bias --corner ff_hot -j 1 --samples 0 --out build/crossings/bias.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
-| bias | ss_passives_low | `signoff sim studies/crossings/crossings.toml bias --corner ss_passives_low -j 1 --samples 0 --out build/crossings/bias.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
-| bias | ff_passives_high | `signoff sim studies/crossings/crossings.toml bias --corner ff_passives_high -j 1 --samples 0 --out build/crossings/bias.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.02 | 0 |
-| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.32 | 0 |
-| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.35 | 0 |
-| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.33 | 0 |
-| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 5d497f412328 | circuits/ring.spice at c59afaa | 0.34 | 0 |
-| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
-| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.15 | 0 |
-| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.14 | 0 |
-| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 0.19 | 0 |
-| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.17 | 0 |
-| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.16 | 0 |
-| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.16 | 0 |
-| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 0.21 | 0 |
-| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.40 | 0 |
-| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.44 | 0 |
-| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.52 | 0 |
-| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 576532b41d65 | circuits/ring.spice at a24ce7b | 1.59 | 0 |
-| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.56 | 0 |
-| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.58 | 0 |
-| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.88 | 0 |
-| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high.ring_c59afaa` | fd27cec7ce59 | circuits/ring.spice of work-ring at c59afaa, not committed on this branch | 1.90 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 3696c36f4267 | circuits/ring.spice at a24ce7b | 16.09 | 0 |
-| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 3696c36f4267 | circuits/ring.spice at a24ce7b | 14.43 | 0 |
-| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 16.01 | 0 |
-| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 1a3b83ebba0c | circuits/ring.spice at a24ce7b | 17.60 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.10 | 1 |
-| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.87 | 0 |
-| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 2.71 | 0 |
-| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_c5ddded` | e427f8c2f84a | divider circuits, bench and post script of work-divider at c5ddded, not committed on this branch | 3.14 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 2.25 | 1 |
-| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.03 | 0 |
-| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 2.92 | 0 |
-| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_d508a73` | 3351ffed4f43 | divider circuits, bench and post script of work-divider at d508a73, not committed on this branch | 3.15 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.91 | 0 |
-| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 3.00 | 0 |
-| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.69 | 0 |
-| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high.divider_f0407ac` | 010a9dbcc4d6 | divider circuits, bench and post script of work-divider at f0407ac, not committed on this branch | 2.97 | 0 |
-| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold.divider_d508a73_ring70` | 3351ffed4f43 | work-divider's divider at d508a73 with its ring run lengthened from 50 to 70 ns, not committed on this branch | 3.09 | 0 |
+| bias | ss_cold | `signoff sim studies/crossings/crossings.toml bias --corner ss_cold -j 1 --samples 0 --out build/crossings/bias.ss_cold` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.02 | 0 |
+| bias | ff_hot | `signoff sim studies/crossings/crossings.toml bias --corner ff_hot -j 1 --samples 0 --out build/crossings/bias.ff_hot` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.02 | 0 |
+| bias | ss_passives_low | `signoff sim studies/crossings/crossings.toml bias --corner ss_passives_low -j 1 --samples 0 --out build/crossings/bias.ss_passives_low` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.03 | 0 |
+| bias | ff_passives_high | `signoff sim studies/crossings/crossings.toml bias --corner ff_passives_high -j 1 --samples 0 --out build/crossings/bias.ff_passives_high` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.02 | 0 |
+| pump | ss_cold | `signoff sim studies/crossings/crossings.toml pump --corner ss_cold -j 1 --samples 0 --out build/crossings/pump.ss_cold` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.33 | 0 |
+| pump | ff_hot | `signoff sim studies/crossings/crossings.toml pump --corner ff_hot -j 1 --samples 0 --out build/crossings/pump.ff_hot` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.32 | 0 |
+| pump | ss_passives_low | `signoff sim studies/crossings/crossings.toml pump --corner ss_passives_low -j 1 --samples 0 --out build/crossings/pump.ss_passives_low` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.32 | 0 |
+| pump | ff_passives_high | `signoff sim studies/crossings/crossings.toml pump --corner ff_passives_high -j 1 --samples 0 --out build/crossings/pump.ff_passives_high` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.34 | 0 |
+| phases | ss_cold | `signoff sim studies/crossings/crossings.toml phases --corner ss_cold -j 1 --samples 0 --out build/crossings/phases.ss_cold` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.18 | 0 |
+| phases | ff_hot | `signoff sim studies/crossings/crossings.toml phases --corner ff_hot -j 1 --samples 0 --out build/crossings/phases.ff_hot` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.18 | 0 |
+| phases | ss_passives_low | `signoff sim studies/crossings/crossings.toml phases --corner ss_passives_low -j 1 --samples 0 --out build/crossings/phases.ss_passives_low` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.16 | 0 |
+| phases | ff_passives_high | `signoff sim studies/crossings/crossings.toml phases --corner ff_passives_high -j 1 --samples 0 --out build/crossings/phases.ff_passives_high` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 0.21 | 0 |
+| ring | ss_cold | `signoff sim studies/crossings/crossings.toml ring --corner ss_cold -j 1 --samples 0 --out build/crossings/ring.ss_cold` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 1.79 | 0 |
+| ring | ff_hot | `signoff sim studies/crossings/crossings.toml ring --corner ff_hot -j 1 --samples 0 --out build/crossings/ring.ff_hot` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 1.85 | 0 |
+| ring | ss_passives_low | `signoff sim studies/crossings/crossings.toml ring --corner ss_passives_low -j 1 --samples 0 --out build/crossings/ring.ss_passives_low` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 1.97 | 0 |
+| ring | ff_passives_high | `signoff sim studies/crossings/crossings.toml ring --corner ff_passives_high -j 1 --samples 0 --out build/crossings/ring.ff_passives_high` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 2.08 | 0 |
+| divider | ss_cold | `signoff sim studies/crossings/crossings.toml divider --corner ss_cold -j 1 --samples 0 --out build/crossings/divider.ss_cold` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 3.04 | 0 |
+| divider | ff_hot | `signoff sim studies/crossings/crossings.toml divider --corner ff_hot -j 1 --samples 0 --out build/crossings/divider.ff_hot` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 2.99 | 0 |
+| divider | ss_passives_low | `signoff sim studies/crossings/crossings.toml divider --corner ss_passives_low -j 1 --samples 0 --out build/crossings/divider.ss_passives_low` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 2.85 | 0 |
+| divider | ff_passives_high | `signoff sim studies/crossings/crossings.toml divider --corner ff_passives_high -j 1 --samples 0 --out build/crossings/divider.ff_passives_high` | 5154569cdcd3 | circuits/ring.spice at 6031658 | 3.12 | 0 |
 
-The runs took 116.6 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
+The runs took 21.8 CPU minutes in all, measured by wait4 on each signoff sim. Exit 1 means that a row was missed or a run gave no value.
