@@ -250,9 +250,10 @@ run or test that shows the repair today. Every figure is from the schematic.
      - The three search counts are taken at v_mid, and a band is too fast when it counts more
        than 141 over 128 reference cycles. No threshold at v_lo kept 0.08 vdd at tt, ss, ff and
        the cold corners together. The end counts stay at v_lo and v_hi without the margin.
-     - ``studies/search/margins.md`` (model bench curves at tt, ss, ff, tt at -40 and 125 C,
-       ss at -40 C and ff at 125 C, and the crossings' ring curves): no code short of 0.08 vdd
-       except where the range gives less (N = 15.5 at ss, 0.051 vdd, only band 0 reaches).
+     - ``studies/search/margins.md`` (model bench curves at tt, ss and ff and the crossings'
+       ring curves, rerun with the bank keepers): no code short of 0.08 vdd
+       except where the range gives less (N = 15.5 at ss, 0.029 vdd, and 0.017 at ss, -40 C,
+       1.71 V, where only band 0 reaches; the bank keepers took about 2 % off band 0).
        Row searched_bands; cocotb cases lock_every_code, too_fast_threshold and band_drift.
    * - R6
      - At N = 8 the PFD compared an edge 16 ns early instead of the intended 2 ns late, so the
