@@ -97,50 +97,60 @@ run's ten cycles after the first offset, and power comes from its span in lock. 
 ## Results
 
 Every figure here is from the schematic (no block is drawn yet). The last clean-clone run of
-`.ci/run` (commit fdb47e1, 8 cores, 38 minutes, 172 CPU-minutes in all) ended SIGNOFF FAIL: 25 of
-35 rows passed, and the row divider_ratios gave no value at ff, because the divider bench's two
-measures of the ring's fastest frequency (from its 8th to 28th edge in the deck, 1215 MHz, and
-over the whole ring run in the post script, 1264 MHz) differ by 4 % after the ring's start-up
-change. That is open, with every other failed row on the pending list.
+`.ci/run` (commit 460749e, 8 cores, 23 minutes, 122 CPU-minutes in all, with two other
+simulations beside it) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are
+the jitter estimate and the flow rows on the pending list. Both planted faults were caught
+(model_short_resistor on peaking, logic_gray_decode on logic_failures).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| bandwidth | 1.2 to 3.5 MHz | 2.58 | 2.06 | 2.82 | model bench |
-| peaking | at most 2 dB | 0.97 | 0.92 | 1.11 | model bench |
-| spur_half_ref | at most -35 dBc | -92.3 | -100.5 | -83.0 | model bench |
-| spur_ref | at most -35 dBc | -75.7 | -78.8 | -75.2 | model bench |
-| relock (stretch 1 us) | at most 2 us | 0.18 | 0.06 | 0.16 | model bench |
+| bandwidth | 1.2 to 3.5 MHz | 2.51 | 1.99 | 2.78 | model bench |
+| peaking | at most 2 dB | 0.98 | 0.94 | 1.12 | model bench |
+| spur_half_ref | at most -35 dBc | -86.4 | -106.7 | -85.6 | model bench |
+| spur_ref | at most -35 dBc | -75.9 | -80.2 | -75.4 | model bench |
+| relock (stretch 1 us) | at most 2 us | 0.16 | 0.06 | 0.16 | model bench |
 | searched_bands | 0 codes | 0 | 0 | 0 | model bench |
-| lock_typical, lock_corners | 1 | 1 | 0 | 1 | loop bench (transistors) |
-| worst phase error, last 0.5 us | under 100 ps | 90.0 | 118.5 (2.56 us run) | 90.9 | loop bench |
-| model_agreement | at most 20 % | 2.88 | 8.37 | 3.54 | loop bench against the model |
-| power | at most 8.5 mW | 4.54 | | | loop bench |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, two-run form |
+| worst phase error, last 0.5 us | under 100 ps | 64.6 | 72.8 | 56.4 | settling run |
+| mean phase error, last 0.5 us | | -52.7 | -61.2 | -43.9 | settling run |
+| output in lock | within 0.1 % of 775 MHz | 775.54 | 774.47 | 774.85 | short run (transistors) |
+| model_agreement | at most 20 % | 3.63 | 5.20 | 3.62 | short run against the model |
+| power | at most 8.5 mW | 4.55 | | | short run, in lock |
+| divider_ratios (and crossings) | 0 wrong periods | 0 | 0 | 0 | divider bench |
 
-The model and loop figures above are from `signoff sim signoff/lockhalfstep.toml BENCH --corner
-C` at commit 4743eb4 (model and loop), the same circuits as the CI run. The 3 us transistor runs
-of `make lock` and `make lock-corners` are in `studies/lock/runs.md` (tt 32.5 ps, ss 95.0 ps, ff
-23.6 ps worst error over the last 0.5 us, all locked; ff there ran in band 0, before the search
-moved to v_mid). The logic bench passes 75 of 75 cases (logic_failures 0). Ring, pump, phases,
-bias and divider rows are met at tt and ss and at the crossings in the CI run, and the crossings
-study (`studies/crossings/table.md`) meets every row of the shortest benches at four more points.
+The ring, pump, phases, bias and logic rows are met at every corner and crossing they name (ring
+fmax 976.8, 799.4 and 1220 MHz, worst 790.6 at ss, -40 C; static phase error 30.6, 38.1 and
+26.6 ps, 52.0 worst over the mismatch samples; logic 0 failures of 75 cases). The divider bench's
+ring run takes its operating point from a start from zero, which signoff notes as a transient
+fallback. The crossings study (`studies/crossings/table.md`, rerun at 34b0d92) meets every row of
+the shortest benches at four more points, with the pump's up and down currents within 1.65 % of
+each other over the window. The ring is flat within 0.010, 0.047 and 0.039 % from 50 ns to 3 us
+after en at tt, ss and ff (`studies/ring_drift/results.md`), and the divider's first edge after
+wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N = 15.5
+(`studies/wake/README.md`). The whole-transistor runs of `make lock` and `make lock-corners` are
+in `studies/lock/runs.md` with the commit each ran on.
 
-CPU by bench, from the clean-clone CI run where its log gave it and from single runs otherwise:
+The settling run's static phase error (the mean above) is larger than the pump bench's
+(30 to 38 ps), most at ss; the pump accounts for about 36 ps of the 61 there, and the rest is not
+explained yet.
+
+CPU of the CI run by bench. The loop figures are the bench's own count in the CI run above; the
+others are from single `signoff sim` runs of the same circuits, and together they come to more
+than the whole run's 122, because a run's CPU time here changes with the machine's load.
 
 | Bench | Runs | CPU-minutes a run | Total |
 |---|---|---|---|
-| loop | 3 | 32.4 (tt), 27.4 (ss), 31.9 (ff) in CI; 25.3, 28.2, 24.6 beside six runs | 91.7 |
-| divider | 9 | about 2.8 | 25 |
-| phases | 93 | about 0.2 | 19 |
-| ring | 9 | about 1.7 | 16 |
-| model | 3 | 2.7, 2.2, 3.8 | 8.7 |
-| model fault | 3 | about 3 | 9 |
-| pump | 23 | about 0.36 | 8 |
-| logic and its fault | 2 | 0.7, 0.9 | 1.6 |
+| loop | 3 | 14.1 (tt), 12.1 (ss), 15.5 (ff) | 41.7 |
+| divider | 9 | about 2.9 | 26 |
+| phases | 63 | about 0.33 | 21 |
+| pump | 63 | about 0.3 | 18.8 |
+| ring | 9 | about 1.9 | 17 |
+| model | 3 | 2.3 to 3.0 | 8 |
+| model fault | 3 | 2.3 to 3.0 | 8 |
+| logic and its fault | 2 | 0.6, 0.9 | 1.5 |
 | bias, pytest, set-up | | | about 1 |
 
-The whole run took 172 CPU-minutes, inside 200, but each loop run is over the 25 a run allows on
-a fully loaded machine (pending row ``ci_cpu_loop``).
-
+No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 
 ## Commands
 
