@@ -135,15 +135,15 @@ The settling run's static phase error (the mean above) is larger than the pump b
 explained yet.
 
 CPU of the CI run by bench. The loop figures are the bench's own count in the CI run above; the
-others are from single `signoff sim` runs of the same circuits, and together they come to more
-than the whole run's 122, because a run's CPU time here changes with the machine's load.
+others are from `signoff sim` runs of the same circuits, so the sum (about 117) differs a little
+from the whole run's 122.
 
 | Bench | Runs | CPU-minutes a run | Total |
 |---|---|---|---|
 | loop | 3 | 14.1 (tt), 12.1 (ss), 15.5 (ff) | 41.7 |
 | divider | 9 | about 2.9 | 26 |
-| phases | 63 | about 0.33 | 21 |
-| pump | 63 | about 0.3 | 18.8 |
+| phases | 33 | about 0.22 | 7.3 |
+| pump | 23 | about 0.3 | 6.9 |
 | ring | 9 | about 1.9 | 17 |
 | model | 3 | 2.3 to 3.0 | 8 |
 | model fault | 3 | 2.3 to 3.0 | 8 |
