@@ -1,8 +1,9 @@
 # Transistor loop runs
 
-The loop bench (`benches/loop.py`, row lock_typical and lock_corners) runs the whole loop on
-transistors until its phase error has been steady for 0.5 us. The runs recorded here are the
-longer forms of the same bench that CI does not make. `runs.md` is written by the bench with
+CI's loop bench (`benches/loop.py`, rows lock_typical and lock_corners) runs the two-run form:
+a settling run with a behavioural ring and divider, and a short transistor run. The runs
+recorded here are the whole-transistor form of the same bench (`--form whole`), which CI does
+not make. `runs.md` is written by the bench with
 `--record` and keeps the latest run of each corner, ratio and length with the commit it ran on.
 
 | Command | Run |
@@ -13,3 +14,12 @@ longer forms of the same bench that CI does not make. `runs.md` is written by th
 
 Each 3 us run takes about 40 CPU minutes. The options reach the script through
 LOCKHALFSTEP_LOOP_OPTIONS because signoff starts the bench as a fixed command.
+
+## Runs that gave no record
+
+| Command | Commit | Outcome |
+|---|---|---|
+| `make lock` | 5154569 (the circuits of the CI run at 460749e) | no figure: signoff stopped the bench at its 60-minute time-out (`minutes` in the loop stanza) at about 2 us of the 3 us run, after 41 CPU-minutes, with a CI run and two other simulations on the machine; `runs.md` still holds the tt row from 8612b5b |
+
+`make lock-corners` was not run on the current circuits. A 3 us run needs a longer time-out
+than the loop stanza's 60 minutes on a loaded machine.
