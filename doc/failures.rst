@@ -452,6 +452,12 @@ Settling run's drift table went on rising
    (0.17 %/us). The table now ends on a flat segment a second long, and the run settles to
    -85 ps at ss.
 
+Whole-transistor loop past its time-out
+   `make lock` on the circuits with the bank keepers gave no figure: signoff stopped the loop
+   bench at the 60 minutes its stanza allows, about 2 us into the 3 us run and after 41
+   CPU-minutes, with a CI run and two other simulations on the machine. The 3 us run needs a
+   longer time-out, or a machine with cores to spare. This stays open.
+
 Settling run's time step too long
    With a 50 ps step the settling run at ss settled 28 ps further from zero than with 20 or
    10 ps, which agree within 2 ps (settling deck at ss, 2.2 us, plain ngspice). The divider
