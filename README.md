@@ -127,8 +127,10 @@ the shortest benches at four more points, with the pump's up and down currents w
 each other over the window. The ring is flat within 0.010, 0.047 and 0.039 % from 50 ns to 3 us
 after en at tt, ss and ff (`studies/ring_drift/results.md`), and the divider's first edge after
 wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N = 15.5
-(`studies/wake/README.md`). The whole-transistor runs of `make lock` and `make lock-corners` are
-in `studies/lock/runs.md` with the commit each ran on.
+(`studies/wake/README.md`). The whole-transistor runs of `make lock` and `make lock-corners` in
+`studies/lock/runs.md` name their commits and predate the bank keepers; the latest `make lock`,
+on the current circuits, stopped at the loop stanza's 60-minute time-out on a loaded machine and
+gave no figure (`studies/lock/README.md`).
 
 The settling run's static phase error (the mean above) is larger than the pump bench's
 (30 to 38 ps), most at ss; the pump accounts for about 36 ps of the 61 there, and the rest is not
