@@ -209,10 +209,10 @@ run or test that shows the repair today. Every figure is from the schematic.
        divider bench drives the divider from real-edged tap stages at the ring's fastest
        frequency, found in one short ring run, and steps through all 16 codes in one release
        a frequency.
-     - The CPU table in the README. Loop bench, two-run form: 11.0, 9.5 and 13.5 CPU-minutes
-       at tt, ss and ff beside four other simulations (``signoff sim``, commit 01c6ebf and
-       its parent's drift window). Divider bench: 16.7 CPU-minutes at tt before, 2.8 a run
-       after (nine runs 25.3 CPU-minutes, every code right at every corner and crossing).
+     - The CPU table in the README. Loop bench, two-run form: 14.1, 12.1 and 15.5 CPU-minutes
+       at tt, ss and ff in the clean-clone CI run at 460749e, which took 122 CPU-minutes and 23
+       minutes on 8 cores in all. Divider bench: 16.7 CPU-minutes at tt before, about 2.9 a
+       run after (nine runs 26 CPU-minutes, every code right at every corner and crossing).
    * - R2
      - The ring slowed by about 0.7 % over 3 us after en, because the fixed source's filtered
        gate was kicked when its bypass opened, and the loop chased the drift.
