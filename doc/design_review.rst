@@ -232,18 +232,20 @@ run or test that shows the repair today. Every figure is from the schematic.
      - Not confirmed in the searched band, so no design change. At ff the search puts N = 15.5
        in band 1 (Kvco about 730 MHz/V). Band 0 there (907 MHz/V, 3.52 MHz) is reached only
        with a manual band.
-     - Rows bandwidth and peaking (model bench): 2.58, 2.06 and 2.82 MHz, 0.97, 0.92 and
-       1.11 dB at tt, ss and ff. ``studies/search/loop_crossings.md`` for the crossings (an
-       estimate joined from other runs, 2.2 to 2.7 MHz).
+     - Rows bandwidth and peaking (model bench, schematic blocks, clean-clone CI run at
+       460749e): 2.51, 1.99 and 2.78 MHz, 0.98, 0.94 and 1.12 dB at tt, ss and ff.
+       ``studies/search/loop_crossings.md`` for the crossings (an estimate joined from other
+       runs, 2.1 to 2.6 MHz).
    * - R4
      - The lock decision at ff passed with 2 ps of margin.
      - After R2 the margin is set by the static phase error, not by drift. The settling run
        now runs until its errors have stayed within 20 ps of each other for 0.5 us, so the last
        0.5 us it judges shows the static error and not the end of the tail.
-     - Figures ``settling_margin_ps`` and ``settling_mean_error_ps`` of the loop bench at each
-       corner (README). The margin is thinnest at ss (about 10 ps), where the loop settles
-       84 ps early: the pump accounts for about 36 ps of that (pump bench at the ss lock
-       voltage), and the rest is not explained yet.
+     - Figures ``settling_margin_ps`` and ``settling_mean_error_ps`` of the loop bench
+       (settling run, schematic blocks, clean-clone CI run at 460749e): margins 35.4, 27.2 and
+       43.6 ps and static errors -52.7, -61.2 and -43.9 ps at tt, ss and ff. The pump accounts
+       for about 36 ps at ss (pump bench at the ss lock voltage); the rest is not explained
+       yet.
    * - R5
      - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
        at tt), with no room for drift over temperature.
@@ -277,7 +279,7 @@ run or test that shows the repair today. Every figure is from the schematic.
        stage (release a period early at ff; lock-up latch) and a next-state gate cleared by rst
        (a period late at ss for p0 = 0 above about 700 MHz; rst removed from dq). The iso kick
        peaks at 8.9 mV (ff wake) and leaves at most 0.30 mV once shared with C1. Row relock
-       (model bench, measured start error and kicks): 0.18, 0.06 and 0.16 us at tt, ss and ff,
+       (model bench, measured start error and kicks, CI run at 460749e): 0.16, 0.06 and 0.16 us at tt, ss and ff,
        so the 1 us stretch row is met too.
 
 Found at the crossings
@@ -344,8 +346,9 @@ Review of the changed plan
      - The drawn cell's edge skew does not reach the divider output, while the strobe's does.
      - spur_half_ref comes from the period alternation measured at the divider's output, driven
        from the ring's taps, at each corner. edge_skew stays the cell's own budget.
-     - Row spur_half_ref (model bench, schematic divider): -92.3, -100.5 and -83.0 dBc at tt,
-       ss and ff. The extracted cell is not in it yet, because the cell is not drawn yet.
+     - Row spur_half_ref (model bench, schematic divider, CI run at 460749e): -86.4, -106.7
+       and -85.6 dBc at tt, ss and ff. The extracted cell is not in it yet, because the cell
+       is not drawn yet.
    * - C5
      - Two runs were planned where one transistor run fits.
      - The whole-transistor loop was run until settled plus 0.5 us at every corner first. In the

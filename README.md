@@ -82,7 +82,9 @@ The loop bench (`benches/loop.py`) first measures the ring alone at the corner, 
 loaded buffers: the eight bands at mid-window for the logic's search rule, the chosen band's
 curve, and the ring held for 1 us at the rough lock voltage, which gives the drift after en and
 then five close points for the lock voltage and Kvco. A whole-transistor loop from that preset
-and a 2 ns step costs over 30 CPU-minutes a corner here, so CI runs the two runs that the
+and a 2 ns step took 32.4 and 31.9 CPU-minutes at tt and ff in the loaded clean-clone CI run at
+fdb47e1, and at ss it stopped unsettled after 27.4, short of the 2.9 us it needs, over the 30 a corner
+above which the specification lets two runs serve, so CI runs the two runs that the
 specification allows in its place. The settling run keeps the PFD, pump, filter and bias as
 transistors and replaces the ring and divider by a phase integrator on the measured curve and
 drift, with real-edged divider output through 500 Ohm; it runs from the 2 ns step until its
@@ -205,4 +207,6 @@ the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the
 with its layout fault, the second circuit fault, the datasheet, the model's part of two of the
 plan's later cases (start-up order from bias_en, and bandwidth at every temperature and process
 from the model bench itself), late first edges after release at ss, -40 C above about 775 MHz,
-and a check of the plainly started benches at ff against a start from zero.
+a check of the plainly started benches at ff against a start from zero, the part of the loop's
+static phase error that the pump does not explain, and the 3 us whole-transistor runs outside CI
+on the current circuits.
