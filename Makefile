@@ -22,10 +22,10 @@ venv: $(VENV)/.installed
 LOCK_OPTIONS := --form whole --full-us 3 --record studies/lock/runs.md
 
 lock: venv
-	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim signoff/lockhalfstep.toml loop --corner tt --out build/lock/tt
+	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner tt --out build/lock/tt
 
 lock-corners: venv
-	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim signoff/lockhalfstep.toml loop --corner ss,ff -j 2 --out build/lock/corners
+	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner ss,ff -j 2 --out build/lock/corners
 
 # what CI runs
 test: pytest signoff
