@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean
+.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail
 
 all: test
 
@@ -81,3 +81,8 @@ search-study: venv
 	    $(addprefix ring:,$(wildcard studies/crossings/curves/ring_curves.*.txt))
 	$(VPY) studies/search/loop_crossings.py studies/search/loop_crossings.md \
 	    build/signoff/model_ss/spec/model/ss build/signoff/model_ff/spec/model/ff studies/crossings/curves
+
+# the settling run's slow tail and static phase error against the pump bench, outside CI
+loop-tail: venv
+	signoff sim signoff/lockhalfstep.toml loop pump --corner tt,ss,ff --samples 0 -j 3 --out build/loop_tail
+	$(VPY) studies/loop_tail/tail.py studies/loop_tail/results.md $$(git rev-parse --short HEAD) build/loop_tail

@@ -243,9 +243,12 @@ run or test that shows the repair today. Every figure is from the schematic.
        0.5 us it judges shows the static error and not the end of the tail.
      - Figures ``settling_margin_ps`` and ``settling_mean_error_ps`` of the loop bench
        (settling run, schematic blocks, clean-clone CI run at 460749e): margins 35.4, 27.2 and
-       43.6 ps and static errors -52.7, -61.2 and -43.9 ps at tt, ss and ff. The pump accounts
-       for about 36 ps at ss (pump bench at the ss lock voltage); the rest is not explained
-       yet.
+       43.6 ps and mean errors -52.7, -61.2 and -43.9 ps at tt, ss and ff. The last 0.5 us
+       still holds 10 to 20 ps of the loop's slow tail (time constant 0.3 to 0.6 us, near the
+       filter zero); fitted under it, the static error is -39.5, -39.3 and -32.7 ps, against
+       the pump bench's -28.6, -30.6 and -21.7 ps at the same control voltages
+       (``studies/loop_tail/results.md``, settling runs of the CI run at 0a9fead). The margins
+       judged are therefore the tail's, and 9 to 11 ps at each corner is not explained yet.
    * - R5
      - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
        at tt), with no room for drift over temperature.

@@ -134,9 +134,11 @@ wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N 
 on the current circuits, stopped at the loop stanza's 60-minute time-out on a loaded machine and
 gave no figure (`studies/lock/README.md`).
 
-The settling run's static phase error (the mean above) is larger than the pump bench's
-(30 to 38 ps), most at ss; the pump accounts for about 36 ps of the 61 there, and the rest is not
-explained yet.
+The mean phase error above is larger than the pump bench's static error (28.6, 30.6 and 21.7 ps
+at the same control voltages) mostly because the settling run stops while the loop's slow tail,
+near the filter zero's 0.6 us, still holds 10 to 20 ps. Fitted under that tail, the static error
+is -39.5, -39.3 and -32.7 ps at tt, ss and ff (`studies/loop_tail/results.md`, from the settling
+runs of the clean-clone CI run at 0a9fead); 9 to 11 ps at each corner is still not explained.
 
 CPU of the CI run by bench. The loop figures are the bench's own count in the CI run above; the
 others are from `signoff sim` runs of the same circuits, so the sum (about 117) differs a little
@@ -168,6 +170,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
+| `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
 `make behavioural` runs the loop on ideal stand-ins. `.ci/run` installs what is missing and
@@ -195,7 +198,7 @@ calls `make test`.
 | `rtl/` | the control logic in SystemVerilog |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
@@ -207,6 +210,6 @@ the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the
 with its layout fault, the second circuit fault, the datasheet, the model's part of two of the
 plan's later cases (start-up order from bias_en, and bandwidth at every temperature and process
 from the model bench itself), late first edges after release at ss, -40 C above about 775 MHz,
-a check of the plainly started benches at ff against a start from zero, the part of the loop's
+a check of the plainly started benches at ff against a start from zero, 9 to 11 ps of the loop's
 static phase error that the pump does not explain, and the 3 us whole-transistor runs outside CI
 on the current circuits.
