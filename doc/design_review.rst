@@ -248,7 +248,9 @@ run or test that shows the repair today. Every figure is from the schematic.
        filter zero); fitted under it, the static error is -39.5, -39.3 and -32.7 ps, against
        the pump bench's -28.6, -30.6 and -21.7 ps at the same control voltages
        (``studies/loop_tail/results.md``, settling runs of the CI run at 0a9fead). The margins
-       judged are therefore the tail's, and 9 to 11 ps at each corner is not explained yet.
+       judged are therefore the tail's. The 9 to 11 ps left is the divider's edge, slower at the
+       PFD than the reference's where the pump bench's are equal: with a divider edge like the
+       reference's the ss settling run reads -32.4 ps (``studies/loop_tail/README.md``).
    * - R5
      - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
        at tt), with no room for drift over temperature.

@@ -456,7 +456,9 @@ Whole-transistor loop past its time-out
    `make lock` on the circuits with the bank keepers gave no figure: signoff stopped the loop
    bench at the 60 minutes its stanza allows, about 2 us into the 3 us run and after 41
    CPU-minutes, with a CI run and two other simulations on the machine. The 3 us run needs a
-   longer time-out, or a machine with cores to spare. This stays open.
+   longer time-out, or a machine with cores to spare. The lock runs now have their own
+   configuration, ``studies/lock/lock.toml``, with the sign-off's loop bench and a 120-minute
+   time-out.
 
 Settling run's time step too long
    With a 50 ps step the settling run at ss settled 28 ps further from zero than with 20 or
@@ -471,3 +473,12 @@ Short run at ss started off lock
    0.12 % slower than later at ss (the bank-node drift). The short run is now preset to the
    lock voltage for its own time, from the drift the bench measures (774.5 MHz in lock at
    ss).
+
+Settling run's mean error read as its static error
+   The settling run's mean error over its last 0.5 us (-61.2 ps at ss) was taken for the loop's
+   static error and set against the pump bench's 30.6 ps, leaving about 25 ps unexplained. The
+   run stops once its errors stay within 20 ps for 0.5 us, while the loop's slow tail, near the
+   filter zero, still holds 10 to 20 ps. A fit under the tail (``lockhalfstep/tail.py``) gives
+   -39.3 ps, and a divider stand-in edge like the reference's gives -32.4 ps
+   (``studies/loop_tail``). The mean stays printed as the mean; the static error comes from the
+   fit.

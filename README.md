@@ -138,7 +138,12 @@ The mean phase error above is larger than the pump bench's static error (28.6, 3
 at the same control voltages) mostly because the settling run stops while the loop's slow tail,
 near the filter zero's 0.6 us, still holds 10 to 20 ps. Fitted under that tail, the static error
 is -39.5, -39.3 and -32.7 ps at tt, ss and ff (`studies/loop_tail/results.md`, from the settling
-runs of the clean-clone CI run at 0a9fead); 9 to 11 ps at each corner is still not explained.
+runs of the clean-clone CI run at 0a9fead). The 9 to 11 ps left is the divider's edge: the PFD
+reads a slower edge late, and the divider's edge at the PFD (86, 109 and 69 ps from 10 to 90 % on
+transistors, 102 ps in the settling run) is slower than the reference's (81 ps) where the pump
+bench's two are equal. With a divider edge like the reference's, the settling run at ss reads
+-32.4 ps against the pump bench's -30.6 (`studies/loop_tail/README.md`). The reference's edge at
+the PFD should therefore match the divider's.
 
 CPU of the CI run by bench. The loop figures are the bench's own count in the CI run above; the
 others are from `signoff sim` runs of the same circuits, so the sum (about 117) differs a little
@@ -210,6 +215,5 @@ the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the
 with its layout fault, the second circuit fault, the datasheet, the model's part of two of the
 plan's later cases (start-up order from bias_en, and bandwidth at every temperature and process
 from the model bench itself), late first edges after release at ss, -40 C above about 775 MHz,
-a check of the plainly started benches at ff against a start from zero, 9 to 11 ps of the loop's
-static phase error that the pump does not explain, and the 3 us whole-transistor runs outside CI
+a check of the plainly started benches at ff against a start from zero, and the 3 us whole-transistor runs outside CI
 on the current circuits.

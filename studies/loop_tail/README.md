@@ -12,22 +12,43 @@ recovers with a time constant of 0.3 to 0.6 us. The last 0.5 us still holds 10 t
 tail. A fit of e_static + a exp(-t / tau) to the errors after the undershoot
 (`lockhalfstep/tail.py`) gives the static error under it: -39.5, -39.3 and -32.7 ps from 0.5 us
 after the undershoot (`results.md`). That leaves 8.7 to 11.0 ps at each corner between the loop's
-static error and the pump bench's, which is not explained yet.
+static error and the pump bench's.
 
-Checked and ruled out as that remainder, by runs made by hand whose decks are not kept:
+At ss that remainder is the divider's edge. The pump bench drives both PFD inputs with equal
+100 ps ramps. In the settling run the reference (a 100 ps ramp through 500 Ohm) rises in 81 ps
+from 10 to 90 % at the PFD's input and the behavioural divider edge, tanh(70 sin(2 pi phase))
+through 500 Ohm, in 102 ps, and the PFD does not trip at the middle of its input swing, so the
+slower edge reads late. The ramp rerun below was made at ss only, not at tt or ff. The runs below were made by hand, and
+their decks and scratch scripts are not kept:
+
+- the CI run's ss settling deck, rerun as it was, gave its figures again (mean -61.17 ps, fit from
+  0.5 us -39.3 ps); with the divider source replaced by a 100 ps linear ramp at each whole cycle
+  of phase, like the reference (81 ps at the PFD's input), the mean is -55.0 ps and the fit from
+  0.5 us -32.4 ps, 1.8 ps from the pump bench's -30.6 (fits from 0.3 and 0.8 us: -25.1 and
+  -37.3 ps, against -31.9 and -43.4 with the tanh edge);
+- the pump bench's ss deck at the ss lock voltage (1.041 V) with the divider's ramp at 160 ps in
+  place of 100 ps (0 to 100 %, both clocks through 500 Ohm) reads +48.6 ps against +33.6 ps with
+  equal ramps through 500 Ohm and +33.0 ps as the bench runs (1 kOhm);
+- the transistor divider's edge at the PFD's input in the CI run's short runs rises in 86, 109
+  and 69 ps (10 to 90 %) at tt, ss and ff, against the reference's 82, 83 and 81 ps.
+
+So at ss the behavioural edge (102 ps) stands for the transistor divider's (109 ps) and the
+settling run's static error is the loop's; at tt and ff the behavioural edge is slower than the
+transistor divider's and the settling run reads a few ps more error than the transistor loop
+would. The PFD's sensitivity to a difference of edge rate between its inputs (about 15 ps for a
+60 ps slower ramp) is a property of the design: the reference's edge at the PFD should match the
+divider's.
+
+Also checked and ruled out, by hand runs whose decks are not kept:
 
 - leakage on the control node: an operating point at ss (125 C) with the filter closed (presets
   off, iso closed), the ring's V-to-I gates and the lock voltage forced on vctrl and cp draws
   0.84 nA from vctrl, which would move the error by 0.5 ps against the 17 nA that 10 ps needs
   with 35 uA of pump current;
-- the pump bench's time step: its ss deck from the CI run, run by hand at the ss lock voltage
-  (1.041 V) with 50 ps steps and trtol=1 (as the bench), 20 ps steps and the default trtol (as
-  the settling run) and 5 ps steps with trtol=1, gave +33.0, +30.1 and +31.3 ps;
+- the pump bench's time step: its ss deck from the CI run at the ss lock voltage with 50 ps steps
+  and trtol=1 (as the bench), 20 ps steps and the default trtol (as the settling run) and 5 ps
+  steps with trtol=1 gave +33.0, +30.1 and +31.3 ps;
 - the behavioural ring's drift: its gain table ends flat at 1 from the end of the 1 us drift hold.
-
-Not checked: the settling run's clock edges (100 ps reference ramp and 130 ps tanh divider edge,
-both through 500 Ohm) against the pump bench's (100 ps ramps through 1 kOhm), and the pump's
-output node moving with the control voltage instead of being held.
 
 `results.md` is generated: `make loop-tail` runs the loop and pump benches at tt, ss and ff
 without mismatch samples (about 45 CPU-minutes) and writes it; `tail.py` alone reads any signoff
