@@ -279,7 +279,8 @@ run or test that shows the repair today. Every figure is from the schematic.
        release, so the first edge comes N - 0.9 to N + 0.1 periods after run.
      - ``studies/wake/README.md`` (wake decks on the PLL, started from zero with the supplies
        on): -0.71, +0.25 and -0.56 periods at N = 15.5 and -0.44, +0.07 and -0.88 at N = 8 at
-       tt, ss and ff; ss at N = 14 -0.15, ss at -40 C, 1.71 V at N = 15.5 -0.33. Two divider
+       tt, ss and ff; ss at N = 14 -0.15, ss at -40 C, 1.71 V at N = 15.5, 15, 14.5 and 14
+       -0.33, -0.50, +0.36 and +0.18. Two divider
        faults found on the way are fixed: a hold race into the strobe's third synchroniser
        stage (release a period early at ff; lock-up latch) and a next-state gate cleared by rst
        (a period late at ss for p0 = 0 above about 700 MHz; rst removed from dq). The iso kick

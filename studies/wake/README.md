@@ -66,6 +66,8 @@ N = 8 at ff, near -0.87 periods, which the ff run below meets. At the ss crossin
 divider bench's 775 MHz start at code 0 comes half a period later than at 125 C (8.26 against
 7.76 periods after run), so integer codes near the top of the range may start half a period
 late there, which would move the window to about d - 0.46 to d + 0.6, still inside one period.
+The wake runs at that crossing at N = 15, 14.5 and 14 (750, 725 and 700 MHz) land -0.50, +0.36
+and +0.18 periods from the reference edge, inside one period.
 
 The sweep of run's phase below was made with the divider alone on sine-driven taps at 775 MHz,
 N = 15.5, tt, design c5ddded, which has the same synchroniser latency (first divider edge after
@@ -78,8 +80,9 @@ run, in input periods):
 ## Results
 
 Schematic, every block as transistors, 200 ns a run, filter preset to the interpolated lock
-voltage, design and script at commit 5c3d136. The ss_cold row and tt at N = 14 were run later (352515d
-and 24315d9), which differ only by the ss_cold corner in the script and a bench change. Error is the first divider edge minus the next reference edge, in ns and in periods
+voltage, design and script at commit 5c3d136. The ss_cold row at N = 15.5 and tt at N = 14 were run
+later (352515d and 24315d9), which differ only by the ss_cold corner in the script and a bench
+change, and ss_cold at N = 15, 14.5 and 14 at 49b2d35 (later divider fixes, same script). Error is the first divider edge minus the next reference edge, in ns and in periods
 of the ring measured over the 15 ns before release. "Divider only" refers the first edge to the
 releasing reference edge plus N such periods, which removes the ring's own error. ss_cold is the
 ss crossing at -40 C and 1.71 V. N = 14 is the fastest integer code with p0 = 0.
@@ -93,6 +96,9 @@ ss crossing at -40 C and 1.71 V. N = 14 is the fastest integer code with p0 = 0.
 | ss | 14 | 0 | 0.846 | 700.2 | 0.38 | -0.21 | -0.15 | -0.14 | 3.4 |
 | ss | 8 | 4 | 0.939 | 400.1 | 0.38 | +0.18 | +0.07 | +0.08 | 8.4 |
 | ss_cold | 15.5 | 0 | 1.031 | 774.0 | 0.40 | -0.43 | -0.33 | -0.35 | 4.0 |
+| ss_cold | 15 | 0 | 1.024 | 749.2 | 0.40 | -0.67 | -0.50 | -0.51 | 3.9 |
+| ss_cold | 14.5 | 0 | 0.980 | 723.9 | 0.40 | +0.49 | +0.36 | +0.34 | 4.3 |
+| ss_cold | 14 | 0 | 0.937 | 699.5 | 0.40 | +0.25 | +0.18 | +0.17 | 3.9 |
 | ff | 15.5 | 0 | 0.632 | 775.3 | 0.23 | -0.73 | -0.56 | -0.56 | 5.5 |
 | ff | 8 | 7 | 0.735 | 400.5 | 0.23 | -2.21 | -0.88 | -0.87 | 5.1 |
 
@@ -115,6 +121,9 @@ The peak is the largest step of vctrl within 11 ns. It decays into C1 through th
 | ss | 14 | +3.0 | +0.07 | +1.1 | +0.04 |
 | ss | 8 | +2.7 | +0.06 | -1.1 | -0.02 |
 | ss_cold | 15.5 | +0.7 | -0.02 | +0.6 | +0.01 |
+| ss_cold | 15 | +0.7 | -0.02 | +0.6 | +0.02 |
+| ss_cold | 14.5 | +0.6 | -0.02 | +0.9 | +0.04 |
+| ss_cold | 14 | +0.6 | -0.02 | +0.9 | +0.04 |
 | ff | 15.5 | -2.0 | -0.06 | +8.9 | +0.30 |
 | ff | 8 | +1.9 | -0.03 | +7.3 | +0.26 |
 
