@@ -148,15 +148,21 @@ Cases from a second reading of the plan
        target about 20 % below the window, because the band search leaves no room for drift.
      - Search at a level inside the window with room for drift both ways, size band span and
        drift to fit, and check calibration at one temperature extreme with lock at the other.
-     - Open. The search level and the drift test belong to the band search and the model,
-       which are not built yet (pending row ``band_drift``).
+     - Partly closed. The search counts at v_mid and keeps 0.08 vdd wherever the range allows
+       (``studies/search/margins.md``), and the logic answers larger drift with lost_lock and
+       autorecal (cocotb case band_drift). A transistor run calibrated at one temperature and
+       locked at the other is not made (pending row ``band_drift``).
    * - B
      - If only the ring's share of the bias is flat in temperature, Icp still follows the beta
        multiplier and the loop gain moves about 2:1 with temperature at every process.
      - Icp and the ring's fixed current come from the same flattened bias current, and
        bandwidth and peaking are checked at -40 and 125 C at every process.
-     - The bias feeds both outputs from the one flattened current. The temperature rows for
-       bandwidth and peaking wait for the model (pending row ``bandwidth_temperature``).
+     - The bias feeds both outputs from the one flattened current. Model bench at each
+       process's other temperature end (``studies/model_temperature/table.md``, runs at
+       49b2d35): bandwidth 2.71 and 2.32 MHz at tt -40 and 125 C, 2.19 at ss -40 C, 2.29 at ff
+       125 C and 1.71 V; peaking 0.94 to 1.21 dB; with the locked corners, 1.99 to 2.78 MHz in
+       all. Relock at ff, 125 C, 1.71 V takes 1.16 us, over the 1 us stretch (standby droop
+       34 mV in 100 us), within the row's 2 us.
    * - C
      - A locked loop that drifts 0.3 % short at a rail reads 255 or 256 in every window, so
        lost_lock is never raised and autorecal never acts.

@@ -134,6 +134,12 @@ wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N 
 on the current circuits, stopped at the loop stanza's 60-minute time-out on a loaded machine and
 gave no figure (`studies/lock/README.md`).
 
+At each process's other temperature end the model bench gives bandwidths of 2.71 and 2.32 MHz
+(tt at -40 and 125 C), 2.19 (ss at -40 C) and 2.29 MHz (ff at 125 C and 1.71 V), peaking 0.94 to
+1.21 dB, and every spur, relock and band row met, except that relock at ff, 125 C, 1.71 V takes
+1.16 us against the 1 us stretch (the isolated filter droops 34 mV in 100 us of standby there)
+(`studies/model_temperature/table.md`, runs at 49b2d35).
+
 The mean phase error above is larger than the pump bench's static error (28.6, 30.6 and 21.7 ps
 at the same control voltages) mostly because the settling run stops while the loop's slow tail,
 near the filter zero's 0.6 us, still holds 10 to 20 ps. Fitted under that tail, the static error
@@ -175,6 +181,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
+| `make model-temperature` | the model bench at each process's other temperature end (tt at -40 and 125 C, ss at -40 C, ff at 125 C and 1.71 V), then `studies/model_temperature/table.md` |
 | `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
@@ -203,7 +210,7 @@ calls `make test`.
 | `rtl/` | the control logic in SystemVerilog |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
