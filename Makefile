@@ -96,3 +96,10 @@ model-temperature: venv
 	$(VPY) studies/model_temperature/table.py studies/model_temperature/table.md $$(git rev-parse --short HEAD) \
 	    build/model_temp/tt/spec/model/tt_temp_-40.0 build/model_temp/tt/spec/model/tt_temp_125.0 \
 	    build/model_temp/ss/spec/model/ss_temp_-40.0 build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71
+
+# the ring, pump and phases benches at ff with every operating point from a start from zero,
+# outside CI (studies/operating_point)
+.PHONY: operating-point
+operating-point: venv
+	signoff sim signoff/lockhalfstep.toml ring pump phases --corner ff --samples 0 -j 3 --out build/operating_point
+	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md $$(git rev-parse --short HEAD) build/operating_point ff
