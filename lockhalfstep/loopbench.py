@@ -350,6 +350,18 @@ class Session:
         check_log(self.name, reply, self.log_path)
         return reply
 
+    def run_until(self, time_s, wave_path, vectors, names):
+        """Resume the paused transient until past time_s, then write and read its waves.
+
+        Fails when the transient ends before time_s (its own stop time is too early), since
+        every later resume would then find no job and the run would go round without end."""
+        self.command("delete all", f"stop when time > {time_s}")
+        self.command("resume")
+        self.command(f"wrdata {Path(wave_path).name} {vectors}")
+        waves = read_waves(wave_path, names)
+        reached_until(waves["time"][-1], time_s, self.name)
+        return waves
+
     def close(self):
         """Ends ngspice and returns its CPU seconds."""
         if self.process.poll() is None:
@@ -361,6 +373,13 @@ class Session:
             self.process.communicate()
         self.log.close()
         return cpu_seconds() - self.cpu_before
+
+
+def reached_until(last_s, time_s, name, tolerance_s=1e-12):
+    """A paused transient must have reached the time it was resumed to."""
+    if last_s < time_s - tolerance_s:
+        raise BenchError(f"{name}: the transient ended at {last_s * 1e6:.4f} us, before the "
+                         f"{time_s * 1e6:.4f} us it was resumed to")
 
 
 def transient_points(log_text):
@@ -691,6 +710,15 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     return figures
 
 
+def transient_stop(full_s, max_cycles):
+    """Stop time of the closed loop's transient: past full_s when a full length is asked for,
+    else two cycles past the cycle limit, so that the run can always reach its own stop."""
+    limit_s = PROBE_S + (max_cycles + 2) * REFERENCE_PERIOD_S
+    if full_s is None:
+        return limit_s
+    return max(limit_s, full_s + REFERENCE_PERIOD_S)
+
+
 def closed_loop(corner, setup, step_error_s, full_s, max_cycles, log):
     vco_hz = setup.ratio * REFERENCE_HZ
     step = 1 / (vco_hz * setup.steps_per_cycle)
@@ -698,7 +726,7 @@ def closed_loop(corner, setup, step_error_s, full_s, max_cycles, log):
     wave_path = corner.folder / "loop_waves.txt"
     try:
         session.command("set wr_singlescale", f"stop when time > {PROBE_S}")
-        session.command(f"tran {step} {PROBE_S + (max_cycles + 2) * REFERENCE_PERIOD_S} 0 {step}")
+        session.command(f"tran {step} {transient_stop(full_s, max_cycles)} 0 {step}")
         session.command(f"wrdata {wave_path.name} {WAVE_VECTORS}")
         waves = read_waves(wave_path, WAVE_NAMES)
         edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
@@ -716,10 +744,7 @@ def closed_loop(corner, setup, step_error_s, full_s, max_cycles, log):
         stopped_early = False
         while True:
             pause_s = min(pause_s + SEGMENT_CYCLES * REFERENCE_PERIOD_S, stop_s)
-            session.command("delete all", f"stop when time > {pause_s}")
-            session.command("resume")
-            session.command(f"wrdata {wave_path.name} {WAVE_VECTORS}")
-            waves = read_waves(wave_path, WAVE_NAMES)
+            waves = session.run_until(pause_s, wave_path, WAVE_VECTORS, WAVE_NAMES)
             if waves["time"][-1] >= stop_s - 1e-12:
                 break
             if full_s is None:

@@ -198,10 +198,7 @@ def settling_run(corner, setup, curve, drift, step_error_s, max_cycles, log):
         stopped_early = False
         while True:
             pause_s = min(pause_s + SEGMENT_CYCLES * REFERENCE_PERIOD_S, stop_s)
-            session.command("delete all", f"stop when time > {pause_s}")
-            session.command("resume")
-            session.command(f"wrdata {wave_path.name} {SETTLE_VECTORS}")
-            waves = read_waves(wave_path, SETTLE_NAMES)
+            waves = session.run_until(pause_s, wave_path, SETTLE_VECTORS, SETTLE_NAMES)
             if waves["time"][-1] >= stop_s - 1e-12:
                 break
             times, errors = edge_errors(corner, waves, enable_s)
@@ -307,10 +304,7 @@ def short_run(corner, setup, log):
                         f"{corner.vdd} ]")
 
         def run_to(time_s):
-            session.command("delete all", f"stop when time > {time_s}")
-            session.command("resume")
-            session.command(f"wrdata {wave_path.name} {vectors}")
-            return read_waves(wave_path, names)
+            return session.run_until(time_s, wave_path, vectors, names)
 
         up_s = start_s - OFFSET_S
         shift_up_s = start_s + IN_LOCK_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S

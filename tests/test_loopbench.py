@@ -272,3 +272,20 @@ def test_cycle_limit_by_corner():
     assert loopbench.max_cycles("ss") > loopbench.max_cycles("tt") > loopbench.max_cycles("ff")
     with pytest.raises(loopbench.BenchError):
         loopbench.max_cycles("nokit")
+
+
+# a whole run asked for longer than the cycle limit must have a transient that long
+
+def test_transient_stop_covers_a_full_length():
+    # 95 cycles end at 2.03 us; a 3 us run needs its transient past 3 us
+    assert loopbench.transient_stop(None, 95) == pytest.approx(90e-9 + 97 * 20e-9)
+    assert loopbench.transient_stop(3e-6, 95) == pytest.approx(3.02e-6)
+    # a full length shorter than the cycle limit keeps the limit's transient
+    assert loopbench.transient_stop(1e-6, 95) == pytest.approx(90e-9 + 97 * 20e-9)
+
+
+def test_a_transient_that_ended_early_fails():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.reached_until(2.03e-6, 2.2169e-6, "loop")
+    loopbench.reached_until(2.2170e-6, 2.2169e-6, "loop")
+    loopbench.reached_until(2.2169e-6, 2.2169e-6, "loop")
