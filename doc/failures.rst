@@ -454,11 +454,15 @@ Settling run's drift table went on rising
 
 Whole-transistor loop past its time-out
    `make lock` on the circuits with the bank keepers gave no figure: signoff stopped the loop
-   bench at the 60 minutes its stanza allows, about 2 us into the 3 us run and after 41
-   CPU-minutes, with a CI run and two other simulations on the machine. The 3 us run needs a
-   longer time-out, or a machine with cores to spare. The lock runs now have their own
-   configuration, ``studies/lock/lock.toml``, with the sign-off's loop bench and a 120-minute
-   time-out.
+   bench at the 60 minutes its stanza allowed. The cause was the bench, not the machine. With
+   the cycle limit that CI's runs needed, the transient's own stop time was 95 cycles (2.03 us
+   at tt), while the 3 us run paused and resumed it up to 3 us; past 2.03 us every resume found
+   no job, and the bench went round reading the same waves until it was stopped. The
+   transient now runs past the full length asked for, and a resume that does not reach its
+   time fails the bench (``Session.run_until``, tests ``test_transient_stop_covers_a_full_length``
+   and ``test_a_transient_that_ended_early_fails``). The lock runs also have their own
+   configuration, ``studies/lock/lock.toml``, with the sign-off's loop bench and a 180-minute
+   time-out, since a 3 us run takes 60 to 90 CPU-minutes on the current circuits.
 
 Settling run's time step too long
    With a 50 ps step the settling run at ss settled 28 ps further from zero than with 20 or
