@@ -103,3 +103,9 @@ model-temperature: venv
 operating-point: venv
 	signoff sim signoff/lockhalfstep.toml ring pump phases --corner ff --samples 0 -j 3 --out build/operating_point
 	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md $$(git rev-parse --short HEAD) build/operating_point ff
+
+# the ring after the logic's bias wait against a ring whose bias has settled, outside CI
+# (studies/start_order)
+.PHONY: start-order
+start-order: venv
+	signoff sim studies/start_order/start.toml start --corner tt,ss,ff,ss_cold -j 4 --out build/start_order

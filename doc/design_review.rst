@@ -177,8 +177,11 @@ Cases from a second reading of the plan
      - The ring's filter resistor is bypassed while the ring is stopped, so the gate follows the
        bias and is settled when en rises; the sequencer starts the ring only after the bias
        has settled.
-     - The bypass is in the ring. The sequencer's order and the settling from bias_en at every
-       corner wait for the logic and model (pending row ``start_order``).
+     - The bypass is in the ring, and the sequencer starts the ring 320 reference cycles
+       (6.4 us) after bias_en (cocotb case start_order). ``studies/start_order``: after that
+       wait the ring runs within 0.08 % of a ring whose bias had long settled, in every window
+       from 12 to 798 ns after en, at tt, ss, ff and ss at -40 C, 1.71 V (0.11 of a search
+       count of 141). The model's cold start counts the wait.
    * - E
      - A DIV write in standby either counts a stopped ring and raises a false cal_fail, or
        wakes in the old band at the new ratio and cannot lock.

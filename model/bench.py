@@ -151,8 +151,8 @@ def figures(params, measured, log):
         "ripple_25mhz_uv": ripple_half * 1e6,
         "search_us": search * 1e6,
         "acquire_us": acquire * 1e6,
-        "cold_start_us": (search + acquire) * 1e6,
-        "locked_flag_us": (search + acquire + rules.lock_time_s()) * 1e6,
+        "cold_start_us": (rules.start_wait_s() + search + acquire) * 1e6,
+        "locked_flag_us": (rules.start_wait_s() + search + acquire + rules.lock_time_s()) * 1e6,
         "lock_window_us": rules.LOCK_CYCLES / loop.REFERENCE_HZ * 1e6,
         "cpu_minutes": sum(measured.cpu_s.values()) / 60,
     }

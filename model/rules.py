@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 CODES = 8                    # band codes 0..7, code 0 the fastest
 SEARCH_CYCLES = 128          # reference cycles a search count lasts
 SEARCH_SETTLE_S = 0.5e-6     # settling after each band change, before counting
+BIAS_WAIT_CYCLES = 320       # reference cycles from bias_en to the ring's en (the bias and the
+                             # ring's filtered bias settle; studies/start_order)
+LOAD_CYCLES = 2              # reference cycles that load the ratio with the divider held
 V_LO = 0.30                  # preset levels, share of vdd
 V_MID = 0.47
 V_HI = 0.64
@@ -200,3 +203,8 @@ def lock_time_s(reference_hz=50e6):
 def search_time_s(reference_hz=50e6):
     """Four counts, each with its settling."""
     return 4 * (SEARCH_SETTLE_S + SEARCH_CYCLES / reference_hz)
+
+
+def start_wait_s(reference_hz=50e6):
+    """From enable to the band search: the bias wait, then the ratio's load."""
+    return (BIAS_WAIT_CYCLES + LOAD_CYCLES) / reference_hz

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from model import rules
@@ -183,6 +186,21 @@ def test_window_rejects_a_garbled_count():
 def test_times():
     assert rules.lock_time_s() == pytest.approx(20.48e-6)
     assert rules.search_time_s() == pytest.approx(4 * (0.5e-6 + 2.56e-6))
+    # 320 cycles of bias wait and 2 of load at 50 MHz
+    assert rules.start_wait_s() == pytest.approx(6.44e-6)
+
+
+def rtl_parameter(path, name):
+    text = (Path(__file__).resolve().parents[1] / "rtl" / path).read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    assert len(found) == 1, (path, name)
+    return int(found[0])
+
+
+def test_rules_hold_the_logics_timing():
+    assert rtl_parameter("startup_seq.sv", "BIAS_CYCLES") == rules.BIAS_WAIT_CYCLES
+    assert rtl_parameter("band_search.sv", "COUNT_CYCLES") == rules.SEARCH_CYCLES
+    assert rtl_parameter("band_search.sv", "SETTLE_CYCLES") * 20e-9 == pytest.approx(rules.SEARCH_SETTLE_S)
 
 
 def test_slow_slip_after_lock_is_lost():

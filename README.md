@@ -183,6 +183,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
 | `make model-temperature` | the model bench at each process's other temperature end (tt at -40 and 125 C, ss at -40 C, ff at 125 C and 1.71 V), then `studies/model_temperature/table.md` |
 | `make operating-point` | the ring, pump and phases benches at ff, then again with every operating point from a start from zero (`studies/operating_point/`) |
+| `make start-order` | the ring after the logic's 6.4 us bias wait against a ring whose bias has settled, at tt, ss, ff and ss at -40 C (`studies/start_order/`) |
 | `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
@@ -211,7 +212,7 @@ calls `make test`.
 | `rtl/` | the control logic in SystemVerilog |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends, operating points at ff |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends, operating points at ff, start order |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
