@@ -109,3 +109,13 @@ operating-point: venv
 .PHONY: start-order
 start-order: venv
 	signoff sim studies/start_order/start.toml start --corner tt,ss,ff,ss_cold -j 4 --out build/start_order
+
+# band search at one temperature end, lock at the other, from model bench runs at both ends of
+# each process (studies/search/cross_temperature.md), outside CI
+.PHONY: cross-temperature
+cross-temperature: model-temperature
+	signoff sim signoff/lockhalfstep.toml model --corner ss,ff -j 2 --out build/model_temp/locked
+	$(VPY) studies/search/cross_temperature.py studies/search/cross_temperature.md "model bench runs at $$(git rev-parse --short HEAD)" \
+	    tt:build/model_temp/tt/spec/model/tt_temp_-40.0:build/model_temp/tt/spec/model/tt_temp_125.0 \
+	    ss:build/model_temp/ss/spec/model/ss_temp_-40.0:build/model_temp/locked/spec/model/ss \
+	    ff:build/model_temp/locked/spec/model/ff:build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71

@@ -148,10 +148,13 @@ Cases from a second reading of the plan
        target about 20 % below the window, because the band search leaves no room for drift.
      - Search at a level inside the window with room for drift both ways, size band span and
        drift to fit, and check calibration at one temperature extreme with lock at the other.
-     - Partly closed. The search counts at v_mid and keeps 0.08 vdd wherever the range allows
+     - The search counts at v_mid and keeps 0.08 vdd wherever the range allows
        (``studies/search/margins.md``), and the logic answers larger drift with lost_lock and
-       autorecal (cocotb case band_drift). A transistor run calibrated at one temperature and
-       locked at the other is not made (pending row ``band_drift``).
+       autorecal (cocotb case band_drift). Searched at one temperature end and locked at the
+       other, no code misses at tt, ss or ff; the least margins are 0.051 vdd at tt and 0.018 at
+       ss for N = 15.5, where only band 0 reaches (``studies/search/cross_temperature.md``). The
+       whole transistor loop at tt, 125 C, N = 10 in band 2, the band searched at -40 C, locks
+       with 92.75 ps worst over its last 0.5 us (``studies/lock/README.md``).
    * - B
      - If only the ring's share of the bias is flat in temperature, Icp still follows the beta
        multiplier and the loop gain moves about 2:1 with temperature at every process.
@@ -234,7 +237,9 @@ run or test that shows the repair today. Every figure is from the schematic.
        775 MHz lock voltage): spread from 50 ns to 3 us after en 0.010, 0.047 and 0.039 % at
        tt, ss and ff, against 0.26 % from 50 to 750 ns before. Every ring row is met at every
        corner and crossing. The cost is about 2 % of band 0 (799.4 MHz at the top at ss, from
-       817.4), which leaves the ss lock voltage 0.029 vdd below the window's top.
+       817.4), which leaves the ss lock voltage 0.029 vdd below the window's top. The 3 us
+       whole-transistor loop at b774fc5 holds vctrl flat after about 1 us at every corner
+       (``studies/lock/runs.md``, ``doc/lock_transient.png``).
    * - R3
      - Icp times Kvco at ff was about 1.9 times the plan's typical value, which a
        continuous-time estimate put near the 3.5 MHz limit.
@@ -371,4 +376,5 @@ Review of the changed plan
        and 31.9 (ff) CPU-minutes, over the 30 a corner above which the specification lets two
        runs serve, so CI runs the two-run form at every corner and the whole runs stay in
        ``make lock`` and ``make lock-corners``.
-     - Loop bench figures at each corner (README) and ``studies/lock/runs.md``.
+     - Loop bench figures at each corner (README) and ``studies/lock/runs.md``: the 3 us
+       whole runs at b774fc5 took 56.8, 46.7 and 64.5 CPU-minutes at tt, ss and ff.

@@ -94,7 +94,7 @@ reference 2 ns one way for ten cycles and then 2 ns the other way for five. It m
 the output within 0.1 % of N times 50 MHz in lock, and each offset corrected with vctrl moving
 the right way. loop.locked is 1 only when both runs hold. The model is compared with the short
 run's ten cycles after the first offset, and power comes from its span in lock. `make lock` and
-`make lock-corners` run the whole transistor loop for 3 us outside CI.
+`make lock-corners` run the whole transistor loop for 3 us outside CI (results below).
 
 ## Results
 
@@ -129,10 +129,17 @@ the shortest benches at four more points, with the pump's up and down currents w
 each other over the window. The ring is flat within 0.010, 0.047 and 0.039 % from 50 ns to 3 us
 after en at tt, ss and ff (`studies/ring_drift/results.md`), and the divider's first edge after
 wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N = 15.5
-(`studies/wake/README.md`). The whole-transistor runs of `make lock` and `make lock-corners` in
-`studies/lock/runs.md` name their commits and predate the bank keepers; the latest `make lock`,
-on the current circuits, stopped at the loop stanza's 60-minute time-out on a loaded machine and
-gave no figure (`studies/lock/README.md`).
+(`studies/wake/README.md`).
+
+The whole transistor loop, 3 us from a 2 ns step at N = 15.5 (`make lock` and `make
+lock-corners` at b774fc5, the circuits of the CI runs above, `studies/lock/runs.md`), locks at
+every corner with no tail from the ring (`doc/lock_transient.png`):
+
+| Corner | Band | Worst error, last 0.5 us (ps) | Mean (ps) | Output (MHz) | Under 100 ps from (us) | CPU-minutes |
+|---|---|---|---|---|---|---|
+| tt | 0 | 37.5 | -32.8 | 774.9935 | 1.12 | 56.8 |
+| ss | 0 | 53.4 | -50.1 | 774.9923 | 1.24 | 46.7 |
+| ff | 1 | 28.7 | -22.7 | 774.9937 | 0.80 | 64.5 |
 
 At each process's other temperature end the model bench gives bandwidths of 2.71 and 2.32 MHz
 (tt at -40 and 125 C), 2.19 (ss at -40 C) and 2.29 MHz (ff at 125 C and 1.71 V), peaking 0.94 to
@@ -184,6 +191,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make model-temperature` | the model bench at each process's other temperature end (tt at -40 and 125 C, ss at -40 C, ff at 125 C and 1.71 V), then `studies/model_temperature/table.md` |
 | `make operating-point` | the ring, pump and phases benches at ff, then again with every operating point from a start from zero (`studies/operating_point/`) |
 | `make start-order` | the ring after the logic's 6.4 us bias wait against a ring whose bias has settled, at tt, ss, ff and ss at -40 C (`studies/start_order/`) |
+| `make cross-temperature` | the band search at one temperature end and the lock voltage at the other, every code, from model bench runs at both ends of each process |
 | `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
@@ -221,8 +229,8 @@ calls `make test`.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
 the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the drawn 1/1.5 cell
-with its layout fault, the second circuit fault, the datasheet, the model's part of two of the
-plan's later cases (start-up order from bias_en, and bandwidth at every temperature and process
-from the model bench itself), late first edges after release at ss, -40 C above about 775 MHz,
-a check of the plainly started benches at ff against a start from zero, and the 3 us whole-transistor runs outside CI
-on the current circuits.
+with its layout fault, the second circuit fault and the datasheet (not built yet); the model and
+loop benches, which take the plain operating point and are not checked against a start from zero
+at ff; relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch; and the two-run
+form's short run, whose preset from the ring-only deck can sit 0.07 to 0.12 % off the whole PLL's
+ring (0.116 % low at tt, 125 C, N = 10, where the whole transistor loop locked).
