@@ -99,10 +99,12 @@ run's ten cycles after the first offset, and power comes from its span in lock. 
 ## Results
 
 Every figure here is from the schematic (no block is drawn yet). The last clean-clone run of
-`.ci/run` (commit 460749e, 8 cores, 23 minutes, 122 CPU-minutes in all, with two other
-simulations beside it) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are
-the jitter estimate and the flow rows on the pending list. Both planted faults were caught
-(model_short_resistor on peaking, logic_gray_decode on logic_failures).
+`.ci/run` (commit b4bd999, 8 cores, nothing else on the machine, 22.4 minutes, 127.8 CPU-minutes in
+all) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are the jitter estimate
+and the flow rows on the pending list. Both planted faults were caught (model_short_resistor on
+peaking, logic_gray_decode on logic_failures). The loop and model figures below are that run's;
+they were the same in the clean-clone runs at 460749e, 0a9fead and b774fc5, except model_agreement
+(3.63, 5.20 and 3.62 % at 460749e).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -116,7 +118,7 @@ the jitter estimate and the flow rows on the pending list. Both planted faults w
 | worst phase error, last 0.5 us | under 100 ps | 64.6 | 72.8 | 56.4 | settling run |
 | mean phase error, last 0.5 us | | -52.7 | -61.2 | -43.9 | settling run |
 | output in lock | within 0.1 % of 775 MHz | 775.54 | 774.47 | 774.85 | short run (transistors) |
-| model_agreement | at most 20 % | 3.63 | 5.20 | 3.62 | short run against the model |
+| model_agreement | at most 20 % | 3.68 | 5.23 | 3.62 | short run against the model |
 | power | at most 8.5 mW | 4.55 | | | short run, in lock |
 | divider_ratios (and crossings) | 0 wrong periods | 0 | 0 | 0 | divider bench |
 
@@ -158,21 +160,27 @@ bench's two are equal. With a divider edge like the reference's, the settling ru
 -32.4 ps against the pump bench's -30.6 (`studies/loop_tail/README.md`). The reference's edge at
 the PFD should therefore match the divider's.
 
-CPU of the CI run by bench. The loop figures are the bench's own count in the CI run above; the
-others are from `signoff sim` runs of the same circuits, so the sum (about 117) differs a little
-from the whole run's 122.
+CPU of the CI run at b4bd999 by bench: every ngspice process's CPU, read from /proc once a second
+while CI ran and summed by the run folder it worked in (so each figure is low by up to a second a
+process). They add up to 123.8 of the run's 127.8 CPU-minutes; the other 4.0 are Python (bench
+scripts, the model, pytest), Icarus for the logic bench and its fault, and the set-up.
 
 | Bench | Runs | CPU-minutes a run | Total |
 |---|---|---|---|
-| loop | 3 | 14.1 (tt), 12.1 (ss), 15.5 (ff) | 41.7 |
-| divider | 9 | about 2.9 | 26 |
-| phases | 33 | about 0.22 | 7.3 |
-| pump | 23 | about 0.3 | 6.9 |
-| ring | 9 | about 1.9 | 17 |
-| model | 3 | 2.3 to 3.0 | 8 |
-| model fault | 3 | 2.3 to 3.0 | 8 |
-| logic and its fault | 2 | 0.6, 0.9 | 1.5 |
-| bias, pytest, set-up | | | about 1 |
+| loop | 3 | 14.4 (tt), 12.1 (ss), 16.9 (ff) | 43.4 |
+| divider | 9 | 3.2 (largest 3.5) | 28.9 |
+| ring | 9 | 1.9 (largest 2.1) | 17.4 |
+| model | 3 | 3.5 (tt), 2.4 (ss), 4.0 (ff) | 9.9 |
+| model fault (model_short_resistor) | 3 | about 3.7 | 11.0 |
+| pump | 23 | 0.30 (largest 0.34) | 6.9 |
+| phases | 33 | 0.19 (largest 0.26) | 6.4 |
+| bias | 1 | 0.01 | 0.01 |
+| logic and its fault, Python, pytest, set-up | | | 4.0 |
+
+The loop bench's own count of its CPU in that run (its ring decks and both runs) was 14.2, 12.1
+and 16.8. With three whole-transistor lock runs on the same 8 cores, the clean-clone run at
+b774fc5 took 185 CPU-minutes, the loop bench 22.3, 18.3 and 24.2: sharing the cores inflates
+every run's CPU.
 
 No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 
