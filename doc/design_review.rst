@@ -151,21 +151,23 @@ Cases from a second reading of the plan
      - The search counts at v_mid and keeps 0.08 vdd wherever the range allows
        (``studies/search/margins.md``), and the logic answers larger drift with lost_lock and
        autorecal (cocotb case band_drift). Searched at one temperature end and locked at the
-       other, no code misses at tt, ss or ff; the least margins are 0.051 vdd at tt and 0.018 at
-       ss for N = 15.5, where only band 0 reaches (``studies/search/cross_temperature.md``). The
-       whole transistor loop at tt, 125 C, N = 10 in band 2, the band searched at -40 C, locks
-       with 92.75 ps worst over its last 0.5 us (``studies/lock/README.md``).
+       other, no code misses at tt, ss or ff (model curves from schematic blocks,
+       ``studies/search/cross_temperature.md``). The least margins are 0.051 vdd at tt and 0.018
+       at ss for N = 15.5, where only band 0 reaches. The whole transistor loop at tt, 125 C,
+       N = 10 in band 2, the band searched at -40 C, locks with 92.75 ps worst over its last
+       0.5 us (schematic, run at 7f9672c, ``studies/lock/README.md``).
    * - B
      - If only the ring's share of the bias is flat in temperature, Icp still follows the beta
        multiplier and the loop gain moves about 2:1 with temperature at every process.
      - Icp and the ring's fixed current come from the same flattened bias current, and
        bandwidth and peaking are checked at -40 and 125 C at every process.
-     - The bias feeds both outputs from the one flattened current. Model bench at each
-       process's other temperature end (``studies/model_temperature/table.md``, runs at
-       49b2d35): bandwidth 2.71 and 2.32 MHz at tt -40 and 125 C, 2.19 at ss -40 C, 2.29 at ff
-       125 C and 1.71 V; peaking 0.94 to 1.21 dB; with the locked corners, 1.99 to 2.78 MHz in
-       all. Relock at ff, 125 C, 1.71 V takes 1.16 us, over the 1 us stretch (standby droop
-       34 mV in 100 us), within the row's 2 us.
+     - The bias feeds both outputs from the one flattened current. The model bench at each
+       process's other temperature end (``studies/model_temperature/table.md``, model with
+       parameters from schematic blocks, runs at 49b2d35) gives 2.71 and 2.32 MHz at tt -40 and
+       125 C, 2.19 at ss -40 C and 2.29 at ff 125 C and 1.71 V, with peaking from 0.94 to
+       1.21 dB. With the locked corners the bandwidth spans 1.99 to 2.78 MHz. Relock at ff,
+       125 C, 1.71 V takes 1.16 us, over the 1 us stretch (standby droop 34 mV in 100 us) and
+       within the row's 2 us.
    * - C
      - A locked loop that drifts 0.3 % short at a rail reads 255 or 256 in every window, so
        lost_lock is never raised and autorecal never acts.
@@ -181,10 +183,11 @@ Cases from a second reading of the plan
        bias and is settled when en rises; the sequencer starts the ring only after the bias
        has settled.
      - The bypass is in the ring, and the sequencer starts the ring 320 reference cycles
-       (6.4 us) after bias_en (cocotb case start_order). ``studies/start_order``: after that
-       wait the ring runs within 0.08 % of a ring whose bias had long settled, in every window
-       from 12 to 798 ns after en, at tt, ss, ff and ss at -40 C, 1.71 V (0.11 of a search
-       count of 141). The model's cold start counts the wait.
+       (6.4 us) after bias_en (cocotb case start_order). After that wait the ring runs within
+       0.08 % of a ring whose bias had long settled, in every window from 12 to 798 ns after
+       en, at tt, ss, ff and ss at -40 C, 1.71 V (``studies/start_order``, schematic, runs at
+       e473cb4). That is 0.11 of a search count of 141. The model's cold start counts the
+       wait.
    * - E
      - A DIV write in standby either counts a stopped ring and raises a false cal_fail, or
        wakes in the old band at the new ratio and cannot lock.
@@ -263,8 +266,8 @@ run or test that shows the repair today. Every figure is from the schematic.
        the pump bench's -28.6, -30.6 and -21.7 ps at the same control voltages
        (``studies/loop_tail/results.md``, settling runs of the CI run at 0a9fead). The margins
        judged are therefore the tail's. The 9 to 11 ps left is the divider's edge, slower at the
-       PFD than the reference's where the pump bench's are equal: with a divider edge like the
-       reference's the ss settling run reads -32.4 ps (``studies/loop_tail/README.md``).
+       PFD than the reference's, where the pump bench's two are equal. With a divider edge like
+       the reference's the ss settling run reads -32.4 ps (``studies/loop_tail/README.md``).
    * - R5
      - The search at v_lo could leave the lock voltage just inside the window (0.557 V at N = 8
        at tt), with no room for drift over temperature.

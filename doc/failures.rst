@@ -462,7 +462,7 @@ Whole-transistor loop past its time-out
    time fails the bench (``Session.run_until``, tests ``test_transient_stop_covers_a_full_length``
    and ``test_a_transient_that_ended_early_fails``). The lock runs also have their own
    configuration, ``studies/lock/lock.toml``, with the sign-off's loop bench and a 180-minute
-   time-out, since a 3 us run takes 60 to 90 CPU-minutes on the current circuits.
+   time-out, since a 3 us run takes 50 to 75 CPU-minutes on the current circuits.
 
 Settling run's time step too long
    With a 50 ps step the settling run at ss settled 28 ps further from zero than with 20 or
@@ -486,3 +486,18 @@ Settling run's mean error read as its static error
    -39.3 ps, and a divider stand-in edge like the reference's gives -32.4 ps
    (``studies/loop_tail``). The mean stays printed as the mean; the static error comes from the
    fit.
+
+Short run preset from the ring-only deck
+   The two-run form at tt, 125 C, N = 10 in band 2 (the band searched at -40 C) did not lock,
+   although the whole transistor loop there did (92.75 ps, 499.96 MHz, run at 7f9672c). Its
+   short run read 499.42 MHz in lock, 0.116 % low against 0.1 %. The short run is preset to the
+   lock voltage of the ring-only decks, whose ring carries stand-in tap loads, and the whole
+   PLL's ring runs 0.07 to 0.12 % off it at the same voltage. Not fixed yet. Measuring the lock
+   voltage on a short open-loop span of the PLL itself would remove the offset (pending row
+   ``short_run_preset``).
+
+Relock stretch missed at ff, 125 C, 1.71 V
+   The model bench there (run at 49b2d35) gives a relock of 1.16 us after 100 us of standby,
+   over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
+   standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
+   was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).

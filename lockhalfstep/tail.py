@@ -15,7 +15,7 @@ import warnings
 import numpy as np
 from scipy.optimize import OptimizeWarning, curve_fit
 
-from lockhalfstep.measure import MeasurementError
+from lockhalfstep.measure import MeasurementError, read_table
 
 MIN_POINTS = 10
 
@@ -23,27 +23,8 @@ MIN_POINTS = 10
 def read_errors(path):
     """Reference edge (s) and phase error (s) from a settling run's phase-error table
     (ns and ps, one edge a line, # comments)."""
-    times, errors = [], []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields or fields[0].startswith("#"):
-                    continue
-                if len(fields) != 2:
-                    raise MeasurementError(f"{path}:{number}: expected 2 fields")
-                try:
-                    times.append(float(fields[0]) * 1e-9)
-                    errors.append(float(fields[1]) * 1e-12)
-                except ValueError as error:
-                    raise MeasurementError(f"{path}:{number}: {error}") from error
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    times, errors = np.array(times), np.array(errors)
-    if times.size == 0:
-        raise MeasurementError(f"{path} holds no edges")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
-        raise MeasurementError(f"{path} holds a value that is not finite")
+    table = read_table(path, ["time_ns", "error_ps"])
+    times, errors = table["time_ns"] * 1e-9, table["error_ps"] * 1e-12
     if np.any(np.diff(times) <= 0):
         raise MeasurementError(f"{path}: edges are not in time order")
     return times, errors

@@ -1,10 +1,8 @@
-* start order: the ring's frequency after its en, when en follows bias_en by the logic's wait
-* (startup_seq BIAS_CYCLES = 320 reference cycles, 6.4 us), against a ring whose bias has long
-* settled. Band 0 at v_mid (0.47 vdd, the band search's level), the ring with its bias and the
-* first two stages of the eight phase buffers as in the model bench's drift deck.
+* start order: the ring after the logic's bias wait, against a ring whose bias has settled
 .include circuits/bias.spice
 .include circuits/ring.spice
 
+* the logic's bias wait, BIAS_CYCLES of startup_seq
 .param wait=6.4u
 * warm = 1: the bias already on at the operating point, en at 10 ns
 .param warm=0

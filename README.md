@@ -102,9 +102,10 @@ Every figure here is from the schematic (no block is drawn yet). The last clean-
 `.ci/run` (commit b4bd999, 8 cores, nothing else on the machine, 22.4 minutes, 127.8 CPU-minutes in
 all) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are the jitter estimate
 and the flow rows on the pending list. Both planted faults were caught (model_short_resistor on
-peaking, logic_gray_decode on logic_failures). The loop and model figures below are that run's;
-they were the same in the clean-clone runs at 460749e, 0a9fead and b774fc5, except model_agreement
-(3.63, 5.20 and 3.62 % at 460749e).
+peaking, logic_gray_decode on logic_failures). The loop and model figures below are that run's.
+The loop figures were the same in the clean-clone runs at 0a9fead and b774fc5, and the model
+figures at 460749e and b774fc5. At 460749e model_agreement read 3.63, 5.20 and 3.62 %. Model
+bench figures come from the model, with its parameters measured on the schematic blocks.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -135,7 +136,7 @@ wake lands -0.71, +0.25 and -0.56 VCO periods from the next reference edge at N 
 
 The whole transistor loop, 3 us from a 2 ns step at N = 15.5 (`make lock` and `make
 lock-corners` at b774fc5, the circuits of the CI runs above, `studies/lock/runs.md`), locks at
-every corner with no tail from the ring (`doc/lock_transient.png`):
+every corner with no tail from the ring (`doc/lock_transient.png`). All three are schematic runs.
 
 | Corner | Band | Worst error, last 0.5 us (ps) | Mean (ps) | Output (MHz) | Under 100 ps from (us) | CPU-minutes |
 |---|---|---|---|---|---|---|
@@ -143,7 +144,8 @@ every corner with no tail from the ring (`doc/lock_transient.png`):
 | ss | 0 | 53.4 | -50.1 | 774.9923 | 1.24 | 46.7 |
 | ff | 1 | 28.7 | -22.7 | 774.9937 | 0.80 | 64.5 |
 
-At each process's other temperature end the model bench gives bandwidths of 2.71 and 2.32 MHz
+At each process's other temperature end the model (parameters from the schematic blocks) gives
+bandwidths of 2.71 and 2.32 MHz
 (tt at -40 and 125 C), 2.19 (ss at -40 C) and 2.29 MHz (ff at 125 C and 1.71 V), peaking 0.94 to
 1.21 dB, and every spur, relock and band row met, except that relock at ff, 125 C, 1.71 V takes
 1.16 us against the 1 us stretch (the isolated filter droops 34 mV in 100 us of standby there)
@@ -153,7 +155,7 @@ The mean phase error above is larger than the pump bench's static error (28.6, 3
 at the same control voltages) mostly because the settling run stops while the loop's slow tail,
 near the filter zero's 0.6 us, still holds 10 to 20 ps. Fitted under that tail, the static error
 is -39.5, -39.3 and -32.7 ps at tt, ss and ff (`studies/loop_tail/results.md`, from the settling
-runs of the clean-clone CI run at 0a9fead). The 9 to 11 ps left is the divider's edge: the PFD
+runs of the clean-clone CI run at 0a9fead). The 9 to 11 ps left is the divider's edge. The PFD
 reads a slower edge late, and the divider's edge at the PFD (86, 109 and 69 ps from 10 to 90 % on
 transistors, 102 ps in the settling run) is slower than the reference's (81 ps) where the pump
 bench's two are equal. With a divider edge like the reference's, the settling run at ss reads
@@ -179,8 +181,10 @@ scripts, the model, pytest), Icarus for the logic bench and its fault, and the s
 
 The loop bench's own count of its CPU in that run (its ring decks and both runs) was 14.2, 12.1
 and 16.8. With three whole-transistor lock runs on the same 8 cores, the clean-clone run at
-b774fc5 took 185 CPU-minutes, the loop bench 22.3, 18.3 and 24.2: sharing the cores inflates
-every run's CPU.
+b774fc5 took 185 CPU-minutes and the loop bench 22.3, 18.3 and 24.2, because sharing the cores
+inflates every run's CPU. The next run on the same code, at 1c65e8b with nothing else running,
+took 148.8 CPU-minutes in all and 20.5, 15.2 and 18.4 for the loop bench, so the figures vary by
+up to about 45 % from one run to the next on this machine.
 
 No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 

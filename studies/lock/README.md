@@ -12,14 +12,14 @@ not make. `runs.md` is written by the bench with
 | `make lock-corners` | the same at ss and ff, two runs at once |
 | `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --record studies/lock/runs.md" signoff sim signoff/lockhalfstep.toml loop --corner tt -j 1` | N = 8 at tt, until steady |
 
-A 3 us run took about 40 CPU minutes before the bank keepers and 47 to 65 with them (runs at
-b774fc5). The options reach the script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
+A 3 us run took about 40 CPU minutes before the bank keepers and 47 to 65 with them (ngspice,
+runs at b774fc5, schematic). The options reach the script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
 the bench as a fixed command.
 
 ## Latest runs
 
-`make lock` and `make lock-corners` at b774fc5 (the circuits of the clean-clone CI runs at 0a9fead
-and b774fc5) lock at every corner: worst error over the last 0.5 us 37.5, 53.4 and 28.7 ps at tt,
+`make lock` and `make lock-corners` at b774fc5 (schematic, the circuits of the clean-clone CI runs
+at 0a9fead and b774fc5) lock at every corner. The worst error over the last 0.5 us 37.5, 53.4 and 28.7 ps at tt,
 ss and ff, output 774.9935, 774.9923 and 774.9937 MHz, under 100 ps from 1.12, 1.24 and 0.80 us.
 The control voltage is flat after about 1 us, with none of the ring's drift that R2 removed
 (`doc/lock_transient.png`, from the tt run). The N = 8 row is older (8612b5b) and was not rerun.
@@ -27,15 +27,16 @@ The control voltage is flat after about 1 us, with none of the ring's drift that
 ## Calibrated at one temperature, locked at the other
 
 `studies/search/cross_temperature.md` takes every code's band from the search at one temperature
-end and its lock voltage from the same band at the other; the least margin is at tt for N = 10
+end and its lock voltage from the same band at the other. The least margin is at tt for N = 10
 searched at -40 C (band 2, 0.051 vdd at 125 C, where the search itself would pick band 3). That
-point was run on transistors at tt, 125 C, at b774fc5 (not recorded in `runs.md`, which keeps
-N = 15.5 and N = 8 at the locked corners):
+point was run on schematic transistors at tt, 125 C, at 7f9672c, whose loop bench and circuits
+are those of b774fc5. These runs are not recorded in `runs.md`, which keeps N = 15.5 and N = 8 at
+the locked corners.
 
 | Command | Outcome |
 |---|---|
 | `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 10 --band 2 --form whole" signoff sim signoff/lockhalfstep.toml loop --corner tt --at temp=125` | locked: worst error over the last 0.5 us 92.75 ps, mean -72.2 ps, 499.96 MHz, 26 divider edges for 26 reference edges, stopped 0.5 us after settling (1.1 us), 11.1 CPU-minutes |
-| the same with `--ratio 10 --band 2` (two-run form) | not locked: the settling run locked (67.3 ps, 499.98 MHz) and the short run counted 19 edges of each and corrected both offsets, but its output in lock read 499.42 MHz, 0.116 % low against 0.1 %. The short run starts from the lock voltage of the ring-only deck, and at this point the whole PLL's ring runs about 0.12 % slower there (at tt, N = 15.5 it ran 0.07 % faster: 775.54 MHz) |
+| the same with `--ratio 10 --band 2` (two-run form) | not locked: the settling run locked (67.3 ps, 499.98 MHz) and the short run counted 19 edges of each and corrected both offsets, but its output in lock read 499.42 MHz, 0.116 % low against 0.1 %. The short run starts from the lock voltage of the ring-only deck, so at this point the whole PLL's ring runs about 0.12 % slower than that deck's at the same voltage (at tt, N = 15.5 it ran 0.07 % faster, 775.54 MHz) |
 
 
 ## Runs that gave no record
@@ -46,4 +47,5 @@ N = 15.5 and N = 8 at the locked corners):
 | `make lock`, `make lock-corners` | 2120697 (the circuits of the CI run at 0a9fead) | no figure, the same fault: the three runs stopped advancing at 2.03, 2.13 and 1.41 us (the cycle limits at tt, ss and ff) and were ended after about 46 CPU-minutes each |
 
 `make lock` and `make lock-corners` run through `lock.toml`, the sign-off's cells and loop bench
-with a 180-minute time-out, since a 3 us run on the current circuits takes 60 to 90 CPU-minutes.
+with a 180-minute time-out, since a 3 us run on the current circuits takes 50 to 75 CPU-minutes
+(bench, ring decks included).

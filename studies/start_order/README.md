@@ -11,14 +11,14 @@ signoff sim studies/start_order/start.toml start --corner tt,ss,ff,ss_cold -j 4 
 ```
 
 `start.sp` runs the ring with its bias and the first two stages of the eight phase buffers, in
-band 0 at v_mid (0.47 vdd, the search level), twice: cold, with everything off at the operating
-point, bias_en at 10 ns and the ring's en 6.4 us later; and warm, with the bias on at the
-operating point and en at 10 ns. `start_post.py` measures the ring's frequency in five windows
+band 0 at v_mid (0.47 vdd, the search level), twice. The cold run starts with everything off at
+the operating point, raises bias_en at 10 ns and the ring's en 6.4 us later. The warm run has the
+bias on at the operating point and raises en at 10 ns. `start_post.py` measures the ring's frequency in five windows
 after en, as the model bench's drift deck does, against the warm run's last window.
 
 Runs at e473cb4 (circuits as in the CI runs at 0a9fead and b774fc5) with the study's files as
-committed with this note, schematic, about 6 CPU-minutes a corner. Frequencies in MHz; windows in
-ns after en:
+committed at 7f9672c (later edits changed only comments), schematic, about 6 CPU-minutes a corner. Frequencies are in MHz and
+windows in ns after en.
 
 | corner | run | 12-28 | 28-58 | 198-228 | 468-498 | 768-798 |
 |---|---|---|---|---|---|---|
@@ -32,10 +32,10 @@ ns after en:
 | ss, -40 C, 1.71 V | warm | 617.654 | 618.084 | 618.946 | 619.121 | 619.070 |
 
 The cold and warm runs differ by at most 0.08 % in any window (ff, 768 to 798 ns), which is the
-size of the window-to-window scatter of either run at ff (30 ns windows, 40 ps steps); at tt, ss
+size of the window-to-window scatter of either run at ff (30 ns windows, 40 ps steps). At tt, ss
 and ss at -40 C they differ by at most 0.03 %. Both runs show the ring's own start after en (up
 to 0.23 % slow in the first window at ss, -40 C), which the model bench's drift deck measures.
 0.08 % of a search count of 141 is 0.11 counts, against the search threshold's margin of about
 10 %. The bias and the ring's filtered bias have therefore settled by the end of the logic's
-wait at every corner run; the cocotb case start_order holds the logic to that order. The model's
+wait at every corner run, and the cocotb case start_order holds the logic to that order. The model's
 cold start (`cold_start_us`) counts the wait and the load (`rules.start_wait_s`).
