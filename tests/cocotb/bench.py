@@ -41,6 +41,9 @@ APERTURE_PS = 50
 GRAY_BITS = 5
 SEED = 20261222
 
+# wait states an APB access may see, the two reset synchroniser stages among them
+APB_WAIT_LIMIT = 2
+
 
 def gray(count):
     count %= 1 << GRAY_BITS
@@ -85,6 +88,7 @@ class Bench:
         self.compare_lost_at = None
         self.running = False
         self.apb_busy = False
+        self.apb_waits = []
         self.random = random.Random(SEED)
         self.resolved = set()
         self.gray_fault = False
@@ -289,48 +293,51 @@ class Bench:
 
     # APB
 
-    async def write(self, address, data):
-        dut = self.dut
-        while self.apb_busy:
-            await RisingEdge(dut.ref_clk)
-        self.apb_busy = True
-        await RisingEdge(dut.ref_clk)
-        dut.psel.value = 1
-        dut.pwrite.value = 1
-        dut.paddr.value = address
-        dut.pwdata.value = data
-        dut.penable.value = 0
-        await RisingEdge(dut.ref_clk)
-        dut.penable.value = 1
-        await RisingEdge(dut.ref_clk)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
-        self.apb_busy = False
+    async def write(self, address, data, at_once=False):
+        """One APB write. With at_once set the setup phase starts in the current cycle, not at
+        the next edge, as a master may start one straight out of reset or after another transfer."""
+        await self.access(address, data, True, at_once)
         if address == ADDR_STATUS and data & 0x02:
             self.reference.clear_lost_lock()
 
     async def read(self, address):
+        return await self.access(address, 0, False, False)
+
+    async def access(self, address, data, write, at_once):
         dut = self.dut
         while self.apb_busy:
             await RisingEdge(dut.ref_clk)
         self.apb_busy = True
-        await RisingEdge(dut.ref_clk)
+        if not at_once:
+            await RisingEdge(dut.ref_clk)
         dut.psel.value = 1
-        dut.pwrite.value = 0
+        dut.pwrite.value = int(write)
         dut.paddr.value = address
+        if write:
+            dut.pwdata.value = data
         dut.penable.value = 0
         await RisingEdge(dut.ref_clk)
         dut.penable.value = 1
-        await ReadOnly()
-        data = value(dut.prdata)
-        ready = value(dut.pready)
-        await RisingEdge(dut.ref_clk)
+
+        # access phase, held while pready is low
+        waits = 0
+        while True:
+            await ReadOnly()
+            ready = value(dut.pready)
+            read_data = value(dut.prdata)
+            await RisingEdge(dut.ref_clk)
+            if ready:
+                break
+            waits += 1
+            if waits > APB_WAIT_LIMIT:
+                self.fail(f"pready low for {waits} cycles")
+                break
         dut.psel.value = 0
         dut.penable.value = 0
+        dut.pwrite.value = 0
         self.apb_busy = False
-        self.check(ready == 1, "pready low")
-        return data
+        self.apb_waits.append(waits)
+        return read_data
 
     # waiting
 

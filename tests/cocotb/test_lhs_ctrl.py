@@ -1,6 +1,7 @@
 """Closed-loop tests of lhs_ctrl around the loop stand-in, held to model/rules.py."""
 
 import cocotb
+from cocotb.triggers import ReadOnly
 
 from bench import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, CTRL_AUTORECAL, CTRL_BAND_MANUAL, CTRL_ENABLE,
                    CTRL_RECALIBRATE, CTRL_STANDBY, STATE_CAL_FAIL, STATE_CLOSED, STATE_LOAD, STATE_PARKED,
@@ -106,6 +107,22 @@ async def registers(dut):
     await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_AUTORECAL)
     bench.check(await bench.read(ADDR_CTRL) == CTRL_ENABLE | CTRL_AUTORECAL, "CTRL read back")
     bench.check(await bench.read(0x7) == 0, "unused address reads 0")
+    bench.finish()
+
+
+@cocotb.test()
+async def div_write_out_of_reset(dut):
+    n_code = 4
+    bench = Bench(dut, "tt")
+    await bench.start()
+    await bench.write(ADDR_DIV, n_code, at_once=True)
+    written = await bench.read(ADDR_DIV)
+    bench.check(written == n_code, f"DIV reads {written:#04x} after a write in the first cycle out of reset")
+    await bench.until_calibrated()
+    check_search(bench, n_code, "after the first-cycle DIV write")
+    await bench.until_locked()
+    bench.check_locked_on_target("after the first-cycle DIV write")
+    dut._log.info(f"first-cycle DIV write: {bench.apb_waits[0]} wait states")
     bench.finish()
 
 
@@ -341,6 +358,50 @@ async def div_write_in_standby(dut):
     await bench.until_locked()
     check_search(bench, 9, "after wake")
     bench.check_locked_on_target("after wake")
+    bench.finish()
+
+
+# A recalibration asked for in standby, with the write that ends it, or while the ring restarts
+# must keep the pump off until its search has ended.
+
+STANDBY_PHASES = {"standby": 2, "wake": 2, "waking": 3}
+
+
+@cocotb.test()
+@cocotb.parametrize(timing=["standby", "wake", "waking"])
+async def recalibrate_on_wake(dut, timing):
+    n_code = 15
+    bench = await locked_bench(dut, "tt", n_code)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY)
+    await bench.until(lambda: bench.state == STATE_STANDBY, 10, "standby")
+    asleep = bench.cycle
+    searches = len(bench.searches)
+    await bench.cycles(200)
+
+    if timing == "standby":
+        await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY | CTRL_RECALIBRATE)
+    elif timing == "wake":
+        await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RECALIBRATE)
+    else:
+        await bench.write(ADDR_CTRL, CTRL_ENABLE)
+        await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RECALIBRATE, at_once=True)
+
+    # the standby phase on the edge that hands the request to the sequencer
+    await ReadOnly()
+    phase = int(dut.u_standby_ctrl.phase.value)
+    bench.check(int(dut.u_regs.recal_request.value) == 1 and phase == STANDBY_PHASES[timing],
+                f"request met standby phase {phase}, expected {STANDBY_PHASES[timing]}")
+    if timing == "standby":
+        await bench.cycles(100)
+        await bench.write(ADDR_CTRL, CTRL_ENABLE)
+
+    await bench.until(lambda: len(bench.searches) > searches, 1500, "search after wake")
+    ended = bench.searches[-1]["cycle"] if len(bench.searches) > searches else bench.cycle
+    pumped = [index for index in range(asleep, ended + 1) if bench.trace[index].cp_en]
+    bench.check(not pumped, f"pump on at cycles {pumped[:4]} between standby and the end of the search")
+    await bench.until_locked()
+    check_search(bench, n_code, f"recalibration {timing}")
+    bench.check_locked_on_target(f"recalibration {timing}")
     bench.finish()
 
 
