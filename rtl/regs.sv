@@ -1,4 +1,4 @@
-// APB register file: CTRL, DIV, BAND and STATUS on ref_clk, zero wait states.
+// APB register file: CTRL, DIV, BAND and STATUS on ref_clk, zero wait states once out of reset.
 module regs (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,7 +36,9 @@ module regs (
     logic write;
     logic write_ctrl, write_div, write_band, write_status;
 
-    assign pready = 1'b1;
+    // Wait states while the synchronised reset still holds the registers, so that an access
+    // started straight out of reset completes only when it can take effect.
+    assign pready = rst_n;
     assign write = psel & penable & pwrite;
     assign write_ctrl = write && paddr == ADDR_CTRL;
     assign write_div = write && paddr == ADDR_DIV;

@@ -85,10 +85,16 @@ module startup_seq #(
     logic [2:0] cal_band;
     logic recal_now;
     logic wake_to_recal;
+    logic standby_waking;
 
     assign closed_state = seq == CLOSED;
     assign recal_now = recal_request || (autorecal && lost_after_lock);
-    assign wake_to_recal = recal_pending && (standby_awake || (standby_asleep && !standby));
+    assign standby_waking = standby_loop_off && !standby_ring_off;
+
+    // A request is taken as it arrives, in wake too, so that the pump never runs ahead of the
+    // search. Only standby entry and a standby still asked for hold it back.
+    assign wake_to_recal = (recal_pending || recal_now)
+                        && (standby_awake || standby_waking || (standby_asleep && !standby));
 
     // The ratio output only follows DIV in LOAD, where the divider is held.
     assign load_ratio = seq == LOAD;
