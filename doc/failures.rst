@@ -501,3 +501,26 @@ Relock stretch missed at ff, 125 C, 1.71 V
    over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
+
+Logic start-up and wake
+-----------------------
+
+First register write after reset dropped
+   An APB write whose setup phase began in the first ref_clk cycle after rst_n rose completed
+   on the bus while the two-stage reset synchroniser still held regs in reset, because pready
+   was tied high. The write was lost and the search ran at N = 15.5. The case
+   div_write_out_of_reset writes DIV = 4 in that cycle, reads it back and checks the search's
+   ratio. It read 0x0f and searched at N = 15.5 at a1972aa. pready now follows the synchronised
+   reset, so such an access gets one wait state and then takes effect (logic bench,
+   ``signoff sim signoff/lockhalfstep.toml logic --corner tt``, at 711bf44).
+
+Wake with a recalibration closed the loop for a cycle
+   One CTRL write that cleared standby and set recalibrate, or a recalibration written while
+   the ring restarted, let the pump, divider and filter run for one reference cycle before
+   LOAD. The sequencer went to LOAD only on the registered recal_pending, which it saw a cycle
+   after the standby controller had left ASLEEP, and it did not act on a request during WAKING,
+   so it waited for AWAKE. The cases recalibrate_on_wake (request in standby, with the wake
+   write, and during WAKING) check that cp_en stays low from standby to the end of the search.
+   At a1972aa the last two saw the pump on for one cycle. The sequencer now acts on the request
+   as it arrives as well as on the pending flag, in AWAKE, WAKING and ASLEEP once standby is
+   cleared, so the loop stays open until the search ends (logic bench at 711bf44).
