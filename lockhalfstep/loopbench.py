@@ -694,18 +694,23 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     curve = tworun.behavioural_curve(*point["curve"], *point["fine"])
     settling = tworun.settling_run(corner, setup, curve, point["drift"], step_error_s,
                                    tworun.SETTLE_CYCLES, log)
-    # the short run starts in lock, so at the lock voltage for the time it runs
-    short_vctrl = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
-                                      tworun.short_preset_time())
-    short = tworun.short_run(corner, LoopSetup(ratio=ratio, band=point["band"], vctrl=short_vctrl),
-                             log)
-    short["short_vctrl_preset_v"] = round(short_vctrl, 4)
+    # The short run starts in lock. The ring alone gives a first estimate, and the PLL netlist
+    # itself the preset, because the ring's loads in the whole PLL move it by up to 0.25 %.
+    estimate_v = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
+                                     tworun.short_preset_time())
+    preset = tworun.pll_preset(corner, ratio, point["band"], estimate_v, target_hz, log)
+    short = tworun.short_run(corner, LoopSetup(ratio=ratio, band=point["band"],
+                                               vctrl=preset.pop("vctrl")), log)
     figures = dict(extra)
     figures.update(settling)
+    figures.update(preset)
     figures.update(short)
+    figures["short_output_error_pct"] = round((short["short_output_mhz"] * 1e6
+                                               / (ratio * REFERENCE_HZ) - 1) * 100, 3)
     figures["locked"] = int(settling["settling_locked"] and short["short_count_ok"]
                             and short["short_up_ok"] and short["short_down_ok"])
     figures["bench_cpu_minutes"] = round(point["cpu_s"] / 60 + settling["settling_cpu_minutes"]
+                                         + preset["preset_cpu_minutes"]
                                          + short["short_cpu_minutes"], 2)
     return figures
 

@@ -6,7 +6,7 @@ import numpy as np
 from . import measure
 from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, REFERENCE_HZ, REFERENCE_PERIOD_S,
                         SEGMENT_CYCLES, PROBE_S, DIV_RUN_S, FIRST_ERROR_TOLERANCE, MODEL_CYCLES,
-                        Session, check_first_error, first_compared_error, includes,
+                        LoopSetup, Session, check_first_error, first_compared_error, includes,
                         loop_deck, place_step, read_waves, reference_pulse, reference_source,
                         settling_time, steady_time, transient_points)
 
@@ -26,6 +26,10 @@ OFFSET_S = 2e-9
 SHIFT_LEAD_S = 5e-9            # reference shifts land this long before a reference edge
 CORRECTED_SHARE = 0.75         # an offset counts as corrected once under this share of itself
 RATIO_TOLERANCE = 1e-3
+
+# short run's preset: the PLL open loop at two levels this far either side of the ring-only estimate
+PRESET_OFFSETS_V = (-3e-3, 3e-3)
+PRESET_REACH = 1.0             # extrapolation allowed beyond the levels, in shares of their span
 
 
 # behavioural ring
@@ -273,6 +277,108 @@ def judge_settling(corner, waves, setup, step_error_s, reference_s, enable_s, st
     if steady is not None:
         figures["settling_steady_us"] = round((steady - reference_s) * 1e6, 3)
     return figures
+
+
+# short run's preset
+
+def in_lock_span(start_s):
+    """The short run's span in lock, from half a cycle before its first reference edge to
+    the first offset."""
+    return (start_s - 0.5 * REFERENCE_PERIOD_S,
+            start_s + IN_LOCK_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S)
+
+
+def preset_lock_voltage(levels_v, frequencies_hz, target_hz, reach=PRESET_REACH):
+    """Lock voltage from a straight line through the open-loop points.
+
+    The target may lie beyond the levels by reach times their span, no further, because a
+    larger miss means that the ring-only estimate is wrong by more than the preset corrects.
+    Returns (voltage, slope in Hz/V)."""
+    levels_v = np.asarray(levels_v, dtype=float)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    if levels_v.ndim != 1 or levels_v.size < 2 or levels_v.size != frequencies_hz.size:
+        raise BenchError("the preset needs two open-loop points or more, each with a frequency")
+    if not (np.all(np.isfinite(levels_v)) and np.all(np.isfinite(frequencies_hz))):
+        raise BenchError("an open-loop point is not finite")
+    if np.any(frequencies_hz <= 0):
+        raise BenchError("an open-loop frequency is not positive")
+    span = float(np.ptp(levels_v))
+    if span <= 0:
+        raise BenchError("the open-loop levels are all the same")
+    slope, offset = np.polyfit(levels_v, frequencies_hz, 1)
+    order = np.argsort(levels_v)
+    if slope <= 0 or np.any(np.diff(frequencies_hz[order]) <= 0):
+        raise BenchError("the open-loop frequency does not rise with the control voltage")
+    voltage = float((target_hz - offset) / slope)
+    low, high = levels_v.min() - reach * span, levels_v.max() + reach * span
+    if not low <= voltage <= high:
+        raise BenchError(f"the lock voltage {voltage:.4f} V lies beyond {low:.4f} to {high:.4f} V "
+                         f"around the open-loop levels")
+    return voltage, float(slope)
+
+
+def open_loop_point(corner, setup, name, log):
+    """The PLL netlist from the preset with the pump off: the output's frequency over the
+    span that the short run would hold in lock, and vctrl's mean there."""
+    step = 1 / (setup.ratio * REFERENCE_HZ * setup.steps_per_cycle)
+    session = Session(loop_deck(corner, setup), corner.folder, name)
+    wave_path = corner.folder / f"{name}_waves.txt"
+    vectors = "v(div) v(ph0) v(vctrl)"
+    names = ["div", "ph0", "vctrl"]
+    end_s = in_lock_span(PROBE_S + 2 * REFERENCE_PERIOD_S)[1]
+    try:
+        session.command("set wr_singlescale", f"stop when time > {PROBE_S}")
+        session.command(f"tran {step} {end_s + 1e-9} 0 {step}")
+        session.command(f"wrdata {wave_path.name} {vectors}")
+        waves = read_waves(wave_path, names)
+        edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
+        start_s, _, _ = place_step(edges[edges > DIV_RUN_S], 0.0, PROBE_S)
+        begin_s, stop_s = in_lock_span(start_s)
+        waves = session.run_until(stop_s, wave_path, vectors, names)
+        points = transient_points(session.command("rusage all"))
+    finally:
+        cpu_s = session.close()
+    frequency_hz = span_frequency(waves["time"], waves["ph0"], corner.vdd / 2, begin_s, stop_s)
+    inside = (waves["time"] >= begin_s) & (waves["time"] <= stop_s)
+    vctrl = float(np.mean(waves["vctrl"][inside]))
+    print(f"{name}: preset {setup.vctrl:.4f} V, {frequency_hz / 1e6:.4f} MHz from "
+          f"{begin_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns, vctrl {vctrl:.4f} V there, "
+          f"{points} time points, {cpu_s / 60:.2f} CPU minutes", file=log)
+    return frequency_hz, vctrl, cpu_s
+
+
+def span_frequency(time, value, level, begin_s, stop_s, least_edges=8):
+    """Mean frequency of the rising edges between begin_s and stop_s."""
+    edges = measure.crossings(time, value, level, "rise")
+    inside = edges[(edges >= begin_s) & (edges <= stop_s)]
+    if inside.size < least_edges:
+        raise BenchError(f"only {inside.size} edges between {begin_s * 1e9:.1f} and "
+                         f"{stop_s * 1e9:.1f} ns")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def pll_preset(corner, ratio, band, estimate_v, target_hz, log, offsets_v=PRESET_OFFSETS_V):
+    """Lock voltage of the PLL netlist itself near the ring-only estimate."""
+    levels, frequencies, cpu_total = [], [], 0.0
+    for index, offset in enumerate(offsets_v):
+        level = estimate_v + offset
+        setup = LoopSetup(ratio=ratio, band=band, vctrl=level)
+        frequency_hz, _, cpu_s = open_loop_point(corner, setup, f"preset_{index}", log)
+        levels.append(level)
+        frequencies.append(frequency_hz)
+        cpu_total += cpu_s
+    voltage, slope = preset_lock_voltage(levels, frequencies, target_hz)
+    at_estimate = float(np.polyval(np.polyfit(levels, frequencies, 1), estimate_v))
+    print(f"preset: {voltage:.4f} V from the PLL netlist against {estimate_v:.4f} V from the "
+          f"ring alone, which runs the PLL's ring at {at_estimate / 1e6:.4f} MHz", file=log)
+    return {
+        "short_vctrl_estimate_v": round(estimate_v, 4),
+        "short_vctrl_preset_v": round(voltage, 4),
+        "short_preset_kvco_mhz_per_v": round(slope / 1e6, 1),
+        "short_estimate_error_pct": round((at_estimate / target_hz - 1) * 100, 3),
+        "preset_cpu_minutes": round(cpu_total / 60, 2),
+        "vctrl": voltage,
+    }
 
 
 # short transistor run

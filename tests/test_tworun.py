@@ -165,3 +165,55 @@ def test_steady_stop_waits_for_the_tail():
     # under the limit throughout, but still moving by more than the band
     assert not tworun.steady_stop(times, (99 - 198 * times / times[-1]) * 1e-12)
     assert not tworun.steady_stop([], [])
+
+
+def test_preset_lock_voltage_from_two_points():
+    # 600 MHz/V through 775 MHz at 0.8123 V
+    levels = [0.8093, 0.8153]
+    frequencies = [775e6 + 600e6 * (level - 0.8123) for level in levels]
+    voltage, slope = tworun.preset_lock_voltage(levels, frequencies, 775e6)
+    assert voltage == pytest.approx(0.8123, abs=1e-7)
+    assert slope == pytest.approx(600e6, rel=1e-6)
+    # the same points in the other order
+    reverse, _ = tworun.preset_lock_voltage(levels[::-1], frequencies[::-1], 775e6)
+    assert reverse == pytest.approx(voltage, abs=1e-9)
+    # a target 0.25 % low lies 3.2 mV under, beyond the lower level
+    low, _ = tworun.preset_lock_voltage(levels, frequencies, 775e6 * 0.9975)
+    assert low == pytest.approx(0.8123 - 775e6 * 0.0025 / 600e6, abs=1e-7)
+
+
+def test_preset_lock_voltage_refuses_bad_points():
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81], [775e6], 775e6)
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81, 0.82], [775e6], 775e6)
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81, 0.82], [775e6, float("nan")], 775e6)
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81, 0.81], [775e6, 776e6], 775e6)
+    # falling, in either order
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81, 0.82], [776e6, 775e6], 775e6)
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.82, 0.81], [775e6, 776e6], 775e6)
+    # a target 6 mV beyond a 6 mV span, further than the preset may reach
+    with pytest.raises(loopbench.BenchError):
+        tworun.preset_lock_voltage([0.81, 0.816], [775e6, 778.6e6], 775e6 - 3.7e6)
+
+
+def test_span_frequency_reads_the_open_loop_output():
+    step = 10e-12
+    time = np.arange(0, 200e-9, step)
+    wave = clipped(time, 474.2e6 * time + 0.1)
+    found = tworun.span_frequency(time, wave, 0.9, 100e-9, 185e-9)
+    assert found == pytest.approx(474.2e6, rel=1e-5)
+    with pytest.raises(loopbench.BenchError):
+        tworun.span_frequency(time, wave, 0.9, 180e-9, 185e-9)
+    with pytest.raises(loopbench.BenchError):
+        tworun.span_frequency(time, np.zeros(time.size), 0.9, 100e-9, 185e-9)
+
+
+def test_in_lock_span_ends_at_the_first_offset():
+    begin, end = tworun.in_lock_span(110e-9)
+    assert begin == pytest.approx(100e-9)
+    assert end == pytest.approx(110e-9 + tworun.IN_LOCK_CYCLES * 20e-9 - tworun.SHIFT_LEAD_S)
