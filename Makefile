@@ -119,3 +119,15 @@ cross-temperature: model-temperature
 	    tt:build/model_temp/tt/spec/model/tt_temp_-40.0:build/model_temp/tt/spec/model/tt_temp_125.0 \
 	    ss:build/model_temp/ss/spec/model/ss_temp_-40.0:build/model_temp/locked/spec/model/ss \
 	    ff:build/model_temp/locked/spec/model/ff:build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71
+
+# the two-run form's short run at the locked corners, at tt with N = 9.5 and at ss, -40 C,
+# 1.71 V, outside CI (studies/short_run)
+.PHONY: short-run
+short-run: venv
+	signoff sim signoff/lockhalfstep.toml loop --corner tt,ss,ff -j 2 --out build/preset_loop
+	LOCKHALFSTEP_LOOP_OPTIONS="--ratio 9.5" signoff sim signoff/lockhalfstep.toml loop --corner tt --out build/preset_tt95
+	LOCKHALFSTEP_LOOP_OPTIONS="--form two-run --max-cycles 100" signoff sim studies/short_run/short_run.toml loop --corner ss_cold --out build/preset_ss_cold
+	$(VPY) studies/short_run/table.py studies/short_run/results.md $$(git rev-parse --short HEAD) \
+	    corners:15.5:build/preset_loop/spec/loop/tt corners:15.5:build/preset_loop/spec/loop/ss \
+	    corners:15.5:build/preset_loop/spec/loop/ff tt_9.5:9.5:build/preset_tt95/spec/loop/tt \
+	    ss_cold:15.5:build/preset_ss_cold/spec/loop/ss_cold
