@@ -501,3 +501,10 @@ Relock stretch missed at ff, 125 C, 1.71 V
    over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
+
+Short run preset from the ring-only deck, repaired
+   The short run is now preset from two open-loop spans of the PLL netlist itself, 3 mV either
+   side of the ring-only estimate, each read over the span the short run holds in lock. At 35030c6
+   the short run read 774.9633, 775.2198 and 774.9886 MHz at tt, ss and ff, 475.0017 MHz at tt,
+   N = 9.5 and 774.7725 MHz at ss, -40 C, 1.71 V, all within 0.03 %, and loop.locked read 1 at
+   every point (``studies/short_run/results.md``). The two spans add 3.6 to 5.1 CPU-minutes a run.

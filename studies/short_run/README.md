@@ -23,5 +23,4 @@ N = 9.5 and 0.149 % low at ss, -40 C.
 
 The two open-loop spans cost 3.6 to 5.1 CPU-minutes a run, about 80 % of the short run itself,
 and the bench took 14.4, 17.4 and 19.1 CPU-minutes at ss, tt and ff (its own count, two runs at
-a time on a shared machine). Half the span would save about a fifth of that and move the preset's
-frequency by at most 0.014 % (ss, -40 C), read from the same runs' waves.
+a time on a shared machine).
