@@ -695,7 +695,7 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     settling = tworun.settling_run(corner, setup, curve, point["drift"], step_error_s,
                                    tworun.SETTLE_CYCLES, log)
     # The short run starts in lock. The ring alone gives a first estimate, and the PLL netlist
-    # itself the preset, because the ring's loads in the whole PLL move it by up to 0.25 %.
+    # itself the preset, because the ring's loads in the whole PLL move it by up to 0.3 %.
     estimate_v = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
                                      tworun.short_preset_time())
     preset = tworun.pll_preset(corner, ratio, point["band"], estimate_v, target_hz, log)
