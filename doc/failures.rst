@@ -524,3 +524,10 @@ Wake with a recalibration closed the loop for a cycle
    At a1972aa the last two saw the pump on for one cycle. The sequencer now acts on the request
    as it arrives as well as on the pending flag, in AWAKE, WAKING and ASLEEP once standby is
    cleared, so the loop stays open until the search ends (logic bench at 711bf44).
+
+Short run preset from the ring-only deck, repaired
+   The short run is now preset from two open-loop spans of the PLL netlist itself, 3 mV either
+   side of the ring-only estimate, each read over the span the short run holds in lock. At 35030c6
+   the short run read 774.9633, 775.2198 and 774.9886 MHz at tt, ss and ff, 475.0017 MHz at tt,
+   N = 9.5 and 774.7725 MHz at ss, -40 C, 1.71 V, all within 0.03 %, and loop.locked read 1 at
+   every point (``studies/short_run/results.md``). The two spans add 3.6 to 5.1 CPU-minutes a run.
