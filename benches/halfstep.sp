@@ -14,7 +14,8 @@ halfstep bench: the 1/1.5 cell's two edge paths at 775 MHz, from two phase-buffe
 
 Vdd vdd 0 {vdd}
 
-* n0p and n0n through about a ring stage's output resistance
+* n0p and n0n through 500 Ohm, between a ring stage's pull-down and pull-up on-resistance with
+* its cross pair (about 250 and 560 Ohm at tt)
 * n0n is n0p half a period later, written so that it starts high and the taps start apart.
 Vn0p s0p 0 pulse(0 {vnode} {tstart} {trise} {tfall} {thigh} {tck})
 Vn0n s0n 0 pulse({vnode} 0 {tstart + (trise - tfall)/2} {tfall} {trise} {thigh} {tck})
