@@ -43,6 +43,5 @@ Cwdiv div 0 2f
 * 50 steps an input period, to a little past the first swallow after the release
 tran 25.8p 17.1n 0 25.8p
 wrdata halfstep.txt v(ckp) v(ckn) v(xdut.ck0) v(xdut.rst) v(n0p) v(n0n)
-rusage totcputime
 .endc
 .end
