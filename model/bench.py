@@ -1,5 +1,7 @@
 """The model bench: measure the blocks at the corner, run the loop model, give its figures."""
 
+import re
+
 import numpy as np
 
 from lockhalfstep.loopbench import BenchError, run_ngspice
@@ -10,6 +12,41 @@ RATIO = 15.5
 
 # the plan's first-cut loop: 35 uA, 8.1 kOhm, 510 MHz/V at N = 15.5
 TYPICAL_GAIN = 35e-6 * 510e6 * 8.1e3 / 15.5
+
+
+# parts that set the divider's alternation, as the spur's source names them
+SPUR_PARTS = (("1/1.5 cell", "halfstep"), ("strobe", "strobe"), ("taps", "phasebuf"))
+
+
+def extracted_cells(netlist_text):
+    """Cells of a signoff netlist that come from a layout.
+
+    signoff heads an extracted subcircuit with '* NAME, extracted by ...' and a schematic one
+    with '* NAME' alone.
+    """
+    found = set()
+    for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text):
+        if re.search(rf"(?im)^\*\s*{re.escape(name)}, extracted by\b", netlist_text):
+            found.add(name.lower())
+    return found
+
+
+def _joined(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def spur_source(netlist_text):
+    """Where spur_half_ref comes from, with what is extracted in this run."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    missing = [cell for _, cell in SPUR_PARTS if cell not in defined]
+    if missing:
+        raise BenchError(f"the netlist does not define {', '.join(missing)}")
+    extracted = extracted_cells(netlist_text)
+    drawn = [part for part, cell in SPUR_PARTS if cell in extracted]
+    plain = [part for part, cell in SPUR_PARTS if cell not in extracted]
+    groups = [f"the extracted {_joined(drawn)}"] if drawn else []
+    groups += [f"the schematic {_joined(plain)}"] if plain else []
+    return "the model, with " + " and ".join(groups)
 
 
 class Measured:
