@@ -119,3 +119,18 @@ cross-temperature: model-temperature
 	    tt:build/model_temp/tt/spec/model/tt_temp_-40.0:build/model_temp/tt/spec/model/tt_temp_125.0 \
 	    ss:build/model_temp/ss/spec/model/ss_temp_-40.0:build/model_temp/locked/spec/model/ss \
 	    ff:build/model_temp/locked/spec/model/ff:build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71
+
+# the 25 MHz spur's mismatch figure at tt, outside CI: the divider's alternation at N = 15.5 over
+# 20 samples on each netlist, turned into dBc by the model's relation with the model bench's loop
+# (studies/spur/results.md). The extracted run needs build/layout/halfstep.gds (make layout).
+SPUR_NETLISTS ?= schematic extracted
+.PHONY: spur-mismatch
+spur-mismatch: venv
+	signoff sim signoff/lockhalfstep.toml model --corner tt --out build/spur/model
+	@for netlist in $(SPUR_NETLISTS); do \
+	    case $$netlist in schematic) option=--schematic ;; extracted) option= ;; \
+	    *) echo "unknown netlist $$netlist"; exit 1 ;; esac; \
+	    signoff sim studies/spur/spur.toml spur --corner tt $$option -j 2 --out build/spur/$$netlist || exit 1; \
+	done
+	$(VPY) studies/spur/results.py studies/spur/results.md $$(git rev-parse --short HEAD) \
+	    build/spur/model/spec/model/tt $(addprefix build/spur/,$(SPUR_NETLISTS))
