@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail
+.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail layout layout-plot
 
 all: test
 
@@ -33,7 +33,7 @@ test: pytest signoff
 pytest: venv
 	$(VPY) -m pytest -q
 
-signoff: venv
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -41,6 +41,15 @@ signoff: venv
 	done
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
+
+# the drawn 1/1.5 cell, from its script
+layout: venv
+	$(VPY) layout/halfstep.py --out build/layout/halfstep.gds
+
+# picture of the drawn cell in doc/, from the built GDS through KLayout's own Python
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/halfstep.gds doc/halfstep_layout.png
 
 sizing: venv
 	$(VPY) sizing/sweep.py --out sizing/tables

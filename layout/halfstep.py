@@ -62,8 +62,9 @@ for a, b in [("mc", "md"), ("mcb", "mdb"), ("mcf", "mdf"), ("oc", "od"), ("ocb",
 
 # Nets on met2 tracks. The zones lie between each row's gate contacts and its rail, the
 # channel between the rows. "a|b" is one track with a on the left half and b on the right.
-P_ZONE = ["cp", "cn", "sab|sbb", "sa|sb", "ckn|ckp"]          # from the rail down
-N_ZONE = ["cn", "cp", "sa|sb", "sab|sbb", "ckp", "ckn"]       # from the rail up
+# cp and cn swing against each other, so they are kept apart
+P_ZONE = ["cp", "sab|sbb", "sa|sb", "ckn|ckp", "cn"]          # from the rail down
+N_ZONE = ["cn", "ckp", "sa|sb", "sab|sbb", "ckn", "cp"]       # from the rail up
 CHANNEL = ["ocb|odb", "sau|sbu", "oc|od", "mc|md", "mcb|mdb", "rst", "mdf", "mcf", "half",
            "ocf|odf", "modin", "da|db", "af", "bf", "an|bn", "ay", "by", "x", "rstb"]  # top down
 
@@ -223,6 +224,10 @@ def build():
     # met2 tracks
     for (net, y, _), (low, high) in spans.items():
         rect(cell, MET2, x_of(low) - 0.16, y - 0.07, x_of(high) + 0.16, y + 0.07)
+    # via pads one pitch apart leave a notch under the spacing rule, so they are joined
+    for position, y, net in set(vias):
+        if (position + 1, y, net) in vias:
+            rect(cell, MET2, x_of(position), y - 0.13, x_of(position + 1), y + 0.13)
 
     # rails, taps and wells
     for y, tap, implant in ((y_vss, TAP, PSDM), (y_vdd, TAP, NSDM)):
