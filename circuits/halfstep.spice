@@ -1,125 +1,126 @@
 * halfstep: dual-edge 1/1.5 divider cell
+* Junction areas and perimeters are those of the drawn cell, as Magic extracts them.
 .subckt halfstep vdd vss ckp ckn modin half rst out
 
 * local clocks, each tap sees one inverter
-XMP41 cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN41 cp ckn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP42 cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN42 cn ckp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP41 cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.94 pd=4.94 ps=4.94
+XMN41 cp ckn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.47 pd=2.94 ps=2.94
+XMP42 cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.94 pd=4.94 ps=4.94
+XMN42 cn ckp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.47 pd=2.94 ps=2.94
 
 * reset complement
 * While rst both state outputs are held high, so out rests low and the first clock edge after
 * release cannot race the 2/3 cells' own release. Latch b copies, so bn rests low, and the old
 * sample oc reads low through the release, so at half-step codes latch a copies once more and
 * the first output edge comes half a period later, as after every later swallow.
-XMPRB rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNRB rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPRB rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.395 pd=2.62 ps=2.62
+XMNRB rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.197 pd=1.78 ps=1.78
 
 * modin samples, one latch on each edge
 * modin is only sampled here. The swallow decision below uses latched values alone, so a
 * late modin moves the swallow by half a period instead of splitting it between latches.
-XMN1 mc cn modin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 mc cp modin vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-XMP2 mcb mc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN2 mcb mc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP3 mcf mcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN3 mcf mcb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN4 mc cp mcf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP4 mc cn mcf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN1 mc cn modin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP1 mc cp modin vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.301 pd=1.29 ps=2.22
+XMP2 mcb mc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.273 pd=2.62 ps=1.49
+XMN2 mcb mc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
+XMP3 mcf mcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.235 as=0.273 pd=1.49 ps=1.49
+XMN3 mcf mcb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMN4 mc cp mcf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP4 mc cn mcf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.235 pd=1.29 ps=1.49
 
-XMN5 md cp modin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP5 md cn modin vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-XMP6 mdb md vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN6 mdb md vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP7 mdf mdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN7 mdf mdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN8 md cn mdf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP8 md cp mdf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN5 md cp modin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP5 md cn modin vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.301 pd=1.29 ps=2.22
+XMP6 mdb md vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.273 pd=2.62 ps=1.49
+XMN6 mdb md vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
+XMP7 mdf mdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.235 as=0.273 pd=1.49 ps=1.49
+XMN7 mdf mdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMN8 md cn mdf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP8 md cp mdf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.235 pd=1.29 ps=1.49
 
 * previous samples, half a period older; oc reads low while rst
-XMN9 oc cp mcb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP9 oc cn mcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP10 ocb oc ocu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.0 $ two in series
-XMP10R ocu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.0 ps=2.26 $ shared diffusion
-XMN10 ocb oc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN10R ocb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP11 ocf ocb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN11 ocf ocb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN12 oc cn ocf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP12 oc cp ocf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN9 oc cp mcb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP9 oc cn mcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP10 ocb oc ocu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.273 pd=2.62 ps=1.49 $ two in series
+XMP10R ocu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.273 as=0.235 pd=1.49 ps=1.49 $ shared diffusion
+XMN10 ocb oc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMN10R ocb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP11 ocf ocb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.235 pd=1.07 ps=1.49
+XMN11 ocf ocb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMN12 oc cn ocf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP12 oc cp ocf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
 
-XMN13 od cn mdb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP13 od cp mdb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP14 odb od odu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.0 $ matches ocb
-XMP14R odu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.0 ps=2.26 $ always on
-XMN14 odb od vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN14R odb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always off
-XMP15 odf odb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN15 odf odb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN16 od cp odf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP16 od cn odf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN13 od cn mdb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP13 od cp mdb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP14 odb od odu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.273 pd=2.62 ps=1.49 $ matches ocb
+XMP14R odu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.273 as=0.235 pd=1.49 ps=1.49 $ always on
+XMN14 odb od vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMN14R odb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07 $ always off
+XMP15 odf odb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.235 pd=1.07 ps=1.49
+XMN15 odf odb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMN16 od cp odf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP16 od cn odf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
 
 * swallow selects, set on the first high sample of a modin pulse; sb is held while rst
-XMP17 sab half sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP18 sab mdf sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP19 sab ocf sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP19R sau vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ always on, matches sbb
-XMN19R sab vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always off
-XMN17 sab half sa1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.1 pd=1.86 ps=0.8 $ three in series
-XMN18 sa1 mdf sa2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1 as=0.1 pd=0.8 ps=0.8 $ shared diffusion
-XMN19 sa2 ocf vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1 as=0.19 pd=0.8 ps=1.86 $ shared diffusion
-XMP20 sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN20 sa sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP17 sab half sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
+XMP18 sab mdf sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP19 sab ocf sau vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.235 pd=1.07 ps=1.49
+XMP19R sau vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.235 as=0.395 pd=1.49 ps=2.62 $ always on, matches sbb
+XMN19R sab vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.137 pd=1.29 ps=1.07 $ always off
+XMN17 sab half sa1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.208 pd=1.29 ps=1.29 $ three in series
+XMN18 sa1 mdf sa2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.208 as=0.208 pd=1.29 ps=1.29 $ shared diffusion
+XMN19 sa2 ocf vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.208 as=0.301 pd=1.29 ps=2.22 $ shared diffusion
+XMP20 sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.395 pd=2.62 ps=2.62
+XMN20 sa sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
 
-XMP21 sbb half sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP22 sbb mcf sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP23 sbb odf sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP23R sbu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ in series with the three
-XMN23R sbb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN21 sbb half sb1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.1 pd=1.86 ps=0.8 $ three in series
-XMN22 sb1 mcf sb2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1 as=0.1 pd=0.8 ps=0.8 $ shared diffusion
-XMN23 sb2 odf vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1 as=0.19 pd=0.8 ps=1.86 $ shared diffusion
-XMP24 sb sbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN24 sb sbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP21 sbb half sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
+XMP22 sbb mcf sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.137 pd=1.07 ps=1.07
+XMP23 sbb odf sbu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.235 pd=1.07 ps=1.49
+XMP23R sbu rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.235 as=0.395 pd=1.49 ps=2.62 $ in series with the three
+XMN23R sbb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.137 pd=1.29 ps=1.07
+XMN21 sbb half sb1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.208 pd=1.29 ps=1.29 $ three in series
+XMN22 sb1 mcf sb2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.208 as=0.208 pd=1.29 ps=1.29 $ shared diffusion
+XMN23 sb2 odf vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.208 as=0.301 pd=1.29 ps=2.22 $ shared diffusion
+XMP24 sb sbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.395 pd=2.62 ps=2.62
+XMN24 sb sbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.137 pd=1.78 ps=1.07
 
 * state latch a, open while ckp is low, copies b on a swallow and inverts it otherwise
-XMN25 da sa bf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP25 da sab bf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN26 da sab by vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP26 da sa by vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN27 an cn da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP27 an cp da vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-XMP28 ay rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds ay high while rst
-XMP29 ay an vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the output switch
-XMN28 ay an ay1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.8 $ two in series
-XMN29 ay1 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.8 ps=3.94 $ shared diffusion
-XMP30 af ay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN30 af ay vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN31 an cp af vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP31 an cn af vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN25 da sa bf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP25 da sab bf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.197 pd=1.29 ps=1.78
+XMN26 da sab by vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP26 da sa by vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.197 pd=1.78 ps=1.78
+XMN27 an cn da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP27 an cp da vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.188 pd=1.29 ps=1.29
+XMP28 ay rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.433 as=0.197 pd=2.33 ps=1.78 $ holds ay high while rst
+XMP29 ay an vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.433 as=0.47 pd=2.33 ps=2.33 $ drives the output switch
+XMN28 ay an ay1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.79 as=0.546 pd=4.3 ps=2.33 $ two in series
+XMN29 ay1 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.546 as=0.79 pd=2.33 ps=4.3 $ shared diffusion
+XMP30 af ay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.47 pd=2.62 ps=2.33
+XMN30 af ay vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.197 as=0.197 pd=1.78 ps=1.78
+XMN31 an cp af vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP31 an cn af vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.197 pd=1.29 ps=1.78
 
 * state latch b, open while ckp is high, copies a on a swallow and inverts it otherwise
-XMN32 db sb af vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP32 db sbb af vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN33 db sbb ay vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP33 db sb ay vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN34 bn cp db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP34 bn cn db vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-XMP35 by bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same gate as latch a's
-XMP35R by rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN35 by bn by1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.8 $ two in series
-XMN35R by1 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.8 ps=3.94 $ shared diffusion
-XMP36 bf by vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN36 bf by vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN37 bn cn bf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP37 bn cp bf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN32 db sb af vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP32 db sbb af vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.197 pd=1.29 ps=1.78
+XMN33 db sbb ay vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP33 db sb ay vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.197 as=0.197 pd=1.78 ps=1.78
+XMN34 bn cp db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP34 bn cn db vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.188 as=0.188 pd=1.29 ps=1.29
+XMP35 by bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.433 as=0.47 pd=2.33 ps=2.33 $ same gate as latch a's
+XMP35R by rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.433 as=0.197 pd=2.33 ps=1.78
+XMN35 by bn by1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.79 as=0.546 pd=4.3 ps=2.33 $ two in series
+XMN35R by1 rstb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.546 as=0.79 pd=2.33 ps=4.3 $ shared diffusion
+XMP36 bf by vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.395 as=0.47 pd=2.62 ps=2.33
+XMN36 bf by vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.197 as=0.197 pd=1.78 ps=1.78
+XMN37 bn cn bf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.137 as=0.197 pd=1.07 ps=1.78
+XMP37 bn cp bf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.188 as=0.197 pd=1.29 ps=1.78
 
 * output switch, a while ckp is high and b while it is low
 * The switch takes the taps directly to keep the local clock delay out of the modout path.
-XMN38 x ckp ay vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP38 x ckn ay vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN39 x ckn by vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP39 x ckp by vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP40 out x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clocks the first 2/3 cell
-XMN40 out x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMN38 x ckp ay vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.395 as=0.395 pd=2.62 ps=2.62
+XMP38 x ckn ay vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.592 as=0.592 pd=3.46 ps=3.46
+XMN39 x ckn by vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.395 as=0.395 pd=2.62 ps=2.62
+XMP39 x ckp by vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.592 as=0.592 pd=3.46 ps=3.46
+XMP40 out x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.975 as=1.41 pd=4.3 ps=7.88 $ clocks the first 2/3 cell
+XMN40 out x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.487 as=0.705 pd=2.8 ps=4.88
 .ends halfstep

@@ -61,12 +61,13 @@ for a, b in [("mc", "md"), ("mcb", "mdb"), ("mcf", "mdf"), ("oc", "od"), ("ocb",
     MIRROR[a], MIRROR[b] = b, a
 
 # Nets on met2 tracks. The zones lie between each row's gate contacts and its rail, the
-# channel between the rows. "a|b" is one track with a on the left half and b on the right.
+# channel between the rows. "a|b" is a on the left half and b on the right, and nets that
+# share a track are listed together.
 # cp and cn swing against each other, so they are kept apart
 P_ZONE = ["cp", "sab|sbb", "sa|sb", "ckn|ckp", "cn"]          # from the rail down
 N_ZONE = ["cn", "ckp", "sa|sb", "sab|sbb", "ckn", "cp"]       # from the rail up
-CHANNEL = ["ocb|odb", "sau|sbu", "oc|od", "mc|md", "mcb|mdb", "rst", "mdf", "mcf", "half",
-           "ocf|odf", "modin", "da|db", "af", "bf", "an|bn", "ay", "by", "x", "rstb"]  # top down
+CHANNEL = ["mc|md oc|od sau|sbu an|bn x", "mcb|mdb ocb|odb da|db", "rst", "mdf", "mcf",
+           "ocf|odf half", "modin", "af", "bf", "ay", "by", "rstb"]  # top down
 
 # Each tie joins every track of its net at that position
 TIES = [("sab", 37), ("sa", 38), ("cp", 62), ("ckn", 63)]
@@ -97,6 +98,9 @@ def left_name(token):
 STRIPS = ([(r, s, f, " ".join(left_name(t) + (":" + t.partition(":")[2] if ":" in t else "")
                               for t in text.split())) for r, s, f, text in LEFT]
           + MIDDLE + [mirrored(strip) for strip in LEFT])
+
+
+SPANS = []
 
 
 def x_of(position):
@@ -144,11 +148,13 @@ def build():
     split = set()
     for group, names in (("p", P_ZONE), ("n", N_ZONE), ("c", CHANNEL)):
         heights = zone_p if group == "p" else zone_n if group == "n" else channel
-        for y, name in zip(heights, names):
-            if "|" in name:
-                split.add(round(y, 4))
-            for index, net in enumerate(name.split("|")):
-                tracks.setdefault(net, []).append((y, group, None if "|" not in name else index))
+        for y, entry in zip(heights, names):
+            for name in entry.split():
+                for index, net in enumerate(name.split("|")):
+                    half = None if "|" not in name else index
+                    tracks.setdefault(net, []).append((y, group, half))
+                    if half is not None:
+                        split.add((round(y, 4), net))
 
     def track(net, group, position):
         for y, g, half in tracks.get(net, []):
@@ -216,12 +222,17 @@ def build():
         rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         rect(cell, MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        key = (net, y, position > CENTRE if round(y, 4) in split else None)
+        key = (net, y, position > CENTRE if (round(y, 4), net) in split else None)
         low, high = spans.get(key, (position, position))
         spans[key] = (min(low, position), max(high, position))
     check(verticals)
+    SPANS[:] = [(net, y, low, high) for (net, y, _), (low, high) in spans.items()]
 
     # met2 tracks
+    ends = sorted((y, low, high, net) for (net, y, _), (low, high) in spans.items())
+    for (y, _, high, net), (y_next, low, _, net_next) in zip(ends, ends[1:]):
+        if y == y_next and low - high < 2:
+            raise SystemExit(f"{net} and {net_next} meet on their track")
     for (net, y, _), (low, high) in spans.items():
         rect(cell, MET2, x_of(low) - 0.16, y - 0.07, x_of(high) + 0.16, y + 0.07)
     # via pads one pitch apart leave a notch under the spacing rule, so they are joined
@@ -321,6 +332,8 @@ def main():
     if args.devices:
         for device in devices:
             print(*device)
+        for net, y, low, high in SPANS:
+            print(net, round(y, 3), low, high)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
