@@ -41,7 +41,7 @@ Cwdiv div 0 2f
 
 .control
 * 50 steps an input period, to a little past the first swallow after the release
-tran 25.8p 17.1n 0 25.8p
+tran 25.8p 18.4n 0 25.8p
 wrdata halfstep.txt v(ckp) v(ckn) v(xdut.ck0) v(xdut.rst) v(n0p) v(n0n)
 .endc
 .end

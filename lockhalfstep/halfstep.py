@@ -4,7 +4,9 @@ The output switch passes latch a on the clock's rising edge (ckp rises, ckn fall
 on its falling edge (ckn rises, ckp falls). Each output transition is put on the path of the
 tap whose rising crossing came last before it, and its delay is taken from that crossing.
 Rising outputs are compared with rising outputs and falling with falling, so the output
-stage's own rise and fall difference stays out of the skew.
+stage's own rise and fall difference stays out of the skew. Edges in the first two input
+periods after rst falls are left out, because the first one comes from latch b settling out
+of reset rather than from the switch.
 """
 
 import numpy as np
@@ -15,6 +17,7 @@ WAVE_NAMES = ["ckp", "ckn", "out", "rst", "n0p", "n0n"]
 TAPS = ("ckp", "ckn")
 DIRECTIONS = ("rise", "fall")
 MIN_TRANSITIONS = 2            # in each path and output direction
+SETTLE_PERIODS = 2             # input periods after rst falls
 STEP_TOLERANCE = 0.1           # of an input period, for the output's rising-edge spacing
 
 
@@ -89,14 +92,13 @@ def analyse(path, vdd):
     releases = crossings(time, waves["rst"], level, "fall")
     if releases.size != 1 or crossings(time, waves["rst"], level, "rise").size:
         raise MeasurementError(f"rst falls {releases.size} times, and must fall once and not rise")
-    start = releases[0]
-    out_edges = {direction: crossings(time, waves["out"], level, direction) for direction in DIRECTIONS}
-    out_edges = {direction: edges[edges > start] for direction, edges in out_edges.items()}
-
     tap_edges = {tap: crossings(time, waves[tap], level, "rise") for tap in TAPS}
     if tap_edges["ckp"].size < 3:
         raise MeasurementError("fewer than three input periods")
     period = float(np.median(np.diff(tap_edges["ckp"])))
+    start = releases[0] + SETTLE_PERIODS * period
+    out_edges = {direction: crossings(time, waves["out"], level, direction) for direction in DIRECTIONS}
+    out_edges = {direction: edges[edges > start] for direction, edges in out_edges.items()}
     groups = paths(out_edges, tap_edges)
     by_direction, worst = skew(groups)
 

@@ -31,10 +31,11 @@ def ramp_wave(time, edges, start_high=False):
     return value
 
 
-def cell_waves(delays, swallow_at=6, launches=12):
+def cell_waves(delays, swallow_at=10, launches=16, first_late=0.0):
     """Taps, nodes, rst and an output launched at every tap rising edge after rst but one.
 
-    delays maps (output direction, tap) to the clock-to-output delay.
+    delays maps (output direction, tap) to the clock-to-output delay; the first output
+    edge comes first_late later still, as out of reset.
     """
     stop = RELEASE + (launches / 2 + 2) * PERIOD
     time = np.arange(0.0, stop, STEP)
@@ -53,6 +54,7 @@ def cell_waves(delays, swallow_at=6, launches=12):
     for t, tap in events:
         out_edges.append(t + delays[direction, tap])
         direction = "fall" if direction == "rise" else "rise"
+    out_edges[0] += first_late
     out = ramp_wave(time, out_edges)
     return time, {"ckp": ckp, "ckn": ckn, "out": out, "rst": rst, "n0p": n0p, "n0n": n0n}
 
@@ -82,8 +84,16 @@ def test_known_skew_and_its_sign(tmp_path):
     assert figures["skew_ps"] == pytest.approx(30, abs=0.5)
     assert figures["node_skew_ps"] == pytest.approx(30, abs=0.5)
     assert figures["swallows"] == 1
+    # 15 output edges, of which the four in the first two periods after rst are left out
     assert figures["transitions"] == 11
     assert figures["input_mhz"] == pytest.approx(1e-6 / PERIOD, rel=1e-3)
+
+
+def test_edges_out_of_reset_are_left_out(tmp_path):
+    path = write(tmp_path / "halfstep.txt", *cell_waves(delays(95, 95, 116, 116), first_late=200e-12))
+    figures = halfstep.analyse(path, VDD)
+    assert figures["skew_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["spread_ps"] == pytest.approx(0, abs=0.5)
 
 
 def test_equal_paths_give_no_skew(tmp_path):
@@ -124,7 +134,7 @@ def test_swallow_count():
 
 
 def test_a_cell_that_never_swallows_fails(tmp_path):
-    path = write(tmp_path / "halfstep.txt", *cell_waves(delays(95, 95, 116, 116), swallow_at=11))
+    path = write(tmp_path / "halfstep.txt", *cell_waves(delays(95, 95, 116, 116), swallow_at=15))
     with pytest.raises(MeasurementError, match="swallow"):
         halfstep.analyse(path, VDD)
 
