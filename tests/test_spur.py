@@ -134,3 +134,17 @@ def test_table_worst_in_both_orders(values, worst):
     assert f"{worst:+.3f}" in last
     assert f"{spur.spur_dbc(params, worst):.1f}" in last
     assert "studies/spur/results.py" in text
+
+
+def test_netlist_label_from_the_samples(tmp_path):
+    for index, text in enumerate(["* halfstep, extracted by Magic\n.subckt halfstep a b\n.ends\n"
+                                  "* strobe\n.subckt strobe a b\n.ends\n"] * 2, 1):
+        folder = tmp_path / "run" / "spec" / "spur" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+    assert results.netlist_label(tmp_path / "run") == "extracted 1/1.5 cell, other blocks schematic"
+    (folder / "cells.spice").write_text("* halfstep\n.subckt halfstep a b\n.ends\n")
+    with pytest.raises(MeasurementError):
+        results.netlist_label(tmp_path / "run")
+    with pytest.raises(MeasurementError):
+        results.netlist_label(tmp_path / "none")

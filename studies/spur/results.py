@@ -4,7 +4,9 @@ Usage: python3 studies/spur/results.py OUT.md RUN_NAME MODEL_RUN SPUR_RUN [SPUR_
 
 MODEL_RUN is a model bench run folder (build/.../spec/model/tt), whose printed figures give
 the loop's parameters; each SPUR_RUN is the output folder of a `signoff sim studies/spur/spur.toml`
-run, read through its spec/values.csv. RUN_NAME says which commit the runs were made at.
+run, read through its spec/values.csv, with what was extracted read from each sample's
+cells.spice (values.csv labels a run with some cells extracted as schematic). RUN_NAME says
+which commit the runs were made at.
 """
 
 import re
@@ -16,6 +18,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from lockhalfstep import spur  # noqa: E402
 from lockhalfstep.crossings import read_printed  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
+from model.bench import extracted_cells  # noqa: E402
+
+NAMES = {"halfstep": "1/1.5 cell", "strobe": "strobe", "div23": "2/3 cells", "phasebuf": "phase buffers"}
 
 
 def model_run(folder):
@@ -33,8 +38,20 @@ def model_run(folder):
     return params, figures
 
 
-def label(netlist):
-    return "schematic" if netlist == "schematic" else f"1/1.5 cell {netlist}, other blocks schematic"
+def netlist_label(folder):
+    """'schematic', or the extracted cells of every sample of a spur run."""
+    found = set()
+    files = sorted(Path(folder).glob("spec/spur/*/cells.spice"))
+    if not files:
+        raise MeasurementError(f"{folder} holds no spec/spur/*/cells.spice")
+    for path in files:
+        found.add(frozenset(extracted_cells(path.read_text())))
+    if len(found) != 1:
+        raise MeasurementError(f"the samples of {folder} were run on different netlists")
+    cells = sorted(found.pop())
+    if not cells:
+        return "schematic"
+    return "extracted " + " and ".join(NAMES.get(cell, cell) for cell in cells) + ", other blocks schematic"
 
 
 def table(run_name, params, figures, runs):
@@ -53,7 +70,7 @@ def table(run_name, params, figures, runs):
     header = "| Sample |"
     rule = "|---|"
     for netlist, _ in runs:
-        header += f" {label(netlist)}: alternation (ps) | spur (dBc) |"
+        header += f" {netlist}: alternation (ps) | spur (dBc) |"
         rule += "---|---|"
     lines += [header, rule]
     wheres = list(dict.fromkeys(where for _, samples in runs for where, _ in samples))
@@ -83,10 +100,7 @@ def main(argv):
         runs = []
         for folder in spur_folders:
             samples = spur.read_samples(Path(folder) / "spec" / "values.csv")
-            netlists = {netlist for _, _, netlist in samples}
-            if len(netlists) != 1:
-                raise MeasurementError(f"{folder} mixes netlists {sorted(netlists)}")
-            runs.append((netlists.pop(), [(where, value) for where, value, _ in samples]))
+            runs.append((netlist_label(folder), [(where, value) for where, value, _ in samples]))
     except MeasurementError as error:
         raise SystemExit(f"spur results: {error}")
     Path(out).write_text(table(run_name, params, figures, runs))
