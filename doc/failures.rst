@@ -501,3 +501,15 @@ Relock stretch missed at ff, 125 C, 1.71 V
    over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
+
+Extracted 1/1.5 cell at ss: state latches closing after the output switch
+   On the extracted cell (layout at c926989, halfstep bench at 284879a, 20 mismatch samples a
+   corner) the edge skew is met at tt and ff (worst 14.2 and 8.5 ps) but not at ss. There the
+   cell lost its swallow in samples 12 and 13 (N = 8.5 divided by 8) and in the other 18 the
+   output edges next to each swallow came 20 to 200 ps late, which put the worst skew at
+   38.1 ps (sample 10). The local clocks cp and cn carry 20.8 and 20.7 fF of extracted wiring,
+   against the 2 fF that the schematic estimated, so at ss they switch 144 and 164 ps after the
+   taps instead of 51 and 61 ps (ss sample 12, both netlists). The output switch takes the taps
+   directly, so a state latch is still open when the switch turns to it, and the swallow's new
+   state runs straight through to the output. Not fixed yet. The local clocks need less wire or
+   stronger drivers, or the switch must wait for them.
