@@ -1,13 +1,4 @@
-"""Edge paths of the 1/1.5 cell: every output transition's launching tap and its clock-to-output delay.
-
-The output switch passes latch a on the clock's rising edge (ckp rises, ckn falls) and latch b
-on its falling edge (ckn rises, ckp falls). Each output transition is put on the path of the
-tap whose rising crossing came last before it, and its delay is taken from that crossing.
-Rising outputs are compared with rising outputs and falling with falling, so the output
-stage's own rise and fall difference stays out of the skew. Edges in the first two input
-periods after rst falls are left out, because the first one comes from latch b settling out
-of reset rather than from the switch.
-"""
+"""Edge paths of the 1/1.5 cell: every output transition's launching tap and its clock-to-output delay."""
 
 import numpy as np
 
@@ -24,9 +15,11 @@ STEP_TOLERANCE = 0.1           # of an input period, for the output's rising-edg
 def launches(out_edges, tap_edges):
     """Launching tap and delay of each output edge.
 
-    tap_edges maps "ckp" and "ckn" to each tap's rising crossings. An output edge is
-    launched by the latest rising crossing of either tap before it, and no tap edge
-    may launch two output edges. Returns a list of (tap, delay in s), one an output edge.
+    The output switch passes latch a on the clock's rising edge (ckp rises, ckn falls) and
+    latch b on its falling edge (ckn rises, ckp falls). tap_edges maps "ckp" and "ckn" to
+    each tap's rising crossings. An output edge is launched by the latest rising crossing of
+    either tap before it, and no tap edge may launch two output edges. Returns a list of
+    (tap, delay in s), one an output edge.
     """
     events = sorted((float(t), tap) for tap in TAPS for t in tap_edges[tap])
     if not events:
@@ -63,6 +56,9 @@ def paths(out_edges, tap_edges):
 def skew(groups):
     """Skew of each output direction, the ckn path's mean delay minus the ckp path's.
 
+    Rising outputs are compared with rising outputs and falling with falling, so the output
+    stage's own rise and fall difference stays out of the skew.
+
     Returns the two signed skews and the larger magnitude.
     """
     by_direction = {direction: float(np.mean(groups[direction, "ckn"]) - np.mean(groups[direction, "ckp"]))
@@ -88,7 +84,8 @@ def analyse(path, vdd):
     time = waves["time"]
     level = 0.5 * vdd
 
-    # the cell counts from the release of rst
+    # The first output edge after rst comes from latch b settling out of reset, not from the
+    # switch, so the first two input periods after the release are left out.
     releases = crossings(time, waves["rst"], level, "fall")
     if releases.size != 1 or crossings(time, waves["rst"], level, "rise").size:
         raise MeasurementError(f"rst falls {releases.size} times, and must fall once and not rise")
