@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail
+.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail layout layout-plot
 
 all: test
 
@@ -33,7 +33,7 @@ test: pytest signoff
 pytest: venv
 	$(VPY) -m pytest -q
 
-signoff: venv
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -41,6 +41,15 @@ signoff: venv
 	done
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
+
+# the drawn 1/1.5 cell, from its script
+layout: venv
+	$(VPY) layout/halfstep.py --out build/layout/halfstep.gds
+
+# picture of the drawn cell in doc/, from the built GDS through KLayout's own Python
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/halfstep.gds doc/halfstep_layout.png
 
 sizing: venv
 	$(VPY) sizing/sweep.py --out sizing/tables
@@ -131,3 +140,18 @@ short-run: venv
 	    corners:15.5:build/preset_loop/spec/loop/tt corners:15.5:build/preset_loop/spec/loop/ss \
 	    corners:15.5:build/preset_loop/spec/loop/ff tt_9.5:9.5:build/preset_tt95/spec/loop/tt \
 	    ss_cold:15.5:build/preset_ss_cold/spec/loop/ss_cold
+
+# the 25 MHz spur's mismatch figure at tt, outside CI: the divider's alternation at N = 15.5 over
+# 20 samples on each netlist, turned into dBc by the model's relation with the model bench's loop
+# (studies/spur/results.md). The extracted run needs build/layout/halfstep.gds (make layout).
+SPUR_NETLISTS ?= schematic extracted
+.PHONY: spur-mismatch
+spur-mismatch: venv
+	signoff sim signoff/lockhalfstep.toml model --corner tt --out build/spur/model
+	@for netlist in $(SPUR_NETLISTS); do \
+	    case $$netlist in schematic) option=--schematic ;; extracted) option= ;; \
+	    *) echo "unknown netlist $$netlist"; exit 1 ;; esac; \
+	    signoff sim studies/spur/spur.toml spur --corner tt $$option -j 2 --out build/spur/$$netlist || exit 1; \
+	done
+	$(VPY) studies/spur/results.py studies/spur/results.md $$(git rev-parse --short HEAD) \
+	    build/spur/model/spec/model/tt $(addprefix build/spur/,$(SPUR_NETLISTS))
