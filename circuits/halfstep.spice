@@ -2,11 +2,18 @@
 * Junction areas and perimeters are those of the drawn cell, as Magic extracts them.
 .subckt halfstep vdd vss ckp ckn modin half rst out
 
-* local clocks, each tap sees one inverter
-XMP41 cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.94 pd=4.94 ps=4.94
-XMN41 cp ckn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.47 pd=2.94 ps=2.94
-XMP42 cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.94 pd=4.94 ps=4.94
-XMN42 cn ckp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.47 pd=2.94 ps=2.94
+* local clocks, each tap sees one two-finger inverter
+* cp and cn carry about 21 fF of wire each in the drawn cell. With one finger they switched
+* 144 to 164 ps after the taps at ss, and a state latch was still open when the output switch
+* turned to it, so the swallow could run through to the output.
+XMP41A cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.33 pd=4.94 ps=0.33 $ source shared
+XMP41B cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.33 pd=4.94 ps=0.33
+XMN41A cp ckn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.17 pd=2.94 ps=0.33 $ source shared
+XMN41B cp ckn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.17 pd=2.94 ps=0.33
+XMP42A cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.33 pd=4.94 ps=0.33 $ source shared
+XMP42B cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.94 as=0.33 pd=4.94 ps=0.33
+XMN42A cn ckp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.17 pd=2.94 ps=0.33 $ source shared
+XMN42B cn ckp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.47 as=0.17 pd=2.94 ps=0.33
 
 * reset complement
 * While rst both state outputs are held high, so out rests low and the first clock edge after

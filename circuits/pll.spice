@@ -24,19 +24,19 @@ xbuf7 vdd vss n3p ph7 tap7 phasebuf
 
 * dummy tap loads
 * Gate area equal to one divider clock input (1/1.5 cell and strobe on that tap:
-* 2.84 um of NMOS and 5.26 um of PMOS gate at L = 0.15), as MOS capacitors.
-XMD1N vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD1P vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-XMD2N vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD2P vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-XMD3N vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD3P vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-XMD5N vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD5P vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
+* 3.84 um of NMOS and 7.26 um of PMOS gate at L = 0.15), as MOS capacitors.
+XMD1N vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD1P vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+XMD2N vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD2P vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+XMD3N vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD3P vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+XMD5N vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD5P vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
 Cw_tap0 tap0 vss 3f $ est. wire, taps run to the divider
 Cw_tap4 tap4 vss 3f $ est. wire
 Cw_tap7 tap7 vss 3f $ est. wire

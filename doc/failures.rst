@@ -513,3 +513,17 @@ Extracted 1/1.5 cell at ss: state latches closing after the output switch
    directly, so a state latch is still open when the switch turns to it, and the swallow's new
    state runs straight through to the output. Not fixed yet. The local clocks need less wire or
    stronger drivers, or the switch must wait for them.
+
+Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
+   On the first extracted cell (layout c926989) edge_skew read 38.1 ps at ss and two of the 20
+   samples lost the swallow, so N = 8.5 divided by 8. The local clocks cp and cn carry about
+   21 fF of wire each across their half of the cell, against the 2 fF first estimated, and
+   switched 144 to 164 ps after the taps at ss. The output switch takes the taps directly, so a
+   state latch was still open when the switch turned to it and the swallow's new state ran
+   through to the output. The local clock inverters now have two fingers: every sample at tt
+   and ff and 19 of 20 at ss give a value, worst 17.5, 11.5 and 25.9 ps, and at ss sample 5 the
+   edge after the swallow still comes 408 ps after its tap, which the bench refuses as an edge
+   it cannot assign. Three fingers were tried as well and were worse (two samples at ss lost the
+   edges launched by ckp), because the larger inverter also slows the taps that drive the
+   switch. Not fixed yet (pending row ``halfstep:spec:edge_skew``). Clocking the output switch
+   from cp and cn, so that it can never turn to an open latch, is the next repair.

@@ -13,7 +13,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16)}
 
 PITCH = 0.4
-CENTRE = 72
+CENTRE = 74
 X0 = 1.0
 
 # Each strip is one diffusion on a grid of PITCH: terminal, gate, terminal, ... from its first
@@ -39,20 +39,22 @@ LEFT = [
     ("p", 52, "pfet", "vdd rstb:0.42 ay an:1.68 vdd ay:0.84 af"),
     ("n", 52, "lvt", "vss rstb:1.68 - an:1.68 ay"),
     ("n", 58, "lvt", "af ay:0.42 vss"),
-    # local clock cp from ckn
-    ("p", 62, "pfet", "cp ckn:2 vdd"),
-    ("n", 62, "lvt", "cp ckn:1 vss"),
+    # local clock cp from ckn, two fingers
+    # cp carries about 21 fF of wire across its half, and one finger let it fall late enough
+    # at ss that latch a was still open when the output switch turned to it
+    ("p", 62, "pfet", "cp ckn:2 vdd ckn:2 cp"),
+    ("n", 62, "lvt", "cp ckn:1 vss ckn:1 cp"),
     # output switch, latch a side
-    ("p", 66, "pfet", "ay ckn:1.26 x"),
-    ("n", 66, "lvt", "ay ckp:0.84 x"),
+    ("p", 68, "pfet", "ay ckn:1.26 x"),
+    ("n", 68, "lvt", "ay ckp:0.84 x"),
 ]
 MIDDLE = [
     # reset complement, at the left end alone because rst and rstb are static
     ("p", 0, "pfet", "rstb rst:0.84 vdd"),
     ("n", 0, "nfet", "rstb rst:0.42 vss"),
     # output inverter, two fingers each
-    ("p", 70, "pfet", "vdd x:1.5 out x:1.5 vdd"),
-    ("n", 70, "lvt", "vss x:0.75 out x:0.75 vss"),
+    ("p", 72, "pfet", "vdd x:1.5 out x:1.5 vdd"),
+    ("n", 72, "lvt", "vss x:0.75 out x:0.75 vss"),
 ]
 MIRROR = {}
 for a, b in [("mc", "md"), ("mcb", "mdb"), ("mcf", "mdf"), ("oc", "od"), ("ocb", "odb"),

@@ -441,10 +441,10 @@ def tap_loads():
     # the pump's input diode on ibp, and on every tap the gate area of one divider clock input
     lines = []
     for k in range(8):
-        lines += [f"xmtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 "
-                  f"pd=6.26 ps=6.26",
-                  f"xmtp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 "
-                  f"as=1.53 pd=11.1 ps=11.1",
+        lines += [f"xmtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 "
+                  f"pd=8.26 ps=8.26",
+                  f"xmtp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 "
+                  f"as=2.11 pd=15.1 ps=15.1",
                   f"cwtap{k} tap{k} 0 3f"]
     return "\n".join(lines)
 

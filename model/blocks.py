@@ -73,8 +73,8 @@ def ring_core(vdd, divider=False):
         if divider:
             continue
         # a tap without the divider carries one divider clock input's gate area, as in the loop
-        lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26")
-        lines.append(f"xmd{k}p vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1")
+        lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26")
+        lines.append(f"xmd{k}p vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1")
     return lines
 
 
