@@ -501,3 +501,27 @@ Relock stretch missed at ff, 125 C, 1.71 V
    over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
+
+Split zone track cut a full one in two (layout, LVS)
+   The first extraction of the drawn 1/1.5 cell left the ckn and ckp ports each short of one
+   NMOS and two PMOS gates. The script cut a track in two at the centre whenever any track of
+   that net was shared between the two halves, so the full ckn track of the NMOS zone was drawn
+   as two pieces as well. A track is now cut only where that track itself is shared.
+
+Reset inverter mirrored with its half (layout, LVS)
+   The reset inverter stood in the left half's table, so the mirror drew a second one at the
+   right end and LVS saw twice the width of the schematic's (1.68 um against 0.84 um). It is
+   drawn once, at the left end, outside the mirrored table, because rst and rstb are static.
+
+Notch between via pads one pitch apart (layout, DRC)
+   Two vias of one net on one met2 track at neighbouring positions (0.4 um apart) left a
+   0.08 um notch between their pads, which both Magic (met2.2) and KLayout (m2.2) flag as
+   spacing. The script now fills the gap between such pads to the pad's height.
+
+Drawn 1/1.5 cell misses divider periods at ss (layout)
+   With the extracted cell in place of the schematic, the divider bench at ss gives 4 wrong
+   periods (2 at ss, -40 C, 1.71 V), and the cell's delay grows to 512 ps against 203 ps at tt,
+   while tt and ff count right. The local clocks cp and cn each carry 20.8 fF of wiring,
+   against the 2 fF that the schematic estimated, because their tracks run the 58 um width of
+   the cell in both zones. Not fixed yet, so the sign-off still simulates the schematic in
+   the divider bench. A narrower cell or stronger clock inverters would be needed.
