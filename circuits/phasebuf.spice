@@ -2,8 +2,8 @@
 .subckt phasebuf vdd vss in ph tap
 
 * first stage, long PMOS stays off with its gate at the ring rail
-XM1P x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high |Vt| from the long channel
-XM1N x1 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1P x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ high |Vt| from the long channel; 0.7 of the first cut, it loads the ring node
+XM1N x1 in vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Cw_x1 x1 vss 0.5f $ est. wire
 
 * divider tap

@@ -37,14 +37,14 @@ XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=
 XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
 XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26
 XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=5.26 l=0.15 ad=1.53 as=1.53 pd=11.1 ps=11.1
-Cw_tap0 tap0 vss 3f $ est. wire, taps run to the divider
-Cw_tap4 tap4 vss 3f $ est. wire
-Cw_tap7 tap7 vss 3f $ est. wire
-Cw_tap6 tap6 vss 3f $ est. wire
-Cw_tap5 tap5 vss 3f $ est. wire
-Cw_tap3 tap3 vss 3f $ est. wire
-Cw_tap2 tap2 vss 3f $ est. wire
-Cw_tap1 tap1 vss 3f $ est. wire
+Cw_tap0 tap0 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap4 tap4 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap7 tap7 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap6 tap6 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap5 tap5 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap3 tap3 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap2 tap2 vss 3.53f $ wire, from circuits/ring_floorplan.py
+Cw_tap1 tap1 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_div div vss 2f $ est. wire
 Cw_vctrl vctrl vss 2f $ est. wire
 Cw_cp cp vss 1f $ est. wire

@@ -501,3 +501,21 @@ Relock stretch missed at ff, 125 C, 1.71 V
    over the 1 us stretch and within the 2 us row. The isolated filter droops 34.3 mV in that
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
+
+Top of the range held only against an optimistic wire estimate
+   range_high read 799.4 MHz at ss and 790.6 MHz at ss, -40 C, 1.71 V with 2 fF of estimated
+   wire on each ring node. A node reaches two inverters, a cross pair, a hold device, a phase
+   buffer and seven bank units, and band 0 loses about 1.4 % a femtofarad, so with 6 fF it
+   topped out at 756.6 MHz at ss, -40 C. The wire lines now come from a floorplan of the ring
+   (``circuits/ring_floorplan.py``, the kit's Magic extraction rules, bank plates included),
+   which gives 12.3 to 12.7 fF a node. On the first-cut ring those wires gave 646 MHz at ss,
+   -40 C (scratch deck, band 0 at the top of the window). The stages, hold devices, bank and
+   fixed source are now 1.5 times the first cut, the V-to-I mirror 1.9 times, and the phase
+   buffer's first stage 0.7 times, so the fixed wire and buffer load weigh less. The XCK kick
+   cancel was scaled with the fixed source and has not been rebalanced by the drift study.
+
+Band 7 below the ring bench's window at ss, -40 C
+   With 3.45 um bank units the ring bench's run at ss, -40 C, 1.71 V gave no value, because
+   band 7 at the bottom of the window ran near 160 MHz and its third crossing fell outside the
+   18 ns measuring window of the first control step. The units were set to 3.2 um, which keeps
+   band 7 above that and range_low at ff, 125 C under 400 MHz.
