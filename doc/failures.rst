@@ -519,3 +519,10 @@ Band 7 below the ring bench's window at ss, -40 C
    band 7 at the bottom of the window ran near 160 MHz and its third crossing fell outside the
    18 ns measuring window of the first control step. The units were set to 3.2 um, which keeps
    band 7 above that and range_low at ff, 125 C under 400 MHz.
+
+Ring drift after en just over its bound at ss on the larger ring
+   With the fixed source 1.5 times larger and XCK scaled with it (2.95 um), the drift study at
+   the new lock voltages (run at 07f007a) gives 0.009 % at tt (band 0, 0.7174 V), 0.034 % at ff
+   (band 1, 0.696 V) and 0.053 % at ss (band 0, 0.9061 V), over the 0.05 % bound at ss. XCK
+   over-cancels the fixed source's kick at ss, as 2.45 um did on the first-cut ring. Not fixed
+   yet. XCK must be rebalanced between ss and ff on this ring.
