@@ -581,3 +581,28 @@ Drawn 1/1.5 cell misses divider periods at ss (layout)
    against the 2 fF that the schematic estimated, because their tracks run the 58 um width of
    the cell in both zones. Not fixed yet, so the sign-off still simulates the schematic in
    the divider bench. A narrower cell or stronger clock inverters would be needed.
+
+Top of the range held only against an optimistic wire estimate
+   range_high read 799.4 MHz at ss and 790.6 MHz at ss, -40 C, 1.71 V with 2 fF of estimated
+   wire on each ring node. A node reaches two inverters, a cross pair, a hold device, a phase
+   buffer and seven bank units, and band 0 loses about 1.4 % a femtofarad, so with 6 fF it
+   topped out at 756.6 MHz at ss, -40 C. The wire lines now come from a floorplan of the ring
+   (``circuits/ring_floorplan.py``, the kit's Magic extraction rules, bank plates included),
+   which gives 12.3 to 12.7 fF a node. On the first-cut ring those wires gave 646 MHz at ss,
+   -40 C (scratch deck, band 0 at the top of the window). The stages, hold devices, bank and
+   fixed source are now 1.5 times the first cut, the V-to-I mirror 1.9 times, and the phase
+   buffer's first stage 0.7 times, so the fixed wire and buffer load weigh less. The XCK kick
+   cancel was scaled with the fixed source and has not been rebalanced by the drift study.
+
+Band 7 below the ring bench's window at ss, -40 C
+   With 3.45 um bank units the ring bench's run at ss, -40 C, 1.71 V gave no value, because
+   band 7 at the bottom of the window ran near 160 MHz and its third crossing fell outside the
+   18 ns measuring window of the first control step. The units were set to 3.2 um, which keeps
+   band 7 above that and range_low at ff, 125 C under 400 MHz.
+
+Ring drift after en just over its bound at ss on the larger ring
+   With the fixed source 1.5 times larger and XCK scaled with it (2.95 um), the drift study at
+   the new lock voltages (run at 07f007a) gives 0.009 % at tt (band 0, 0.7174 V), 0.034 % at ff
+   (band 1, 0.696 V) and 0.053 % at ss (band 0, 0.9061 V), over the 0.05 % bound at ss. XCK
+   over-cancels the fixed source's kick at ss, as 2.45 um did on the first-cut ring. Not fixed
+   yet. XCK must be rebalanced between ss and ff on this ring.
