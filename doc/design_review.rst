@@ -381,3 +381,80 @@ Review of the changed plan
        ``make lock`` and ``make lock-corners``.
      - Loop bench figures at each corner (README) and ``studies/lock/runs.md``: the 3 us
        whole runs at b774fc5 took 56.8, 46.7 and 64.5 CPU-minutes at tt, ss and ff.
+
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Shown by
+   * - R8
+     - An APB write begun in the first ref_clk cycle after rst_n rose completed while regs was
+       still held by the reset synchroniser, so it was dropped and the search ran at N = 15.5.
+     - pready follows the synchronised reset, so such an access waits one cycle and then takes
+       effect.
+     - cocotb case div_write_out_of_reset (DIV = 4 written in that cycle, read back, searched
+       at N = 10). It failed on the old RTL (read 0x0f) and passes now (logic bench at 47c4f44,
+       0 failures of 79).
+   * - R9
+     - One CTRL write clearing standby and setting recalibrate, or a recalibration during
+       WAKING, closed the loop for one reference cycle before LOAD.
+     - The sequencer takes the request as it arrives and during WAKING as well as the pending
+       flag, so the loop stays open until the search has ended.
+     - cocotb cases recalibrate_on_wake with the request in standby, with the wake write and
+       during WAKING: cp_en low from the write to the end of the search, then a full search
+       and lock. The last two failed on the old RTL (pump on for one cycle), all pass at
+       47c4f44.
+   * - R10
+     - The two-run form's short run was preset from the ring-only deck and read 0.07 to 0.25 %
+       off N x 50 MHz, so loop.locked read 0 at tt, N = 9.5 and at ss, -40 C, 1.71 V.
+     - The short run is preset from two open-loop spans of the PLL netlist itself, 3 mV either
+       side of the ring-only estimate, each read over the span the short run holds in lock.
+     - ``studies/short_run/results.md`` (``make short-run`` at 35030c6, schematic): 774.9633,
+       775.2198 and 774.9886 MHz at tt, ss and ff, 475.0017 MHz at tt, N = 9.5, 774.7725 MHz
+       at ss, -40 C, 1.71 V, all within 0.03 %, locked at each. The spans add 3.6 to 5.1
+       CPU-minutes a run. The loop bench in CI shows the same at the locked corners.
+   * - R11
+     - With 6 fF of wire on each ring node band 0 topped out at 756.6 MHz at ss, so 775 MHz
+       was in range only while the wires stayed at their 2 fF estimate.
+     - The ring's wire loads come from its floorplan (``circuits/ring_floorplan.py``, the
+       kit's extraction values from its Magic technology file): 12.3 to 12.7 fF a node and
+       3.5 fF a tap. Stages, hold devices, fixed source and bank switches are 1.5 to 1.9 times
+       larger, the bank unit 3.2 um, and the phase buffer's first stage 0.7 times smaller.
+     - Ring bench at 2272c0b (schematic): range_high 1062, 869.6 and 1345 MHz at tt, ss and
+       ff, worst 855.9 MHz at ss, -40 C, 1.71 V, 10.4 % over 775 (``studies/ring_range/table.md``).
+       range_low, overlap, start and phase spacing still met. The start-up drift at ss is
+       0.053 % against 0.05 % (pending ``ring_drift_ss``).
+   * - D1
+     - A sampled spur figure on the model or divider bench breaks the CPU budget.
+     - The spur's mismatch figure comes from a short deck of its own outside CI: the divider at
+       N = 15.5 from two phase buffers, four output periods, 20 samples at tt, through the
+       model's spur relation (``make spur-mismatch``).
+     - ``studies/spur/results.md`` (spur runs at 284879a, model bench at 2a374fd): worst
+       25.7 ps and -63.6 dBc on the schematic, 35.0 ps and -60.9 dBc with the first extracted
+       1/1.5 cell (one-finger local clocks); 9.5 and 10.5 CPU-minutes for the 20 samples.
+   * - D2
+     - The datasheet can be filled from a run that is not the sign-off.
+     - Carried by the datasheet's generator, which is not built yet (pending ``datasheet``).
+     - Not built yet.
+   * - D3
+     - An asynchronous clock group drops the Gray bus's bound.
+     - Carried by the flow script, which is not built yet (pending ``flow``).
+     - Not built yet.
+   * - D4
+     - Noise that enters the ring's rail gets no sensitivity in a node-ISF estimate.
+     - Carried by the jitter estimate, which is not built yet (pending ``jitter``).
+     - Not built yet.
+   * - D5
+     - The spur's source must say what is drawn.
+     - The model bench reads from its netlist whether the 1/1.5 cell is extracted and prints the
+       source of spur_half_ref to match: "the model, with the extracted 1/1.5 cell and the
+       schematic strobe and taps".
+     - ``tests/test_model_source.py``. The sign-off's model bench still simulates the
+       schematic cell and prints that source, because the extracted cell misses divider
+       periods at the ring's fastest setting (pending ``extracted_in_loop``).
