@@ -31,9 +31,9 @@ count at mid-window is not too fast, so the lock voltage sits well inside the ch
 | pfd | `circuits/pfd.spice` | tristate PFD of two transistor-level flip-flops, reset by a NAND through an even delay chain |
 | chargepump | `circuits/chargepump.spice` | current steering, dump node held at the output by an amplifier, replica branch for equal up and down currents, tri-state with en = 0 |
 | loopfilter | `circuits/loopfilter.spice` | R, C1, C2, preset switches to 0.30, 0.47 and 0.64 of vdd, isolation T-switch whose middle node follows vctrl in standby |
-| ring | `circuits/ring.spice` | four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped, a 3-bit MIM bank on every node whose open plates are held at their node by small keepers; en = 0 holds stage 0 differentially |
+| ring | `circuits/ring.spice` | four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped, a 3-bit MIM bank on every node whose open plates are held at their node by small keepers; en = 0 holds stage 0 differentially; wire loads of every node and tap from a floorplan of the ring (`circuits/ring_floorplan.py`, the kit's extraction values) |
 | phasebuf | `circuits/phasebuf.spice` | restores full swing from the ring's rail, drives 50 fF, and a tap output feeds the divider (0 and 180 deg) or an equal dummy load |
-| halfstep | `circuits/halfstep.spice` | the dual-edge 1/1.5 cell, with one latch set on each input edge (nfet_01v8_lvt in its clock path) |
+| halfstep | `circuits/halfstep.spice`, `layout/halfstep.py` | the dual-edge 1/1.5 cell, with one latch set on each input edge (nfet_01v8_lvt in its clock path); drawn by a gdstk script, its two edge paths mirror images about the output inverter (`doc/halfstep_layout.png`) |
 | div23 | `circuits/div23.spice` | 2/3 cell of static CMOS latches, three in the chain |
 | strobe | `circuits/strobe.spice` | retimes the first 2/3 cell's modout on both input edges and synchronises run into the chain's reset |
 
@@ -57,7 +57,8 @@ watches lock. The band search counts divider cycles over 128 reference cycles wi
 to v_mid and keeps the fastest band that counts at most 141, in three binary steps, then counts
 once more at the end band it landed on (code 7 at v_lo, code 0 at v_hi) to raise cal_fail for a
 target outside every band. Lock detect counts over windows of 256 reference cycles. The registers
-are on APB.
+are on APB. pready is low until the synchronised reset is released, so an access begun in the
+first cycle out of reset takes one wait state.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -89,8 +90,10 @@ specification allows in its place. The settling run keeps the PFD, pump, filter 
 transistors and replaces the ring and divider by a phase integrator on the measured curve and
 drift, with real-edged divider output through 500 Ohm; it runs from the 2 ns step until its
 errors have stayed within 20 ps of each other for 0.5 us and judges lock on that last 0.5 us.
-The short run has every block on transistors, starts in lock, and after four cycles moves the
-reference 2 ns one way for ten cycles and then 2 ns the other way for five. It must show one divider edge a reference edge,
+The short run has every block on transistors and starts in lock. Its preset comes from the PLL
+netlist itself, run open loop with the pump off at two levels 3 mV either side of the ring-only
+estimate and read over the span the short run holds in lock (`studies/short_run/`). After four
+cycles it moves the reference 2 ns one way for ten cycles and then 2 ns the other way for five. It must show one divider edge a reference edge,
 the output within 0.1 % of N times 50 MHz in lock, and each offset corrected with vctrl moving
 the right way. loop.locked is 1 only when both runs hold. The model is compared with the short
 run's ten cycles after the first offset, and power comes from its span in lock. `make lock` and
@@ -205,6 +208,9 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make start-order` | the ring after the logic's 6.4 us bias wait against a ring whose bias has settled, at tt, ss, ff and ss at -40 C (`studies/start_order/`) |
 | `make cross-temperature` | the band search at one temperature end and the lock voltage at the other, every code, from model bench runs at both ends of each process |
 | `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
+| `make layout` | draws the 1/1.5 cell from `layout/halfstep.py` into `build/layout/halfstep.gds` (the sign-off builds it first); `make layout-plot` renders `doc/halfstep_layout.png` |
+| `make short-run` | the loop bench at tt, ss and ff, at tt with N = 9.5 and at ss, -40 C, 1.71 V, then `studies/short_run/results.md` |
+| `make spur-mismatch` | the divider's period alternation at N = 15.5 over 20 samples at tt, on the schematic and with the extracted 1/1.5 cell, turned into the 25 MHz spur by the model's relation (`studies/spur/results.md`) |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
 `make behavioural` runs the loop on ideal stand-ins. `.ci/run` installs what is missing and
@@ -218,6 +224,8 @@ calls `make test`.
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined` |
 | Icarus Verilog | the logic's cocotb bench and reset test |
 | Yosys with `read_slang` | a synthesis check of the logic, by hand |
+| gdstk | draws the 1/1.5 cell (`layout/halfstep.py`), installed into `.venv` from `requirements.txt` |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn cell, run by `signoff`; KLayout's Python module renders its picture |
 | Python 3.10 or newer | bench scripts, the model, measurements and tests; `make` builds `.venv` with numpy, scipy, control, matplotlib, pytest and cocotb from `requirements.txt` |
 | `signoff` | the project's sign-off, a tool that the project needs and does not install. It runs the benches at the typical, slow and fast corners and at the crossings and holds every figure to the locked rows. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
 
@@ -230,9 +238,10 @@ calls `make test`.
 | `lockhalfstep/` | measurement and bench code in Python |
 | `model/` | the sampled loop model, its block decks, and the band search and lock rules (`rules.py`) |
 | `rtl/` | the control logic in SystemVerilog |
+| `layout/` | the gdstk script of the 1/1.5 cell and its picture |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
-| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends, operating points at ff, start order |
+| `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends, operating points at ff, start order, the short run's preset, the spur's mismatch figure, the ring's range with its floorplan wires |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
 | `doc/` | design review, failures met on the way, plots |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
@@ -240,9 +249,11 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the drawn 1/1.5 cell
-with its layout fault, the second circuit fault and the datasheet (not built yet); the model and
-loop benches, which take the plain operating point and are not checked against a start from zero
-at ff; relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch; and the two-run
-form's short run, whose preset from the ring-only deck can sit 0.07 to 0.12 % off the whole PLL's
-ring (0.116 % low at tt, 125 C, N = 10, where the whole transistor loop locked).
+the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
+fault and the datasheet (not built yet); edge_skew of the drawn 1/1.5 cell at ss, where one of
+the 20 samples gives an edge after the swallow that the bench cannot assign; the extracted cell
+in the loop, which still misses divider periods at the ring's fastest setting, so the divider,
+model and loop benches simulate the cell's schematic, which carries no wire loads since the cell
+was drawn; the resized ring's start-up drift at ss (0.053 % against 0.05 %); the model and loop
+benches, which take the plain operating point and are not checked against a start from zero at
+ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
