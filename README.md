@@ -101,6 +101,57 @@ run's ten cycles after the first offset, and power comes from its span in lock. 
 
 ## Results
 
+### This round
+
+The clean-clone run of `.ci/run` at b50d5d9 (8 cores, 28.6 minutes, 161.9 CPU-minutes) ended
+SIGNOFF OPEN on both configurations, with every failing item on the pending list. In
+lockhalfstep 27 of 35 rows passed, the eight others being the jitter estimate and the flow rows,
+and both faults were caught. In halfstep DRC (Magic and KLayout), LVS and extraction pass, the
+planted layout fault (`faults/layout_switch_clock.patch`) is caught by LVS, and edge_skew reads
+20.9, 28.9 and 14.5 ps at tt, ss and ff on the extracted cell, with ss sample 5 giving no value
+(pending). The drawn cell is 1012.2 um2 with 207.9 fF of wiring, as signoff reports it. The
+lockhalfstep rows below still simulate the 1/1.5 cell's schematic, because the extracted cell
+misses divider periods at the ring's fastest setting (pending `extracted_in_loop`). Against the
+run at b4bd999 below, these figures changed (schematic blocks, model rows from the model):
+
+| Figure | Before (b4bd999) | Now (b50d5d9) | Why |
+|---|---|---|---|
+| range_high tt / ss / ff (MHz) | 976.8 / 799.4 / 1220 | 1062 / 869.6 / 1345 | ring resized for its floorplan wires |
+| range_high worst crossing (MHz) | 790.6 | 855.9 (ss, -40 C), 10.4 % over 775 | same |
+| range_low worst (MHz) | | 375.7 (ff, 125 C) | same |
+| bandwidth tt / ss / ff (MHz) | 2.51 / 1.99 / 2.78 | 2.21 / 2.25 / 2.64 | Kvco of the resized ring |
+| peaking tt / ss / ff (dB) | 0.98 / 0.94 / 1.12 | 1.07 / 0.87 / 1.16 | same |
+| spur_half_ref tt / ss / ff (dBc) | -86.4 / -106.7 / -85.6 | -84.4 / -106.7 / -85.7 | same |
+| relock tt / ss / ff (us) | 0.16 / 0.06 / 0.16 | 0.06 / 0.06 / 0.16 | same |
+| short run output tt / ss / ff (MHz) | 775.54 / 774.47 / 774.85 | 774.99 / 775.37 / 774.91 | preset from the PLL netlist |
+| model_agreement tt / ss / ff (%) | 3.68 / 5.23 / 3.62 | 3.87 / 2.92 / 3.92 | both |
+| power at tt (mW) | 4.55 | 5.58 | ring 1.5 to 1.9 times larger |
+| phase_spacing_mismatch worst (%) | | 1.06 | smaller phase buffer input |
+| logic tests | 75 | 79 (0 failures) | cases for the first write after reset and a wake with recalibration |
+
+CPU of that run by bench, from every ngspice and Icarus process's CPU read from /proc once a
+second and summed by run folder (158.7 of the 161.9 CPU-minutes; the rest is Python, pytest,
+Magic, netgen and set-up):
+
+| Bench | Runs | CPU-minutes a run | Total |
+|---|---|---|---|
+| loop | 3 | 22.6 (tt), 17.8 (ss), 23.0 (ff) | 63.4 |
+| divider | 9 | 3.4 (largest 4.0) | 31.0 |
+| ring | 9 | 2.3 (largest 2.7) | 21.1 |
+| model | 3 | 3.4 (tt), 2.8 (ss), 4.9 (ff) | 11.1 |
+| model fault (model_short_resistor) | 3 | 2.9 (largest 3.6) | 8.8 |
+| halfstep (edge_skew, extracted) | 60 | 0.13 (largest 0.17) | 7.7 |
+| pump | 23 | 0.32 (largest 0.41) | 7.5 |
+| phases | 33 | 0.20 (largest 0.29) | 6.6 |
+| logic and its fault | 2 | 0.7 to 0.8 | 1.5 |
+| bias | 2 | 0.01 | 0.02 |
+
+The loop bench's two open-loop preset spans cost 8.0, 5.7 and 7.4 CPU-minutes of its 22.5, 17.8
+and 23.0, so its run at ff is 2 CPU-minutes under the 25 a run allows.
+
+The sections below are the earlier round's, kept for the whole-transistor lock runs and the
+studies that were not rerun.
+
 Every figure here is from the schematic (no block is drawn yet). The last clean-clone run of
 `.ci/run` (commit b4bd999, 8 cores, nothing else on the machine, 22.4 minutes, 127.8 CPU-minutes in
 all) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are the jitter estimate
