@@ -532,18 +532,6 @@ Short run preset from the ring-only deck, repaired
    N = 9.5 and 774.7725 MHz at ss, -40 C, 1.71 V, all within 0.03 %, and loop.locked read 1 at
    every point (``studies/short_run/results.md``). The two spans add 3.6 to 5.1 CPU-minutes a run.
 
-Extracted 1/1.5 cell at ss: state latches closing after the output switch
-   On the extracted cell (layout at c926989, halfstep bench at 284879a, 20 mismatch samples a
-   corner) the edge skew is met at tt and ff (worst 14.2 and 8.5 ps) but not at ss. There the
-   cell lost its swallow in samples 12 and 13 (N = 8.5 divided by 8) and in the other 18 the
-   output edges next to each swallow came 20 to 200 ps late, which put the worst skew at
-   38.1 ps (sample 10). The local clocks cp and cn carry 20.8 and 20.7 fF of extracted wiring,
-   against the 2 fF that the schematic estimated, so at ss they switch 144 and 164 ps after the
-   taps instead of 51 and 61 ps (ss sample 12, both netlists). The output switch takes the taps
-   directly, so a state latch is still open when the switch turns to it, and the swallow's new
-   state runs straight through to the output. Not fixed yet. The local clocks need less wire or
-   stronger drivers, or the switch must wait for them.
-
 Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
    On the first extracted cell (layout c926989) edge_skew read 38.1 ps at ss and two of the 20
    samples lost the swallow, so N = 8.5 divided by 8. The local clocks cp and cn carry about
@@ -551,9 +539,11 @@ Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
    switched 144 to 164 ps after the taps at ss. The output switch takes the taps directly, so a
    state latch was still open when the switch turned to it and the swallow's new state ran
    through to the output. The local clock inverters now have two fingers: every sample at tt
-   and ff and 19 of 20 at ss give a value, worst 17.5, 11.5 and 25.9 ps, and at ss sample 5 the
-   edge after the swallow still comes 408 ps after its tap, which the bench refuses as an edge
-   it cannot assign. Three fingers were tried as well and were worse (two samples at ss lost the
+   and ff and 19 of 20 at ss give a value, worst 17.5, 11.5 and 25.9 ps (``signoff sim`` at
+   18cdf46, extracted) and 20.9, 14.5 and 28.9 ps (clean-clone CI run at b50d5d9, extracted).
+   At ss sample 5 the edge after the swallow still comes 408 ps after its tap in the first run,
+   which the bench refuses as an edge it cannot assign, and in the CI run the output steps
+   2.53 input periods there. Three fingers were tried as well and were worse (two samples at ss lost the
    edges launched by ckp), because the larger inverter also slows the taps that drive the
    switch. Not fixed yet (pending row ``halfstep:spec:edge_skew``). Clocking the output switch
    from cp and cn, so that it can never turn to an open latch, is the next repair.
@@ -579,8 +569,12 @@ Drawn 1/1.5 cell misses divider periods at ss (layout)
    periods (2 at ss, -40 C, 1.71 V), and the cell's delay grows to 512 ps against 203 ps at tt,
    while tt and ff count right. The local clocks cp and cn each carry 20.8 fF of wiring,
    against the 2 fF that the schematic estimated, because their tracks run the 58 um width of
-   the cell in both zones. Not fixed yet, so the sign-off still simulates the schematic in
-   the divider bench. A narrower cell or stronger clock inverters would be needed.
+   the cell in both zones. With two-finger local clocks and the resized ring the divider bench
+   (``signoff sim ... divider`` on a68d56f with the halfstep layout key added, extracted cell)
+   still gives 12 wrong periods at ss, 10 and 12 at ss, -40 and 125 C, 8 at tt, -40 C and at ff,
+   -40 C, and 2 at tt, 125 C, all at 1.71 V, while the same tree with the schematic cell gives
+   none. Not fixed yet, so the sign-off still simulates the schematic (pending row
+   ``extracted_in_loop``). The same repair as for the edge skew is needed.
 
 Top of the range held only against an optimistic wire estimate
    range_high read 799.4 MHz at ss and 790.6 MHz at ss, -40 C, 1.71 V with 2 fF of estimated

@@ -152,7 +152,7 @@ and 23.0, so its run at ff is 2 CPU-minutes under the 25 a run allows.
 The sections below are the earlier round's, kept for the whole-transistor lock runs and the
 studies that were not rerun.
 
-Every figure here is from the schematic (no block is drawn yet). The last clean-clone run of
+Every figure from here on is from the earlier round, on the schematic, before the 1/1.5 cell was drawn and the ring resized. The last clean-clone run of
 `.ci/run` (commit b4bd999, 8 cores, nothing else on the machine, 22.4 minutes, 127.8 CPU-minutes in
 all) ended SIGNOFF OPEN: 27 of 35 rows passed, and the eight that did not are the jitter estimate
 and the flow rows on the pending list. Both planted faults were caught (model_short_resistor on
