@@ -28,11 +28,13 @@ XMB2P byp bypb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB2N byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * kick cancel
-* enbb rises as the drain falls, and XCK puts back the charge that the drain's
-* fall takes from pf through the fixed source's gate-drain capacitance.
+* enbb rises as the drain falls, and XMCK puts back the charge that the drain's
+* fall takes from pf through the fixed source's gate. XMCK is a PMOS of the fixed
+* source's length with its gate on pf, so its channel and overlap charge follow
+* the kick over the corners, which a MIM capacitor's charge does not.
 XMKP enbb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN enbb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCK enbb pf sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 $ about 19 fF, scaled with the fixed source from the 2.4 um balanced in studies/ring_drift
+XMCK enbb pf enbb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 35 fC into pf at every corner
 
 * reference diode and filtered gate
 XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA from the bias
