@@ -585,8 +585,9 @@ Top of the range held only against an optimistic wire estimate
    which gives 12.3 to 12.7 fF a node. On the first-cut ring those wires gave 646 MHz at ss,
    -40 C (scratch deck, band 0 at the top of the window). The stages, hold devices, bank and
    fixed source are now 1.5 times the first cut, the V-to-I mirror 1.9 times, and the phase
-   buffer's first stage 0.7 times, so the fixed wire and buffer load weigh less. The XCK kick
-   cancel was scaled with the fixed source and has not been rebalanced by the drift study.
+   buffer's first stage 0.7 times, so the fixed wire and buffer load weigh less. The kick
+   cancel was scaled with the fixed source, which moved the start-up drift at ss over its
+   bound (see the note on the drift after en below).
 
 Band 7 below the ring bench's window at ss, -40 C
    With 3.45 um bank units the ring bench's run at ss, -40 C, 1.71 V gave no value, because
@@ -595,8 +596,17 @@ Band 7 below the ring bench's window at ss, -40 C
    band 7 above that and range_low at ff, 125 C under 400 MHz.
 
 Ring drift after en just over its bound at ss on the larger ring
-   With the fixed source 1.5 times larger and XCK scaled with it (2.95 um), the drift study at
-   the new lock voltages (run at 07f007a) gives 0.009 % at tt (band 0, 0.7174 V), 0.034 % at ff
-   (band 1, 0.696 V) and 0.053 % at ss (band 0, 0.9061 V), over the 0.05 % bound at ss. XCK
-   over-cancels the fixed source's kick at ss, as 2.45 um did on the first-cut ring. Not fixed
-   yet. XCK must be rebalanced between ss and ff on this ring.
+   With the fixed source 1.5 times larger and XCK, the MIM kick cancel, scaled with it (2.95 um),
+   the drift study at the new lock voltages (run at 07f007a) gave 0.009 % at tt (band 0, 0.7174 V),
+   0.034 % at ff (band 1, 0.696 V) and 0.053 % at ss (band 0, 0.9061 V), over the 0.05 % bound at
+   ss. Short runs (0.3 us, schematic) of the study's deck with series sources on XCK and on the
+   fixed source's gate showed that the kick stays within 34.4 to 34.9 fC over the three corners,
+   while XCK returned 38.9 fC at ss and 30.4 fC at ff, because the kit's MIM corners move a plate
+   that small by +18 and -16 %. No MIM size could hold both ss and ff with margin. XCK was replaced
+   by XMCK, a PMOS of the fixed source's length (w=40 l=0.5) with its gate on pf and its source and
+   drain on enbb. It turns on with the fixed source's own gate voltage, so its charge follows the
+   kick (34.2 to 34.7 fC). The study now gives 0.010 % at tt, 0.008 % at ss and 0.012 % at ff at
+   the same settings (runs at c5398b0 and the two commits after it, which change only the study's
+   table). The ring bench on the same circuits (runs at c5398b0 and 9d323e1, schematic) still meets
+   every row at tt, ss, ff and the crossings, with range_high 1062, 869.7 and 1345 MHz and
+   856.1 MHz at ss, -40 C, 1.71 V.

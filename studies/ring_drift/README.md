@@ -6,14 +6,16 @@ en together with the filtered gate's offset from the reference diode (pf minus i
 bench presets the filter from a lock voltage measured on the ring alone, so the ring must not move
 once it has started. We hold it to 0.05 % from 50 ns to 3 us.
 
-    python3 studies/ring_drift/drift.py --corner tt --vctrl 0.82 --band 0 --record studies/ring_drift/results.md
-    python3 studies/ring_drift/drift.py --corner ss --vctrl 1.042 --band 0 --record studies/ring_drift/results.md
-    python3 studies/ring_drift/drift.py --corner ff --vctrl 0.6559 --band 0 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner tt --vctrl 0.7174 --band 0 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner ss --vctrl 0.9061 --band 0 --record studies/ring_drift/results.md
+    python3 studies/ring_drift/drift.py --corner ff --vctrl 0.696 --band 1 --record studies/ring_drift/results.md
 
-Each corner runs band 0 at its lock voltage for 775 MHz (vctrl_775_v of the ring bench). The
+Each corner runs the band that the logic's search picks for 775 MHz (band 1 at ff, band 0 at tt
+and ss), at the control voltage where the ring bench's band curve for it crosses 775 MHz. The
 corners are those of the locked rows, with the kit's model files named directly in the deck.
 A 3 us run takes 2.5 to 3.7 CPU minutes. `results.md` holds the latest run of each setting
-with the commit it ran on, and below the table the attempts on the bank plates.
+with the commit it ran on, and below the table the attempts on the bank plates and on the
+kick cancel.
 
 ## What moved the ring
 
@@ -27,15 +29,25 @@ through the filter.
 Two changes fix it. The bypass is now released from its own RC (200 kOhm, 1.07 pF) about 150 ns
 after en, and half-size dummies on pf take back its channel charge. While the bypass is closed,
 the reference diode absorbs what is left of the kick, but it does so with a time constant of about
-57 ns (5.5 pF on a 10 uA diode), which alone leaves about 1.3 mV at 50 ns. So XCK, a small MIM
-capacitor from an internal copy of en (enbb) to pf, returns the charge at the same edge.
+57 ns (5.5 pF on a 10 uA diode), which alone leaves about 1.3 mV at 50 ns. So XMCK returns the
+charge at the same edge. It is a PMOS of the fixed source's length with its gate on pf and its
+source and drain on an internal copy of en (enbb).
 
-The kick grows relative to XCK from ss to ff, because the drain falls further from the higher
-vdd at ff, so no size cancels it at every corner. XCK was first set to 2.3 um from runs
-at tt and ss, but those ss runs still carried the bank plates' creep. With the keepers in, 2.3 um
-over-cancels slightly at ss (0.021 %) and under-cancels at ff in band 0 at the bottom of the
-window (0.064 %), where the fixed source carries a large share of the ring's current. 2.4 um
-puts both just inside 0.05 % (ss 0.047 %, ff 0.044 %), with little margin.
+The cancel has to follow the kick over the corners. We put a 0 V source in series with the cancel
+device and another in the fixed source's gate and ran this deck for 0.3 us at each corner
+(schematic, ring of b80cc13, XMCK in a scratch copy of it). By 50 ns after en the kick stays
+between 34.4 and 34.9 fC at tt, ss and ff. The MIM capacitor that did the job before (XCK,
+2.95 um) returned 34.6, 38.9 and 30.4 fC, because the kit's MIM corners move
+a plate this small by +18 and -16 % (capacitance per area and edge width), far more than the
+supply makes up. It over-cancelled at ss and under-cancelled at ff, and no size met both with
+margin. On the first-cut ring 2.4 um gave 0.047 % at ss and 0.039 % at ff, and on the resized ring
+2.95 um gave 0.053 % and 0.034 %.
+
+XMCK turns on as enbb rises, with the same source-gate voltage as the fixed source, so its
+channel charge follows the fixed source's over process and temperature, and its overlap charge
+sits on the same oxide. At w=40 l=0.5 it returns 34.2, 34.7 and 34.5 fC, and the study gives
+0.010 % at tt, 0.008 % at ss and 0.012 % at ff (results.md, c5398b0). What is left at ff comes
+mostly from the bypass's release about 150 ns after en.
 
 ## Switched-off bank nodes
 

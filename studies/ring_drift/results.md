@@ -47,8 +47,8 @@ aa069ea (`signoff sim signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --ou
    first). Spread over 50 ns to 3 us: tt 0.010 % (band 0, 0.8202 V), ss 0.047 % (band 0,
    1.042 V), ff 0.039 % (band 0, 0.6562 V). Band 0's top at ss is 799.4 MHz, 790.6 MHz at ss,
    -40 C, 1.71 V. Every ring bench row is met at tt, ss, ff and the crossings (`signoff sim
-   signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --out build/ringsim` at 6031658). This is
-   the ring kept. The margins are thin (0.003 % at ss, 0.011 % at ff), because XCK cannot follow
+   signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --out build/ringsim` at 6031658). This was
+   the first-cut ring kept. The margins are thin (0.003 % at ss, 0.011 % at ff), because XCK cannot follow
    the fixed source's kick over the corners: 2.45 um gave 0.057 % at ss and 0.032 % at ff over
    the first 300 ns (0.4 us scratch runs).
 
@@ -56,3 +56,22 @@ A band change with the ring running was checked on the same deck with band0 fall
 after en (code 1 to 0, ss, 1.042 V, 1.2 us, band0 source edited by hand in a scratch copy of the
 deck). Over 250 ns to 1.2 us after en the ring without keepers (c59afaa) rose 0.147 % and
 kept rising, the kept ring (7d7f19b) stayed within 0.005 %.
+
+## Kick cancel on the resized ring
+
+The rows for tt (band 0, 0.7174 V), ss (band 0, 0.9061 V) and ff (band 1, 0.696 V) ran the ring
+of c5398b0. Each run committed its row as it ended, so the rows name c5398b0 and the two commits
+after it, which change only this file. Before, at 07f007a, XCK (a MIM capacitor, 2.95 um) gave
+0.009, 0.053 and 0.034 % at these settings.
+
+1. XCK sized. Scratch runs of 0.3 us at the same settings, with 0 V sources in series with XCK
+   and with the fixed source's gate, put the kick at 34.4, 34.85 and 34.86 fC at tt, ss and ff
+   (50 ns after en) and XCK's returned charge at 34.6, 38.9 and 30.4 fC. The kick barely moves,
+   and the MIM's charge moves with its corner. Taking the spread as linear in the imbalance,
+   the best size would leave about 0.043 % at both ss and ff. No full run was spent on it.
+
+2. XMCK, a PMOS w=40 l=0.5 with its gate on pf, source and drain on enbb and its body on vdd, in
+   place of XCK (c5398b0). A scratch run at w=20 gave 17.2 to 17.6 fC over the corners, w=40
+   gave 34.2, 34.7 and 34.5 fC. Spread over 50 ns to 3 us: tt 0.010 %, ss 0.008 %, ff 0.012 %.
+   At ff the rest comes from the bypass's release (pf minus ib +0.21 mV in the 175 ns window,
+   -0.02 mV after). This is the ring kept.
