@@ -24,19 +24,26 @@ xbuf7 vdd vss n3p ph7 tap7 phasebuf
 
 * dummy tap loads
 * Gate area equal to one divider clock input (1/1.5 cell and strobe on that tap:
-* 3.84 um of NMOS and 7.26 um of PMOS gate at L = 0.15), as MOS capacitors.
-XMD1N vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD1P vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
-XMD2N vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD2P vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
-XMD3N vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD3P vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
-XMD5N vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD5P vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
-XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
-XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1
+* 2.42 um of NMOS and 4.84 um of PMOS gate at L = 0.15, the inverters that the
+* two cells take their local clocks from), as MOS capacitors.
+XMD1N vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD1P vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+XMD2N vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD2P vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+XMD3N vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD3P vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+XMD5N vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD5P vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+XMD6N vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD6P vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+XMD7N vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42
+XMD7P vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3
+Cw_dummy1 tap1 vss 4f $ the drawn 1/1.5 cell's own clock input wire
+Cw_dummy2 tap2 vss 4f $ the drawn 1/1.5 cell's own clock input wire
+Cw_dummy3 tap3 vss 4f $ the drawn 1/1.5 cell's own clock input wire
+Cw_dummy5 tap5 vss 4f $ the drawn 1/1.5 cell's own clock input wire
+Cw_dummy6 tap6 vss 4f $ the drawn 1/1.5 cell's own clock input wire
+Cw_dummy7 tap7 vss 4f $ the drawn 1/1.5 cell's own clock input wire
 Cw_tap0 tap0 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_tap4 tap4 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_tap7 tap7 vss 3.53f $ wire, from circuits/ring_floorplan.py

@@ -1,11 +1,26 @@
 * strobe: dual-edge retiming of the divider pulse and run synchroniser
 .subckt strobe vdd vss ckp ckn in run rst div
 
-* local clocks, each tap sees one inverter
-XMP33 cp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN33 cp ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP34 cn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN34 cn ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local clocks, three inverters from each tap
+* mod0 comes from the drawn 1/1.5 cell and the first 2/3 cell about 400 ps after its tap edge at
+* tt, close to the next sampling edge at the ring's fastest setting (1.2 GHz at tt), so the
+* strobe's clocks run about 150 ps later, which centres mod0 between its setup and hold there.
+XMP33A cd1 ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light tap load
+XMN33A cd1 ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP33B cd2 cd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, for the delay
+XMN33B cd2 cd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP33 cp cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN33 cp cd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP34A cd3 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN34A cd3 ckp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP34B cd4 cd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN34B cd4 cd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP34 cn cd4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN34 cn cd4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_cd1 cd1 vss 0.5f $ est. wire
+Cw_cd2 cd2 vss 0.5f $ est. wire
+Cw_cd3 cd3 vss 0.5f $ est. wire
+Cw_cd4 cd4 vss 0.5f $ est. wire
 Cw_cp cp vss 2f $ est. wire
 Cw_cn cn vss 2f $ est. wire
 

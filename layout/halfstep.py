@@ -13,7 +13,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16)}
 
 PITCH = 0.4
-CENTRE = 74
+CENTRE = 86
 X0 = 1.0
 
 # Each strip is one diffusion on a grid of PITCH: terminal, gate, terminal, ... from its first
@@ -24,41 +24,43 @@ LEFT = [
     ("p", 4, "pfet", "modin cp:0.64 mc cn:0.42 mcf mcb:0.84 vdd mc:0.84 mcb"),
     ("n", 4, "lvt", "modin cn:0.42 mc cp:0.42 mcf mcb:0.42 vss mc:0.42 mcb"),
     # previous sample oc
-    ("p", 14, "pfet", "mcb cn:0.42 oc cp:0.42 ocf ocb:0.42 vdd rst|vss:0.84 - oc:0.84 ocb"),
-    ("n", 14, "nfet", "mcb cp:0.42 oc cn:0.42 ocf ocb:0.42 vss rst|vss:0.42 ocb oc:0.42 vss"),
-    # swallow select sa
-    ("p", 26, "pfet", "vdd vss|rst:0.84 sau ocf:0.42 sab mdf:0.42 sau half:0.42 sab"),
-    ("p", 36, "pfet", "vdd sab:0.84 sa"),
-    ("n", 28, "nfet", "vss ocf:0.64 - mdf:0.64 - half:0.64 sab vss|rst:0.42 vss sab:0.42 sa"),
+    ("p", 14, "pfet", "mcb cn:0.64 oc cp:0.42 ocf ocb:0.42 vdd rst|vss:1.68 - oc:1.68 ocb"),
+    ("n", 14, "lvt", "mcb cp:0.64 oc cn:0.42 ocf ocb:0.42 vss rst|vss:0.42 ocb oc:0.84 vss"),
+    # md's sample held a half period more
+    ("p", 28, "pfet", "odf cn:0.42 oe cp:0.42 oef oeb:0.84 vdd oe:0.84 oeb"),
+    ("n", 28, "nfet", "odf cp:0.42 oe cn:0.42 oef oeb:0.64 vss oe:0.42 oeb"),
+    # swallow select sa, from mc's held sample and the older md sample
+    ("p", 38, "pfet", "vdd vss|rst:1.68 sau oef:0.84 sab ocb:0.84 sau half:0.84 sab"),
+    ("p", 48, "pfet", "vdd sab:1.68 sa"),
+    ("n", 40, "lvt", "vss oef:1.5 - ocb:1.5 - half:1.5 sab vss|rst:0.42 vss sab:0.84 sa"),
     # state latch a, input switches
-    ("p", 40, "pfet", "af cn:0.42 an cp:0.64 da sab:0.42 bf"),
-    ("p", 48, "pfet", "da sa:0.42 by"),
-    ("n", 40, "lvt", "af cp:0.42 an cn:0.42 da"),
-    ("n", 46, "nfet", "bf sa:0.42 da sab:0.42 by"),
+    ("p", 52, "pfet", "af cn:0.42 an cp:0.84 da sab:0.84 bf"),
+    ("p", 60, "pfet", "da sa:0.84 by"),
+    ("n", 52, "lvt", "af cp:0.42 an cn:0.64 da"),
+    ("n", 58, "lvt", "bf sa:0.84 da sab:0.84 by"),
     # state latch a, output stage
-    ("p", 52, "pfet", "vdd rstb:0.42 ay an:1.68 vdd ay:0.84 af"),
-    ("n", 52, "lvt", "vss rstb:1.68 - an:1.68 ay"),
-    ("n", 58, "lvt", "af ay:0.42 vss"),
-    # local clock cp from ckn, two fingers
-    # cp carries about 21 fF of wire across its half, and one finger let it fall late enough
-    # at ss that latch a was still open when the output switch turned to it
-    ("p", 62, "pfet", "cp ckn:2 vdd ckn:2 cp"),
-    ("n", 62, "lvt", "cp ckn:1 vss ckn:1 cp"),
-    # output switch, latch a side
-    ("p", 68, "pfet", "ay ckn:1.26 x"),
-    ("n", 68, "lvt", "ay ckp:0.84 x"),
+    ("p", 64, "pfet", "vdd rstb:0.42 ay an:1.68 vdd ay:0.84 af"),
+    ("n", 64, "lvt", "vss rstb:1.68 - an:1.68 ay"),
+    # local clock cp from ckn, two fingers, and the weak inverter from cn of the cross pair
+    # cp carries about 23 fF of wire across its half; the cross pair ties each local clock
+    # edge to both taps, so a tap's late falling edge moves it by a part only
+    ("n", 70, "lvt", "af ay:0.42 vss cn:1 cp ckn:1 vss ckn:1 cp"),
+    ("p", 72, "pfet", "vdd cn:2 cp ckn:2 vdd ckn:2 cp"),
+    # output switch, latch a side, from the local clocks so that it turns to latch a as it closes
+    ("p", 80, "pfet", "ay cn:1.26 x"),
+    ("n", 80, "lvt", "ay cp:0.84 x"),
 ]
 MIDDLE = [
     # reset complement, at the left end alone because rst and rstb are static
     ("p", 0, "pfet", "rstb rst:0.84 vdd"),
     ("n", 0, "nfet", "rstb rst:0.42 vss"),
     # output inverter, two fingers each
-    ("p", 72, "pfet", "vdd x:1.5 out x:1.5 vdd"),
-    ("n", 72, "lvt", "vss x:0.75 out x:0.75 vss"),
+    ("p", 84, "pfet", "vdd x:1.5 out x:1.5 vdd"),
+    ("n", 84, "lvt", "vss x:0.75 out x:0.75 vss"),
 ]
 MIRROR = {}
 for a, b in [("mc", "md"), ("mcb", "mdb"), ("mcf", "mdf"), ("oc", "od"), ("ocb", "odb"),
-             ("ocf", "odf"), ("sa", "sb"), ("sab", "sbb"), ("sau", "sbu"), ("da", "db"),
+             ("ocf", "odf"), ("oe", "pe"), ("oeb", "peb"), ("oef", "pef"), ("sa", "sb"), ("sab", "sbb"), ("sau", "sbu"), ("da", "db"),
              ("an", "bn"), ("ay", "by"), ("af", "bf"), ("ckp", "ckn"), ("cp", "cn")]:
     MIRROR[a], MIRROR[b] = b, a
 
@@ -68,11 +70,11 @@ for a, b in [("mc", "md"), ("mcb", "mdb"), ("mcf", "mdf"), ("oc", "od"), ("ocb",
 # cp and cn swing against each other, so they are kept apart
 P_ZONE = ["cp", "sab|sbb", "sa|sb", "ckn|ckp", "cn"]          # from the rail down
 N_ZONE = ["cn", "ckp", "sa|sb", "sab|sbb", "ckn", "cp"]       # from the rail up
-CHANNEL = ["mc|md oc|od sau|sbu an|bn x", "mcb|mdb ocb|odb da|db", "rst", "mdf", "mcf",
-           "ocf|odf half", "modin", "af", "bf", "ay", "by", "rstb"]  # top down
+CHANNEL = ["mc|md oc|od sau|sbu an|bn x", "mcb|mdb ocb|odb da|db", "oe|pe mcf|mdf", "oeb|peb",
+           "oef|pef", "rst", "ocf", "odf", "half", "modin", "af", "bf", "ay", "by", "rstb"]  # top down
 
 # Each tie joins every track of its net at that position
-TIES = [("sab", 37), ("sa", 38), ("cp", 62), ("ckn", 63)]
+TIES = [("sab", 49), ("sa", 50), ("cp", 74), ("ckn", 75)]
 
 PORTS = {"vdd": None, "vss": None, "ckp": "N", "ckn": "N", "modin": "C", "half": "C",
          "rst": "C", "out": None}

@@ -12,14 +12,14 @@ SETTLE_PERIODS = 2             # input periods after rst falls
 STEP_TOLERANCE = 0.1           # of an input period, for the output's rising-edge spacing
 
 
-def launches(out_edges, tap_edges):
-    """Launching tap and delay of each output edge.
+def launching_edges(out_edges, tap_edges):
+    """Launching tap, its edge's time and the delay of each output edge.
 
     The output switch passes latch a on the clock's rising edge (ckp rises, ckn falls) and
     latch b on its falling edge (ckn rises, ckp falls). tap_edges maps "ckp" and "ckn" to
     each tap's rising crossings. An output edge is launched by the latest rising crossing of
     either tap before it, and no tap edge may launch two output edges. Returns a list of
-    (tap, delay in s), one an output edge.
+    (tap, tap edge in s, delay in s), one an output edge.
     """
     events = sorted((float(t), tap) for tap in TAPS for t in tap_edges[tap])
     if not events:
@@ -33,8 +33,13 @@ def launches(out_edges, tap_edges):
         if index in used:
             raise MeasurementError(f"the tap edge at {times[index]:.4g} s launches two output edges")
         used.add(index)
-        result.append((events[index][1], float(edge - times[index])))
+        result.append((events[index][1], float(times[index]), float(edge - times[index])))
     return result
+
+
+def launches(out_edges, tap_edges):
+    """Launching tap and delay of each output edge (launching_edges without the edge's time)."""
+    return [(tap, delay) for tap, _, delay in launching_edges(out_edges, tap_edges)]
 
 
 def paths(out_edges, tap_edges):
@@ -50,6 +55,26 @@ def paths(out_edges, tap_edges):
         if len(delays) < MIN_TRANSITIONS:
             raise MeasurementError(f"{len(delays)} {key[0]} output edges launched by {key[1]}, "
                                    f"{MIN_TRANSITIONS} or more are needed (does the cell swallow?)")
+    return {key: np.array(delays) for key, delays in groups.items()}
+
+
+def node_paths(out_edges, tap_edges, node_edges, period):
+    """Delays from the ring node crossing behind each output edge's launching tap edge.
+
+    Each output edge keeps the tap edge that launched it; its ring node crossing is the latest
+    crossing of that tap's polarity at or before the tap edge, less than one period before it.
+    Going through the tap keeps the assignment right when the node-to-output delay passes
+    half a period.
+    """
+    groups = {(direction, tap): [] for direction in DIRECTIONS for tap in TAPS}
+    for direction in DIRECTIONS:
+        for tap, edge, delay in launching_edges(out_edges[direction], tap_edges):
+            nodes = np.asarray(node_edges[tap], dtype=float)
+            before = nodes[nodes <= edge]
+            if before.size == 0 or edge - before[-1] > period:
+                raise MeasurementError(f"no {tap} ring node crossing within a period before "
+                                       f"its tap edge at {edge:.4g} s")
+            groups[direction, tap].append(delay + edge - before[-1])
     return {key: np.array(delays) for key, delays in groups.items()}
 
 
@@ -102,9 +127,7 @@ def analyse(path, vdd):
     # the same edges from the ring nodes' crossings, with the phase buffers' mismatch
     node_edges = {"ckp": differential_crossings(time, waves["n0p"], waves["n0n"], "rise"),
                   "ckn": differential_crossings(time, waves["n0p"], waves["n0n"], "fall")}
-    node_groups = paths(out_edges, node_edges)
-    if any(node_groups[key].size != groups[key].size for key in groups):
-        raise MeasurementError("the ring nodes and the taps assign the output edges differently")
+    node_groups = node_paths(out_edges, tap_edges, node_edges, period)
     node_by_direction, node_worst = skew(node_groups)
 
     return {

@@ -441,10 +441,11 @@ def tap_loads():
     # the pump's input diode on ibp, and on every tap the gate area of one divider clock input
     lines = []
     for k in range(8):
-        lines += [f"xmtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 "
-                  f"pd=8.26 ps=8.26",
-                  f"xmtp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 "
-                  f"as=2.11 pd=15.1 ps=15.1",
+        lines += [f"xmtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 "
+                  f"pd=5.42 ps=5.42",
+                  f"xmtp{k} vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 "
+                  f"as=1.4 pd=10.3 ps=10.3",
+                  f"cwdummy{k} tap{k} 0 4f",
                   f"cwtap{k} tap{k} 0 3f"]
     return "\n".join(lines)
 

@@ -73,8 +73,9 @@ def ring_core(vdd, divider=False):
         if divider:
             continue
         # a tap without the divider carries one divider clock input's gate area, as in the loop
-        lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26")
-        lines.append(f"xmd{k}p vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.11 as=2.11 pd=15.1 ps=15.1")
+        lines.append(f"xmd{k}n 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7 as=0.7 pd=5.42 ps=5.42")
+        lines.append(f"xmd{k}p vdd tap{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 pd=10.3 ps=10.3")
+        lines.append(f"cw_dummy{k} tap{k} 0 4f")
     return lines
 
 

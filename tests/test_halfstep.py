@@ -31,7 +31,7 @@ def ramp_wave(time, edges, start_high=False):
     return value
 
 
-def cell_waves(delays, swallow_at=10, launches=16, first_late=0.0):
+def cell_waves(delays, swallow_at=10, launches=16, first_late=0.0, buffer=BUFFER):
     """Taps, nodes, rst and an output launched at every tap rising edge after rst but one.
 
     delays maps (output direction, tap) to the clock-to-output delay; the first output
@@ -42,8 +42,8 @@ def cell_waves(delays, swallow_at=10, launches=16, first_late=0.0):
     rises = np.arange(0.5, stop / PERIOD) * PERIOD
     ckp = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])))
     ckn = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])), start_high=True)
-    n0p = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])) - BUFFER) * 0.67
-    n0n = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])) - BUFFER,
+    n0p = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])) - buffer) * 0.67
+    n0n = ramp_wave(time, np.ravel(np.column_stack([rises, rises + PERIOD / 2])) - buffer,
                     start_high=True) * 0.67
     rst = ramp_wave(time, [RELEASE], start_high=True)
 
@@ -87,6 +87,23 @@ def test_known_skew_and_its_sign(tmp_path):
     # 15 output edges, of which the four in the first two periods after rst are left out
     assert figures["transitions"] == 11
     assert figures["input_mhz"] == pytest.approx(1e-6 / PERIOD, rel=1e-3)
+
+
+def test_node_delay_past_half_a_period(tmp_path):
+    # 400 ps from node to tap and 330 to 360 ps from tap to output, more than half a period
+    path = write(tmp_path / "halfstep.txt", *cell_waves(delays(330, 360, 340, 335), buffer=400e-12))
+    figures = halfstep.analyse(path, VDD)
+    assert figures["skew_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["node_skew_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["delay_rise_ckp_ps"] == pytest.approx(330, abs=0.5)
+
+
+def test_a_node_crossing_too_far_back_fails():
+    taps = {"ckp": np.array([1.0, 3.0]), "ckn": np.array([2.0, 4.0])}
+    nodes = {"ckp": np.array([0.9, 2.9]), "ckn": np.array([-1.0])}
+    outs = {"rise": np.array([1.2, 2.2, 3.2]), "fall": np.array([1.5, 2.5, 3.5])}
+    with pytest.raises(MeasurementError):
+        halfstep.node_paths(outs, taps, nodes, period=2.0)
 
 
 def test_edges_out_of_reset_are_left_out(tmp_path):
