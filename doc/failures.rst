@@ -536,17 +536,31 @@ Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
    On the first extracted cell (layout c926989) edge_skew read 38.1 ps at ss and two of the 20
    samples lost the swallow, so N = 8.5 divided by 8. The local clocks cp and cn carry about
    21 fF of wire each across their half of the cell, against the 2 fF first estimated, and
-   switched 144 to 164 ps after the taps at ss. The output switch takes the taps directly, so a
+   switched 144 to 164 ps after the taps at ss. The output switch took the taps directly, so a
    state latch was still open when the switch turned to it and the swallow's new state ran
-   through to the output. The local clock inverters now have two fingers: every sample at tt
-   and ff and 19 of 20 at ss give a value, worst 17.5, 11.5 and 25.9 ps (``signoff sim`` at
-   18cdf46, extracted) and 20.9, 14.5 and 28.9 ps (clean-clone CI run at b50d5d9, extracted).
-   At ss sample 5 the edge after the swallow still comes 408 ps after its tap in the first run,
-   which the bench refuses as an edge it cannot assign, and in the CI run the output steps
-   2.53 input periods there. Three fingers were tried as well and were worse (two samples at ss lost the
-   edges launched by ckp), because the larger inverter also slows the taps that drive the
-   switch. Not fixed yet (pending row ``halfstep:spec:edge_skew``). Clocking the output switch
-   from cp and cn, so that it can never turn to an open latch, is the next repair.
+   through to the output. Two-finger local clock inverters left one sample at ss without a
+   value (20.9, 14.5 and 28.9 ps at tt, ff and ss in the clean-clone CI run at b50d5d9), and
+   three fingers were worse, because the larger inverter also slows the taps. The output
+   switch now takes cp and cn, as the strobe's does, so it turns to a latch only as that latch
+   closes, and every sample at every corner gives a value.
+
+Edge skew that followed the phase buffers' falling edges (layout)
+   With the output switch on the local clocks, edge_skew read 36.3, 27.4 and 20.2 ps at ss, tt
+   and ff (``signoff sim signoff/halfstep.toml halfstep``, extracted, at b80cc13 with the switch
+   changed). The rising-edge skew of each sample tracked, with the opposite sign, the offset
+   between the taps' falling edges and the other tap's rising edges: cp follows ckn's falling
+   edge, which the phase buffer places 28 to 57 ps after ckp's rising edge at ss, and the bench
+   measures each path from its tap's rising edge. A cross pair of inverters from cp onto cn and
+   back, half the size of the tap inverters, pulls each local clock edge toward the other
+   tap's, and the skew fell to 25.1, 18.5 and 11.3 ps on that layout (pair of 1 um, 19.5 ps at
+   ss with 1.5 um at the cost of 20 ps more delay).
+
+Halfstep bench's ring node reference lost its edges (measurement)
+   With the cross pair the delay from the ring node crossing to the output passed half a
+   period at ss, and the bench assigned each output edge to the latest node crossing of either
+   polarity, which was then the other tap's, so it found no falling output edge launched by
+   ckp and gave no value. The node delays now go through each output edge's own tap edge and
+   the node crossing behind it (tests/test_halfstep.py has a case with 400 ps of buffer delay).
 
 Split zone track cut a full one in two (layout, LVS)
    The first extraction of the drawn 1/1.5 cell left the ckn and ckp ports each short of one
@@ -564,17 +578,44 @@ Notch between via pads one pitch apart (layout, DRC)
    0.08 um notch between their pads, which both Magic (met2.2) and KLayout (m2.2) flag as
    spacing. The script now fills the gap between such pads to the pad's height.
 
-Drawn 1/1.5 cell misses divider periods at ss (layout)
-   With the extracted cell in place of the schematic, the divider bench at ss gives 4 wrong
-   periods (2 at ss, -40 C, 1.71 V), and the cell's delay grows to 512 ps against 203 ps at tt,
-   while tt and ff count right. The local clocks cp and cn each carry 20.8 fF of wiring,
-   against the 2 fF that the schematic estimated, because their tracks run the 58 um width of
-   the cell in both zones. With two-finger local clocks and the resized ring the divider bench
-   (``signoff sim ... divider`` on a68d56f with the halfstep layout key added, extracted cell)
-   still gives 12 wrong periods at ss, 10 and 12 at ss, -40 and 125 C, 8 at tt, -40 C and at ff,
-   -40 C, and 2 at tt, 125 C, all at 1.71 V, while the same tree with the schematic cell gives
-   none. Not fixed yet, so the sign-off still simulates the schematic (pending row
-   ``extracted_in_loop``). The same repair as for the edge skew is needed.
+Drawn 1/1.5 cell misses divider periods at the ring's fastest (layout)
+   With the extracted cell in place of the schematic, the divider bench at ss gave 4 wrong
+   periods (2 at ss, -40 C, 1.71 V), and the cell's delay grew to 512 ps against 203 ps at tt.
+   The local clocks cp and cn each carry about 21 fF of wiring, against the 2 fF that the
+   schematic estimated, because their tracks run the width of the cell in both zones. With
+   two-finger local clocks and the resized ring the bench (on a68d56f with the halfstep layout
+   key added) still gave 12 wrong periods at ss, 10 at ss, -40 C, 8 at tt, -40 C and at ff,
+   -40 C, and 2 at tt, 125 C, while the schematic cell gave none.
+
+   With the switch on the local clocks and the cross pair, every corner missed (12 wrong at
+   tt, 12 or 19 at ss, 12 at ff, all at the ring's fastest setting). Waveforms of the cell at
+   1.21 GHz at tt showed the swallow select sa rising 250 ps into latch a's half period, too
+   late for the latch to turn. The select was decided from md's sample, which closes as latch
+   a opens, and from the wires of mdf, sab and modin (12, 8 and 11 fF) the path from that
+   sample to the latch took about half a period at the fastest setting. Since modin arrives at
+   a phase that moves with frequency, some frequency finds it at a sampling edge. Three tries
+   within that structure moved the miss instead of removing it: larger sample and select
+   drivers counted right at 1.21 GHz at tt but lost the swallow at 775 MHz at ss in every
+   sample of the halfstep bench; lvt devices on the select path as well kept that loss; and
+   placing md beside sa to shorten mdf lost the swallow at ss and mistimed one edge at tt.
+
+   The select now reads samples held half a period longer. Latch a swallows on mc's sample
+   held in oc, when md's previous sample, held in a new latch oe, was low, and latch b
+   likewise from od and pe. Both inputs of a select are then fixed half a period before its
+   latch opens, so the path has a whole period. With the oc and od stages, the selects and
+   the state latches' input switches sized up for ss (lvt on their NMOS), the cell counted
+   right at 775 MHz at ss, 1.02 GHz at ss and 1.21 GHz at tt in scratch decks of the
+   halfstep bench at those rates.
+
+   The divider bench then still gave 2 to 3 wrong periods at code 0 at the fastest setting at
+   every corner, where the first edge came 6.1 periods after the release instead of 7 or
+   more, and 11 at ss. The strobe sampled mod0 with 10 to 54 ps of setup there, because the
+   drawn cell's later output moves mod0 to about 400 ps after its tap edge at tt, close to
+   the strobe's next sampling edge at 1.2 GHz. The strobe's local clocks now come through
+   three inverters (the middle one at L = 0.3), about 150 ps later, which leaves 157 to 255 ps
+   of setup and 162 to 271 ps of hold at the fastest setting, and the bench counts every
+   period right at every corner and crossing with the extracted cell
+   (``signoff sim signoff/lockhalfstep.toml divider`` at f4e572b's circuits).
 
 Top of the range held only against an optimistic wire estimate
    range_high read 799.4 MHz at ss and 790.6 MHz at ss, -40 C, 1.71 V with 2 fF of estimated
