@@ -699,7 +699,8 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     # itself the preset, because the ring's loads in the whole PLL move it by up to 0.3 %.
     estimate_v = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
                                      tworun.short_preset_time())
-    preset = tworun.pll_preset(corner, ratio, point["band"], estimate_v, target_hz, log)
+    preset = tworun.pll_preset(corner, ratio, point["band"], estimate_v, point["kvco"], target_hz,
+                               log)
     short = tworun.short_run(corner, LoopSetup(ratio=ratio, band=point["band"],
                                                vctrl=preset.pop("vctrl")), log)
     figures = dict(extra)

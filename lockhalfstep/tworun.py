@@ -27,9 +27,10 @@ SHIFT_LEAD_S = 5e-9            # reference shifts land this long before a refere
 CORRECTED_SHARE = 0.75         # an offset counts as corrected once under this share of itself
 RATIO_TOLERANCE = 1e-3
 
-# short run's preset: the PLL open loop at two levels this far either side of the ring-only estimate
-PRESET_OFFSETS_V = (-3e-3, 3e-3)
-PRESET_REACH = 1.0             # extrapolation allowed beyond the levels, in shares of their span
+# short run's preset: the PLL open loop at the ring-only estimate, read over the first
+# reference cycles of the span the short run holds in lock, and moved along the ring's slope
+PRESET_CYCLES = 2
+PRESET_REACH_V = 8e-3          # the whole PLL's loads moved the ring by up to 0.3 %, about 4.5 mV
 
 
 # behavioural ring
@@ -288,33 +289,30 @@ def in_lock_span(start_s):
             start_s + IN_LOCK_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S)
 
 
-def preset_lock_voltage(levels_v, frequencies_hz, target_hz, reach=PRESET_REACH):
-    """Lock voltage from a straight line through the open-loop points.
+def preset_span(start_s):
+    """The preset's reading span: the first PRESET_CYCLES of the short run's span in lock."""
+    begin_s, _ = in_lock_span(start_s)
+    return begin_s, start_s + PRESET_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S
 
-    The target may lie beyond the levels by reach times their span, no further, because a
-    larger miss means that the ring-only estimate is wrong by more than the preset corrects.
-    Returns (voltage, slope in Hz/V)."""
-    levels_v = np.asarray(levels_v, dtype=float)
-    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
-    if levels_v.ndim != 1 or levels_v.size < 2 or levels_v.size != frequencies_hz.size:
-        raise BenchError("the preset needs two open-loop points or more, each with a frequency")
-    if not (np.all(np.isfinite(levels_v)) and np.all(np.isfinite(frequencies_hz))):
-        raise BenchError("an open-loop point is not finite")
-    if np.any(frequencies_hz <= 0):
-        raise BenchError("an open-loop frequency is not positive")
-    span = float(np.ptp(levels_v))
-    if span <= 0:
-        raise BenchError("the open-loop levels are all the same")
-    slope, offset = np.polyfit(levels_v, frequencies_hz, 1)
-    order = np.argsort(levels_v)
-    if slope <= 0 or np.any(np.diff(frequencies_hz[order]) <= 0):
-        raise BenchError("the open-loop frequency does not rise with the control voltage")
-    voltage = float((target_hz - offset) / slope)
-    low, high = levels_v.min() - reach * span, levels_v.max() + reach * span
-    if not low <= voltage <= high:
-        raise BenchError(f"the lock voltage {voltage:.4f} V lies beyond {low:.4f} to {high:.4f} V "
-                         f"around the open-loop levels")
-    return voltage, float(slope)
+
+def preset_lock_voltage(level_v, frequency_hz, kvco_hz_per_v, target_hz, reach_v=PRESET_REACH_V):
+    """Lock voltage from one open-loop point of the PLL and the ring's own slope.
+
+    The correction is a few millivolts, so the slope's error of a few per cent moves the
+    preset by a fraction of a millivolt. A correction beyond reach_v means the ring-only
+    estimate is wrong by more than the PLL's loads explain, and is refused."""
+    values = (level_v, frequency_hz, kvco_hz_per_v, target_hz)
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError("the preset's level, frequency, slope or target is not finite")
+    if frequency_hz <= 0 or target_hz <= 0:
+        raise BenchError("the open-loop frequency and the target must be positive")
+    if kvco_hz_per_v <= 0:
+        raise BenchError("the ring's slope must be positive")
+    correction = (target_hz - frequency_hz) / kvco_hz_per_v
+    if abs(correction) > reach_v:
+        raise BenchError(f"the PLL runs {frequency_hz / 1e6:.4f} MHz at {level_v:.4f} V, "
+                         f"{correction * 1e3:+.1f} mV from lock, beyond {reach_v * 1e3:.1f} mV")
+    return float(level_v + correction)
 
 
 def open_loop_point(corner, setup, name, log):
@@ -325,7 +323,7 @@ def open_loop_point(corner, setup, name, log):
     wave_path = corner.folder / f"{name}_waves.txt"
     vectors = "v(div) v(ph0) v(vctrl)"
     names = ["div", "ph0", "vctrl"]
-    end_s = in_lock_span(PROBE_S + 2 * REFERENCE_PERIOD_S)[1]
+    end_s = preset_span(PROBE_S + 2 * REFERENCE_PERIOD_S)[1]
     try:
         session.command("set wr_singlescale", f"stop when time > {PROBE_S}")
         session.command(f"tran {step} {end_s + 1e-9} 0 {step}")
@@ -333,7 +331,7 @@ def open_loop_point(corner, setup, name, log):
         waves = read_waves(wave_path, names)
         edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
         start_s, _, _ = place_step(edges[edges > DIV_RUN_S], 0.0, PROBE_S)
-        begin_s, stop_s = in_lock_span(start_s)
+        begin_s, stop_s = preset_span(start_s)
         waves = session.run_until(stop_s, wave_path, vectors, names)
         points = transient_points(session.command("rusage all"))
     finally:
@@ -357,26 +355,18 @@ def span_frequency(time, value, level, begin_s, stop_s, least_edges=8):
     return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
-def pll_preset(corner, ratio, band, estimate_v, target_hz, log, offsets_v=PRESET_OFFSETS_V):
+def pll_preset(corner, ratio, band, estimate_v, kvco_hz_per_v, target_hz, log):
     """Lock voltage of the PLL netlist itself near the ring-only estimate."""
-    levels, frequencies, cpu_total = [], [], 0.0
-    for index, offset in enumerate(offsets_v):
-        level = estimate_v + offset
-        setup = LoopSetup(ratio=ratio, band=band, vctrl=level)
-        frequency_hz, _, cpu_s = open_loop_point(corner, setup, f"preset_{index}", log)
-        levels.append(level)
-        frequencies.append(frequency_hz)
-        cpu_total += cpu_s
-    voltage, slope = preset_lock_voltage(levels, frequencies, target_hz)
-    at_estimate = float(np.polyval(np.polyfit(levels, frequencies, 1), estimate_v))
+    setup = LoopSetup(ratio=ratio, band=band, vctrl=estimate_v)
+    frequency_hz, _, cpu_s = open_loop_point(corner, setup, "preset", log)
+    voltage = preset_lock_voltage(estimate_v, frequency_hz, kvco_hz_per_v, target_hz)
     print(f"preset: {voltage:.4f} V from the PLL netlist against {estimate_v:.4f} V from the "
-          f"ring alone, which runs the PLL's ring at {at_estimate / 1e6:.4f} MHz", file=log)
+          f"ring alone, which runs the PLL's ring at {frequency_hz / 1e6:.4f} MHz", file=log)
     return {
         "short_vctrl_estimate_v": round(estimate_v, 4),
         "short_vctrl_preset_v": round(voltage, 4),
-        "short_preset_kvco_mhz_per_v": round(slope / 1e6, 1),
-        "short_estimate_error_pct": round((at_estimate / target_hz - 1) * 100, 3),
-        "preset_cpu_minutes": round(cpu_total / 60, 2),
+        "short_estimate_error_pct": round((frequency_hz / target_hz - 1) * 100, 3),
+        "preset_cpu_minutes": round(cpu_s / 60, 2),
         "vctrl": voltage,
     }
 

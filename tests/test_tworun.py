@@ -167,38 +167,34 @@ def test_steady_stop_waits_for_the_tail():
     assert not tworun.steady_stop([], [])
 
 
-def test_preset_lock_voltage_from_two_points():
-    # 600 MHz/V through 775 MHz at 0.8123 V
-    levels = [0.8093, 0.8153]
-    frequencies = [775e6 + 600e6 * (level - 0.8123) for level in levels]
-    voltage, slope = tworun.preset_lock_voltage(levels, frequencies, 775e6)
-    assert voltage == pytest.approx(0.8123, abs=1e-7)
-    assert slope == pytest.approx(600e6, rel=1e-6)
-    # the same points in the other order
-    reverse, _ = tworun.preset_lock_voltage(levels[::-1], frequencies[::-1], 775e6)
-    assert reverse == pytest.approx(voltage, abs=1e-9)
-    # a target 0.25 % low lies 3.2 mV under, beyond the lower level
-    low, _ = tworun.preset_lock_voltage(levels, frequencies, 775e6 * 0.9975)
-    assert low == pytest.approx(0.8123 - 775e6 * 0.0025 / 600e6, abs=1e-7)
+def test_preset_lock_voltage_from_one_point():
+    # 600 MHz/V, the PLL 1.2 MHz slow at 0.8123 V: 2 mV up
+    voltage = tworun.preset_lock_voltage(0.8123, 773.8e6, 600e6, 775e6)
+    assert voltage == pytest.approx(0.8143, abs=1e-7)
+    # 1.2 MHz fast: 2 mV down, so a swapped sign would show
+    assert tworun.preset_lock_voltage(0.8123, 776.2e6, 600e6, 775e6) == pytest.approx(0.8103, abs=1e-7)
+    # a slope twice as steep halves the correction
+    assert tworun.preset_lock_voltage(0.8123, 773.8e6, 1200e6, 775e6) == pytest.approx(0.8133, abs=1e-7)
 
 
 def test_preset_lock_voltage_refuses_bad_points():
     with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81], [775e6], 775e6)
+        tworun.preset_lock_voltage(0.81, float("nan"), 600e6, 775e6)
     with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81, 0.82], [775e6], 775e6)
+        tworun.preset_lock_voltage(0.81, 0.0, 600e6, 775e6)
     with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81, 0.82], [775e6, float("nan")], 775e6)
+        tworun.preset_lock_voltage(0.81, 775e6, -600e6, 775e6)
+    # 0.9 % slow is 11.6 mV at 600 MHz/V, further than the preset may reach
     with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81, 0.81], [775e6, 776e6], 775e6)
-    # falling, in either order
-    with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81, 0.82], [776e6, 775e6], 775e6)
-    with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.82, 0.81], [775e6, 776e6], 775e6)
-    # a target 6 mV beyond a 6 mV span, further than the preset may reach
-    with pytest.raises(loopbench.BenchError):
-        tworun.preset_lock_voltage([0.81, 0.816], [775e6, 778.6e6], 775e6 - 3.7e6)
+        tworun.preset_lock_voltage(0.81, 775e6 * 0.991, 600e6, 775e6)
+
+
+def test_preset_span_is_the_start_of_the_span_in_lock():
+    begin, end = tworun.preset_span(110e-9)
+    lock_begin, lock_end = tworun.in_lock_span(110e-9)
+    assert begin == lock_begin
+    assert end == pytest.approx(110e-9 + 2 * 20e-9 - 5e-9)
+    assert end < lock_end
 
 
 def test_span_frequency_reads_the_open_loop_output():
