@@ -370,8 +370,8 @@ Review of the changed plan
      - spur_half_ref comes from the period alternation measured at the divider's output, driven
        from the ring's taps, at each corner. edge_skew stays the cell's own budget.
      - Row spur_half_ref (model bench, schematic divider, CI run at 460749e): -86.4, -106.7
-       and -85.6 dBc at tt, ss and ff. The extracted cell is not in it yet, because the cell
-       is not drawn yet.
+       and -85.6 dBc at tt, ss and ff. With the extracted cell (model bench on the circuits of
+       f4e572b) -103.5, -87.8 and -80.5 dBc.
    * - C5
      - Two runs were planned where one transistor run fits.
      - The whole-transistor loop was run until settled plus 0.5 us at every corner first. In the
@@ -413,8 +413,10 @@ Review of the logic, model and corners
    * - R10
      - The two-run form's short run was preset from the ring-only deck and read 0.07 to 0.25 %
        off N x 50 MHz, so loop.locked read 0 at tt, N = 9.5 and at ss, -40 C, 1.71 V.
-     - The short run is preset from two open-loop spans of the PLL netlist itself, 3 mV either
-       side of the ring-only estimate, each read over the span the short run holds in lock.
+     - The short run is preset from an open-loop span of the PLL netlist itself at the ring-only
+       estimate, read over the first two reference cycles of the span that the short run holds
+       in lock and moved along the ring's slope. (The first repair used two spans 3 mV either
+       side; one span keeps the loop bench under 25 CPU-minutes a run with the extracted cell.)
      - ``studies/short_run/results.md`` (``make short-run`` at 35030c6, schematic): 774.9633,
        775.2198 and 774.9886 MHz at tt, ss and ff, 475.0017 MHz at tt, N = 9.5, 774.7725 MHz
        at ss, -40 C, 1.71 V, all within 0.03 %, locked at each. The spans add 3.6 to 5.1
@@ -428,16 +430,16 @@ Review of the logic, model and corners
        larger, the bank unit 3.2 um, and the phase buffer's first stage 0.7 times smaller.
      - Ring bench at 2272c0b (schematic): range_high 1062, 869.6 and 1345 MHz at tt, ss and
        ff, worst 855.9 MHz at ss, -40 C, 1.71 V, 10.4 % over 775 (``studies/ring_range/table.md``).
-       range_low, overlap, start and phase spacing still met. The start-up drift at ss is
-       0.053 % against 0.05 % (pending ``ring_drift_ss``).
+       range_low, overlap, start and phase spacing still met. The start-up drift, 0.053 % at
+       ss on the resized ring, is 0.010, 0.008 and 0.012 % at tt, ss and ff since the kick
+       cancel became a PMOS on pf (``studies/ring_drift/results.md``, runs at c5398b0).
    * - D1
      - A sampled spur figure on the model or divider bench breaks the CPU budget.
      - The spur's mismatch figure comes from a short deck of its own outside CI: the divider at
        N = 15.5 from two phase buffers, four output periods, 20 samples at tt, through the
        model's spur relation (``make spur-mismatch``).
-     - ``studies/spur/results.md`` (spur runs at 284879a, model bench at 2a374fd): worst
-       25.7 ps and -63.6 dBc on the schematic, 35.0 ps and -60.9 dBc with the first extracted
-       1/1.5 cell (one-finger local clocks); 9.5 and 10.5 CPU-minutes for the 20 samples.
+     - ``studies/spur/results.md`` (runs at 1b85ec0): worst 42.4 ps and -60.3 dBc on the
+       schematic, 36.0 ps and -61.7 dBc with the extracted 1/1.5 cell, against -35 dBc.
    * - D2
      - The datasheet can be filled from a run that is not the sign-off.
      - Carried by the datasheet's generator, which is not built yet (pending ``datasheet``).
@@ -455,6 +457,6 @@ Review of the logic, model and corners
      - The model bench reads from its netlist whether the 1/1.5 cell is extracted and prints the
        source of spur_half_ref to match: "the model, with the extracted 1/1.5 cell and the
        schematic strobe and taps".
-     - ``tests/test_model_source.py``. The sign-off's model bench still simulates the
-       schematic cell and prints that source, because the extracted cell misses divider
-       periods at the ring's fastest setting (pending ``extracted_in_loop``).
+     - ``tests/test_model_source.py``. The sign-off's model bench simulates the extracted
+       cell and prints that source (model bench on the circuits of f4e572b: -103.5, -87.8 and
+       -80.5 dBc at tt, ss and ff).

@@ -148,3 +148,10 @@ def test_netlist_label_from_the_samples(tmp_path):
         results.netlist_label(tmp_path / "run")
     with pytest.raises(MeasurementError):
         results.netlist_label(tmp_path / "none")
+
+
+def test_blocks_label_names_what_was_extracted():
+    assert results.blocks_label(set()) == "schematic"
+    assert results.blocks_label({"halfstep"}) == "extracted 1/1.5 cell, other blocks schematic"
+    assert results.blocks_label({"strobe", "halfstep"}) == \
+        "extracted 1/1.5 cell and strobe, other blocks schematic"

@@ -33,14 +33,16 @@ count at mid-window is not too fast, so the lock voltage sits well inside the ch
 | loopfilter | `circuits/loopfilter.spice` | R, C1, C2, preset switches to 0.30, 0.47 and 0.64 of vdd, isolation T-switch whose middle node follows vctrl in standby |
 | ring | `circuits/ring.spice` | four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped, a 3-bit MIM bank on every node whose open plates are held at their node by small keepers; en = 0 holds stage 0 differentially; wire loads of every node and tap from a floorplan of the ring (`circuits/ring_floorplan.py`, the kit's extraction values) |
 | phasebuf | `circuits/phasebuf.spice` | restores full swing from the ring's rail, drives 50 fF, and a tap output feeds the divider (0 and 180 deg) or an equal dummy load |
-| halfstep | `circuits/halfstep.spice`, `layout/halfstep.py` | the dual-edge 1/1.5 cell, with one latch set on each input edge (nfet_01v8_lvt in its clock path); drawn by a gdstk script, its two edge paths mirror images about the output inverter (`doc/halfstep_layout.png`) |
+| halfstep | `circuits/halfstep.spice`, `layout/halfstep.py` | the dual-edge 1/1.5 cell, with one state latch on each input edge and an output switch on the same local clocks, a cross pair between those clocks, and a swallow decided from modin samples held half a period (nfet_01v8_lvt on its clock and select paths); drawn by a gdstk script, its two edge paths mirror images about the output inverter (`doc/halfstep_layout.png`); the sign-off simulates its extracted netlist in every bench |
 | div23 | `circuits/div23.spice` | 2/3 cell of static CMOS latches, three in the chain |
-| strobe | `circuits/strobe.spice` | retimes the first 2/3 cell's modout on both input edges and synchronises run into the chain's reset |
+| strobe | `circuits/strobe.spice` | retimes the first 2/3 cell's modout on both input edges, on local clocks three inverters after the taps, and synchronises run into the chain's reset |
+
 
 The divider ratio is N = 8 + 4 p2 + 2 p1 + p0 + 0.5 half. The 1/1.5 cell follows "A Dual-Mode
 Truly Modular Programmable Fractional Divider Based on a 1/1.5 Divider Cell" (Section II-A), with
-six latches in place of four, because with four a late modout can be caught by one latch pair and
-missed by the other. Phase k of the eight outputs (k times 45 deg) comes from ring node n0p, n1n,
+eight sampling and holding latches in place of four, because with four a late modout can be
+caught by one latch pair and missed by the other, and a swallow decided from the newest sample
+has only half a period to reach its latch at the ring's fastest setting. Phase k of the eight outputs (k times 45 deg) comes from ring node n0p, n1n,
 n2p, n3n, n0n, n1p, n2n, n3p for k = 0 to 7, and the divider is clocked from the taps of phases 0
 and 4.
 
@@ -301,10 +303,6 @@ calls `make test`.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
 the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); edge_skew of the drawn 1/1.5 cell at ss, where one of
-the 20 samples gives an edge after the swallow that the bench cannot assign; the extracted cell
-in the loop, which still misses divider periods at the ring's fastest setting, so the divider,
-model and loop benches simulate the cell's schematic, which carries no wire loads since the cell
-was drawn; the resized ring's start-up drift at ss (0.053 % against 0.05 %); the model and loop
+fault and the datasheet (not built yet); the model and loop
 benches, which take the plain operating point and are not checked against a start from zero at
 ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.

@@ -20,7 +20,10 @@ in `spur.toml` is information only. Its 60 ps is twice the specification's 30 ps
 
 ## Results
 
-At tt, with the loop of the model bench, the worst of 20 samples is 25.7 ps of alternation
-(-63.6 dBc) on the schematic and 35.0 ps (-60.9 dBc) with the extracted 1/1.5 cell and the other
-blocks on the schematic, against -35 dBc (`results.md`). The 20 samples took 9.5 and 10.5
-CPU-minutes. The model bench's own figure at tt is -87.8 dBc from 1.6 ps.
+At tt, with the loop of the model bench (its 1/1.5 cell extracted), the worst of 20 samples is
+42.4 ps of alternation (-60.3 dBc) on the schematic and 36.0 ps (-61.7 dBc) with the extracted
+1/1.5 cell and the other blocks on the schematic, against -35 dBc (`results.md`, runs at 1b85ec0,
+after the cell's local clocks, held swallow samples and the strobe's later clocks). The first
+extracted cell, with one-finger local clocks and the strobe on its old clocks, gave 25.7 ps
+(-63.6 dBc) on the schematic and 35.0 ps (-60.9 dBc) extracted. The model bench's own figure at
+tt is -103.5 dBc from 0.29 ps.
