@@ -21,10 +21,10 @@ venv: $(VENV)/.installed
 # full 3 us transistor loop outside CI, recorded in studies/lock/runs.md
 LOCK_OPTIONS := --form whole --full-us 3 --record studies/lock/runs.md
 
-lock: venv
+lock: venv layout
 	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner tt --out build/lock/tt
 
-lock-corners: venv
+lock-corners: venv layout
 	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner ss,ff -j 2 --out build/lock/corners
 
 # what CI runs
@@ -54,17 +54,17 @@ layout-plot: layout
 sizing: venv
 	$(VPY) sizing/sweep.py --out sizing/tables
 
-behavioural: venv
+behavioural: venv layout
 	signoff sim signoff/lockhalfstep.toml behavioural --corner tt
 
 # cocotb tests of the control logic and its reset test
-logic: venv
+logic: venv layout
 	signoff sim signoff/lockhalfstep.toml logic --corner tt
 
 # each block's shortest bench at the four crossings, outside CI, then the table
 # (CROSSINGS_ARGS="--bench ring" reruns some benches and keeps the other runs)
 .PHONY: crossings
-crossings: venv
+crossings: venv layout
 	$(VPY) studies/crossings/run.py $(CROSSINGS_ARGS)
 	$(VPY) studies/crossings/table.py
 
@@ -78,10 +78,10 @@ clean:
 
 # model bench at the typical corner, and the band search study from fresh model runs at every corner
 .PHONY: model search-study
-model: venv
+model: venv layout
 	signoff sim signoff/lockhalfstep.toml model --corner tt
 
-search-study: venv
+search-study: venv layout
 	@for corner in tt ss ff; do \
 	    signoff sim signoff/lockhalfstep.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	done
@@ -92,13 +92,13 @@ search-study: venv
 	    build/signoff/model_ss/spec/model/ss build/signoff/model_ff/spec/model/ff studies/crossings/curves
 
 # the settling run's slow tail and static phase error against the pump bench, outside CI
-loop-tail: venv
+loop-tail: venv layout
 	signoff sim signoff/lockhalfstep.toml loop pump --corner tt,ss,ff --samples 0 -j 3 --out build/loop_tail
 	$(VPY) studies/loop_tail/tail.py studies/loop_tail/results.md $$(git rev-parse --short HEAD) build/loop_tail
 
 # the model bench at each process's other temperature end, outside CI (studies/model_temperature)
 .PHONY: model-temperature
-model-temperature: venv
+model-temperature: venv layout
 	signoff sim signoff/lockhalfstep.toml model --corner tt --at temp=-40,125 -j 2 --out build/model_temp/tt
 	signoff sim signoff/lockhalfstep.toml model --corner ss --at temp=-40 --out build/model_temp/ss
 	signoff sim signoff/lockhalfstep.toml model --corner ff --at temp=125 --at vdd=1.71 --out build/model_temp/ff
@@ -109,7 +109,7 @@ model-temperature: venv
 # the ring, pump and phases benches at ff with every operating point from a start from zero,
 # outside CI (studies/operating_point)
 .PHONY: operating-point
-operating-point: venv
+operating-point: venv layout
 	signoff sim signoff/lockhalfstep.toml ring pump phases --corner ff --samples 0 -j 3 --out build/operating_point
 	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md $$(git rev-parse --short HEAD) build/operating_point ff
 
@@ -132,7 +132,7 @@ cross-temperature: model-temperature
 # the two-run form's short run at the locked corners, at tt with N = 9.5 and at ss, -40 C,
 # 1.71 V, outside CI (studies/short_run)
 .PHONY: short-run
-short-run: venv
+short-run: venv layout
 	signoff sim signoff/lockhalfstep.toml loop --corner tt,ss,ff -j 2 --out build/preset_loop
 	LOCKHALFSTEP_LOOP_OPTIONS="--ratio 9.5" signoff sim signoff/lockhalfstep.toml loop --corner tt --out build/preset_tt95
 	LOCKHALFSTEP_LOOP_OPTIONS="--form two-run --max-cycles 100" signoff sim studies/short_run/short_run.toml loop --corner ss_cold --out build/preset_ss_cold
@@ -146,7 +146,7 @@ short-run: venv
 # (studies/spur/results.md). The extracted run needs build/layout/halfstep.gds (make layout).
 SPUR_NETLISTS ?= schematic extracted
 .PHONY: spur-mismatch
-spur-mismatch: venv
+spur-mismatch: venv layout
 	signoff sim signoff/lockhalfstep.toml model --corner tt --out build/spur/model
 	@for netlist in $(SPUR_NETLISTS); do \
 	    case $$netlist in schematic) option=--schematic ;; extracted) option= ;; \

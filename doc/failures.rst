@@ -532,6 +532,17 @@ Short run preset from the ring-only deck, repaired
    N = 9.5 and 774.7725 MHz at ss, -40 C, 1.71 V, all within 0.03 %, and loop.locked read 1 at
    every point (``studies/short_run/results.md``). The two spans add 3.6 to 5.1 CPU-minutes a run.
 
+Loop bench over 25 CPU-minutes with the extracted 1/1.5 cell
+   With the drawn cell's extracted netlist in the loop the bench took 30.1, 23.0 and 30.0
+   CPU-minutes at tt, ss and ff (its own count, at f4e572b, three loop and three model runs at
+   once on eight cores), over the 25 a run allows, because every transistor run carries the
+   cell's wiring and its larger decision logic (preset spans 11.5, 8.6 and 11.1, short run 10.1,
+   7.1 and 10.0). The preset now comes from one open-loop span at the ring-only estimate, read
+   over the first two reference cycles of the span in lock and moved along the ring's slope,
+   since the correction is a few millivolts and a slope a few per cent off moves it by a tenth
+   of that. The bench then took 18.3, 13.4 and 19.3 CPU-minutes (preset 2.3, 1.5 and 2.2) at
+   fc636ff's parent, with the short run at 774.929, 775.433 and 774.967 MHz.
+
 Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
    On the first extracted cell (layout c926989) edge_skew read 38.1 ps at ss and two of the 20
    samples lost the swallow, so N = 8.5 divided by 8. The local clocks cp and cn carry about
