@@ -105,51 +105,52 @@ run's ten cycles after the first offset, and power comes from its span in lock. 
 
 ### This round
 
-The clean-clone run of `.ci/run` at b50d5d9 (8 cores, 28.6 minutes, 161.9 CPU-minutes) ended
-SIGNOFF OPEN on both configurations, with every failing item on the pending list. In
-lockhalfstep 27 of 35 rows passed, the eight others being the jitter estimate and the flow rows,
-and both faults were caught. In halfstep DRC (Magic and KLayout), LVS and extraction pass, the
-planted layout fault (`faults/layout_switch_clock.patch`) is caught by LVS, and edge_skew reads
-20.9, 28.9 and 14.5 ps at tt, ss and ff on the extracted cell, with ss sample 5 giving no value
-(pending). The drawn cell is 1012.2 um2 with 207.9 fF of wiring, as signoff reports it. The
-lockhalfstep rows below still simulate the 1/1.5 cell's schematic, because the extracted cell
-misses divider periods at the ring's fastest setting (pending `extracted_in_loop`). Against the
-run at b4bd999 below, these figures changed (schematic blocks, model rows from the model):
+The clean-clone run of `.ci/run` at 2a184e1 (8 cores, 28.1 minutes, 164.1 CPU-minutes) passed.
+halfstep ended SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, the planted layout
+fault (`faults/layout_switch_clock.patch`) is caught by LVS, and edge_skew reads 16.6, 23.6 and
+9.1 ps at tt, ss and ff on the extracted cell, every one of the 20 samples at each corner giving
+a value. The drawn cell is 1260.2 um2 with 245.0 fF of wiring, as signoff reports it.
+lockhalfstep ended SIGNOFF OPEN with 27 of 35 rows passed, the eight others being the jitter
+estimate and the flow rows on the pending list, and both faults caught. Its divider, model and
+loop benches now simulate the extracted 1/1.5 cell, with the strobe, 2/3 cells and taps still
+schematic, so spur_half_ref's source is the model with the extracted 1/1.5 cell and the
+schematic strobe and taps. Against the clean-clone run at b50d5d9, these figures changed:
 
-| Figure | Before (b4bd999) | Now (b50d5d9) | Why |
+| Figure | Before (b50d5d9) | Now (2a184e1) | Why |
 |---|---|---|---|
-| range_high tt / ss / ff (MHz) | 976.8 / 799.4 / 1220 | 1062 / 869.6 / 1345 | ring resized for its floorplan wires |
-| range_high worst crossing (MHz) | 790.6 | 855.9 (ss, -40 C), 10.4 % over 775 | same |
-| range_low worst (MHz) | | 375.7 (ff, 125 C) | same |
-| bandwidth tt / ss / ff (MHz) | 2.51 / 1.99 / 2.78 | 2.21 / 2.25 / 2.64 | Kvco of the resized ring |
-| peaking tt / ss / ff (dB) | 0.98 / 0.94 / 1.12 | 1.07 / 0.87 / 1.16 | same |
-| spur_half_ref tt / ss / ff (dBc) | -86.4 / -106.7 / -85.6 | -84.4 / -106.7 / -85.7 | same |
-| relock tt / ss / ff (us) | 0.16 / 0.06 / 0.16 | 0.06 / 0.06 / 0.16 | same |
-| short run output tt / ss / ff (MHz) | 775.54 / 774.47 / 774.85 | 774.99 / 775.37 / 774.91 | preset from the PLL netlist |
-| model_agreement tt / ss / ff (%) | 3.68 / 5.23 / 3.62 | 3.87 / 2.92 / 3.92 | both |
-| power at tt (mW) | 4.55 | 5.58 | ring 1.5 to 1.9 times larger |
-| phase_spacing_mismatch worst (%) | | 1.06 | smaller phase buffer input |
-| logic tests | 75 | 79 (0 failures) | cases for the first write after reset and a wake with recalibration |
+| edge_skew tt / ss / ff (ps, extracted) | 20.9 / 28.9 (one sample without a value) / 14.5 | 16.6 / 23.6 / 9.1 | output switch on the local clocks, cross pair |
+| divider_ratios with the extracted cell | 2 to 12 wrong periods at five points | 0 at every corner and crossing | swallow from samples held half a period, strobe clocks 150 ps later |
+| divider setup / hold at the fastest setting (ps) | | 157 to 255 / 162 to 271 | strobe clocks |
+| spur_half_ref tt / ss / ff (dBc) | -84.4 / -106.7 / -85.7 | -103.5 / -87.8 / -80.5 | alternation of the extracted cell and the new strobe clocks |
+| model_agreement tt / ss / ff (%) | 3.87 / 2.92 / 3.92 | 4.41 / 3.20 / 3.79 | extracted cell in the short run |
+| short run output tt / ss / ff (MHz) | 774.99 / 775.37 / 774.91 | 774.93 / 775.41 / 774.97 | one-span preset |
+| power at tt (mW) | 5.58 | 5.97 | larger cell logic, kick cancel |
+| ring drift after en tt / ss / ff (%) | 0.009 / 0.053 / 0.034 | 0.010 / 0.008 / 0.012 | kick cancel from a PMOS on pf (`studies/ring_drift`) |
+| spur mismatch worst, 20 samples at tt (dBc) | -63.6 / -60.9 | -60.3 / -61.7 | schematic / extracted cell (`studies/spur/results.md`) |
+
+bandwidth, peaking, relock, searched_bands and every ring, pump, phases and bias row read as
+before (range_high 1062, 869.7 and 1345 MHz, worst 856.1 MHz at ss, -40 C, 1.71 V, 10.5 % over
+775, `studies/ring_range/table.md`). The settling run's worst error is 65.2, 80.3 and 58.4 ps and
+the short run's in-lock error 52.2, 94.4 and 53.7 ps at tt, ss and ff.
 
 CPU of that run by bench, from every ngspice and Icarus process's CPU read from /proc once a
-second and summed by run folder (158.7 of the 161.9 CPU-minutes; the rest is Python, pytest,
+second and summed by run folder (160.5 of the 164.1 CPU-minutes; the rest is Python, pytest,
 Magic, netgen and set-up):
 
 | Bench | Runs | CPU-minutes a run | Total |
 |---|---|---|---|
-| loop | 3 | 22.6 (tt), 17.8 (ss), 23.0 (ff) | 63.4 |
-| divider | 9 | 3.4 (largest 4.0) | 31.0 |
-| ring | 9 | 2.3 (largest 2.7) | 21.1 |
-| model | 3 | 3.4 (tt), 2.8 (ss), 4.9 (ff) | 11.1 |
-| model fault (model_short_resistor) | 3 | 2.9 (largest 3.6) | 8.8 |
-| halfstep (edge_skew, extracted) | 60 | 0.13 (largest 0.17) | 7.7 |
-| pump | 23 | 0.32 (largest 0.41) | 7.5 |
-| phases | 33 | 0.20 (largest 0.29) | 6.6 |
-| logic and its fault | 2 | 0.7 to 0.8 | 1.5 |
-| bias | 2 | 0.01 | 0.02 |
+| loop | 3 | 21.0 (tt), 16.6 (ss), 21.4 (ff) | 59.1 |
+| divider | 9 | 3.9 (largest 4.5) | 35.0 |
+| ring | 9 | 2.2 (largest 2.3) | 19.7 |
+| model | 3 | 3.5 (tt), 2.8 (ss), 4.7 (ff) | 11.0 |
+| model fault (model_short_resistor) | 3 | 3.5 (largest 4.2) | 10.4 |
+| halfstep (edge_skew, extracted) | 60 | 0.15 (largest 0.22) | 8.9 |
+| pump | 23 | 0.33 (largest 0.43) | 7.7 |
+| phases | 33 | 0.22 (largest 0.28) | 7.2 |
+| logic and its fault | 2 | 0.65 and 0.92 | 1.6 |
 
-The loop bench's two open-loop preset spans cost 8.0, 5.7 and 7.4 CPU-minutes of its 22.5, 17.8
-and 23.0, so its run at ff is 2 CPU-minutes under the 25 a run allows.
+The loop bench's own count reads 20.9, 16.6 and 21.3 CPU-minutes. It fell from 30 to 21 at tt
+and ff when its preset came from one open-loop span instead of two (doc/failures.rst).
 
 The sections below are the earlier round's, kept for the whole-transistor lock runs and the
 studies that were not rerun.

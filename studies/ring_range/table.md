@@ -6,14 +6,14 @@ Band 0's highest frequency over the control window (schematic, wire loads from t
 
 | Corner | fmax (MHz) | Margin over 775 MHz (%) | Holds 5 % |
 |---|---|---|---|
-| ss temp=-40 vdd=1.71 | 855.9 | 10.44 | yes |
-| ss | 869.6 | 12.21 | yes |
-| ss temp=125 vdd=1.71 | 869.6 | 12.21 | yes |
-| tt temp=125 vdd=1.71 | 998.6 | 28.85 | yes |
+| ss temp=-40 vdd=1.71 | 856.1 | 10.46 | yes |
+| ss | 869.7 | 12.22 | yes |
+| ss temp=125 vdd=1.71 | 869.7 | 12.22 | yes |
+| tt temp=125 vdd=1.71 | 998.5 | 28.84 | yes |
 | tt temp=-40 vdd=1.71 | 1011.0 | 30.45 | yes |
 | tt | 1062.0 | 37.03 | yes |
 | ff temp=125 vdd=1.71 | 1145.0 | 47.74 | yes |
 | ff temp=-40 vdd=1.71 | 1244.0 | 60.52 | yes |
 | ff | 1345.0 | 73.55 | yes |
 
-Run: `signoff sim signoff/lockhalfstep.toml ring --corner tt,ss,ff -j 2 --out build/ring_r11` at 2272c0b57b5a.
+Run: `clean-clone CI run of .ci/run (signoff run signoff/lockhalfstep.toml)` at 2a184e10946d.
