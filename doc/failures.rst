@@ -541,7 +541,7 @@ Loop bench over 25 CPU-minutes with the extracted 1/1.5 cell
    over the first two reference cycles of the span in lock and moved along the ring's slope,
    since the correction is a few millivolts and a slope a few per cent off moves it by a tenth
    of that. The bench then took 18.3, 13.4 and 19.3 CPU-minutes (preset 2.3, 1.5 and 2.2) at
-   fc636ff's parent, with the short run at 774.929, 775.433 and 774.967 MHz.
+   e690445, with the short run at 774.929, 775.433 and 774.967 MHz.
 
 Late local clocks in the drawn 1/1.5 cell (edge skew at ss)
    On the first extracted cell (layout c926989) edge_skew read 38.1 ps at ss and two of the 20
