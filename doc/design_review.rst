@@ -370,8 +370,8 @@ Review of the changed plan
      - spur_half_ref comes from the period alternation measured at the divider's output, driven
        from the ring's taps, at each corner. edge_skew stays the cell's own budget.
      - Row spur_half_ref (model bench, schematic divider, CI run at 460749e): -86.4, -106.7
-       and -85.6 dBc at tt, ss and ff. With the extracted cell (model bench on the circuits of
-       f4e572b) -103.5, -87.8 and -80.5 dBc.
+       and -85.6 dBc at tt, ss and ff. With the extracted cell (clean-clone CI run at 2a184e1)
+       -103.5, -87.8 and -80.5 dBc.
    * - C5
      - Two runs were planned where one transistor run fits.
      - The whole-transistor loop was run until settled plus 0.5 us at every corner first. In the
@@ -458,5 +458,5 @@ Review of the logic, model and corners
        source of spur_half_ref to match: "the model, with the extracted 1/1.5 cell and the
        schematic strobe and taps".
      - ``tests/test_model_source.py``. The sign-off's model bench simulates the extracted
-       cell and prints that source (model bench on the circuits of f4e572b: -103.5, -87.8 and
-       -80.5 dBc at tt, ss and ff).
+       cell and prints that source (clean-clone CI run at 2a184e1: -103.5, -87.8 and -80.5 dBc at
+       tt, ss and ff, from the model).

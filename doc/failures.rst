@@ -563,8 +563,9 @@ Edge skew that followed the phase buffers' falling edges (layout)
    edge, which the phase buffer places 28 to 57 ps after ckp's rising edge at ss, and the bench
    measures each path from its tap's rising edge. A cross pair of inverters from cp onto cn and
    back, half the size of the tap inverters, pulls each local clock edge toward the other
-   tap's, and the skew fell to 25.1, 18.5 and 11.3 ps on that layout (pair of 1 um, 19.5 ps at
-   ss with 1.5 um at the cost of 20 ps more delay).
+   tap's, and the skew fell to 25.1, 18.5 and 11.3 ps on that layout (PMOS 2 um, NMOS 1 um;
+   3 and 1.5 um gave 19.5 ps at ss for 20 ps more delay). On the final cell it reads 16.6, 23.6
+   and 9.1 ps at tt, ss and ff (clean-clone CI run at 2a184e1, extracted).
 
 Halfstep bench's ring node reference lost its edges (measurement)
    With the cross pair the delay from the ring node crossing to the output passed half a
@@ -623,10 +624,10 @@ Drawn 1/1.5 cell misses divider periods at the ring's fastest (layout)
    more, and 11 at ss. The strobe sampled mod0 with 10 to 54 ps of setup there, because the
    drawn cell's later output moves mod0 to about 400 ps after its tap edge at tt, close to
    the strobe's next sampling edge at 1.2 GHz. The strobe's local clocks now come through
-   three inverters (the middle one at L = 0.3), about 150 ps later, which leaves 157 to 255 ps
-   of setup and 162 to 271 ps of hold at the fastest setting, and the bench counts every
-   period right at every corner and crossing with the extracted cell
-   (``signoff sim signoff/lockhalfstep.toml divider`` at f4e572b's circuits).
+   three inverters (the middle one at L = 0.3), about 150 ps later, which leaves 156 to 254 ps
+   of setup and 163 to 260 ps of hold at the fastest setting, and the bench counts every
+   period right at every corner and crossing with the extracted cell (clean-clone CI run at
+   2a184e1).
 
 Top of the range held only against an optimistic wire estimate
    range_high read 799.4 MHz at ss and 790.6 MHz at ss, -40 C, 1.71 V with 2 fF of estimated

@@ -120,13 +120,13 @@ schematic strobe and taps. Against the clean-clone run at b50d5d9, these figures
 |---|---|---|---|
 | edge_skew tt / ss / ff (ps, extracted) | 20.9 / 28.9 (one sample without a value) / 14.5 | 16.6 / 23.6 / 9.1 | output switch on the local clocks, cross pair |
 | divider_ratios with the extracted cell | 2 to 12 wrong periods at five points | 0 at every corner and crossing | swallow from samples held half a period, strobe clocks 150 ps later |
-| divider setup / hold at the fastest setting (ps) | | 157 to 255 / 162 to 271 | strobe clocks |
-| spur_half_ref tt / ss / ff (dBc) | -84.4 / -106.7 / -85.7 | -103.5 / -87.8 / -80.5 | alternation of the extracted cell and the new strobe clocks |
+| divider setup / hold at the fastest setting (ps) | | 156 to 254 / 163 to 260 | strobe clocks |
+| spur_half_ref tt / ss / ff (dBc, model) | -84.4 / -106.7 / -85.7 | -103.5 / -87.8 / -80.5 | alternation of the extracted cell and the new strobe clocks |
 | model_agreement tt / ss / ff (%) | 3.87 / 2.92 / 3.92 | 4.41 / 3.20 / 3.79 | extracted cell in the short run |
 | short run output tt / ss / ff (MHz) | 774.99 / 775.37 / 774.91 | 774.93 / 775.41 / 774.97 | one-span preset |
 | power at tt (mW) | 5.58 | 5.97 | larger cell logic, kick cancel |
-| ring drift after en tt / ss / ff (%) | 0.009 / 0.053 / 0.034 | 0.010 / 0.008 / 0.012 | kick cancel from a PMOS on pf (`studies/ring_drift`) |
-| spur mismatch worst, 20 samples at tt (dBc) | -63.6 / -60.9 | -60.3 / -61.7 | schematic / extracted cell (`studies/spur/results.md`) |
+| ring drift after en tt / ss / ff (%) | 0.009 / 0.053 / 0.034 | 0.010 / 0.008 / 0.012 | kick cancel from a PMOS on pf (drift study outside CI, schematic, runs at c5398b0, `studies/ring_drift/results.md`) |
+| spur mismatch worst, 20 samples at tt (dBc) | -63.6 / -60.9 | -60.3 / -61.7 | schematic / extracted cell, model relation (`make spur-mismatch` outside CI at 1b85ec0, `studies/spur/results.md`) |
 
 bandwidth, peaking, relock, searched_bands and every ring, pump, phases and bias row read as
 before (range_high 1062, 869.7 and 1345 MHz, worst 856.1 MHz at ss, -40 C, 1.71 V, 10.5 % over

@@ -10,8 +10,11 @@ once it has started. We hold it to 0.05 % from 50 ns to 3 us.
     python3 studies/ring_drift/drift.py --corner ss --vctrl 0.9061 --band 0 --record studies/ring_drift/results.md
     python3 studies/ring_drift/drift.py --corner ff --vctrl 0.696 --band 1 --record studies/ring_drift/results.md
 
-Each corner runs the band that the logic's search picks for 775 MHz (band 1 at ff, band 0 at tt
-and ss), at the control voltage where the ring bench's band curve for it crosses 775 MHz. The
+Each corner runs the band that the logic's search picked for 775 MHz when the rows were taken
+(band 1 at ff, band 0 at tt and ss), at the control voltage where the ring bench's band curve for
+it crosses 775 MHz. With the extracted 1/1.5 cell the loop bench of the clean-clone CI run at
+2a184e1 searches band 1 at tt and band 2 at ff, where this study has not been run; that bench's
+own drift figure over its preset span reads -0.014, -0.004 and -0.006 % at tt, ss and ff. The
 corners are those of the locked rows, with the kit's model files named directly in the deck.
 A 3 us run takes 2.5 to 3.7 CPU minutes. `results.md` holds the latest run of each setting
 with the commit it ran on, and below the table the attempts on the bank plates and on the

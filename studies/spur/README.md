@@ -9,7 +9,7 @@ model bench cannot afford (each sample would rerun all of it).
 The deck (`spur.sp`) is the divider of `circuits/divider.spice` at N = 15.5, clocked by two phase
 buffers whose inputs carry the ring's node swing and edges through 500 Ohm, as in the halfstep
 bench, with the PFD's input as its load. It runs four output periods after the first edge
-(about 29 CPU-seconds a sample). `lockhalfstep/spur.py` takes the mean period that ends on a
+(about 29 CPU-seconds a sample on the first drawn cell). `lockhalfstep/spur.py` takes the mean period that ends on a
 rising input edge minus the mean that ends on a falling one, and `results.py` turns each
 sample's alternation into dBc with the model's own relation (`model/loop.py`,
 `half_reference_spur_dbc`) and the loop parameters of a model bench run at tt.
