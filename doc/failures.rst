@@ -563,8 +563,8 @@ Edge skew that followed the phase buffers' falling edges (layout)
    edge, which the phase buffer places 28 to 57 ps after ckp's rising edge at ss, and the bench
    measures each path from its tap's rising edge. A cross pair of inverters from cp onto cn and
    back, half the size of the tap inverters, pulls each local clock edge toward the other
-   tap's, and the skew fell to 25.1, 18.5 and 11.3 ps on that layout (PMOS 2 um, NMOS 1 um;
-   3 and 1.5 um gave 19.5 ps at ss for 20 ps more delay). On the final cell it reads 16.6, 23.6
+   tap's, and the skew fell to 25.1, 18.5 and 11.3 ps on that layout with a 2 um PMOS and a 1 um
+   NMOS in each inverter (3 and 1.5 um gave 19.5 ps at ss for 20 ps more delay). On the final cell it reads 16.6, 23.6
    and 9.1 ps at tt, ss and ff (clean-clone CI run at 2a184e1, extracted).
 
 Halfstep bench's ring node reference lost its edges (measurement)
@@ -608,7 +608,7 @@ Drawn 1/1.5 cell misses divider periods at the ring's fastest (layout)
    a phase that moves with frequency, some frequency finds it at a sampling edge. Three tries
    within that structure moved the miss instead of removing it: larger sample and select
    drivers counted right at 1.21 GHz at tt but lost the swallow at 775 MHz at ss in every
-   sample of the halfstep bench; lvt devices on the select path as well kept that loss; and
+   sample of the halfstep bench. lvt devices on the select path as well kept that loss, and
    placing md beside sa to shorten mdf lost the swallow at ss and mistimed one edge at tt.
 
    The select now reads samples held half a period longer. Latch a swallows on mc's sample

@@ -13,7 +13,7 @@ once it has started. We hold it to 0.05 % from 50 ns to 3 us.
 Each corner runs the band that the logic's search picked for 775 MHz when the rows were taken
 (band 1 at ff, band 0 at tt and ss), at the control voltage where the ring bench's band curve for
 it crosses 775 MHz. With the extracted 1/1.5 cell the loop bench of the clean-clone CI run at
-2a184e1 searches band 1 at tt and band 2 at ff, where this study has not been run; that bench's
+2a184e1 searches band 1 at tt and band 2 at ff, where this study has not been run. That bench's
 own drift figure (the ring alone held 1 us at that band's lock voltage) reads -0.014, -0.004
 and -0.006 % at tt, ss and ff. The
 corners are those of the locked rows, with the kit's model files named directly in the deck.
