@@ -6,11 +6,11 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail layout layout-plot
+.PHONY: all setup venv lock lock-corners test pytest signoff sizing behavioural logic clean loop-tail layout layout-plot
 
 all: test
 
-$(VENV)/.installed: requirements.txt
+$(VENV)/.installed: requirements.txt | setup
 	$(PYTHON) -m venv $(VENV)
 	$(VPY) -m pip install --quiet --upgrade pip
 	$(VPY) -m pip install --quiet -r requirements.txt
@@ -18,17 +18,21 @@ $(VENV)/.installed: requirements.txt
 
 venv: $(VENV)/.installed
 
+# system packages, and the tools that come with the machine
+setup:
+	scripts/setup
+
 # full 3 us transistor loop outside CI, recorded in studies/lock/runs.md
 LOCK_OPTIONS := --form whole --full-us 3 --record studies/lock/runs.md
 
-lock: venv layout
+lock: setup venv layout
 	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner tt --out build/lock/tt
 
 lock-corners: venv layout
 	LOCKHALFSTEP_LOOP_OPTIONS="$(LOCK_OPTIONS)" signoff sim studies/lock/lock.toml loop --corner ss,ff -j 2 --out build/lock/corners
 
 # what CI runs
-test: pytest signoff
+test: setup pytest signoff
 
 pytest: venv
 	$(VPY) -m pytest -q
