@@ -357,7 +357,8 @@ Review of the changed plan
    * - C2
      - The plan's CPU table did not add up against measured runs.
      - Budget from measured runs, faults aimed at their cheapest row: the model fault at the
-       model bench (about 3 CPU-minutes a corner), the logic fault at the logic bench (one run).
+       model bench (about 3 CPU-minutes a corner), the logic fault at the logic bench (one run),
+       the replica switch fault at the pump bench (about 0.35 CPU-minutes a corner).
      - The CPU table in the README.
    * - C3
      - A search margin of 15 % cannot keep 0.08 vdd at the range's ends.

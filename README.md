@@ -152,6 +152,13 @@ Magic, netgen and set-up):
 The loop bench's own count reads 20.9, 16.6 and 21.3 CPU-minutes. It fell from 30 to 21 at tt
 and ff when its preset came from one open-loop span instead of two (doc/failures.rst).
 
+The second circuit fault (`faults/circuit_replica_switch.patch`) came after that run. It puts the
+gate of the replica branch's PMOS switch on vdd, so the replica amplifier pulls vbp to ground and
+the up current rises to 4 to 10 times the down current. With the patch on a copy of 3de7e1b, the
+pump bench (schematic, `signoff sim` at each corner) reads static_phase_error 3122, 3451 and
+3033 ps at tt, ss and ff, against 30.6, 38.1 and 26.6 ps in the CI run at 2a184e1. The three runs
+took 1.0 CPU-minutes.
+
 The sections below are the earlier round's, kept for the whole-transistor lock runs and the
 studies that were not rerun.
 
@@ -303,7 +310,7 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); the model and loop
+the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows and the datasheet
+(not built yet); the model and loop
 benches, which take the plain operating point and are not checked against a start from zero at
 ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
