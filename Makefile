@@ -33,14 +33,28 @@ test: pytest signoff
 pytest: venv
 	$(VPY) -m pytest -q
 
+# Each configuration's whole run goes to its own folder under build/release, which no signoff sim
+# or other target writes, so the datasheet reads exactly one run. The report names no commit, so
+# the commit and start time are kept beside it.
+RELEASE := build/release
+
 signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -rf $(RELEASE) && mkdir -p $(RELEASE)
+	@git describe --always --dirty --abbrev=40 > $(RELEASE)/commit || rm -f $(RELEASE)/commit
+	@date -u +%Y-%m-%dT%H:%MZ > $(RELEASE)/date
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config --out $(RELEASE)/$$(basename $$config .toml) || exit 1; \
 	done
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
+
+# doc/datasheet.rst from the last make signoff
+.PHONY: datasheet
+datasheet: venv
+	@test -f $(RELEASE)/commit || { echo "$(RELEASE)/commit is missing: run make signoff in a git tree first"; exit 1; }
+	$(VPY) doc/datasheet.py $(RELEASE) --commit "$$(cat $(RELEASE)/commit)" --date "$$(cat $(RELEASE)/date)" --out doc/datasheet.rst
 
 # the drawn 1/1.5 cell, from its script
 layout: venv

@@ -442,8 +442,15 @@ Review of the logic, model and corners
        schematic, 36.0 ps and -61.7 dBc with the extracted 1/1.5 cell, against -35 dBc.
    * - D2
      - The datasheet can be filled from a run that is not the sign-off.
-     - Carried by the datasheet's generator, which is not built yet (pending ``datasheet``).
-     - Not built yet.
+     - ``make signoff`` writes each configuration's whole run to build/release, which no
+       ``signoff sim`` or other target writes, and keeps the commit and start time beside it.
+       ``doc/datasheet.py`` reads only that folder and refuses a run that is partial, early,
+       failed, on the schematic of a drawn cell, or short of a row's bench, corner or sample. The
+       model bench prints band, lock voltage and margin of every code as figures.
+     - ``tests/test_datasheet.py`` (a small whole run and 32 partial copies of it, the CI run at
+       2a184e1 refused for want of the plan figures), ``tests/test_model_plan.py``, and a run of
+       the model bench at tt on the commit that adds the plan figures, which printed all 80. The
+       datasheet itself waits for the next whole CI run (pending ``datasheet``).
    * - D3
      - An asynchronous clock group drops the Gray bus's bound.
      - Carried by the flow script, which is not built yet (pending ``flow``).

@@ -128,6 +128,36 @@ def measure(corner, log):
     return params, measured
 
 
+def plan_name(ratio):
+    """Figure prefix of one code of the frequency plan (N = 9.5 gives plan_n09p5)."""
+    doubled = round(2 * ratio)
+    if abs(doubled - 2 * ratio) > 1e-9 or not 16 <= doubled <= 31:
+        raise BenchError(f"N = {ratio} is no code of the plan")
+    return f"plan_n{doubled // 2:02d}p{5 * (doubled % 2)}"
+
+
+def plan_figures(rows):
+    """Searched band, lock voltage and margin of every code as figures.
+
+    A code with no lock point inside the window prints reached = 0 and no lock voltage or margin,
+    because any number there would read as a lock point.
+    """
+    ratios = [row["ratio"] for row in rows]
+    if sorted(ratios) != [doubled / 2 for doubled in range(16, 32)]:
+        raise BenchError(f"the search gave codes {ratios}, not the 16 codes of N = 8 to 15.5")
+    figures = {}
+    for row in rows:
+        name = plan_name(row["ratio"])
+        reached = row["lock_v"] is not None and row["margin_vdd"] is not None
+        figures[f"{name}_band"] = row["band"]
+        figures[f"{name}_cal_fail"] = int(bool(row["cal_fail"]))
+        figures[f"{name}_reached"] = int(reached)
+        if reached:
+            figures[f"{name}_lock_v"] = row["lock_v"]
+            figures[f"{name}_margin_vdd"] = row["margin_vdd"]
+    return figures
+
+
 def figures(params, measured, log):
     values = measured.values
     pump, standby, wake = values["pump"], values["standby"], values["wake"]
@@ -192,5 +222,5 @@ def figures(params, measured, log):
         "locked_flag_us": (rules.start_wait_s() + search + acquire + rules.lock_time_s()) * 1e6,
         "lock_window_us": rules.LOCK_CYCLES / loop.REFERENCE_HZ * 1e6,
         "cpu_minutes": sum(measured.cpu_s.values()) / 60,
-    }
+    } | plan_figures(rows)
 

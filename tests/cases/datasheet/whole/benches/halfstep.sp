@@ -1,0 +1,2 @@
+* halfstep bench, a stand-in for the datasheet tests
+.end

@@ -1,0 +1,2 @@
+* pump bench, a stand-in for the datasheet tests
+.end

@@ -79,6 +79,11 @@ its band curve, and the divider fires every N ring cycles. Bandwidth and peaking
 continuous-time loop with the same parameters. `model/rules.py` holds the band search and lock
 rules, and the cocotb bench holds the logic to them.
 
+The model bench also prints the frequency plan as figures, five for each code, such as
+plan_n15p5_band, plan_n15p5_lock_v, plan_n15p5_margin_vdd, plan_n15p5_reached and
+plan_n15p5_cal_fail for N = 15.5. A code whose band has no lock point inside the window prints
+reached = 0 and no lock voltage or margin, so no number stands in for a missing lock point.
+
 ## Loop bench
 
 The loop bench (`benches/loop.py`) first measures the ring alone at the corner, with its bias and
@@ -250,9 +255,10 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | Command | What it does |
 |---|---|
 | `make lock` | runs the transistor loop at the typical corner for 3 us and records it in `studies/lock/runs.md` |
-| `make test` | what CI runs: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: pytest, then `signoff run` on each configuration in `signoff/`, each whole run written to `build/release/NAME` with the commit and start time beside them |
 | `make lock-corners` | the same 3 us loop at ss and ff |
 | `make model` | the model bench at tt |
+| `make datasheet` | `doc/datasheet.rst` from the whole runs in `build/release`, by `doc/datasheet.py`, which refuses a partial, early, failed or schematic run and one short of a row's bench, corner or sample |
 | `make logic` | the cocotb bench of the control logic and its reset test |
 | `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
@@ -297,13 +303,14 @@ calls `make test`.
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
 | `studies/` | runs outside CI: ring drift, lock runs, wake alignment, band search, crossings, the pump's switch and iso kick, the loop's slow tail, the model at the temperature ends, operating points at ff, start order, the short run's preset, the spur's mismatch figure, the ring's range with its floorplan wires |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
-| `doc/` | design review, failures met on the way, plots |
+| `doc/` | design review, failures met on the way, plots, the datasheet's generator and template |
 | `tests/` | pytest and the cocotb bench (`tests/cocotb/`); `tests/cases/` holds inputs written here |
 
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); the model and loop
+the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows and the second circuit
+fault (not built yet); the datasheet, whose generator waits for a whole run with the model
+bench's plan figures; the model and loop
 benches, which take the plain operating point and are not checked against a start from zero at
 ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
