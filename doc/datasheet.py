@@ -49,6 +49,8 @@ COMMAND_WORDS = {
     "model": "model",
     "loop": "transistors, two-run form",
     "logic": "RTL in Icarus",
+    "flow": "stock OpenROAD flow",
+    "jitter": "estimate from the ISF and .noise",
 }
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -69,14 +71,17 @@ class GitTree:
 
     def __init__(self, repository, commit):
         self.repository, self.commit = repository, commit
-        probe = subprocess.run(["git", "-C", str(repository), "cat-file", "-e", f"{commit}^{{commit}}"],
-                               capture_output=True)
-        if probe.returncode:
+        if self._git("cat-file", "-e", f"{commit}^{{commit}}").returncode:
             raise Refused(f"commit {commit} is not in the repository at {repository}")
 
+    def _git(self, *words):
+        try:
+            return subprocess.run(["git", "-C", str(self.repository), *words], capture_output=True)
+        except OSError as error:
+            raise Refused(f"git cannot run: {error}") from None
+
     def read(self, path):
-        shown = subprocess.run(["git", "-C", str(self.repository), "show", f"{self.commit}:{path}"],
-                               capture_output=True)
+        shown = self._git("show", f"{self.commit}:{path}")
         return shown.stdout if shown.returncode == 0 else None
 
 
@@ -197,6 +202,7 @@ class Run:
     rows: list
     logs: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)
+    open_items: list = field(default_factory=list)
 
     @property
     def corners(self):
@@ -329,39 +335,39 @@ def read_run(folder, name, settings):
 
     rows = []
     for row_settings, status in zip(rows_settings, statuses):
-        name_ = row_settings["name"]
+        row_name = row_settings["name"]
         bench = row_settings.get("figure", "").split(".")[0]
         row = Row(row_settings, bench, status, expected_points(row_settings, corners))
-        item = items.get(name_, {})
+        item = items.get(row_name, {})
         row.pending = item.get("pending", "")
-        found = values.pop(name_, {})
+        found = values.pop(row_name, {})
         if bench in benches:
             missing = [point for point in row.points if point not in found]
             extra = [point for point in found if point not in row.points]
             if missing:
-                raise Refused(f"{name}: row {name_} of bench {bench} has no value at {', '.join(missing[:4])}"
+                raise Refused(f"{name}: row {row_name} of bench {bench} has no value at {', '.join(missing[:4])}"
                               + f" and {len(missing) - 4} more" * (len(missing) > 4))
             if extra:
-                raise Refused(f"{name}: row {name_} has values at {', '.join(extra[:4])}, which a whole run does not take")
+                raise Refused(f"{name}: row {row_name} has values at {', '.join(extra[:4])}, which a whole run does not take")
             row.values = {point: found[point][0] for point in row.points}
             row.netlist = found[row.points[0]][1]
-            figure = report["figures"].get(f"spec.{name_}")
+            figure = report["figures"].get(f"spec.{row_name}")
             if figure is None:
-                raise Refused(f"{name}: the report gives no figure for row {name_}")
+                raise Refused(f"{name}: the report gives no figure for row {row_name}")
             chosen = worst(row_settings, list(row.values.values()))
             if not math.isclose(figure, chosen, rel_tol=1e-4, abs_tol=1e-9):
-                raise Refused(f"{name}: row {name_} reads {figure:g} in the report and {chosen:g} in values.csv"
+                raise Refused(f"{name}: row {row_name} reads {figure:g} in the report and {chosen:g} in values.csv"
                               " (values.csv is from another run)")
         else:
             if found:
-                raise Refused(f"{name}: row {name_} has values but its bench {bench} is not in the configuration")
+                raise Refused(f"{name}: row {row_name} has values but its bench {bench} is not in the configuration")
             if status != "not measured":
-                raise Refused(f"{name}: row {name_} reads {status!r} with no bench {bench}")
+                raise Refused(f"{name}: row {row_name} reads {status!r} with no bench {bench}")
             if not row_settings.get("stretch") and not row.pending:
-                raise Refused(f"{name}: row {name_} is not measured and not on the pending list")
+                raise Refused(f"{name}: row {row_name} is not measured and not on the pending list")
             row.fault = item.get("text", "")
-        if not row_settings.get("stretch") and name_ not in items:
-            raise Refused(f"{name}: the report's spec check has no item {name_}")
+        if not row_settings.get("stretch") and row_name not in items:
+            raise Refused(f"{name}: the report's spec check has no item {row_name}")
         rows.append(row)
     if values:
         raise Refused(f"{name}: values.csv holds rows that the configuration has not: {', '.join(sorted(values))}")
@@ -394,14 +400,14 @@ def plan_prefix(ratio):
 
 
 def read_plan_bench(run):
-    """The plan bench's printed figures at every corner of its rows, and each row's stated source."""
+    """The plan bench's printed plan and timing figures at every corner of its rows."""
     corners = sorted({corner_of(point) for row in run.rows if row.bench == PLAN_BENCH for point in row.points},
                      key=run.corners.index)
     if not corners:
         raise Refused(f"{run.name} has no row of bench {PLAN_BENCH}, which prints the frequency plan")
     for corner in corners:
         path = run.folder / "spec" / PLAN_BENCH / corner / "command.log"
-        figures, sources = command_figures(path)
+        figures = command_figures(path)[0]
         wanted = [name for name, _, _ in TIMING]
         for ratio in CODES:
             prefix = plan_prefix(ratio)
@@ -412,12 +418,24 @@ def read_plan_bench(run):
             raise Refused(f"bench {PLAN_BENCH} at {corner} printed no {', '.join(missing[:3])}"
                           + f" and {len(missing) - 3} more" * (len(missing) > 3)
                           + ", so the run cannot give the frequency plan" * any(name.startswith("plan_") for name in missing))
+        if broken := [name for name in wanted if not math.isfinite(figures[name])]:
+            raise Refused(f"bench {PLAN_BENCH} at {corner} printed {', '.join(broken)} as no number")
         for ratio in CODES:
             if figures[f"{plan_prefix(ratio)}_reached"] not in (0, 1):
                 raise Refused(f"bench {PLAN_BENCH} at {corner}: {plan_prefix(ratio)}_reached is neither 0 nor 1")
         run.logs[corner] = figures
-        for row, text in sources.items():
-            run.sources.setdefault(row, {})[corner] = text
+
+
+def read_stated_sources(run):
+    """Rows whose command bench states their source in its log, as the model bench does for the spur."""
+    for row in run.rows:
+        bench = run.bench(row.bench)
+        if not row.values or bench is None or "deck" in bench:
+            continue
+        for corner in dict.fromkeys(corner_of(point) for point in row.points):
+            path = run.folder / "spec" / row.bench / corner / "command.log"
+            if path.is_file() and (text := command_figures(path)[1].get(row.name)):
+                run.sources.setdefault(row.name, {})[corner] = text
 
 
 # the commit
@@ -434,6 +452,21 @@ def check_inputs(run, tree):
             raise Refused(f"{run.name} read another {path} than the commit given holds: the run was made in another tree")
 
 
+def read_open_items(tree):
+    """The project's own rows of signoff/pending at the commit (keys without a colon), as (key, reason)."""
+    text = tree.read("signoff/pending")
+    items = []
+    for line in (text or b"").decode().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if ":" not in key:
+            if not reason.strip():
+                raise Refused(f"the pending row {key} gives no reason")
+            items.append((key, reason.strip()))
+    return items
+
+
 def read_release(folder, tree, names=CONFIGURATIONS):
     folder = Path(folder)
     if not folder.is_dir():
@@ -445,7 +478,10 @@ def read_release(folder, tree, names=CONFIGURATIONS):
         runs[name] = read_run(folder / name, name, load_configuration(tree, name))
     read_plan_bench(runs[MAIN])
     for run in runs.values():
+        read_stated_sources(run)
+    for run in runs.values():
         check_inputs(run, tree)
+    runs[MAIN].open_items = read_open_items(tree)
     return runs
 
 
@@ -480,9 +516,9 @@ def simple_table(head, body):
     widths = [max(len(row[index]) for row in rows) for index in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule]
-    for number_, row in enumerate(rows):
+    for position, row in enumerate(rows):
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-        if number_ == 0:
+        if position == 0:
             lines.append(rule)
     lines.append(rule)
     return "\n".join(lines)
@@ -611,6 +647,12 @@ def area_table(run):
     return simple_table(["Cell", "Area (um2)", "Extracted wiring (fF)"], body)
 
 
+def open_table(run):
+    if not run.open_items:
+        return "No item of the project is open."
+    return list_table(["Item", "Reason"], [[f"``{key}``", reason] for key, reason in run.open_items])
+
+
 def netlist_words(run):
     drawn = [cell["name"] for cell in run.settings.get("cell", []) if cell.get("layout")]
     plain = [cell["name"] for cell in run.settings.get("cell", []) if not cell.get("layout")]
@@ -624,7 +666,7 @@ def netlist_words(run):
 
 
 def verdicts(runs):
-    return joined(f"{name} SIGNOFF {run.report['verdict']}" for name, run in runs.items())
+    return joined(f"SIGNOFF {run.report['verdict']} for {name}" for name, run in runs.items())
 
 
 def render(runs, commit, date, template=TEMPLATE):
@@ -642,6 +684,7 @@ def render(runs, commit, date, template=TEMPLATE):
         "timing_table": timing_table(main),
         "power_table": power_table(runs),
         "area_table": area_table(runs[DRAWN]),
+        "open_table": open_table(main),
         "plan_corners": joined(main.logs),
     }
     return string.Template(Path(template).read_text()).substitute(fields)

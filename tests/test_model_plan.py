@@ -1,7 +1,15 @@
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from lockhalfstep.loopbench import BenchError
 from model import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
 
 
 def plan_rows():
@@ -58,3 +66,8 @@ def test_missing_or_repeated_code_fails():
     rows[3] = dict(rows[4])
     with pytest.raises(BenchError, match="16 codes"):
         bench.plan_figures(rows)
+
+
+def test_datasheet_reads_the_names_the_bench_prints():
+    assert [datasheet.plan_prefix(ratio) for ratio in datasheet.CODES] == [
+        bench.plan_name(doubled / 2) for doubled in range(16, 32)]
