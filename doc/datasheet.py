@@ -19,10 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
 GENERATOR = "doc/datasheet.py"
 
-# the configurations the datasheet draws on; the main one holds the model bench
+# configurations the datasheet cannot go without; the main one holds the model bench
 MAIN = "lockhalfstep"
 DRAWN = "halfstep"
-CONFIGURATIONS = (MAIN, DRAWN)
+REQUIRED = (MAIN, DRAWN)
 PLAN_BENCH = "model"
 
 VERDICTS = ("PASS", "OPEN")
@@ -84,6 +84,12 @@ class GitTree:
         shown = self._git("show", f"{self.commit}:{path}")
         return shown.stdout if shown.returncode == 0 else None
 
+    def names(self, folder):
+        listed = self._git("ls-tree", "--name-only", f"{self.commit}:{folder}")
+        if listed.returncode:
+            raise Refused(f"{folder}/ is not in commit {self.commit}")
+        return listed.stdout.decode().split()
+
 
 class FolderTree:
     """Files in a folder, for tests."""
@@ -94,6 +100,11 @@ class FolderTree:
     def read(self, path):
         file = self.folder / path
         return file.read_bytes() if file.is_file() else None
+
+    def names(self, folder):
+        if not (self.folder / folder).is_dir():
+            raise Refused(f"{folder}/ is not in {self.folder}")
+        return sorted(path.name for path in (self.folder / folder).iterdir())
 
 
 def load_configuration(tree, name):
@@ -467,10 +478,20 @@ def read_open_items(tree):
     return items
 
 
-def read_release(folder, tree, names=CONFIGURATIONS):
+def configurations(tree):
+    """Every configuration in signoff/ at the commit, as make signoff runs them, the required ones first."""
+    names = [name.removesuffix(".toml") for name in tree.names("signoff")
+             if name.endswith(".toml") and not name.endswith(".limits.toml")]
+    if missing := [name for name in REQUIRED if name not in names]:
+        raise Refused(f"signoff/ at the commit has no configuration {', '.join(missing)}")
+    return [*REQUIRED, *sorted(set(names) - set(REQUIRED))]
+
+
+def read_release(folder, tree):
     folder = Path(folder)
     if not folder.is_dir():
         raise Refused(f"{folder} is missing; make signoff writes it")
+    names = configurations(tree)
     runs = {}
     for name in names:
         if not (folder / name).is_dir():
@@ -633,17 +654,17 @@ def power_table(runs, names=("power", "logic_power")):
     return list_table(["Row", "Limit", "Figure", "Unit", "Source", "Status"], body)
 
 
-def area_table(run):
-    figures = run.report["figures"]
-    cells = sorted({name.split(".")[0] for name in figures if name.endswith(".area_um2")})
-    if not cells:
-        raise Refused(f"the run of {run.name} reports no area")
+def area_table(runs):
     body = []
-    for cell in cells:
-        wiring = figures.get(f"{cell}.wiring_fF")
-        if wiring is None:
-            raise Refused(f"the run of {run.name} reports no wiring of {cell}")
-        body.append([cell, f"{figures[f'{cell}.area_um2']:.1f}", f"{wiring:.1f}"])
+    for run in runs.values():
+        figures = run.report["figures"]
+        for cell in sorted({name.split(".")[0] for name in figures if name.endswith(".area_um2")}):
+            wiring = figures.get(f"{cell}.wiring_fF")
+            if wiring is None:
+                raise Refused(f"the run of {run.name} reports no wiring of {cell}")
+            body.append([cell, f"{figures[f'{cell}.area_um2']:.1f}", f"{wiring:.1f}"])
+    if not any(name.endswith(".area_um2") for name in runs[DRAWN].report["figures"]):
+        raise Refused(f"the run of {DRAWN} reports no area")
     return simple_table(["Cell", "Area (um2)", "Extracted wiring (fF)"], body)
 
 
@@ -683,7 +704,7 @@ def render(runs, commit, date, template=TEMPLATE):
         "rows_table": rows_table(runs, corners),
         "timing_table": timing_table(main),
         "power_table": power_table(runs),
-        "area_table": area_table(runs[DRAWN]),
+        "area_table": area_table(runs),
         "open_table": open_table(main),
         "plan_corners": joined(main.logs),
     }

@@ -148,6 +148,10 @@ def missing_configuration(folder):
     shutil.rmtree(folder / "release" / "halfstep")
 
 
+def configuration_not_run(folder):
+    (folder / "signoff" / "other.toml").write_text('include = "signoff/halfstep.limits.toml"\n')
+
+
 def missing_report(folder):
     main_report(folder).unlink()
 
@@ -271,7 +275,7 @@ def input_not_in_tree(folder):
 
 
 PARTIAL = [only_run, partial_verdict, early_run, failed_run, unreadable_verdict, no_verdict,
-           garbled_report, missing_configuration, missing_report, other_configuration, missing_bench,
+           garbled_report, missing_configuration, configuration_not_run, missing_report, other_configuration, missing_bench,
            missing_corner, missing_sample, missing_crossing, values_of_one_bench, values_of_another_run,
            garbled_value, missing_values, garbled_table, table_rows_swapped, schematic_drawn_cell,
            schematic_hidden_cell, schematic_analog_run, schematic_figure, missing_model_log,
