@@ -447,10 +447,11 @@ Review of the logic, model and corners
        ``doc/datasheet.py`` reads only that folder and refuses a run that is partial, early,
        failed, on the schematic of a drawn cell, or short of a row's bench, corner or sample. The
        model bench prints band, lock voltage and margin of every code as figures.
-     - ``tests/test_datasheet.py`` (a small whole run and 32 partial copies of it, the CI run at
-       2a184e1 refused for want of the plan figures), ``tests/test_model_plan.py``, and a run of
-       the model bench at tt on the commit that adds the plan figures, which printed all 80. The
-       datasheet itself waits for the next whole CI run (pending ``datasheet``).
+     - ``tests/test_datasheet.py`` (a small whole run and partial copies of it, the CI run at
+       2a184e1 refused for want of the plan figures), ``tests/test_model_plan.py``, and a model bench
+       run at tt on the bench code of 8e6d96a, which printed all 80 plan figures and the same
+       bandwidth, spur and relock as the CI run at 2a184e1. The datasheet itself waits for the
+       next whole CI run (pending ``datasheet``).
    * - D3
      - An asynchronous clock group drops the Gray bus's bound.
      - Carried by the flow script, which is not built yet (pending ``flow``).
