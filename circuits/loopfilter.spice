@@ -91,13 +91,22 @@ XRD2 vmid vlo vss sky130_fd_pr__res_high_po w=1.41 l=11.06
 XRD1 vlo dbot vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 XMNDB dbot pon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small beside the 16 kOhm divider
 
-* level switches, and a bypass across R so C1 charges directly
-XMNSLO vlo lo vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well under the divider's 4 kOhm source resistance
-XMPSLO vlo lob vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNSMD vmid mdsel vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSMD vmid midb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNSHI vhi hi vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSHI vhi hib vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level switches onto a shared node, then one switch onto vctrl
+* In standby the off divider floats up to about 1.6 V at ff, 125 C, and the level
+* PMOS leak 23 nA from it. The follower holds level at vctrl there, so that leak
+* goes into the follower and the series switch sees no voltage.
+XMNSLO vlo lo level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under the divider's 4 kOhm source resistance
+XMPSLO vlo lob level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNSMD vmid mdsel level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPSMD vmid midb level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNSHI vhi hi level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPSHI vhi hib level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNSPR level pon vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of a level switch's resistance, so the preset path is no slower
+XMPSPR level ponb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNLH level iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
+XMPLH level isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* bypass across R so C1 charges directly
 XMNSBY vctrl pon zc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPSBY vctrl ponb zc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -108,6 +117,7 @@ Cw_zc zc vss 3f $ est. wire
 Cw_vlo vlo vss 1f $ est. wire
 Cw_vmid vmid vss 1f $ est. wire
 Cw_vhi vhi vss 1f $ est. wire
+Cw_level level vss 2f $ est. wire
 Cw_isob isob vss 1f $ est. wire
 Cw_pon pon vss 1f $ est. wire
 Cw_ponb ponb vss 1f $ est. wire
