@@ -502,6 +502,21 @@ Relock stretch missed at ff, 125 C, 1.71 V
    standby from leakage at 125 C, against at most 6.3 mV at the other points the model bench
    was run at. Not fixed yet (pending row ``relock_stretch_ff_hot``).
 
+Relock stretch at ff, 125 C, 1.71 V, repaired
+   With preset 00 both ends of the preset divider are off, and at ff, 125 C the leakage of its
+   8 um top PMOS lifts the whole divider to 1.58 V. Each level switch PMOS then has 0.8 V across
+   it and only 0.13 V from source to gate to hold it off, and the three leaked 23.3 nA into vctrl
+   between them, nearly all of what raised the isolated filter (scratch ``.op`` deck of the
+   standby state at 3de7e1b). The level switches now join on a node of their own, which reaches
+   vctrl through one series pair on pon, and in standby a small pair on iso ties that node to the
+   follower, as for mid. The series pair is as wide as S2 and the level switches are 1.5 times
+   wider, so every preset step still ends a little closer to its tap than before. The model bench
+   at ff, 125 C, 1.71 V then gives a relock of 0.06 us and a drift of 0.13 mV, against 1.18 us
+   and 35.4 mV at 3de7e1b. The model and pump benches keep every row at tt, ss and ff, within
+   0.2 ps of static phase error and 0.04 dB of 50 MHz spur of the CI run at 2a184e1 (runs at
+   491f3fd, schematic). Both attempts are recorded in "Relock stretch at ff, 125 C, 1.71 V"
+   among the attempts records.
+
 Logic start-up and wake
 -----------------------
 
