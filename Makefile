@@ -61,6 +61,11 @@ behavioural: venv layout
 logic: venv layout
 	signoff sim signoff/lockhalfstep.toml logic --corner tt
 
+# the control logic through the stock OpenROAD flow (work folders under build/flow)
+.PHONY: flow
+flow: venv
+	signoff sim signoff/lockhalfstep.toml flow --corner tt --out build/flow_sim
+
 # each block's shortest bench at the four crossings, outside CI, then the table
 # (CROSSINGS_ARGS="--bench ring" reruns some benches and keeps the other runs)
 .PHONY: crossings
