@@ -663,3 +663,25 @@ Ring drift after en just over its bound at ss on the larger ring
    table). The ring bench on the same circuits (runs at c5398b0 and 9d323e1, schematic) still meets
    every row at tt, ss, ff and the crossings, with range_high 1062, 869.7 and 1345 MHz and
    856.1 MHz at ss, -40 C, 1.71 V.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+Top Gray bit merged into the count
+   The first SDC named the Gray flip-flops (u_div_counter.gray) as the launch of the Gray
+   bound. The synthesised netlist has no flip-flop for gray[4], because the top bit of a Gray
+   count equals the top bit of the binary count and Yosys merges the two registers, so
+   gray_meta[4] is fed from count[4]. A bound on the gray flip-flops would have covered four
+   of the five bits. The bound now runs from the clock div_clk to the D pins of the gray_meta
+   flip-flops, and the flow bench finds five paths under it at each corner (flow bench at
+   eacd4e1).
+
+Logic power over its row
+   The stock clock tree (20 clkbuf_16 buffers) gave 0.80 mW at tt_025C_1v80 and 50 MHz on the
+   routed netlist, in a run of the flow script before it was first committed, and a tree of
+   clkbuf_8 gave 0.70 mW in another such run. With clkbuf_4 the flow bench gives 0.65 mW at
+   eacd4e1 (registers 0.36, clock tree 0.22, other logic 0.08). The 163 flip-flops' clock pins
+   alone take 0.33 mW, 41 fJ a cycle each in the dfrtp_1 view, so no tree brings the logic
+   within 0.5 mW. Not fixed yet (pending row ``logic_power``). The band search, the
+   configuration registers and the sequencer (38, 13 and 24 flip-flops) sit idle in lock and
+   could be clock gated there, or the logic could use fewer registers.

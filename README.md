@@ -69,6 +69,26 @@ first cycle out of reset takes one wait state.
 | 0x2 | BAND | band_manual[2:0] on write, band in use on read |
 | 0x3 | STATUS | locked, lost_lock (write 1 to clear), cal_done, cal_fail, state[3:0] |
 
+The flow bench (`flow/flow.py`, `make flow`) takes the logic through the kit's stock
+OpenROAD-flow-scripts on sky130hd, from the SystemVerilog (Yosys `read_slang`) to a routed
+layout, with its work folders under `build/flow`. The flow repairs and times at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. ref_clk
+has 20 ns and div_clk 6 ns, asynchronous to each other with `-allow_paths`, so that the Gray
+bits from div_clk to the gray_meta flip-flops stay under their 6 ns `set_max_delay`. The bench
+counts the paths under that bound at each corner and fails when there are none, or when a
+path between the clocks escapes it. Power is taken by OpenSTA at tt_025C_1v80 with both clocks
+at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics. At eacd4e1
+(flow bench, routed layout) it gave:
+
+| Figure | Value |
+|---|---|
+| setup slack, slow / fast (ns) | 3.123 / 5.132 |
+| hold slack, slow / fast (ns) | 0.325 / 0.140 |
+| router and antenna violations | 0 and 0 |
+| Gray paths under the bound, at each corner | 5 |
+| logic power at tt, 50 MHz (mW) | 0.655, over the 0.5 of its row (see `signoff/pending`) |
+| CPU-minutes (2 cores) | 4.9 |
+
 The loop model (`model/`) is a sampled model of the charge-pump loop whose parameters the model
 bench measures at each corner on small decks: R, C1 and C2 as drawn, the eight band curves of the
 ring with its bias and loaded buffers, the ring's drift after en, the pump's currents and on-time
@@ -254,6 +274,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make lock-corners` | the same 3 us loop at ss and ff |
 | `make model` | the model bench at tt |
 | `make logic` | the cocotb bench of the control logic and its reset test |
+| `make flow` | the control logic through the stock OpenROAD flow, into `build/flow_sim` |
 | `make crossings` | each block's shortest bench at the four crossings, then `studies/crossings/table.md` |
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
@@ -277,7 +298,7 @@ calls `make test`.
 | ngspice (45) | every bench; one thread a run |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined` |
 | Icarus Verilog | the logic's cocotb bench and reset test |
-| Yosys with `read_slang` | a synthesis check of the logic, by hand |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD, Yosys with `read_slang`, OpenSTA | the logic's flow bench |
 | gdstk | draws the 1/1.5 cell (`layout/halfstep.py`), installed into `.venv` from `requirements.txt` |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn cell, run by `signoff`; KLayout's Python module renders its picture |
 | Python 3.10 or newer | bench scripts, the model, measurements and tests; `make` builds `.venv` with numpy, scipy, control, matplotlib, pytest and cocotb from `requirements.txt` |
@@ -292,6 +313,7 @@ calls `make test`.
 | `lockhalfstep/` | measurement and bench code in Python |
 | `model/` | the sampled loop model, its block decks, and the band search and lock rules (`rules.py`) |
 | `rtl/` | the control logic in SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration, SDC and hooks, and the flow bench |
 | `layout/` | the gdstk script of the 1/1.5 cell and its picture |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `sizing/` | gm/ID and delay tables and the sweep that writes them |
@@ -303,7 +325,7 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); the model and loop
+the sign-off. In short: the jitter estimate, the second circuit fault and the datasheet (not built
+yet); the logic's power from the flow, 0.65 mW against 0.5; the model and loop
 benches, which take the plain operating point and are not checked against a start from zero at
 ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
