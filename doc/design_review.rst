@@ -163,11 +163,10 @@ Cases from a second reading of the plan
        bandwidth and peaking are checked at -40 and 125 C at every process.
      - The bias feeds both outputs from the one flattened current. The model bench at each
        process's other temperature end (``studies/model_temperature/table.md``, model with
-       parameters from schematic blocks, runs at 49b2d35) gives 2.71 and 2.32 MHz at tt -40 and
-       125 C, 2.19 at ss -40 C and 2.29 at ff 125 C and 1.71 V, with peaking from 0.94 to
-       1.21 dB. With the locked corners the bandwidth spans 1.99 to 2.78 MHz. Relock at ff,
-       125 C, 1.71 V takes 1.16 us, over the 1 us stretch (standby droop 34 mV in 100 us) and
-       within the row's 2 us.
+       parameters from block runs, the 1/1.5 cell extracted, runs at b0594cf) gives 3.04 and
+       2.07 MHz at tt -40 and 125 C, 2.43 at ss -40 C and 2.45 at ff 125 C and 1.71 V, with
+       peaking from 0.88 to 1.16 dB. Relock at ff, 125 C, 1.71 V takes 0.06 us since the preset
+       level switches leak into a node the standby follower holds (it took 1.16 us before).
    * - C
      - A locked loop that drifts 0.3 % short at a rail reads 255 or 256 in every window, so
        lost_lock is never raised and autorecal never acts.
