@@ -106,12 +106,14 @@ model-temperature: venv layout
 	    build/model_temp/tt/spec/model/tt_temp_-40.0 build/model_temp/tt/spec/model/tt_temp_125.0 \
 	    build/model_temp/ss/spec/model/ss_temp_-40.0 build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71
 
-# the ring, pump and phases benches at ff with every operating point from a start from zero,
+# the deck, model and loop benches at ff with every operating point from a start from zero,
 # outside CI (studies/operating_point)
+OPERATING_POINT_BENCHES := ring pump phases model loop
 .PHONY: operating-point
 operating-point: venv layout
-	signoff sim signoff/lockhalfstep.toml ring pump phases --corner ff --samples 0 -j 3 --out build/operating_point
-	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md $$(git rev-parse --short HEAD) build/operating_point ff
+	signoff sim signoff/lockhalfstep.toml $(OPERATING_POINT_BENCHES) --corner ff --samples 0 -j 3 --out build/operating_point
+	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md "the signoff sim runs at $$(git rev-parse --short HEAD)" ff \
+	    $(foreach bench,$(OPERATING_POINT_BENCHES),$(bench)=build/operating_point)
 
 # the ring after the logic's bias wait against a ring whose bias has settled, outside CI
 # (studies/start_order)

@@ -97,10 +97,7 @@ class Rerun:
         if has_ic(deck_text):
             deck_text, cpu_s = zero_nodeset(deck_text, folder, name)
             self.cpu_s += cpu_s
-            text, cpu_s = self.plain_run(deck_text, folder, name)
-            if points.gmin_steps(text):
-                raise MeasurementError(f"{name}: Newton's method from the start from zero needed gmin stepping")
-            return text, cpu_s
+            return self.plain_run(deck_text, folder, name)
         return run_deck(points.started_from_zero(deck_text), Path(folder), name, True)
 
     def session(self):
@@ -141,7 +138,12 @@ def model_rerun(plain_folder, folder, corner_name, log):
             figures = model_bench.figures(params, measured, log)
     except (BenchError, ValueError) as error:
         raise MeasurementError(f"model bench from zero: {error}") from None
-    return figures, sum(measured.cpu_s.values()) + rerun.cpu_s
+    return figures, sum(measured.cpu_s.values()) + rerun.cpu_s, gmin_decks(folder)
+
+
+def gmin_decks(folder):
+    """Decks of a rerun whose Newton's method from the start from zero fell back on gmin stepping."""
+    return sorted(path.stem for path in folder.glob("*.log") if points.gmin_steps(path.read_text()))
 
 
 def loop_rerun(plain_folder, folder, corner_name, log):
@@ -159,10 +161,7 @@ def loop_rerun(plain_folder, folder, corner_name, log):
             figures["model_error_pct"] = loop_bench.model_agreement(corner, figures, errors, 15.5)
     except (BenchError, ValueError) as error:
         raise MeasurementError(f"loop bench from zero: {error}") from None
-    for log_path in sorted(folder.glob("*.log")):
-        if points.gmin_steps(log_path.read_text()):
-            raise MeasurementError(f"{log_path} shows gmin stepping in the loop bench from zero")
-    return figures, loopbench.cpu_seconds() - before
+    return figures, loopbench.cpu_seconds() - before, gmin_decks(folder)
 
 
 def figure_rows(plain_folder, zero_figures):
@@ -208,13 +207,13 @@ def point_checks(deck_text, analysis, folder, name, own_table=None):
     cpu_s += more
     source_log, source, more = run("source", options=points.SOURCE_STEPPING)
     cpu_s += more
-    if not points.source_stepped(source_log):
-        raise MeasurementError(f"{name} {analysis}: source stepping did not give the operating point")
+    # a failed source stepping still prints a table, which is not compared
+    stepped = points.source_stepped(source_log)
     return {"plain_gmin": points.gmin_steps(plain_log),
             "newton_gmin": points.gmin_steps(newton_log),
             "zero": points.compare_solutions(plain, zero),
             "newton": points.compare_solutions(plain, newton),
-            "source": points.compare_solutions(plain, source)}, cpu_s
+            "source": points.compare_solutions(plain, source) if stepped else None}, cpu_s
 
 
 def deck_points(bench, name, deck_text, plain_folder, folder):
