@@ -239,3 +239,40 @@ def test_corner_supply_from_the_header(tmp_path):
     header.write_text("* ff\n.temp -40\n")
     with pytest.raises(MeasurementError):
         command_benches.corner_vdd(header)
+
+
+def test_whole_deck_gets_its_nodeset_before_the_control_block():
+    deck = "* ring\nv1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n"
+    lines = points.with_nodeset(deck, {"xring.vring": 0.35, "n0p": -0.1}).splitlines()
+    assert lines == ["* ring", "v1 a 0 1", ".nodeset v(xring.vring)=0.35", ".nodeset v(n0p)=-0.1",
+                     ".control", "tran 1n 2n", ".endc", ".end"]
+    lines = points.with_nodeset(SESSION_DECK, {"vctrl": 0.8}).splitlines()
+    assert lines[-2:] == [".nodeset v(vctrl)=0.8", ".end"]
+    with pytest.raises(MeasurementError):
+        points.with_nodeset("* t\nv1 a 0 1\n", {"a": 1.0})
+
+
+def test_deck_kinds_and_analyses():
+    assert command_benches.analyses(BATCH_DECK) == 2
+    assert command_benches.analyses(SESSION_DECK) == 0
+    assert command_benches.has_ic(SESSION_DECK) and not command_benches.has_ic(BATCH_DECK)
+    assert command_benches.has_control(BATCH_DECK) and not command_benches.has_control(SESSION_DECK)
+
+
+def test_rerun_puts_the_product_calls_back(tmp_path):
+    from lockhalfstep import loopbench, tworun
+    from model import bench as model_bench
+
+    run, session = loopbench.run_ngspice, loopbench.Session
+    with command_benches.Rerun() as rerun:
+        assert loopbench.run_ngspice == rerun.run and model_bench.run_ngspice == rerun.run
+        assert issubclass(tworun.Session, session) and loopbench.Session is tworun.Session
+    assert loopbench.run_ngspice is run and model_bench.run_ngspice is run
+    assert loopbench.Session is session and tworun.Session is session
+
+
+def test_decks_that_fell_back_on_gmin_stepping(tmp_path):
+    (tmp_path / "short.log").write_text("Note: Starting dynamic gmin stepping\n")
+    (tmp_path / "preset.log").write_text("Note: Transient op finished successfully\n")
+    (tmp_path / "bands.sp").write_text("Note: Starting dynamic gmin stepping\n")
+    assert command_benches.gmin_decks(tmp_path) == ["short"]

@@ -131,7 +131,8 @@ def deck_task(folders, corner):
         source = folders["model"] / "spec" / "model" / corner
         figures, cpu_s, gmin = command_benches.model_rerun(source, WORK / "model" / corner, corner,
                                                            sys.stderr)
-        lines += ["", "## Model bench", "", fallback(gmin), "", "| figure | plain | from zero |", "|---|---|---|"]
+        lines += ["", "## Model bench", "", fallback(gmin), "",
+                  "| figure | plain | from zero |", "|---|---|---|"]
         lines += [f"| {name} | {plain:.6g} | {zero:.6g} |"
                   for name, plain, zero in command_benches.figure_rows(source, figures)]
     return lines, cpu_s

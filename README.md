@@ -184,7 +184,9 @@ The ring, pump, phases, bias and logic rows are met at every corner and crossing
 fmax 976.8, 799.4 and 1220 MHz, worst 790.6 at ss, -40 C; static phase error 30.6, 38.1 and
 26.6 ps, 52.0 worst over the mismatch samples; logic 0 failures of 75 cases). The divider bench's
 ring run takes its operating point from a start from zero, which signoff notes as a transient
-fallback. The crossings study (`studies/crossings/table.md`, rerun at 34b0d92) meets every row of
+fallback. The other benches keep the plain operating point, and at ff every figure of theirs
+agrees with a rerun from a start from zero (`studies/operating_point/README.md`, a study outside
+CI on the netlists of 3de7e1b). The crossings study (`studies/crossings/table.md`, rerun at 34b0d92) meets every row of
 the shortest benches at four more points, with the pump's up and down currents within 1.65 % of
 each other over the window. The ring is flat within 0.010, 0.047 and 0.039 % from 50 ns to 3 us
 after en at tt, ss and ff (`studies/ring_drift/results.md`), and the divider's first edge after
@@ -258,7 +260,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make search-study` | model bench runs at every corner, then the band search tables in `studies/search/` |
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby, at tt, ss and ff |
 | `make model-temperature` | the model bench at each process's other temperature end (tt at -40 and 125 C, ss at -40 C, ff at 125 C and 1.71 V), then `studies/model_temperature/table.md` |
-| `make operating-point` | the ring, pump and phases benches at ff, then again with every operating point from a start from zero (`studies/operating_point/`) |
+| `make operating-point` | the ring, pump, phases, model and loop benches at ff, then again with every operating point from a start from zero, and each operating point node by node (`studies/operating_point/`) |
 | `make start-order` | the ring after the logic's 6.4 us bias wait against a ring whose bias has settled, at tt, ss, ff and ss at -40 C (`studies/start_order/`) |
 | `make cross-temperature` | the band search at one temperature end and the lock voltage at the other, every code, from model bench runs at both ends of each process |
 | `make loop-tail` | the loop and pump benches at tt, ss and ff, then the settling run's static error under its slow tail against the pump's (`studies/loop_tail/`) |
@@ -304,6 +306,5 @@ calls `make test`.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
 the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); the model and loop
-benches, which take the plain operating point and are not checked against a start from zero at
-ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
+fault and the datasheet (not built yet), and relock at ff, 125 C, 1.71 V, which takes 1.16 us
+against the 1 us stretch.
