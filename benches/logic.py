@@ -9,8 +9,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["div_counter.sv", "regs.sv", "band_search.sv", "lock_detect.sv", "standby_ctrl.sv", "startup_seq.sv",
-       "lhs_ctrl.sv"]
+RTL = ["clock_gate.sv", "div_counter.sv", "regs.sv", "band_search.sv", "lock_detect.sv", "standby_ctrl.sv",
+       "startup_seq.sv", "lhs_ctrl.sv"]
 TESTS = ROOT / "tests" / "cocotb"
 SEED = 20261222
 RESET_PASS = "reset test: pass"

@@ -7,7 +7,7 @@ export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
-    div_counter.sv regs.sv band_search.sv lock_detect.sv standby_ctrl.sv startup_seq.sv lhs_ctrl.sv)
+    clock_gate.sv div_counter.sv regs.sv band_search.sv lock_detect.sv standby_ctrl.sv startup_seq.sv lhs_ctrl.sv)
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 
 # timing corners

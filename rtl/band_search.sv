@@ -49,11 +49,23 @@ module band_search #(
     logic too_fast;
     logic [2:0] next_low;
     logic [2:0] next_high;
+    logic clock_enable;
+    logic gated_clk;
 
     assign busy = phase != IDLE;
     assign counting = phase == COUNT;
     assign total = count + COUNT_WIDTH'(ticks);
     assign too_fast = total >= COUNT_WIDTH'(TOO_FAST_COUNT);
+
+    // Idle with no request, every register holds, so its clock is stopped. The two pulses
+    // keep it running for the cycle that clears them.
+    assign clock_enable = start || abort || busy || done || count_done;
+
+    clock_gate u_clock_gate (
+        .clk(clk),
+        .enable(clock_enable),
+        .gated_clk(gated_clk)
+    );
 
     // search bounds after this count
     always_comb begin
@@ -65,7 +77,7 @@ module band_search #(
             next_high = band;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= IDLE;
             cycle <= '0;

@@ -59,6 +59,8 @@ module lhs_ctrl (
     logic [2:0] next_band;
     logic cal_done, cal_fail;
     logic [3:0] state;
+    logic output_enable;
+    logic output_clk;
 
     // reset synchroniser
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -200,8 +202,18 @@ module lhs_ctrl (
         .window_short(window_short)
     );
 
-    // output register
-    always_ff @(posedge ref_clk or negedge reset_n) begin
+    // output register, clocked only when a control is to change
+    assign output_enable = {next_bias_en, next_ring_en, next_band, next_preset, next_iso, next_cp_en, next_div_run}
+                        != {bias_en, ring_en, band, preset, iso, cp_en, div_run}
+                        || (load_ratio && !div_run);
+
+    clock_gate u_output_gate (
+        .clk(ref_clk),
+        .enable(output_enable),
+        .gated_clk(output_clk)
+    );
+
+    always_ff @(posedge output_clk or negedge reset_n) begin
         if (!reset_n) begin
             bias_en <= 1'b0;
             ring_en <= 1'b0;

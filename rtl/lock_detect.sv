@@ -46,6 +46,8 @@ module lock_detect #(
     logic big_error;
     logic good_error;
     logic drift_lost;
+    logic window_enable;
+    logic window_clk;
 
     assign total = count + COUNT_WIDTH'(ticks);
     assign length = short_window ? COUNT_WIDTH'(WAKE_CYCLES) : COUNT_WIDTH'(LOCK_CYCLES);
@@ -57,52 +59,35 @@ module lock_detect #(
     assign drift_next = 4'(drift) + 4'(error);
     assign drift_lost = armed && (drift_next >= 2 || drift_next <= -2);
 
+    // Every window end, and the first cycle of each pulse, needs the clock of the window
+    // registers. In lock that is one cycle in LOCK_CYCLES, so they get their own gate.
+    assign window_enable = clear || start || wake || last_cycle || lost || lost_after_lock || window_done;
+
+    clock_gate u_clock_gate (
+        .clk(clk),
+        .enable(window_enable),
+        .gated_clk(window_clk)
+    );
+
+    // window counter
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             delay <= '0;
             pending <= 1'b0;
             counting <= 1'b0;
-            short_window <= 1'b0;
             cycle <= '0;
             count <= '0;
-            entries <= '0;
-            history_oldest <= '0;
-            history_middle <= '0;
-            history_newest <= '0;
-            drift <= '0;
-            armed <= 1'b0;
-            locked <= 1'b0;
-            lost <= 1'b0;
-            lost_after_lock <= 1'b0;
-            window_done <= 1'b0;
-            window_count <= '0;
-            window_short <= 1'b0;
         end else begin
-            lost <= 1'b0;
-            lost_after_lock <= 1'b0;
-            window_done <= 1'b0;
-
             // Wait out the output register and the synchroniser before the first window, so
             // that it holds only cycles of the closed loop. The pulses come one cycle after
             // the release, hence LATENCY - 2.
             if (clear) begin
                 pending <= 1'b0;
                 counting <= 1'b0;
-                entries <= '0;
-                locked <= 1'b0;
-                armed <= 1'b0;
-                drift <= '0;
             end else if (start || wake) begin
                 pending <= 1'b1;
                 delay <= '0;
                 counting <= 1'b0;
-                short_window <= wake;
-                drift <= '0;
-                if (start) begin
-                    entries <= '0;
-                    locked <= 1'b0;
-                    armed <= 1'b0;
-                end
             end else if (!closed) begin
                 // frozen: a window cut short is dropped, flags and history are kept
                 pending <= 1'b0;
@@ -122,36 +107,75 @@ module lock_detect #(
                 if (last_cycle) begin
                     cycle <= '0;
                     count <= '0;
-                    short_window <= 1'b0;
-                    window_done <= 1'b1;
-                    window_count <= total;
-                    window_short <= short_window;
+                end
+            end
+        end
+    end
 
-                    if (big_error || (drift_lost && !short_window)) begin
-                        entries <= '0;
+    // window results and lock state
+    always_ff @(posedge window_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            short_window <= 1'b0;
+            entries <= '0;
+            history_oldest <= '0;
+            history_middle <= '0;
+            history_newest <= '0;
+            drift <= '0;
+            armed <= 1'b0;
+            locked <= 1'b0;
+            lost <= 1'b0;
+            lost_after_lock <= 1'b0;
+            window_done <= 1'b0;
+            window_count <= '0;
+            window_short <= 1'b0;
+        end else begin
+            lost <= 1'b0;
+            lost_after_lock <= 1'b0;
+            window_done <= 1'b0;
+
+            if (clear) begin
+                entries <= '0;
+                locked <= 1'b0;
+                armed <= 1'b0;
+                drift <= '0;
+            end else if (start || wake) begin
+                short_window <= wake;
+                drift <= '0;
+                if (start) begin
+                    entries <= '0;
+                    locked <= 1'b0;
+                    armed <= 1'b0;
+                end
+            end else if (closed && !pending && last_cycle) begin
+                short_window <= 1'b0;
+                window_done <= 1'b1;
+                window_count <= total;
+                window_short <= short_window;
+
+                if (big_error || (drift_lost && !short_window)) begin
+                    entries <= '0;
+                    locked <= 1'b0;
+                    armed <= 1'b0;
+                    drift <= '0;
+                    lost <= 1'b1;
+                    lost_after_lock <= armed;
+                end else if (!short_window) begin
+                    history_oldest <= history_middle;
+                    history_middle <= history_newest;
+                    history_newest <= 2'(error);
+                    if (entries != 3'd4)
+                        entries <= entries + 3'd1;
+                    if (armed) begin
+                        drift <= 3'(drift_next);
+                    end
+                    if (entries >= 3'd3 && (history_sum >= -1 && history_sum <= 1)) begin
+                        locked <= 1'b1;
+                        if (!armed) begin
+                            armed <= 1'b1;
+                            drift <= '0;
+                        end
+                    end else begin
                         locked <= 1'b0;
-                        armed <= 1'b0;
-                        drift <= '0;
-                        lost <= 1'b1;
-                        lost_after_lock <= armed;
-                    end else if (!short_window) begin
-                        history_oldest <= history_middle;
-                        history_middle <= history_newest;
-                        history_newest <= 2'(error);
-                        if (entries != 3'd4)
-                            entries <= entries + 3'd1;
-                        if (armed) begin
-                            drift <= 3'(drift_next);
-                        end
-                        if (entries >= 3'd3 && (history_sum >= -1 && history_sum <= 1)) begin
-                            locked <= 1'b1;
-                            if (!armed) begin
-                                armed <= 1'b1;
-                                drift <= '0;
-                            end
-                        end else begin
-                            locked <= 1'b0;
-                        end
                     end
                 end
             end

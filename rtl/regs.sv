@@ -35,6 +35,8 @@ module regs (
 
     logic write;
     logic write_ctrl, write_div, write_band, write_status;
+    logic clock_enable;
+    logic gated_clk;
 
     // Wait states while the synchronised reset still holds the registers, so that an access
     // started straight out of reset completes only when it can take effect.
@@ -45,8 +47,18 @@ module regs (
     assign write_band = write && paddr == ADDR_BAND;
     assign write_status = write && paddr == ADDR_STATUS;
 
+    // Between accesses the registers hold, except for the clearing of recal_request and the
+    // setting of lost_lock, so the clock runs only for a write and for those two.
+    assign clock_enable = write || recal_request || lost_lock_set;
+
+    clock_gate u_clock_gate (
+        .clk(clk),
+        .enable(clock_enable),
+        .gated_clk(gated_clk)
+    );
+
     // control fields
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable <= 1'b1;
             standby <= 1'b0;
@@ -70,7 +82,7 @@ module regs (
 
     // A new ratio or a new manual band is only taken up by a fresh calibration, so every
     // such write asks for one. The sequencer decides whether and when it is honoured.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n)
             recal_request <= 1'b0;
         else
@@ -81,7 +93,7 @@ module regs (
     end
 
     // sticky lost lock, write 1 to clear
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n)
             lost_lock <= 1'b0;
         else if (lost_lock_set)

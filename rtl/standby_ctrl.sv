@@ -27,6 +27,8 @@ module standby_ctrl #(
 
     phase_t phase;
     logic [1:0] cycle;
+    logic clock_enable;
+    logic gated_clk;
 
     assign awake = phase == AWAKE;
     assign asleep = phase == ASLEEP;
@@ -35,7 +37,16 @@ module standby_ctrl #(
     assign ring_off = phase == ASLEEP;
     assign phase_code = phase;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // awake and not asked to sleep, nothing changes
+    assign clock_enable = phase != AWAKE || (active && request) || release_pulse;
+
+    clock_gate u_clock_gate (
+        .clk(clk),
+        .enable(clock_enable),
+        .gated_clk(gated_clk)
+    );
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= AWAKE;
             cycle <= '0;

@@ -86,6 +86,9 @@ module startup_seq #(
     logic recal_now;
     logic wake_to_recal;
     logic standby_waking;
+    logic waiting;
+    logic clock_enable;
+    logic gated_clk;
 
     assign closed_state = seq == CLOSED;
     assign recal_now = recal_request || (autorecal && lost_after_lock);
@@ -105,7 +108,19 @@ module startup_seq #(
     assign search_start = seq == LOAD && cycle != 9'd0 && !standby && !band_manual_en;
     assign search_abort = search_busy && seq != SEARCH;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // In lock, after a failed calibration and parked in standby nothing changes until a request,
+    // a disable or the end of standby, so the clock is stopped there. loop_start keeps it
+    // running for the cycle that clears it.
+    assign waiting = seq == CLOSED || seq == CAL_FAIL || (seq == PARKED && standby);
+    assign clock_enable = !waiting || !enable || recal_now || recal_pending || loop_start;
+
+    clock_gate u_clock_gate (
+        .clk(clk),
+        .enable(clock_enable),
+        .gated_clk(gated_clk)
+    );
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             seq <= OFF;
             cycle <= '0;
