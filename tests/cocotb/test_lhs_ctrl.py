@@ -1,11 +1,11 @@
 """Closed-loop tests of lhs_ctrl around the loop stand-in, held to model/rules.py."""
 
 import cocotb
-from cocotb.triggers import ReadOnly
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from bench import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, CTRL_AUTORECAL, CTRL_BAND_MANUAL, CTRL_ENABLE,
                    CTRL_RECALIBRATE, CTRL_STANDBY, STATE_CAL_FAIL, STATE_CLOSED, STATE_LOAD, STATE_PARKED,
-                   STATE_STANDBY, LEVEL_SHARES, Bench)
+                   STATE_STANDBY, LEVEL_SHARES, Bench, value)
 from loop_model import BIAS_SETTLED_S, PERIOD_PS, REFERENCE_HZ, ratio
 from model import rules
 
@@ -589,4 +589,35 @@ async def lost_lock_without_autorecal(dut):
     await bench.cycles(4 * rules.LOCK_CYCLES)
     bench.check(len(bench.searches) == searches and bench.state == STATE_CLOSED,
                 "recalibrated with autorecal clear")
+    bench.finish()
+
+
+# clock gates in lock
+
+@cocotb.test()
+async def clocks_stopped_in_lock(dut):
+    bench = await locked_bench(dut, "tt", 15)
+    idle = {"band search": dut.u_band_search.clock_enable, "registers": dut.u_regs.clock_enable,
+            "sequencer": dut.u_startup_seq.clock_enable, "standby": dut.u_standby_ctrl.clock_enable,
+            "output register": dut.output_enable}
+    opened = {name: 0 for name in idle}
+    lock = dut.u_lock_detect
+    window_cycles, stray, ended = 0, 0, 0
+    span = 4 * rules.LOCK_CYCLES
+    for _ in range(span):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        for name, enable in idle.items():
+            opened[name] += value(enable)
+        if value(lock.window_enable):
+            window_cycles += 1
+            stray += not (value(lock.last_cycle) or value(lock.window_done))
+        ended += value(lock.window_done)
+    for name, cycles in opened.items():
+        bench.check(cycles == 0, f"{name} clock enabled on {cycles} of {span} cycles in lock")
+
+    # the window registers take the last cycle of each window and the cycle that ends its pulse
+    bench.check(ended >= 3 and stray == 0 and window_cycles <= 2 * ended + 1,
+                f"window clock enabled on {window_cycles} cycles ({stray} outside window ends) for {ended} windows")
+    bench.check(bench.locked == 1, "locked dropped")
     bench.finish()
