@@ -97,6 +97,13 @@ are on APB (``doc/datasheet.rst``). pready is low until the synchronised reset i
 access begun in the first cycle out of reset takes one wait state. The divider-cycle count crosses
 from div_clk to ref_clk in Gray code, and the flow (``flow/``) bounds the skew between its bits.
 
+In lock only the crossing and the lock detector's window counter change on every cycle. The band
+search, the APB registers, the sequencer, the standby controller, the output register and the
+lock detector's window results are clocked through the kit's integrated clock gate (dlclkp_1,
+wrapped in ``rtl/clock_gate.sv``), whose enable covers every cycle in which one of their registers
+can change. Their clocks stop in lock, and the lock detector's results take two cycles in each
+window of 256.
+
 Loop model
 ----------
 

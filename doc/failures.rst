@@ -694,9 +694,12 @@ Top Gray bit merged into the count
 Logic power over its row
    The stock clock tree (20 clkbuf_16 buffers) gave 0.80 mW at tt_025C_1v80 and 50 MHz on the
    routed netlist, in a run of the flow script before it was first committed, and a tree of
-   clkbuf_8 gave 0.70 mW in another such run. With clkbuf_4 the flow bench gives 0.65 mW at
-   eacd4e1 (registers 0.36, clock tree 0.22, other logic 0.08). The 163 flip-flops' clock pins
-   alone take 0.33 mW, 41 fJ a cycle each in the dfrtp_1 view, so no tree brings the logic
-   within 0.5 mW. Not fixed yet (pending row ``logic_power``). The band search, the
-   configuration registers and the sequencer (38, 13 and 24 flip-flops) sit idle in lock and
-   could be clock gated there, or the logic could use fewer registers.
+   clkbuf_8 gave 0.70 mW in another such run. With clkbuf_4 the flow bench gave 0.65 mW at
+   eacd4e1 (registers 0.36, clock tree 0.22, other logic 0.08). Every one of the 163
+   flip-flops was clocked on every cycle, and their clock pins alone took 0.33 mW, 41 fJ a cycle
+   each, so no tree could bring the logic within 0.5 mW. The registers that sit idle in lock
+   (band search, APB registers, sequencer, standby controller, output register and the lock
+   detector's window results) are now clocked through the kit's dlclkp_1, each with an enable
+   that covers every cycle in which one of its registers can change. The flow bench gives 0.413 mW
+   at cd13fac with the other flow rows still met, and the cocotb case clocks_stopped_in_lock
+   checks that those clocks stay stopped in lock (``doc/attempts/logic_power.md``).

@@ -60,7 +60,8 @@ to v_mid and keeps the fastest band that counts at most 141, in three binary ste
 once more at the end band it landed on (code 7 at v_lo, code 0 at v_hi) to raise cal_fail for a
 target outside every band. Lock detect counts over windows of 256 reference cycles. The registers
 are on APB. pready is low until the synchronised reset is released, so an access begun in the
-first cycle out of reset takes one wait state.
+first cycle out of reset takes one wait state. The registers that sit idle in lock are clocked
+through the kit's clock gate (`rtl/clock_gate.sv`), so their clocks stop in lock.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -77,17 +78,17 @@ has 20 ns and div_clk 6 ns, asynchronous to each other with `-allow_paths`, so t
 bits from div_clk to the gray_meta flip-flops stay under their 6 ns `set_max_delay`. The bench
 counts the paths under that bound at each corner and fails when there are none, or when a
 path between the clocks escapes it. Power is taken by OpenSTA at tt_025C_1v80 with both clocks
-at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics. At eacd4e1
+at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics. At cd13fac
 (flow bench, routed layout) it gave:
 
 | Figure | Value |
 |---|---|
-| setup slack, slow / fast (ns) | 3.123 / 5.132 |
-| hold slack, slow / fast (ns) | 0.325 / 0.140 |
+| setup slack, slow / fast (ns) | 3.122 / 5.131 |
+| hold slack, slow / fast (ns) | 0.274 / 0.133 |
 | router and antenna violations | 0 and 0 |
 | Gray paths under the bound, at each corner | 5 |
-| logic power at tt, 50 MHz (mW) | 0.655, over the 0.5 of its row (see `signoff/pending`) |
-| CPU-minutes (2 cores) | 4.9 |
+| logic power at tt, 50 MHz (mW) | 0.413 |
+| CPU-minutes (2 cores) | 4.8 |
 
 The loop model (`model/`) is a sampled model of the charge-pump loop whose parameters the model
 bench measures at each corner on small decks: R, C1 and C2 as drawn, the eight band curves of the
@@ -338,7 +339,7 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate (not built yet); the datasheet, whose generator waits for a whole
-run with the model bench's plan figures; the logic's power from the flow, 0.65 mW against 0.5; the model and loop
-benches, which take the plain operating point and are not checked against a start from zero at
-ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
+the sign-off. In short: the jitter estimate (not built yet); the datasheet, whose generator waits
+for a whole run with the model bench's plan figures; the model and loop benches, which take the
+plain operating point and are not checked against a start from zero at ff; and relock at ff,
+125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
