@@ -155,3 +155,9 @@ spur-mismatch: venv layout
 	done
 	$(VPY) studies/spur/results.py studies/spur/results.md $$(git rev-parse --short HEAD) \
 	    build/spur/model/spec/model/tt $(addprefix build/spur/,$(SPUR_NETLISTS))
+
+# the random jitter estimate at tt, then its phase noise by source into doc/phase_noise.png
+.PHONY: phase-noise
+phase-noise: venv
+	signoff sim signoff/lockhalfstep.toml jitter --corner tt --out build/jitter_tt
+	$(VPY) benches/jitter_plot.py build/jitter_tt/spec/jitter/tt/phase_noise.txt --out doc/phase_noise.png
