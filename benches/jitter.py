@@ -33,8 +33,8 @@ def main():
         raise BenchError("SIGNOFF_TEMP is not set; run this bench through signoff") from None
 
     measured = jitterbench.measure_all(corner, sys.stderr)
-    offsets, sources = jitterbench.estimate(measured, temperature)
-    figures, each = jitterbench.figures(measured, offsets, sources)
+    offsets, sources, free = jitterbench.estimate(measured, temperature)
+    figures, each = jitterbench.figures(measured, offsets, sources, free)
     run = f"jitter bench at {commit()}, corner {corner.name}, schematic ring, bias, pump and filter"
     jitterbench.write_spectra(corner.folder / "phase_noise.txt", offsets, sources, run)
 

@@ -46,7 +46,7 @@ def main():
     total = sum(power.values())
     worst = max(each, key=each.get)
 
-    figure, panels = plt.subplots(1, 2, figsize=(10, 4.4), dpi=80, sharey=True)
+    figure, panels = plt.subplots(1, 2, figsize=(10, 6.2), dpi=80, sharey=True)
     for panel, rail in zip(panels, (False, True)):
         for key, level in sources.items():
             if (key[0] == "rail") != rail:
@@ -56,10 +56,10 @@ def main():
             panel.semilogx(offsets, level, style, linewidth=1.2, label=label)
         panel.semilogx(offsets, jitter.ssb_dbc(total), color="black", linewidth=1.8,
                        label=f"total, {jitter.total(each):.2f} ps")
-        panel.axvspan(*jitter.BAND_HZ, color="gray", alpha=0.08)
+        panel.axvspan(*jitter.BAND_HZ, color="gray", alpha=0.08, linewidth=0)
         panel.set_xlabel("offset from 775 MHz (Hz)")
-        panel.grid(True, which="both", linewidth=0.3)
-        panel.legend(fontsize=7, loc="lower left")
+        panel.grid(True, which="major", linewidth=0.3)
+        panel.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=2)
         panel.set_title("rail sources, through the rail gain" if rail
                         else "ring nodes (ISF), pump and filter resistor", fontsize=9)
     panels[0].set_ylabel("L(f), dBc/Hz (estimate)")

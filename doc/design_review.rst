@@ -80,7 +80,9 @@ Findings on the plan
      - high
      - An RC low-pass below 100 kHz on the fixed source's gate, the bias included in the
        ``.noise`` deck.
-     - Row random_jitter (pending, the jitter estimate is not built yet).
+     - Row random_jitter, an estimate: 9.11 ps at tt, of which the reference diode gives
+       0.35 ps, the gate-filter resistor 1.77 ps and the bias 1.75 ps (jitter bench at
+       d6997c1, schematic).
    * - 9
      - The IP's lock detector needs two 5 us windows, longer than the transistor run.
      - high
@@ -450,8 +452,11 @@ Review of the logic, model and corners
      - Not built yet.
    * - D4
      - Noise that enters the ring's rail gets no sensitivity in a node-ISF estimate.
-     - Carried by the jitter estimate, which is not built yet (pending ``jitter``).
-     - Not built yet.
+     - The jitter bench measures the rail gain from two runs with 20 uA added to and taken
+       from vring, and takes every feed and bias device's noise current into vring through
+       it. The node kicks are placed at equal phase steps.
+     - Jitter bench at d6997c1 (schematic, an estimate): rail gain 438 MHz/mA, rail sources
+       8.83 ps of the 9.11 ps total, 7.15 ps from the V-to-I's output mirror.
    * - D5
      - The spur's source must say what is drawn.
      - The model bench reads from its netlist whether the 1/1.5 cell is extracted and prints the

@@ -663,3 +663,20 @@ Ring drift after en just over its bound at ss on the larger ring
    table). The ring bench on the same circuits (runs at c5398b0 and 9d323e1, schematic) still meets
    every row at tt, ss, ff and the crossings, with range_high 1062, 869.7 and 1345 MHz and
    856.1 MHz at ss, -40 C, 1.71 V.
+
+Jitter estimate
+---------------
+
+Kicks placed from the target period stepped unevenly over the cycle
+   The first kick runs placed kick k at k/32 of a cycle from 775 MHz, five cycles apart. The
+   ring ran at 776.3 MHz at the lock voltage, so each kick moved 0.040 of a cycle instead of
+   0.031 and the 32 kicks covered 1.27 cycles, sampling part of the cycle twice. The bench now
+   takes the period from the mean of its two rail runs, and the phase of every kick is read
+   from the ring's own edges.
+
+Kick over a ring edge read as before it
+   A kick centred just after a rising edge of n0p was read from that edge, which its own
+   leading half had already moved. The kick there read -0.33 ps/fC against -0.95 for its
+   neighbours in the scratch runs at 3de7e1b, and the kick before it took the missing part.
+   Each kick is now read from the last edge before it starts, and a test covers a kick
+   that straddles an edge.

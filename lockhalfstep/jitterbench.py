@@ -445,7 +445,7 @@ def measure_all(corner, log):
 
 
 def estimate(measured, temperature_c, offsets_hz=None):
-    """Phase noise by source at the output (rad^2/Hz) and the jitter estimate of each."""
+    """Phase noise by source at the output (rad^2/Hz), and the free-running ring's by group."""
     params, rail, isf = measured["params"], measured["rail"], measured["isf"]
     if offsets_hz is None:
         offsets_hz = np.logspace(np.log10(PLOT_HZ[0]), np.log10(PLOT_HZ[1]), 201)
@@ -453,7 +453,7 @@ def estimate(measured, temperature_c, offsets_hz=None):
     weights = jitter.cycle_weights(isf["phases"])
     node_gain = jitter.isf_rad_per_c(isf["delays"], isf["frequency"])
     rail_kick = 2 * np.pi * rail["gain"]
-    sources = {}
+    sources, free = {}, {"ring nodes": 0.0, "rail": 0.0}
 
     # ring devices at every node, through the node ISF
     vectors = measured["device_noise"]
@@ -472,6 +472,7 @@ def estimate(measured, temperature_c, offsets_hz=None):
         low = np.array([jitter.spectrum_at(frequency, row, offsets_hz) for row in densities]).T
         high = np.array([float(jitter.spectrum_at(frequency, row, isf["frequency"])) for row in densities])
         open_loop = RING_NODES * jitter.ring_device_phase_noise(offsets_hz, gain, low, high, weights)
+        free["ring nodes"] = free["ring nodes"] + open_loop
         sources[("ring nodes", role)] = open_loop * shapes["ring"]
 
     # rail sources through the rail gain
@@ -481,7 +482,9 @@ def estimate(measured, temperature_c, offsets_hz=None):
             continue
         density = np.sqrt(power)
         current = jitter.spectrum_at(feed["frequency"], density, offsets_hz)
-        sources[("rail", group)] = jitter.rail_phase_noise(offsets_hz, current, rail["gain"]) * shapes["ring"]
+        open_loop = jitter.rail_phase_noise(offsets_hz, current, rail["gain"])
+        free["rail"] = free["rail"] + open_loop
+        sources[("rail", group)] = open_loop * shapes["ring"]
 
     # pump, on for its overlap each reference cycle
     pump = measured["pump_noise"]
@@ -493,28 +496,29 @@ def estimate(measured, temperature_c, offsets_hz=None):
     # filter resistor
     sources[("filter", "filter resistor")] = (jitter.resistor_power(params.r_ohm, temperature_c)
                                               * shapes["resistor"])
-    return offsets_hz, sources
+    return offsets_hz, sources, free
 
 
-def figures(measured, offsets_hz, sources):
+def at_1mhz_dbc(offsets_hz, power):
+    return float(jitter.ssb_dbc(np.exp(np.interp(np.log(1e6), np.log(offsets_hz), np.log(power)))))
+
+
+def figures(measured, offsets_hz, sources, free):
     carrier = TARGET_HZ
     each = {key: jitter.jitter_s(offsets_hz, power, carrier) for key, power in sources.items()}
     groups = {}
     for (group, _), value in each.items():
         groups[group] = np.hypot(groups.get(group, 0.0), value)
     rail, isf, params = measured["rail"], measured["isf"], measured["params"]
-    total_power = sum(sources.values())
-    ring_power = sum(power for (group, _), power in sources.items() if group in ("ring nodes", "rail"))
-    at_1mhz = float(np.exp(np.interp(np.log(1e6), np.log(offsets_hz), np.log(total_power))))
     out = {
         "rj_ps": jitter.total(each) * 1e12,
         "rj_ring_nodes_ps": groups["ring nodes"] * 1e12,
         "rj_rail_ps": groups["rail"] * 1e12,
         "rj_pump_ps": groups["pump"] * 1e12,
         "rj_filter_ps": groups["filter"] * 1e12,
-        "phase_noise_1mhz_dbc": float(jitter.ssb_dbc(at_1mhz)),
-        "ring_phase_noise_1mhz_dbc": float(jitter.ssb_dbc(np.exp(np.interp(
-            np.log(1e6), np.log(offsets_hz), np.log(ring_power))))),
+        "phase_noise_1mhz_dbc": at_1mhz_dbc(offsets_hz, sum(sources.values())),
+        "free_ring_nodes_1mhz_dbc": at_1mhz_dbc(offsets_hz, free["ring nodes"]),
+        "free_ring_rail_1mhz_dbc": at_1mhz_dbc(offsets_hz, free["rail"]),
         "rail_gain_mhz_per_ma": rail["gain"] * 1e-9,
         "rail_resistance_ohm": rail["resistance"],
         "isf_mean_ps_per_fc": float(isf["delays"] @ jitter.cycle_weights(isf["phases"])) * 1e-3,

@@ -52,6 +52,18 @@ def test_kick_responses_scale_with_charge_and_sign():
     assert halved == pytest.approx(0.25e3, rel=1e-6)
 
 
+def test_kick_over_an_edge_is_read_from_the_edge_before():
+    # every kick is centred 5 ps after an edge, and its leading half moves that edge by half
+    times = 10 * PERIOD + np.arange(8) * 5 * PERIOD + 5e-12
+    base = np.arange(60) * PERIOD
+    shift = np.zeros(60)
+    for time in times:
+        shift[base > time] += 1e-15 * 0.4e3
+        shift[(base > time - 10e-12) & (base <= time)] += 0.5 * 1e-15 * 0.4e3
+    _, delays = jitter.kick_responses(base + shift, base - shift, times, 1e-15, 20e-12)
+    assert delays == pytest.approx(0.4e3, rel=1e-6)
+
+
 def test_kick_responses_refuse_bad_runs():
     def response(phase):
         return np.ones_like(np.asarray(phase, dtype=float)) * 1e3
