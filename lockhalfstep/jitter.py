@@ -192,27 +192,40 @@ def resistor_power(resistance_ohm, temperature_c):
 # integration
 
 def integrated(frequency_hz, power, band_hz=BAND_HZ):
-    """Integral of a one-sided spectrum over band_hz, exact for a power law between points."""
+    """Integral of a one-sided spectrum over band_hz, exact for a power law between points.
+
+    A span with a zero end, a source that gives nothing there, is taken as a straight line.
+    """
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     power = np.asarray(power, dtype=float)
     low, high = band_hz
     if frequency_hz.shape != power.shape or frequency_hz.size < 2:
         raise MeasurementError("frequency and spectrum must be equal arrays of two points or more")
-    if np.any(np.diff(frequency_hz) <= 0) or np.any(power <= 0) or not np.all(np.isfinite(power)):
-        raise MeasurementError("the spectrum must be positive and finite on rising frequencies")
+    if np.any(np.diff(frequency_hz) <= 0) or np.any(power < 0) or not np.all(np.isfinite(power)):
+        raise MeasurementError("the spectrum must be finite and not negative on rising frequencies")
     if low < frequency_hz[0] * (1 - 1e-9) or high > frequency_hz[-1] * (1 + 1e-9) or low >= high:
         raise MeasurementError("the band lies outside the spectrum")
     inside = (frequency_hz > low) & (frequency_hz < high)
-    edges = np.exp(np.interp(np.log([low, high]), np.log(frequency_hz), np.log(power)))
     f = np.concatenate([[low], frequency_hz[inside], [high]])
-    p = np.concatenate([[edges[0]], power[inside], [edges[1]]])
+    p = np.concatenate([[_between(frequency_hz, power, low)], power[inside],
+                        [_between(frequency_hz, power, high)]])
     ratio = f[1:] / f[:-1]
-    slope = np.log(p[1:] / p[:-1]) / np.log(ratio)
+    positive = (p[:-1] > 0) & (p[1:] > 0)
+    slope = np.log(np.where(positive, p[1:], 1.0) / np.where(positive, p[:-1], 1.0)) / np.log(ratio)
     flat = np.abs(slope + 1) < 1e-9
-    safe = np.where(flat, 0.0, slope + 1)
-    pieces = np.where(flat, p[:-1] * f[:-1] * np.log(ratio),
-                      p[:-1] * f[:-1] * (ratio ** safe - 1) / np.where(flat, 1.0, safe))
-    return float(np.sum(pieces))
+    exponent = np.where(flat, 1.0, slope + 1)
+    law = np.where(flat, p[:-1] * f[:-1] * np.log(ratio), p[:-1] * f[:-1] * (ratio ** exponent - 1) / exponent)
+    line = 0.5 * (p[:-1] + p[1:]) * (f[1:] - f[:-1])
+    return float(np.sum(np.where(positive, law, line)))
+
+
+def _between(frequency_hz, power, at_hz):
+    index = int(np.clip(np.searchsorted(frequency_hz, at_hz), 1, frequency_hz.size - 1))
+    f0, f1 = frequency_hz[index - 1], frequency_hz[index]
+    p0, p1 = power[index - 1], power[index]
+    if p0 > 0 and p1 > 0:
+        return float(np.exp(np.interp(np.log(at_hz), np.log([f0, f1]), np.log([p0, p1]))))
+    return float(np.interp(at_hz, [f0, f1], [p0, p1]))
 
 
 def jitter_s(frequency_hz, phase_power, carrier_hz, band_hz=BAND_HZ):

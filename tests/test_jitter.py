@@ -205,6 +205,9 @@ def test_integration_of_flat_and_inverse_square_spectra():
     assert jitter.integrated(frequency, falling) == pytest.approx(1e-2 * (1 / 10e3 - 1 / 25e6), rel=1e-9)
     inverse = 1e-6 / frequency
     assert jitter.integrated(frequency, inverse) == pytest.approx(1e-6 * np.log(2500), rel=1e-9)
+    assert jitter.integrated(frequency, np.zeros(51)) == 0.0
+    with pytest.raises(MeasurementError):
+        jitter.integrated(frequency, -flat)
     with pytest.raises(MeasurementError):
         jitter.integrated(frequency[11:], flat[11:])
     with pytest.raises(MeasurementError):
@@ -306,3 +309,67 @@ def test_stage_devices_and_feed_from_the_ring():
     assert "XMFIX" in feed and "XM0PP" not in feed and "n1p" not in feed
     with pytest.raises(BenchError):
         jitterbench.stage_devices(text.replace("XM0PP n0p n3n", "XM0PP n0p n2n"))
+
+
+# the whole combination on made-up runs
+
+def made_up_runs(rail_density=100e-12, pump_density=10e-12):
+    frequency = np.logspace(3, 10, 71)
+    kicks = 32
+    phases = np.arange(kicks) / kicks
+    devices = [(role, "pfet" if "PMOS" in role else "nfet", "model", "")
+               for role in jitterbench.STAGE_ROLES.values()]
+    device_noise = {"frequency": frequency}
+    for p in range(kicks):
+        for d, (_, kind, _, _) in enumerate(devices):
+            device_noise[f"onoise.m.xd{p}_{d}.msky130_fd_pr__{kind}_01v8"] = np.full(71, 1e-12)
+    device_noise["onoise_spectrum"] = np.full(71, 1e-12 * np.sqrt(kicks * len(devices)))
+    members = [member for group in jitterbench.FEED_GROUPS.values() for member in group]
+    feed = {"frequency": frequency}
+    for member in members:
+        feed[f"onoise.m.xfeed.{member}.msky130_fd_pr__pfet_01v8"] = np.full(71, 1e-30)
+    feed["onoise.m.xfeed.xmvo.msky130_fd_pr__pfet_01v8"] = np.full(71, rail_density)
+    feed["onoise_spectrum"] = np.sqrt(sum(value ** 2 for key, value in feed.items() if key != "frequency"))
+    pump = {"frequency": frequency, "onoise_spectrum": np.full(71, pump_density)}
+    return {"params": parameters(), "band": 1, "lock": 0.9, "vring": 1.3, "devices": devices,
+            "rail": {"gain": 4e11, "resistance": 240.0, "frequency": 776e6},
+            "isf": {"phases": phases, "delays": np.zeros(kicks), "frequency": 776e6},
+            "device_noise": device_noise, "feed_noise": feed, "pump_noise": pump, "cpu_s": {}}
+
+
+def test_estimate_takes_a_rail_source_through_the_rail_gain_and_the_loop():
+    from scipy.integrate import quad
+
+    measured = made_up_runs()
+    offsets, sources, free = jitterbench.estimate(measured, 25.0)
+    figures, _ = jitterbench.figures(measured, offsets, sources, free)
+
+    params = measured["params"]
+
+    def phase(offset):
+        return (4e11 / offset) ** 2 * 1e-20 * jitter.loop_shapes(params, np.array([offset]))["ring"][0]
+
+    integral = sum(quad(phase, low, high, limit=200)[0] for low, high in ((1e4, 1e5), (1e5, 1e6), (1e6, 25e6)))
+    expected = np.sqrt(integral) / (2 * np.pi * 775e6) * 1e12
+    assert figures["rj_rail_v_to_i_output_mirror_ps"] == pytest.approx(expected, rel=0.01)
+    assert figures["free_ring_rail_1mhz_dbc"] == pytest.approx(10 * np.log10(0.5 * (4e11 / 1e6) ** 2 * 1e-20),
+                                                              abs=0.05)
+
+    # twice the density is twice the jitter, and the total is the rms sum
+    doubled = made_up_runs(rail_density=200e-12)
+    offsets, sources, free = jitterbench.estimate(doubled, 25.0)
+    twice, _ = jitterbench.figures(doubled, offsets, sources, free)
+    assert twice["rj_rail_v_to_i_output_mirror_ps"] == pytest.approx(2 * expected, rel=0.01)
+    parts = [figures[name] for name in ("rj_ring_nodes_ps", "rj_rail_ps", "rj_pump_ps", "rj_filter_ps")]
+    assert figures["rj_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-9)
+
+
+def test_estimate_charges_a_pmos_with_the_rail_it_draws_from():
+    # with a flat node ISF of zero only the PMOS see a sensitivity, 2 pi times the rail gain
+    measured = made_up_runs()
+    offsets, sources, free = jitterbench.estimate(measured, 25.0)
+    figures, _ = jitterbench.figures(measured, offsets, sources, free)
+    assert figures["rj_ring_nodes_inverter_nmos_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rj_ring_nodes_inverter_pmos_ps"] > 0
+    pmos = free["ring nodes"][np.argmin(np.abs(offsets - 1e6))]
+    assert pmos == pytest.approx(2 * 8 * (2 * np.pi * 4e11) ** 2 * 1e-24 / (2 * np.pi * 1e6) ** 2, rel=0.02)
