@@ -66,6 +66,7 @@ def main():
     panels[0].set_ylim(-170, -70)
     figure.suptitle(f"Phase noise estimate at the output, rms jitter 10 kHz to 25 MHz by source; "
                     f"largest: {worst[1]} ({worst[0]})\n{run}", fontsize=9)
+    figure.text(0.99, 0.01, "make phase-noise (benches/jitter_plot.py)", fontsize=7, ha="right", color="gray")
     figure.tight_layout()
     figure.savefig(args.out)
 

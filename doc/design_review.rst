@@ -82,7 +82,7 @@ Findings on the plan
        ``.noise`` deck.
      - Row random_jitter, an estimate: 9.11 ps at tt, of which the reference diode gives
        0.35 ps, the gate-filter resistor 1.77 ps and the bias 1.75 ps (jitter bench at
-       d6997c1, schematic).
+       2818024, schematic).
    * - 9
      - The IP's lock detector needs two 5 us windows, longer than the transistor run.
      - high
@@ -455,7 +455,7 @@ Review of the logic, model and corners
      - The jitter bench measures the rail gain from two runs with 20 uA added to and taken
        from vring, and takes every feed and bias device's noise current into vring through
        it. The node kicks are placed at equal phase steps.
-     - Jitter bench at d6997c1 (schematic, an estimate): rail gain 438 MHz/mA, rail sources
+     - Jitter bench at 2818024 (schematic, an estimate): rail gain 438 MHz/mA, rail sources
        8.83 ps of the 9.11 ps total, 7.15 ps from the V-to-I's output mirror.
    * - D5
      - The spur's source must say what is drawn.

@@ -211,7 +211,7 @@ def isf_deck(corner, band, vctrl, times, charge_c, period_s, name):
 
 
 def noise_control(output, source, raw):
-    # KLU gives wrong .noise results here, so the sparse solver serves these decks
+    # KLU breaks .noise, so these decks take the sparse solver
     return [".option sparse", ".control", "set filetype=ascii",
             f"noise v({output}) {source} {NOISE_SWEEP} 1", "setplot noise1",
             f"write {raw}", ".endc", ".end", ""]

@@ -101,6 +101,46 @@ the right way. loop.locked is 1 only when both runs hold. The model is compared 
 run's ten cycles after the first offset, and power comes from its span in lock. `make lock` and
 `make lock-corners` run the whole transistor loop for 3 us outside CI (results below).
 
+## Jitter bench
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random
+jitter is an estimate from simulated sensitivities and device noise, and the jitter bench
+(`benches/jitter.py`, `lockhalfstep/jitterbench.py`, `lockhalfstep/jitter.py`) says so in
+every figure it prints. It runs at tt alone, the only corner its rows name. It finds the lock
+point at N = 15.5 with the model bench's block decks (filter passives, band curves, pump) and
+then measures the ring there with its bias and loaded buffers:
+
+- Node ISF. 32 triangular kicks of 1 fC, 20 ps wide, go into n0p from ground, kick k at k/32
+  of a cycle and five cycles after the one before, at 200 steps a cycle with
+  `.option method=trap`. The same run with -1 fC kicks is subtracted, so the ring's own drift
+  drops out, and each kick is read from the edges before it and before the next kick. The ring
+  settles within three cycles of a kick. Every node sees the same four devices, so n0p stands
+  for all eight.
+- Rail gain. Two 45 ns runs with 20 uA added to and taken from vring give the ring's frequency
+  per ampere into its rail.
+- Device noise, from `.noise` with the sparse solver, because KLU breaks `.noise`. The four
+  devices of n0p are held at the bias points of the 32 kick phases. The ring without its stages
+  and the bias give the noise current into vring with vring held at its mean, each device by
+  name. The pump is run with both sources on and its output held at the lock voltage.
+
+A device of the stages reaches the phase through the node ISF times its noise modulation over
+the cycle. The cycle's mean takes the noise at the offset (flicker), and the rest of the mean
+square takes the white level at the carrier. A PMOS draws its noise current from vring, so its
+sensitivity is the node's less 2 pi times the rail gain. Every device of the feed (fixed
+source, gate-filter resistor, reference diode, V-to-I resistor, pairs and output mirror, bias)
+acts through the rail gain alone. Both kinds are high-passed by the loop, 1/(1+G). The pump
+conducts for its on-time each reference cycle and acts through 2 pi N/Icp G/(1+G), and the
+filter resistor's 4kTR reaches vctrl across C2 in series with R and C1. G comes from the loop model with the
+parameters measured in the same run. The reference, PFD, divider, phase buffers, bank switches
+and keepers are left out, and the bias that the pump and ring share is taken as two
+uncorrelated sources.
+
+Two checks were run once on scratch decks of the kick runs (schematic, at 3de7e1b, outside the
+bench). Kicks of 2 fC give an ISF within 0.8 % rms of the 1 fC one, so the kicks are linear.
+Kicks from vring into n0p, which is what a PMOS does, give a sensitivity within 5.6 % rms of
+the node ISF less the rail term (mean 0.305 against 0.279 ps/fC), which supports taking the
+rail's share as constant over the cycle.
+
 ## Results
 
 ### This round
@@ -151,6 +191,35 @@ Magic, netgen and set-up):
 
 The loop bench's own count reads 20.9, 16.6 and 21.3 CPU-minutes. It fell from 30 to 21 at tt
 and ff when its preset came from one open-loop span instead of two (doc/failures.rst).
+
+### Random jitter estimate
+
+The jitter bench at 2818024 (`make phase-noise`, tt, schematic ring, bias, pump and filter)
+estimates 9.11 ps rms from 10 kHz to 25 MHz at 775 MHz, against 15 ps and the 12 ps stretch.
+The rail sources carry most of it, and of those the V-to-I's output mirror, its replica XMVO
+above all (73 pA/rtHz into the rail at 1 MHz, from its flicker through the 23.75 ratio). That
+is the source to improve first, with a larger replica and mirror area, then the V-to-I's input
+pair. `doc/phase_noise.png` shows each source.
+
+| Source (estimate) | rms jitter (ps) |
+|---|---|
+| ring nodes, all four devices of the eight nodes | 1.75 |
+| rail sources | 8.83 |
+| of which V-to-I output mirror | 7.15 |
+| V-to-I pairs | 4.09 |
+| V-to-I resistor | 1.88 |
+| gate-filter resistor | 1.77 |
+| bias | 1.75 |
+| fixed source | 0.67 |
+| reference diode | 0.35 |
+| pump and its bias | 0.51 |
+| filter resistor | 1.29 |
+| total | 9.11 |
+
+The free-running ring is estimated at -104.7 dBc/Hz at 1 MHz from its nodes and -91.0 dBc/Hz
+from its rail. The rail gain reads 438 MHz/mA and the ring's rail 240 Ohm at 1.286 V, with the
+ring at 776.2 MHz in band 1 at 0.9245 V. The bench took 3.74 CPU-minutes of ngspice, 2.2 of
+them in the two kick runs.
 
 The sections below are the earlier round's, kept for the whole-transistor lock runs and the
 studies that were not rerun.
@@ -265,6 +334,7 @@ No run is over 25 CPU-minutes; the longest is the loop bench at ff.
 | `make layout` | draws the 1/1.5 cell from `layout/halfstep.py` into `build/layout/halfstep.gds` (the sign-off builds it first); `make layout-plot` renders `doc/halfstep_layout.png` |
 | `make short-run` | the loop bench at tt, ss and ff, at tt with N = 9.5 and at ss, -40 C, 1.71 V, then `studies/short_run/results.md` |
 | `make spur-mismatch` | the divider's period alternation at N = 15.5 over 20 samples at tt, on the schematic and with the extracted 1/1.5 cell, turned into the 25 MHz spur by the model's relation (`studies/spur/results.md`) |
+| `make phase-noise` | the jitter bench at tt, then its phase noise by source in `doc/phase_noise.png` |
 
 `make sizing` regenerates the gm/ID and delay tables in `sizing/tables/`, and
 `make behavioural` runs the loop on ideal stand-ins. `.ci/run` installs what is missing and
@@ -303,7 +373,7 @@ calls `make test`.
 ## Pending
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints after
-the sign-off. In short: the jitter estimate, the OpenROAD flow and its rows, the second circuit
-fault and the datasheet (not built yet); the model and loop
+the sign-off. In short: the OpenROAD flow and its rows, the second circuit fault and the
+datasheet (not built yet); the model and loop
 benches, which take the plain operating point and are not checked against a start from zero at
 ff; and relock at ff, 125 C, 1.71 V, which takes 1.16 us against the 1 us stretch.
