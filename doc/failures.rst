@@ -703,3 +703,20 @@ Logic power over its row
    that covers every cycle in which one of its registers can change. The flow bench gives 0.413 mW
    at cd13fac with the other flow rows still met, and the cocotb case clocks_stopped_in_lock
    checks that those clocks stay stopped in lock (``doc/attempts/logic_power.md``).
+
+Jitter estimate
+---------------
+
+Kicks placed from the target period stepped unevenly over the cycle
+   The first kick runs placed kick k at k/32 of a cycle from 775 MHz, five cycles apart. The
+   ring ran at 776.3 MHz at the lock voltage, so each kick moved 0.040 of a cycle instead of
+   0.031 and the 32 kicks covered 1.27 cycles, sampling part of the cycle twice. The bench now
+   takes the period from the mean of its two rail runs, and the phase of every kick is read
+   from the ring's own edges.
+
+Kick over a ring edge read as before it
+   A kick centred just after a rising edge of n0p was read from that edge, which its own
+   leading half had already moved. The kick there read -0.33 ps/fC against -0.95 for its
+   neighbours in the scratch runs at 3de7e1b, and the kick before it took the missing part.
+   Each kick is now read from the last edge before it starts, and a test covers a kick
+   that straddles an edge.
