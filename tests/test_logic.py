@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests" / "cocotb")]
+sys.path += [str(ROOT / "benches"), str(ROOT / "tests" / "cocotb")]
 
 import bench  # noqa: E402
 import logic  # noqa: E402
