@@ -627,6 +627,35 @@ def plan_table(run):
     return simple_table(head, body)
 
 
+JITTER_BENCH = "jitter"
+JITTER_GROUPS = ("ring_nodes", "rail", "pump", "filter")
+
+
+def jitter_table(run):
+    """The jitter bench's estimate by source group and by source, at each corner it ran."""
+    rows = [row for row in run.rows if row.bench == JITTER_BENCH]
+    if not rows:
+        raise Refused(f"{run.name} has no row of bench {JITTER_BENCH}")
+    if not any(row.values for row in rows):
+        return "This run has no jitter estimate: its rows were not measured and stand on the pending list."
+    corners = sorted({corner_of(point) for row in rows for point in row.points}, key=run.corners.index)
+    body = []
+    for corner in corners:
+        figures = command_figures(run.folder / "spec" / JITTER_BENCH / corner / "command.log")[0]
+        wanted = ["rj_ps"] + [f"rj_{group}_ps" for group in JITTER_GROUPS]
+        if missing := [name for name in wanted if name not in figures]:
+            raise Refused(f"bench {JITTER_BENCH} at {corner} printed no {', '.join(missing)}")
+        for group in JITTER_GROUPS:
+            label = group.replace("_", " ")
+            body.append([f"{label}, in all", label, number(figures[f"rj_{group}_ps"]), corner])
+            parts = [(name, value) for name, value in figures.items()
+                     if name.startswith(f"rj_{group}_") and name.endswith("_ps") and name != f"rj_{group}_ps"]
+            for name, value in sorted(parts, key=lambda item: -item[1]):
+                body.append([name[len(f"rj_{group}_"):-len("_ps")].replace("_", " "), label, number(value), corner])
+        body.append(["total (estimate)", "all", number(figures["rj_ps"]), corner])
+    return simple_table(["Source", "Group", "rms jitter, 10 kHz to 25 MHz (ps)", "Corner"], body)
+
+
 def timing_table(run):
     corners = list(run.logs)
     body = [[words, *[number(run.logs[corner][name]) for corner in corners], unit]
@@ -703,6 +732,7 @@ def render(runs, commit, date, template=TEMPLATE):
         "plan_table": plan_table(main),
         "rows_table": rows_table(runs, corners),
         "timing_table": timing_table(main),
+        "jitter_table": jitter_table(main),
         "power_table": power_table(runs),
         "area_table": area_table(runs),
         "open_table": open_table(main),

@@ -321,7 +321,9 @@ def test_a_new_bench_comes_in_from_the_run(whole):
     edit_json(main_report(whole), measured)
     log = whole / "release" / "lockhalfstep" / "spec" / "jitter" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
-    log.write_text("# rj_ps (random_jitter) source: an estimate from the ISF and .noise of the schematic\nrj_ps = 9.75\n")
+    log.write_text("# rj_ps (random_jitter) source: an estimate from the ISF and .noise of the schematic\n"
+                   "rj_ps = 9.75\nrj_ring_nodes_ps = 2\nrj_rail_ps = 9\nrj_pump_ps = 0.5\nrj_filter_ps = 1.5\n"
+                   "rj_rail_fixed_source_ps = 1\nrj_rail_v_to_i_output_mirror_ps = 8\n")
 
     runs = read(whole)
     row = next(row for row in runs["lockhalfstep"].rows if row.name == "random_jitter")
@@ -329,6 +331,18 @@ def test_a_new_bench_comes_in_from_the_run(whole):
     text = datasheet.render(runs, "abc1234", "2026-12-23T21:00Z")
     assert "an estimate from the ISF and .noise of the schematic" in text
     assert "jitter bench, not built yet" not in text
+
+    # the jitter table, largest source of a group first
+    table = datasheet.jitter_table(runs["lockhalfstep"])
+    rows = [line.split() for line in table.splitlines() if line.endswith("tt")]
+    assert rows[0] == ["ring", "nodes,", "in", "all", "ring", "nodes", "2", "tt"]
+    assert rows[2] == ["v", "to", "i", "output", "mirror", "rail", "8", "tt"]
+    assert rows[3] == ["fixed", "source", "rail", "1", "tt"]
+    assert rows[-1] == ["total", "(estimate)", "all", "9.75", "tt"]
+
+    log.write_text(log.read_text().replace("rj_pump_ps = 0.5\n", ""))
+    with pytest.raises(datasheet.Refused, match="rj_pump_ps"):
+        datasheet.jitter_table(read(whole)["lockhalfstep"])
 
 
 # the clean-clone CI run at 2a184e1, from before the plan figures
