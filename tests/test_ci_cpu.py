@@ -34,3 +34,9 @@ def test_largest_run_either_order(order):
 def test_garbled_record_fails(entry):
     with pytest.raises(table.TableError):
         table.by_bench({"1:1": entry})
+
+
+def test_flow_work_folder_counts_as_the_flow_bench():
+    record = {"1:1": ["openroad.bin", "/tmp/ci/main/build/flow", 120.0],
+              "2:2": ["yosys.bin", "/tmp/ci/main/build/flow/objects", 60.0]}
+    assert table.by_bench(record)[("lockhalfstep", "flow")] == [("flow", 3.0)]

@@ -5,7 +5,8 @@ import json
 import os
 import time
 
-TOOLS = {"ngspice", "iverilog", "vvp", "magic", "netgen", "klayout", "openroad", "yosys", "sta",
+TOOLS = {"ngspice", "iverilog", "vvp", "magic", "netgen", "klayout", "openroad", "openroad.bin", "yosys",
+         "yosys.bin", "yosys-abc", "sta", "sta.bin",
          "python3", "python"}
 
 

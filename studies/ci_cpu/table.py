@@ -23,7 +23,10 @@ def by_bench(record):
         if not isinstance(seconds, (int, float)) or seconds < 0:
             raise TableError(f"record {key} has no CPU seconds")
         match = RUN.search(folder)
-        if match:
+        if folder.endswith("/build/flow") or "/build/flow/" in folder:
+            # the flow bench works in its own folder, outside its run folder
+            runs[("lockhalfstep", "flow", "flow")] += seconds / 60
+        elif match:
             name = match["bench"] + (" (fault)" if match["kind"] == "faults" else "")
             runs[(match["config"], name, match["run"])] += seconds / 60
         else:
