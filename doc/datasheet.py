@@ -647,12 +647,12 @@ def jitter_table(run):
             raise Refused(f"bench {JITTER_BENCH} at {corner} printed no {', '.join(missing)}")
         for group in JITTER_GROUPS:
             label = group.replace("_", " ")
-            body.append([f"{label}, in all", label, number(figures[f"rj_{group}_ps"]), corner])
+            body.append([f"{label}, in all", label, f"{figures[f'rj_{group}_ps']:.2f}", corner])
             parts = [(name, value) for name, value in figures.items()
                      if name.startswith(f"rj_{group}_") and name.endswith("_ps") and name != f"rj_{group}_ps"]
             for name, value in sorted(parts, key=lambda item: -item[1]):
-                body.append([name[len(f"rj_{group}_"):-len("_ps")].replace("_", " "), label, number(value), corner])
-        body.append(["total (estimate)", "all", number(figures["rj_ps"]), corner])
+                body.append([name[len(f"rj_{group}_"):-len("_ps")].replace("_", " "), label, f"{value:.2f}", corner])
+        body.append(["total (estimate)", "all", f"{figures['rj_ps']:.2f}", corner])
     return simple_table(["Source", "Group", "rms jitter, 10 kHz to 25 MHz (ps)", "Corner"], body)
 
 
@@ -728,6 +728,8 @@ def render(runs, commit, date, template=TEMPLATE):
         "date": date,
         "version": main.report.get("version", "unknown"),
         "verdicts": verdicts(runs),
+        "open_words": (" OPEN means that everything that failed stands on the pending list, and those rows are"
+                       " marked pending below." if any(run.report["verdict"] == "OPEN" for run in runs.values()) else ""),
         "netlists": netlist_words(main),
         "plan_table": plan_table(main),
         "rows_table": rows_table(runs, corners),

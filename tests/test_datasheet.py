@@ -335,9 +335,9 @@ def test_a_new_bench_comes_in_from_the_run(whole):
     # the jitter table, largest source of a group first
     table = datasheet.jitter_table(runs["lockhalfstep"])
     rows = [line.split() for line in table.splitlines() if line.endswith("tt")]
-    assert rows[0] == ["ring", "nodes,", "in", "all", "ring", "nodes", "2", "tt"]
-    assert rows[2] == ["v", "to", "i", "output", "mirror", "rail", "8", "tt"]
-    assert rows[3] == ["fixed", "source", "rail", "1", "tt"]
+    assert rows[0] == ["ring", "nodes,", "in", "all", "ring", "nodes", "2.00", "tt"]
+    assert rows[2] == ["v", "to", "i", "output", "mirror", "rail", "8.00", "tt"]
+    assert rows[3] == ["fixed", "source", "rail", "1.00", "tt"]
     assert rows[-1] == ["total", "(estimate)", "all", "9.75", "tt"]
 
     log.write_text(log.read_text().replace("rj_pump_ps = 0.5\n", ""))
