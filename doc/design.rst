@@ -104,6 +104,19 @@ wrapped in ``rtl/clock_gate.sv``), whose enable covers every cycle in which one 
 can change. Their clocks stop in lock, and the lock detector's results take two cycles in each
 window of 256.
 
+The flow
+~~~~~~~~
+
+The flow bench (``flow/flow.py``, ``make flow``) takes the logic through the kit's stock
+OpenROAD-flow-scripts on sky130hd, from the SystemVerilog (Yosys ``read_slang``) to a routed
+layout, with its work folders under ``build/flow``. The flow repairs and times at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. ref_clk
+has 20 ns and div_clk 6 ns, asynchronous to each other with ``-allow_paths``, so that the Gray
+bits from div_clk to the gray_meta flip-flops stay under their 6 ns ``set_max_delay``. The bench
+counts the paths under that bound at each corner and fails when there are none, or when a
+path between the clocks escapes it. Power is taken by OpenSTA at tt_025C_1v80 with both clocks
+at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics.
+
 Loop model
 ----------
 
@@ -116,6 +129,11 @@ events the filter is advanced exactly for the constant pump current, the ring in
 its band curve, and the divider fires every N ring cycles. Bandwidth and peaking come from the
 continuous-time loop with the same parameters. ``model/rules.py`` holds the band search and lock
 rules, and the cocotb bench holds the logic to them.
+
+The model bench also prints the frequency plan as figures, five for each code, such as
+plan_n15p5_band, plan_n15p5_lock_v, plan_n15p5_margin_vdd, plan_n15p5_reached and
+plan_n15p5_cal_fail for N = 15.5. A code whose band has no lock point inside the window prints
+reached = 0 and no lock voltage or margin, so no number stands in for a missing lock point.
 
 Loop bench
 ----------
@@ -142,3 +160,44 @@ moving the right way. loop.locked is 1 only when both runs hold. The model is co
 short run's ten cycles after the first offset, and power comes from its span in lock.
 ``make lock`` and ``make lock-corners`` run the whole transistor loop for 3 us outside CI
 (``studies/lock/runs.md``).
+
+Jitter bench
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random
+jitter is an estimate from simulated sensitivities and device noise, and the jitter bench
+(``benches/jitter.py``, ``lockhalfstep/jitterbench.py``, ``lockhalfstep/jitter.py``) says so in
+every figure it prints. It runs at tt alone, the only corner its rows name. It finds the lock
+point at N = 15.5 with the model bench's block decks (filter passives, band curves, pump) and
+then measures the ring there with its bias and loaded buffers:
+
+- Node ISF. 32 triangular kicks of 1 fC, 20 ps wide, go into n0p from ground, kick k at k/32
+  of a cycle and five cycles after the one before, at 200 steps a cycle with
+  ``.option method=trap``. The same run with -1 fC kicks is subtracted, so the ring's own drift
+  drops out, and each kick is read from the edges before it and before the next kick. The ring
+  settles within three cycles of a kick. Every node sees the same four devices, so n0p stands
+  for all eight.
+- Rail gain. Two 45 ns runs with 20 uA added to and taken from vring give the ring's frequency
+  per ampere into its rail.
+- Device noise, from ``.noise`` with the sparse solver, because KLU breaks ``.noise``. The four
+  devices of n0p are held at the bias points of the 32 kick phases. The ring without its stages
+  and the bias give the noise current into vring with vring held at its mean, each device by
+  name. The pump is run with both sources on and its output held at the lock voltage.
+
+A device of the stages reaches the phase through the node ISF times its noise modulation over
+the cycle. The cycle's mean takes the noise at the offset (flicker), and the rest of the mean
+square takes the white level at the carrier. A PMOS draws its noise current from vring, so its
+sensitivity is the node's less 2 pi times the rail gain. Every device of the feed (fixed
+source, gate-filter resistor, reference diode, V-to-I resistor, pairs and output mirror, bias)
+acts through the rail gain alone. Both kinds are high-passed by the loop, 1/(1+G). The pump
+conducts for its on-time each reference cycle and acts through 2 pi N/Icp G/(1+G), and the
+filter resistor's 4kTR reaches vctrl across C2 in series with R and C1. G comes from the loop model with the
+parameters measured in the same run. The reference, PFD, divider, phase buffers, bank switches
+and keepers are left out, and the bias that the pump and ring share is taken as two
+uncorrelated sources.
+
+Two checks were run once on scratch decks of the kick runs (schematic, at 3de7e1b, outside the
+bench). Kicks of 2 fC give an ISF within 0.8 % rms of the 1 fC one, so the kicks are linear.
+Kicks from vring into n0p, which is what a PMOS does, give a sensitivity within 5.6 % rms of
+the node ISF less the rail term (mean 0.305 against 0.279 ps/fC), which supports taking the
+rail's share as constant over the cycle.

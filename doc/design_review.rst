@@ -225,7 +225,7 @@ run or test that shows the repair today. Every figure is from the schematic.
        divider bench drives the divider from real-edged tap stages at the ring's fastest
        frequency, found in one short ring run, and steps through all 16 codes in one release
        a frequency.
-     - The CPU table in the README. Loop bench, two-run form: 14.1, 12.1 and 15.5 CPU-minutes
+     - The CPU table by bench in ``studies/ci_cpu/README.md``. Loop bench, two-run form: 14.1, 12.1 and 15.5 CPU-minutes
        at tt, ss and ff in the clean-clone CI run at 460749e, which took 122 CPU-minutes and 23
        minutes on 8 cores in all. Divider bench: 16.7 CPU-minutes at tt before, about 2.9 a
        run after (nine runs 26 CPU-minutes, every code right at every corner and crossing).
@@ -360,7 +360,7 @@ Review of the changed plan
      - Budget from measured runs, faults aimed at their cheapest row: the model fault at the
        model bench (about 3 CPU-minutes a corner), the logic fault at the logic bench (one run),
        the replica switch fault at the pump bench (about 0.35 CPU-minutes a corner).
-     - The CPU table in the README.
+     - The CPU table by bench in ``studies/ci_cpu/README.md``.
    * - C3
      - A search margin of 15 % cannot keep 0.08 vdd at the range's ends.
      - The end counts are judged without the margin, and the search runs at v_mid (R5). Where
@@ -381,7 +381,7 @@ Review of the changed plan
        and 31.9 (ff) CPU-minutes, over the 30 a corner above which the specification lets two
        runs serve, so CI runs the two-run form at every corner and the whole runs stay in
        ``make lock`` and ``make lock-corners``.
-     - Loop bench figures at each corner (README) and ``studies/lock/runs.md``: the 3 us
+     - Loop bench figures at each corner (``doc/datasheet.rst``) and ``studies/lock/runs.md``: the 3 us
        whole runs at b774fc5 took 56.8, 46.7 and 64.5 CPU-minutes at tt, ss and ff.
 
 Review of the logic, model and corners
@@ -452,12 +452,18 @@ Review of the logic, model and corners
      - ``tests/test_datasheet.py`` (a small whole run and partial copies of it, the CI run at
        2a184e1 refused for want of the plan figures), ``tests/test_model_plan.py``, and a model bench
        run at tt on the bench code of 8e6d96a, which printed all 80 plan figures and the same
-       bandwidth, spur and relock as the CI run at 2a184e1. The datasheet itself waits for the
-       next whole CI run (pending ``datasheet``).
+       bandwidth, spur and relock as the CI run at 2a184e1. ``doc/datasheet.rst`` is generated
+       from the whole clean-clone CI run it names.
    * - D3
      - An asynchronous clock group drops the Gray bus's bound.
-     - Carried by the flow script, which is not built yet (pending ``flow``).
-     - Not built yet.
+     - ``flow/constraints.sdc`` makes the clocks asynchronous with ``-allow_paths`` and bounds
+       the Gray bits alone with ``set_max_delay -ignore_clock_latency 6``, from div_clk to the
+       gray_meta D pins because synthesis merges the top Gray bit into the count. The reset into
+       the div_clk flip-flops is a false path. The flow bench fails when a corner has no path
+       under the bound or when a path between the clocks is timed without it.
+     - Flow bench in the clean-clone CI run at 797652b: 5 Gray paths under the bound at each
+       corner, every flow row met. With a plain asynchronous group the bench found no path and
+       failed (a trial on the routed design, not committed).
    * - D4
      - Noise that enters the ring's rail gets no sensitivity in a node-ISF estimate.
      - The jitter bench measures the rail gain from two runs with 20 uA added to and taken
