@@ -29,16 +29,20 @@ Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 Vring vring 0 {use_ring*vdd}
 
-* taps from sines through inverters sized like a phase buffer's tap stage
+* taps from sines through inverters sized like a phase buffer's tap stage, hold devices included
 * Sines leave no breakpoints, and the inverters give the edges a real driver.
 Vgp gp 0 sin({vdd/2} {(1-use_ring)*vdd/2} {fclk} 0 0 90)
 Vgn gn 0 sin({vdd/2} {(1-use_ring)*vdd/2} {fclk} 0 0 270)
 Rgp gp gpi 1k
 Rgn gn gni 1k
 XTPP pp gpi vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTPN pp gpi 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XTPPH pp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTPN pp gpi ppn 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.25 pd=3.58 ps=0.33
+XTPNH ppn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.25 as=0.435 pd=0.33 ps=3.58
 XTNP pn gni vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTNN pn gni 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XTNPH pn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTNN pn gni pnn 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.25 pd=3.58 ps=0.33
+XTNNH pnn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.25 as=0.435 pd=0.33 ps=3.58
 
 * ring at its fastest, taps n0p and n0n through phase buffers with their 50 fF loads
 XBIAS vring 0 vring ibp ib bias

@@ -12,12 +12,14 @@ xcp vdd vss up upb dn dnb cp_en ibp cp chargepump
 xfilter vdd vss cp vctrl preset0 preset1 iso loopfilter
 
 * ring and its eight buffers
+* The 180 deg tap is held high while the ring is stopped, which leaves the divider's local
+* clocks complementary at rest instead of both high.
 xring vdd vss vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
 xbuf0 vdd vss n0p ph0 tap0 phasebuf
 xbuf1 vdd vss n1n ph1 tap1 phasebuf
 xbuf2 vdd vss n2p ph2 tap2 phasebuf
 xbuf3 vdd vss n3n ph3 tap3 phasebuf
-xbuf4 vdd vss n0n ph4 tap4 phasebuf
+xbuf4 vdd vss n0n ph4 tap4 ring_en phasebuf_held
 xbuf5 vdd vss n1p ph5 tap5 phasebuf
 xbuf6 vdd vss n2n ph6 tap6 phasebuf
 xbuf7 vdd vss n3p ph7 tap7 phasebuf

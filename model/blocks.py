@@ -67,7 +67,11 @@ def ring_core(vdd, divider=False):
         if divider and k not in (0, 4):
             lines.append(f"xfirst{k} vdd {node} out{k} firststage")
             continue
-        lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} phasebuf")
+        if k == 4:
+            # held high while the ring is stopped, as in the loop
+            lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} ring_en phasebuf_held")
+        else:
+            lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} phasebuf")
         lines.append(f"cload{k} ph{k} 0 {loopbench.PHASE_LOAD_F}")
         lines.append(f"cw_tap{k} tap{k} 0 3f")
         if divider:
