@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,11 +67,19 @@ def test_pll_without_divider_fails(tmp_path):
 
 
 def test_crossings_time_and_edge():
-    import numpy as np
-
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     wave = np.array([1.8, 1.8, 0.0, 0.0, 1.2])
     edges = rest_state.crossings(time, wave, 0.9)
     assert edges[0] == (pytest.approx(1.5), False)
     assert edges[1] == (pytest.approx(3.75), True)
     assert len(edges) == 2
+
+
+def test_run_folder_without_start_file_fails(tmp_path):
+    run_folder = tmp_path / "spec" / "divider" / "tt"
+    run_folder.mkdir(parents=True)
+    with pytest.raises(SystemExit, match="spiceinit"):
+        rest_state.start_file_folder(run_folder)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert rest_state.start_file_folder(run_folder) == (tmp_path / "spice").resolve()

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Operating points of the stopped ring, its buffers and the divider, plain and from zero."""
 import argparse
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 CIRCUITS = ["bias", "ring", "phasebuf", "div23", "strobe", "divider"]
@@ -68,7 +71,7 @@ def pll_body(circuits):
     return "\n".join(kept)
 
 
-def deck(run_folder, circuits, code, control, nodeset=None, ring_en="0"):
+def deck(run_folder, circuits, code, control, nodeset=None, ring_en="0", extra=""):
     cells = (run_folder / "cells.spice").read_text()
     vdd = float(re.search(rf"^\.param vdd=({NUMBER})", (run_folder / "run.sp").read_text(), re.M).group(1))
     half, p0, p1, p2 = (code >> bit & 1 for bit in range(4))
@@ -96,6 +99,7 @@ xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 {chr(10).join(f'Cload{k} ph{k} 0 50f' for k in range(8))}
 {pll_body(circuits)}
 {nodeset_lines(nodeset) if nodeset else ''}
+{extra}
 .control
 {chr(10).join(control)}
 .endc
@@ -130,10 +134,19 @@ def operating_point(from_zero):
             + ["print " + " ".join(name for name, _ in PROBES), "print all"])
 
 
-def simulate(out, name, text):
+def start_file_folder(run_folder):
+    """signoff's ngspice start-up file for the run (kit compatibility mode, one thread)."""
+    folder = run_folder.resolve().parents[2] / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise SystemExit(f"no .spiceinit in {folder}; the run folder must come from signoff sim")
+    return folder
+
+
+def simulate(out, name, text, init):
     path = out / f"rest_{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=out, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=out, capture_output=True, text=True,
+                            env=os.environ | {"SPICE_USERINIT_DIR": str(init)})
     log = result.stdout + result.stderr
     (out / f"rest_{name}.log").write_text(log)
     if result.returncode != 0 or "error" in log.lower().replace("errors: 0", ""):
@@ -142,7 +155,8 @@ def simulate(out, name, text):
 
 
 def run(run_folder, circuits, out, code, name, from_zero=False, nodeset=None):
-    log = simulate(out, name, deck(run_folder, circuits, code, operating_point(from_zero), nodeset))
+    log = simulate(out, name, deck(run_folder, circuits, code, operating_point(from_zero), nodeset),
+                   start_file_folder(run_folder))
     return values(log), GMIN_NOTE in log
 
 
@@ -158,14 +172,30 @@ def crossings(time, wave, level):
 
 def start(run_folder, circuits, out, code, vdd):
     """Tap crossings after ring_en rises at 2 ns, with the divider still held."""
-    import numpy as np
-
     control = ["tran 5p 20n", "wrdata rest_start.txt v(tap0) v(tap4)"]
-    simulate(out, "start", deck(run_folder, circuits, code, control, ring_en=f"pwl(0 0 2n 0 2.1n {vdd})"))
+    simulate(out, "start", deck(run_folder, circuits, code, control, ring_en=f"pwl(0 0 2n 0 2.1n {vdd})"),
+             start_file_folder(run_folder))
     data = np.loadtxt(out / "rest_start.txt")
     if data.ndim != 2 or data.shape[1] < 4:
         raise ValueError("rest_start.txt does not hold two waves")
     return {name: crossings(data[:, 0], data[:, column], vdd / 2) for name, column in (("ckp", 1), ("ckn", 3))}
+
+
+def kick(run_folder, circuits, out, code, node, volts):
+    """The node held 10 mV either side of its plain value for the operating point, then released for 20 ns."""
+    found = {}
+    for side, offset in (("below", -0.01), ("above", 0.01)):
+        control = ["tran 10p 20n", "let divider_ua = -1e6*i(vdut)",
+                   f"meas tran node_end find v({node}) at=20n", "meas tran divider_end_ua find divider_ua at=20n"]
+        log = simulate(out, f"kick_{side}", deck(run_folder, circuits, code, control,
+                                                 extra=f".ic v({node})={volts + offset:.6g}"),
+                       start_file_folder(run_folder))
+        printed = {match.group(1).lower(): float(match.group(2))
+                   for match in map(PRINTED.match, log.splitlines()) if match}
+        if "node_end" not in printed or "divider_end_ua" not in printed:
+            raise ValueError(f"the {side} kick printed no end values")
+        found[side] = printed
+    return found
 
 
 def main():
@@ -174,6 +204,7 @@ def main():
     parser.add_argument("out", type=Path)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the netlists")
     parser.add_argument("--start", action="store_true", help="also a 20 ns start from the rest state")
+    parser.add_argument("--kick", metavar="NODE", help="release NODE 10 mV either side of its plain value")
     parser.add_argument("--code", type=int, default=15, help="n_code = {p2, p1, p0, half}")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -187,11 +218,15 @@ def main():
         print(f"| {name} | {plain[name]:.4g} | {zero[name]:.4g} | {newton[name]:.4g} |")
     node, difference = largest_difference(plain, newton)
     print(f"\nlargest node difference, Newton from zero less plain: {difference * 1e3:+.3g} mV at {node}")
+    if args.kick:
+        for side, printed in kick(args.run_folder, args.circuits, args.out, args.code, args.kick,
+                                  plain[args.kick.lower()]).items():
+            print(f"{args.kick} released 10 mV {side} {plain[args.kick.lower()]:.4g} V: "
+                  f"{printed['node_end']:.4g} V and divider {printed['divider_end_ua']:.4g} uA after 20 ns")
     if args.start:
-        vdd = plain["vdut"] if "vdut" in plain else None
-        if vdd is None:
+        if "vdut" not in plain:
             raise ValueError("the supply is not among the printed nodes")
-        for name, edges in start(args.run_folder, args.circuits, args.out, args.code, vdd).items():
+        for name, edges in start(args.run_folder, args.circuits, args.out, args.code, plain["vdut"]).items():
             shown = ", ".join(f"{'rise' if rising else 'fall'} {moment * 1e9:.3f}" for moment, rising in edges[:4])
             print(f"{name} after ring_en at 2 ns (ns): {shown or 'none'}")
 
