@@ -4,9 +4,9 @@ Xbuf vdd vss in ph tap vdd phasebuf_held
 .ends phasebuf
 
 * The same buffer with its tap held high while run is low. A stopped ring has its rail cut and
-* both divider nodes low, and with both taps low the divider's local clocks were both high, so
-* every clocked latch fought its own keeper. Holding the 180 deg tap high gives those clocks a
-* complementary state at rest. Every buffer carries the hold devices, so the eight stay matched.
+* both divider nodes low, and with both taps low the divider's local clocks would all be high, so
+* every clocked latch would fight its own keeper. Holding the 180 deg tap high gives those clocks
+* a complementary state at rest. Every buffer carries the hold devices, so the eight stay matched.
 .subckt phasebuf_held vdd vss in ph tap run
 
 * first stage, long PMOS stays off with its gate at the ring rail

@@ -55,7 +55,9 @@ Blocks
    * - phasebuf
      - ``circuits/phasebuf.spice``
      - Restores full swing from the ring's rail and drives 50 fF. A tap output feeds the divider
-       (0 and 180 deg) or an equal dummy load.
+       (0 and 180 deg) or an equal dummy load. The 180 deg tap is held high while ring_en is low,
+       so the divider's local clocks rest complementary and no latch fights its keeper. Every
+       buffer carries the same hold devices.
    * - halfstep
      - ``circuits/halfstep.spice``, ``layout/halfstep.py``
      - The dual-edge 1/1.5 cell, with one state latch on each input edge, an output switch on the
@@ -69,7 +71,8 @@ Blocks
    * - strobe
      - ``circuits/strobe.spice``
      - Retimes the first 2/3 cell's modout on both input edges, on local clocks three inverters
-       after the taps, and synchronises run into the chain's reset.
+       after the taps, and synchronises run into the chain's reset. Run low clears every stage of
+       the synchroniser, masters included.
 
 The divider ratio is N = 8 + 4 p2 + 2 p1 + p0 + 0.5 half. The 1/1.5 cell follows "A Dual-Mode
 Truly Modular Programmable Fractional Divider Based on a 1/1.5 Divider Cell" (Section II-A), with

@@ -517,6 +517,30 @@ Relock stretch at ff, 125 C, 1.71 V, repaired
    491f3fd, schematic). Both attempts are recorded in "Relock stretch at ff, 125 C, 1.71 V"
    among the attempts records.
 
+Divider rested with its latches fighting their keepers
+   With ring_en low the ring's rail is cut, so n0n sits low beside the held n0p and both divider
+   taps rested low. The local clocks of the strobe and the 1/1.5 cell were then all high, every
+   latch on them had its input NMOS and keeper NMOS on together, and the cell's cross pair fought
+   its clock inverters. A deck of the stopped ring, buffers and divider found no rest state
+   without that current: 0.67 to 1.08 mA at tt and ss and 1.52 mA at ff in the divider alone, with
+   two operating points at tt and ss (study decks at 9bf4205 on the netlists of d655310). The
+   phase buffer's tap stage is now a NAND with a run input, every buffer carries it, and buffer 4
+   takes ring_en, so the 180 deg tap rests high and the local clocks rest complementary. The
+   divider then draws at most 0.25 uA at rest, and at ff only the unstable balance point of a
+   closed latch, which gmin stepping can stop on, draws more.
+
+Synchroniser released by a stale master
+   With the tap stage changed, the halfstep bench drew new mismatch samples, and at ss sample 16
+   rst never fell. That bench raises run at 1 ns, before the taps have clocked the strobe once,
+   and run low cleared each stage's q but not its master. Masters 5 and 6 held a release from the
+   operating point, their slaves were open, so q6 rose within 1 ns of run, hold stopped the later
+   stages' clocks and the chain stayed with q3 low. The loop raises ring_en at least two
+   reference cycles before div_run, so it never meets this. Every master output of stages 2 to 6
+   is now a NAND with run, as the first stage's was, so run low clears the whole chain. The
+   divider, phases and halfstep benches keep their rows at tt, ss and ff (runs at 9bf4205, and
+   814fbfd for the phases bench). Both attempts are recorded in "Divider at rest" among the
+   attempts records.
+
 Logic start-up and wake
 -----------------------
 

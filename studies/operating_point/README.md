@@ -76,7 +76,9 @@ current within 5 nA. The differences that remain come from two causes.
   loop bench's rerun the two went the other way, and its short run started from the rails.
   Source stepping fails in every deck that holds the divider. The ring starts within the first
   10 ns of each run and clocks the divider, whose output run holds until it is released, so the state
-  the divider rests in is gone before any figure is taken.
+  the divider rests in is gone before any figure is taken. Every one of those points drew a
+  crowbar current, and buffer 4 now holds the 180 deg tap high while the ring is stopped
+  (described in "Divider at rest" among the attempts records).
 
 The ring, pump and phases figures were also within the same few digits in the first run of this
 study, on the decks of the clean-clone CI run at 0a9fead.
