@@ -155,9 +155,15 @@ The halfstep bench takes its mismatch draws in netlist order, so the added buffe
 cell and strobe new draws and the columns before and after compare different samples. The strobe
 comes after the cell, so attempt 2 kept attempt 1's draws for the cell.
 
+Model bench (`signoff sim signoff/lockhalfstep.toml model`) at tt only, at 80fadfa, whose wake
+and band decks carry the held buffer: every row is met, with a bandwidth of 2.21 MHz, peaking of
+1.07 dB, spurs of -88.4 dBc at half the reference and -76.1 dBc at the reference, and a relock of
+0.14 us. On wake the ring restarts in 4.28 ns, the divider's first edge is off by -0.41 ns and its
+period alternates by 1.67 ps.
+
 ### Left out
 
-The ring bench, the model bench and the loop bench were not run again. The stand-ins for a
-buffer's first two stages in the ring, divider and model benches still carry 2.25 um of NMOS on
-x1, where the tap stage now puts 3 um (0.75 um more), which loads the ring node only through the
-gate-drain capacitance of the first stage.
+The ring bench and the loop bench were not run again, nor the model bench at ss and ff. The
+stand-ins for a buffer's first two stages in the ring, divider and model benches still carry
+2.25 um of NMOS on x1, where the tap stage now puts 3 um (0.75 um more), which loads the ring node
+only through the gate-drain capacitance of the first stage.
