@@ -163,7 +163,7 @@ period alternates by 1.67 ps.
 
 ### Left out
 
-The ring bench and the loop bench were not run again, nor the model bench at ss and ff. The
-stand-ins for a buffer's first two stages in the ring, divider and model benches still carry
-2.25 um of NMOS on x1, where the tap stage now puts 3 um (0.75 um more), which loads the ring node
-only through the gate-drain capacitance of the first stage.
+The ring bench and the loop bench were not run again here, nor the model bench at ss and ff; the
+next whole sign-off runs them. The stand-ins for a buffer's first two stages in the ring, divider
+and model benches (and in the drift and start-order studies) carried 2.25 um of NMOS on x1 where
+the tap stage now puts 3 um, and now carry 3 um as well.
