@@ -470,7 +470,9 @@ Review of the logic, model and corners
        from vring, and takes every feed and bias device's noise current into vring through
        it. The node kicks are placed at equal phase steps.
      - Jitter bench at 2818024 (schematic, an estimate): rail gain 438 MHz/mA, rail sources
-       8.83 ps of the 9.11 ps total, 7.15 ps from the V-to-I's output mirror.
+       8.83 ps of the 9.11 ps total, 7.15 ps from the V-to-I's output mirror
+       (``doc/phase_noise.png``). The clean-clone CI run at 02152a0, with the held tap stage,
+       gives 9.17 ps (``doc/datasheet.rst``).
    * - D5
      - The spur's source must say what is drawn.
      - The model bench reads from its netlist whether the 1/1.5 cell is extracted and prints the

@@ -24,29 +24,29 @@ simulated from their schematics with junction areas and estimated wire loads.
 
 ## Results
 
-From the clean-clone run of `.ci/run` at 797652b (started 2026-12-23T23:28Z, both configurations whole,
+From the clean-clone run of `.ci/run` at 02152a0 (started 2026-12-24T00:31Z, both configurations whole,
 SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the same
 run and gives every row with its source.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell |
-| model_agreement | at most 20 % | 4.14 | 3.29 | 3.63 | short transistor run against the model |
+| model_agreement | at most 20 % | 3.99 | 3.2 | 4.18 | short transistor run against the model |
 | divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell |
-| edge_skew | at most 30 ps | 16.64 | 23.64 | 9.12 | extracted 1/1.5 cell, worst of 20 mismatch samples |
-| bandwidth | at least 1.2 and at most 3.5 MHz | 2.214 | 2.251 | 2.648 | model, block parameters from the corner |
-| peaking | at most 2 dB | 1.071 | 0.8701 | 1.163 | model |
-| spur_half_ref | at most -35 dBc | -103.5 | -87.83 | -80.46 | model, with the extracted 1/1.5 cell and the schematic strobe and taps |
-| spur_ref | at most -35 dBc | -76.11 | -75.67 | -75.84 | model, pump bench's ripple |
+| edge_skew | at most 30 ps | 9.955 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
+| bandwidth | at least 1.2 and at most 3.5 MHz | 2.209 | 2.252 | 2.633 | model, block parameters from the corner |
+| peaking | at most 2 dB | 1.072 | 0.8699 | 1.168 | model |
+| spur_half_ref | at most -35 dBc | -99.97 | -82.96 | -96.25 | model, with the extracted 1/1.5 cell and the schematic strobe and taps |
+| spur_ref | at most -35 dBc | -76.13 | -75.65 | -75.89 | model, pump bench's ripple |
 | relock | at most 2 us | 0.14 | 0.18 | 0.16 | model (stretch 1 us met) |
-| range_low | at most 400 MHz | 279.5 | 226.7 | 360.3 | schematic ring |
-| range_high | at least 775 MHz | 1062 | 869.7 | 1345 | schematic ring |
-| band_overlap | at least 10 % | 71.52 | 62.72 | 78.47 | schematic ring |
+| range_low | at most 400 MHz | 279.6 | 226.8 | 360.3 | schematic ring |
+| range_high | at least 775 MHz | 1063 | 870.4 | 1346 | schematic ring |
+| band_overlap | at least 10 % | 71.53 | 62.72 | 78.47 | schematic ring |
 | static_phase_error | at most 100 ps | 30.59 | 37.94 | 26.6 | schematic PFD and pump |
 | static_phase_error_mismatch | at most 100 ps | 52.01 |  |  | the same, worst of 20 mismatch samples |
-| phase_spacing_mismatch | at most 2 % | 1.061 |  |  | schematic ring and buffers, worst of 20 mismatch samples |
-| random_jitter | at most 15 ps | 9.113 |  |  | estimate (ISF, rail gain, .noise), schematic |
-| power | at most 8.5 mW | 5.987 |  |  | short transistor run in lock |
+| phase_spacing_mismatch | at most 2 % | 1.19 |  |  | schematic ring and buffers, worst of 20 mismatch samples |
+| random_jitter | at most 15 ps | 9.169 |  |  | estimate (ISF, rail gain, .noise), schematic |
+| power | at most 8.5 mW | 6.022 |  |  | short transistor run in lock |
 | logic_power | at most 0.5 mW | 0.4131 |  |  | routed logic, OpenSTA at tt_025C_1v80 |
 | logic_failures | at most 0 tests | 0 |  |  | cocotb bench around the model, Icarus reset test |
 | flow slack, setup / hold at slow and fast | at least 0 ns | 3.122 / 0.274 slow, 5.131 / 0.133 fast | | | stock OpenROAD flow, 5 % derate, 0 route and 0 antenna violations |
