@@ -80,9 +80,9 @@ Findings on the plan
      - high
      - An RC low-pass below 100 kHz on the fixed source's gate, the bias included in the
        ``.noise`` deck.
-     - Row random_jitter, an estimate: 9.11 ps at tt, of which the reference diode gives
-       0.35 ps, the gate-filter resistor 1.77 ps and the bias 1.75 ps (jitter bench at
-       2818024, schematic).
+     - Row random_jitter, an estimate: 9.17 ps at tt, of which the reference diode gives
+       0.35 ps, the gate-filter resistor 1.78 ps and the bias 1.76 ps (jitter bench in the
+       clean-clone CI run at 02152a0, schematic).
    * - 9
      - The IP's lock detector needs two 5 us windows, longer than the transistor run.
      - high
@@ -469,10 +469,10 @@ Review of the logic, model and corners
      - The jitter bench measures the rail gain from two runs with 20 uA added to and taken
        from vring, and takes every feed and bias device's noise current into vring through
        it. The node kicks are placed at equal phase steps.
-     - Jitter bench at 2818024 (schematic, an estimate): rail gain 438 MHz/mA, rail sources
-       8.83 ps of the 9.11 ps total, 7.15 ps from the V-to-I's output mirror
-       (``doc/phase_noise.png``). The clean-clone CI run at 02152a0, with the held tap stage,
-       gives 9.17 ps (``doc/datasheet.rst``).
+     - Jitter bench in the clean-clone CI run at 02152a0 (schematic, an estimate): 9.17 ps in
+       all, 7.19 ps of it from the V-to-I's output mirror through the rail gain, every source
+       named in ``doc/phase_noise.png`` and ``doc/datasheet.rst``. At 2818024, before the held
+       tap stage, the bench gave 9.11 ps with a rail gain of 438 MHz/mA.
    * - D5
      - The spur's source must say what is drawn.
      - The model bench reads from its netlist whether the 1/1.5 cell is extracted and prints the
