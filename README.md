@@ -26,7 +26,9 @@ simulated from their schematics with junction areas and estimated wire loads.
 
 From the clean-clone run of `.ci/run` at 02152a0 (started 2026-12-24T00:31Z, both configurations whole,
 SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the same
-run and gives every row with its source.
+run and gives every row with its source. `signoff run --release` on each configuration in the
+same clone at 02152a0 (outside CI, after it) also ended SIGNOFF PASS for both, with the pending
+list empty.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
