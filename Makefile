@@ -138,6 +138,11 @@ operating-point: venv layout
 	$(VPY) studies/operating_point/start_from_zero.py studies/operating_point/ff.md "the signoff sim runs at $$(git rev-parse --short HEAD)" ff \
 	    $(foreach bench,$(OPERATING_POINT_BENCHES),$(bench)=build/operating_point)
 
+# vctrl from v_mid to v_hi with the band search's timing, outside CI (studies/preset)
+.PHONY: preset-study
+preset-study: venv
+	signoff sim studies/preset/preset.toml preset --corner tt,ss,ff,ss_cold -j 4 --out build/preset
+
 # the ring after the logic's bias wait against a ring whose bias has settled, outside CI
 # (studies/start_order)
 .PHONY: start-order

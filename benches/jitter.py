@@ -2,26 +2,16 @@
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lockhalfstep import jitterbench  # noqa: E402
+from lockhalfstep import jitterbench, loopbench  # noqa: E402
 from lockhalfstep.loopbench import BenchError, Corner  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
 from model import loop  # noqa: E402
-
-
-def commit():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return result.stdout.strip()
 
 
 def main():
@@ -35,7 +25,7 @@ def main():
     measured = jitterbench.measure_all(corner, sys.stderr)
     offsets, sources, free = jitterbench.estimate(measured, temperature)
     figures, each = jitterbench.figures(measured, offsets, sources, free)
-    run = f"jitter bench at {commit()}, corner {corner.name}, schematic ring, bias, pump and filter"
+    run = f"jitter bench at {loopbench.commit(ROOT)}, corner {corner.name}, schematic ring, bias, pump and filter"
     jitterbench.write_spectra(corner.folder / "phase_noise.txt", offsets, sources, run)
 
     (group, name), value = max(each.items(), key=lambda item: item[1])

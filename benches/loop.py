@@ -4,7 +4,6 @@ import argparse
 import fcntl
 import os
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
@@ -44,15 +43,6 @@ def parse():
     # signoff runs the bench as a fixed command, so make targets pass options through the environment
     arguments = sys.argv[1:] + shlex.split(os.environ.get("LOCKHALFSTEP_LOOP_OPTIONS", ""))
     return parser.parse_args(arguments)
-
-
-def commit():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return result.stdout.strip()
 
 
 def record(path, corner, options, figures, revision):
@@ -117,7 +107,7 @@ def model_agreement(corner, figures, errors, ratio):
 
 def main():
     options = parse()
-    revision = commit()
+    revision = loopbench.commit(ROOT)
     corner = loopbench.Corner.from_environment()
     corner.check()
     figures = loopbench.run(corner, ratio=options.ratio,

@@ -744,3 +744,17 @@ Kick over a ring edge read as before it
    neighbours in the scratch runs at 3de7e1b, and the kick before it took the missing part.
    Each kick is now read from the last edge before it starts, and a test covers a kick
    that straddles an edge.
+
+Calibration
+-----------
+
+Preset too slow to reach v_hi at ss, -40 C
+   The band search's end count at v_hi starts 0.5 us after the preset and lasts 2.56 us. At ss,
+   -40 C, 1.71 V the preset divider's 16 kOhm and three transmission gates whose halves are both
+   near threshold at 1.08 V charge the 76 pF so slowly that vctrl averages 0.901 V over the count
+   against a 1.077 V tap, below band 0's 0.954 V lock voltage for N = 15.5, so the search would
+   raise cal_fail for a reachable target (``studies/preset/``, runs at 0536034). The cocotb
+   stand-in settles presets in 50 ns, so the logic bench could not see it. A divider four times
+   lower with PMOS switches eight times wider keeps the mean 104 mV above the lock voltage on a
+   scratch deck. It is not in the circuit yet, and the item stays on the pending list
+   (``preset_v_hi_ss_cold``).

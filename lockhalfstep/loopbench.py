@@ -35,6 +35,16 @@ MAX_CYCLES = 150
 CYCLE_LIMITS = {"tt": 95, "ss": 100, "ff": 64}
 
 
+def commit(root):
+    """git describe of the tree a bench runs in, or 'unknown' outside a git tree."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return result.stdout.strip()
+
+
 def max_cycles(corner_name):
     try:
         return CYCLE_LIMITS[corner_name]

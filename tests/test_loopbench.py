@@ -289,3 +289,9 @@ def test_a_transient_that_ended_early_fails():
         loopbench.reached_until(2.03e-6, 2.2169e-6, "loop")
     loopbench.reached_until(2.2170e-6, 2.2169e-6, "loop")
     loopbench.reached_until(2.2169e-6, 2.2169e-6, "loop")
+
+
+def test_commit_outside_a_git_tree_is_unknown(tmp_path):
+    from lockhalfstep.loopbench import commit
+    assert commit(tmp_path) == "unknown"
+    assert commit(tmp_path / "missing") == "unknown"

@@ -28,7 +28,8 @@ From the clean-clone run of `.ci/run` at 02152a0 (started 2026-12-24T00:31Z, bot
 SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the same
 run and gives every row with its source. `signoff run --release` on each configuration in the
 same clone at 02152a0 (outside CI, after it) also ended SIGNOFF PASS for both, with the pending
-list empty.
+list empty at that commit. A later study found the preset too slow to reach v_hi at ss, -40 C
+for the band search's end count, which stands on the pending list (`studies/preset/`).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -13,6 +13,7 @@ and the virtual environment first, and names its commit in what it writes.
 | `make model-temperature` | the model bench at each process's other temperature end (`model_temperature/`) |
 | `make iso-kick` | the isolation switch's kick on vctrl at entry to and wake from standby (`pump_switch/`) |
 | `make operating-point` | the ring, pump, phases, model and loop benches at ff, again from a start from zero, and every operating point node by node (`operating_point/`) |
+| `make preset-study` | vctrl from v_mid to v_hi with the band search's timing, at the locked corners and ss at -40 C (`preset/`) |
 | `make start-order` | the ring after the logic's 6.4 us bias wait against a ring whose bias has settled (`start_order/`) |
 | `make loop-tail` | the settling run's static error under its slow tail against the pump's (`loop_tail/`) |
 | `make spur-mismatch` | the divider's period alternation over 20 samples, schematic and extracted, as a 25 MHz spur (`spur/`) |
