@@ -118,7 +118,10 @@ has 20 ns and div_clk 6 ns, asynchronous to each other with ``-allow_paths``, so
 bits from div_clk to the gray_meta flip-flops stay under their 6 ns ``set_max_delay``. The bench
 counts the paths under that bound at each corner and fails when there are none, or when a
 path between the clocks escapes it. Power is taken by OpenSTA at tt_025C_1v80 with both clocks
-at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics.
+at 50 MHz, as in lock, on the routed netlist and the flow's extracted parasitics. The activity
+of every other net, the clock gates' enables among them, comes from OpenSTA's default
+propagation, which puts each enable at or above its duty in lock, so the figure errs high
+(``doc/attempts/logic_power.md``).
 
 Loop model
 ----------
