@@ -24,12 +24,13 @@ simulated from their schematics with junction areas and estimated wire loads.
 
 ## Results
 
-From the clean-clone run of `.ci/run` at 02152a0 (started 2026-12-24T00:31Z, both configurations whole,
-SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the same
-run and gives every row with its source. `signoff run --release` on each configuration in the
-same clone at 02152a0 (outside CI, after it) also ended SIGNOFF PASS for both, with the pending
-list empty at that commit. A later study found the preset too slow to reach v_hi at ss, -40 C
-for the band search's end count, which stands on the pending list (`studies/preset/`).
+From the clean-clone run of `.ci/run` at 73f25e3 (started 2026-12-24T01:37Z, both configurations
+whole, SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the
+same run and gives every row with its source. The release bars (`signoff run --release`) were run
+at 02152a0, whose circuits gave the same figures in its own CI run, and passed with the pending list
+empty then. Since then a study has found the preset too slow to reach v_hi at ss, -40 C for the
+band search's end count, so a search there would raise cal_fail for N = 15.5. It stands on the
+pending list (`studies/preset/`).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -11,30 +11,30 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
-The clean-clone run of `.ci/run` at 02152a0 on 8 cores took 27.3 minutes and 150.0 CPU-minutes
-(user 8916 s and system 84 s of every child, from `/usr/bin/time -v`). The sampler's record of that
-run, summed by `table.py`, gives 147.2 of them; the rest is pytest's and the benches' own Python
+The clean-clone run of `.ci/run` at 73f25e3 on 8 cores took 25.8 minutes and 144.7 CPU-minutes
+(user 8594 s and system 87 s of every child, from `/usr/bin/time -v`). The sampler's record of that
+run, summed by `table.py`, gives 141.9 of them; the rest is pytest's and the benches' own Python
 outside the tools it samples, the set-up and the processes' last seconds.
 
 | Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
 |---|---|---|---|---|
-| halfstep | halfstep | 60 | 0.2 (tt_sample_8) | 7.7 |
-| lockhalfstep | bias | 2 | 0.0 (ff) | 0.0 |
+| halfstep | halfstep | 60 | 0.2 (ff_sample_15) | 7.0 |
+| lockhalfstep | bias | 2 | 0.0 (ss) | 0.0 |
 | lockhalfstep | circuit_replica_switch (fault) | 1 | 0.8 (run) | 0.8 |
-| lockhalfstep | divider | 9 | 3.6 (ff) | 29.1 |
-| lockhalfstep | flow | 1 | 3.8 (flow) | 3.8 |
+| lockhalfstep | divider | 9 | 3.4 (ff) | 27.6 |
+| lockhalfstep | flow | 1 | 3.9 (flow) | 3.9 |
 | lockhalfstep | jitter | 1 | 3.5 (tt) | 3.5 |
 | lockhalfstep | logic | 1 | 0.6 (tt) | 0.6 |
 | lockhalfstep | logic_gray_decode (fault) | 1 | 0.8 (run) | 0.8 |
-| lockhalfstep | loop | 3 | 18.7 (ff) | 51.2 |
-| lockhalfstep | model | 3 | 4.2 (ff) | 9.4 |
-| lockhalfstep | model_short_resistor (fault) | 1 | 9.7 (run) | 9.7 |
-| lockhalfstep | phases | 33 | 0.2 (ff) | 6.0 |
-| lockhalfstep | pump | 23 | 0.3 (tt_sample_19) | 6.7 |
-| lockhalfstep | ring | 9 | 1.9 (ff) | 16.9 |
+| lockhalfstep | loop | 3 | 17.8 (ff) | 48.6 |
+| lockhalfstep | model | 3 | 4.1 (ff) | 9.3 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 9.0 (run) | 9.0 |
+| lockhalfstep | phases | 33 | 0.3 (ff) | 6.3 |
+| lockhalfstep | pump | 23 | 0.3 (ss) | 6.5 |
+| lockhalfstep | ring | 9 | 2.0 (tt_temp_-40_vdd_1.71) | 17.0 |
 | other | pytest and set-up | 2 | 1.0 (the project root) | 1.0 |
-| all | | | | 147.2 |
+| all | | | | 141.9 |
 
 A fault's runs share one folder, so its row counts them as one. The flow bench's own count of
-its children is 4.35 CPU-minutes, and the loop bench's own count is 18.61, 14.01 and 18.38 at
+its children is 4.40 CPU-minutes, and the loop bench's own count is 17.73, 13.33 and 17.40 at
 tt, ss and ff. No run is over 25 CPU-minutes; the largest is the loop bench at ff.
