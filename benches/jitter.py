@@ -8,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lockhalfstep import jitterbench, loopbench  # noqa: E402
-from lockhalfstep.loopbench import BenchError, Corner  # noqa: E402
+from lockhalfstep import jitterbench  # noqa: E402
+from lockhalfstep.loopcommon import Corner, commit  # noqa: E402
+from lockhalfstep.spice import BenchError  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
 from model import loop  # noqa: E402
 
@@ -25,7 +26,7 @@ def main():
     measured = jitterbench.measure_all(corner, sys.stderr)
     offsets, sources, free = jitterbench.estimate(measured, temperature)
     figures, each = jitterbench.figures(measured, offsets, sources, free)
-    run = f"jitter bench at {loopbench.commit(ROOT)}, corner {corner.name}, schematic ring, bias, pump and filter"
+    run = f"jitter bench at {commit(ROOT)}, corner {corner.name}, schematic ring, bias, pump and filter"
     jitterbench.write_spectra(corner.folder / "phase_noise.txt", offsets, sources, run)
 
     (group, name), value = max(each.items(), key=lambda item: item[1])

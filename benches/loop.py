@@ -12,8 +12,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from lockhalfstep import loopbench  # noqa: E402
-from model import blocks, loop as model_loop  # noqa: E402
+from lockhalfstep import blocks, loopbench  # noqa: E402
+from lockhalfstep.loopcommon import Corner, commit  # noqa: E402
+from lockhalfstep.spice import BenchError, run_ngspice  # noqa: E402
+from model import loop as model_loop  # noqa: E402
 
 # figures written to the record, in this order
 RECORD_FIGURES = ["locked", "worst_error_ps", "margin_ps", "mean_error_ps", "output_mhz", "first_error_ns",
@@ -85,9 +87,9 @@ def model_agreement(corner, figures, errors, ratio):
     voltage, and the band curve and Kvco that this bench measured.
     """
     parts = blocks.filter_passives(corner.netlist.read_text())
-    text, _ = loopbench.run_ngspice(blocks.passives_deck(corner, parts), corner.folder, "passives")
+    text, _ = run_ngspice(blocks.passives_deck(corner, parts), corner.folder, "passives")
     passives = blocks.read_passives(text, parts)
-    loopbench.run_ngspice(blocks.pump_deck(corner, figures["vctrl_preset_v"]), corner.folder, "pump")
+    run_ngspice(blocks.pump_deck(corner, figures["vctrl_preset_v"]), corner.folder, "pump")
     pump = blocks.read_pump(corner.folder, corner.vdd)
     curve = np.loadtxt(corner.folder / "band_curve.txt", ndmin=2)
     try:
@@ -99,7 +101,7 @@ def model_agreement(corner, figures, errors, ratio):
         _, expected = model_loop.step_response(params, errors[0], len(errors))
         share = model_loop.model_error_pct(expected, errors, errors[0])
     except model_loop.ModelError as error:
-        raise loopbench.BenchError(f"model comparison: {error}") from None
+        raise BenchError(f"model comparison: {error}") from None
     print("loop.py: model phase errors of the same cycles (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in expected), file=sys.stderr)
     return round(share, 2)
@@ -107,8 +109,8 @@ def model_agreement(corner, figures, errors, ratio):
 
 def main():
     options = parse()
-    revision = loopbench.commit(ROOT)
-    corner = loopbench.Corner.from_environment()
+    revision = commit(ROOT)
+    corner = Corner.from_environment()
     corner.check()
     figures = loopbench.run(corner, ratio=options.ratio,
                             target_ratio=options.target_ratio or options.ratio,
@@ -130,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except loopbench.BenchError as error:
+    except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

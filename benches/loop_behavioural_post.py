@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lockhalfstep import measure  # noqa: E402
-from lockhalfstep.loopbench import REFERENCE_HZ, read_waves, settling_time  # noqa: E402
+from lockhalfstep.loopcommon import REFERENCE_HZ, settling_time  # noqa: E402
+from lockhalfstep.spice import read_waves  # noqa: E402
 
 
 def main():

@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from lockhalfstep import loopbench, measure  # noqa: E402
+from lockhalfstep import measure  # noqa: E402
+from lockhalfstep.loopcommon import WAVE_NAMES  # noqa: E402
+from lockhalfstep.spice import read_waves  # noqa: E402
 
 
 def main():
@@ -23,7 +25,7 @@ def main():
     options = parser.parse_args()
 
     errors = measure.read_table(options.folder / "phase_errors.txt", ["time_ns", "error_ps"])
-    waves = loopbench.read_waves(options.folder / "loop_waves.txt", loopbench.WAVE_NAMES)
+    waves = read_waves(options.folder / "loop_waves.txt", WAVE_NAMES)
     keep = slice(None, None, max(1, waves["time"].size // 4000))
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)

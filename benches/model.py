@@ -6,8 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lockhalfstep.loopbench import BenchError, Corner  # noqa: E402
-from model import bench, loop  # noqa: E402
+from lockhalfstep import modelbench as bench  # noqa: E402
+from lockhalfstep.loopcommon import Corner  # noqa: E402
+from lockhalfstep.spice import BenchError  # noqa: E402
+from model import loop  # noqa: E402
 
 
 def main():

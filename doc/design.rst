@@ -126,8 +126,9 @@ propagation, which puts each enable at or above its duty in lock, so the figure 
 Loop model
 ----------
 
-The loop model (``model/``) is a sampled model of the charge-pump loop whose parameters the model
-bench measures at each corner on small decks: R, C1 and C2 as drawn, the eight band curves of the
+The loop model (``model/loop.py``) is a sampled model of the charge-pump loop whose parameters
+the model bench (``lockhalfstep/modelbench.py``, with its decks in ``lockhalfstep/blocks.py``)
+measures at each corner on small decks: R, C1 and C2 as drawn, the eight band curves of the
 ring with its bias and loaded buffers, the ring's drift after en, the pump's currents and on-time
 at the lock voltage, the isolated filter's droop over 100 us of standby with the iso kicks, and
 the ring's restart with the divider's first edge and period alternation on wake. Between PFD

@@ -13,11 +13,11 @@ import subprocess
 
 import numpy as np
 
-from model import bench as model_bench
-from model import blocks, loop
+from model import loop
 
-from . import jitter, loopbench, measure
-from .loopbench import BenchError
+from . import blocks, jitter, measure, modelbench as model_bench
+from .loopcommon import RING_INSTANCES, phase_loads, tap_loads
+from .spice import SPICEINIT, BenchError, check_log, read_waves
 
 RATIO = 15.5
 TARGET_HZ = RATIO * loop.REFERENCE_HZ
@@ -67,7 +67,7 @@ def run_decks(decks, folder, log):
     """Run (name, text) decks, at most MAX_RUNS at once; returns each log's text and CPU seconds."""
     folder = os.fspath(folder)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(loopbench.SPICEINIT)
+        handle.write(SPICEINIT)
     pending = list(decks)
     running, results = {}, {}
     while pending or running:
@@ -95,7 +95,7 @@ def run_decks(decks, folder, log):
         print(f"{name}: {cpu_s / 60:.2f} CPU minutes", file=log)
         if process.returncode != 0:
             raise BenchError(f"{name}: ngspice exited {process.returncode}; see {path}")
-        loopbench.check_log(name, text, path)
+        check_log(name, text, path)
         results[name] = (text, cpu_s)
     return results
 
@@ -164,7 +164,7 @@ def ring_lines(corner, band, vctrl):
     return (blocks.band_sources(band, vdd)
             + [f"ven en 0 pwl(0 0 {RING_EN_S} 0 {RING_EN_S + 100e-12} {vdd})",
                f"vvctrl vctrl 0 {vctrl:.6f}",
-               loopbench.RING_INSTANCES, loopbench.tap_loads(), loopbench.phase_loads()])
+               RING_INSTANCES, tap_loads(), phase_loads()])
 
 
 def rail_deck(corner, band, vctrl, current_a, name):
@@ -383,7 +383,7 @@ def lock_point(corner, log):
 
 
 def ring_edges(path, names):
-    waves = loopbench.read_waves(path, names)
+    waves = read_waves(path, names)
     level = 0.5 * float(np.mean(waves["vring"][waves["time"] > LEVEL_FROM_S]))
     return waves, measure.crossings(waves["time"], waves["n0p"], level, "rise")
 

@@ -101,6 +101,31 @@ def frequency(edges, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def time_average(time, value, start, stop):
+    """Integral of value over [start, stop] divided by the window's length.
+
+    ngspice's time points crowd around edges, so a plain mean of the samples weighs the busy
+    parts of a cycle more than the quiet ones; the trapezoid rule over the window, with both
+    ends interpolated, weighs each instant alike.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal one-dimensional arrays of two or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("a time or value that is not a number")
+    if np.any(np.diff(time) < 0.0):
+        raise MeasurementError("time steps backwards")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the run "
+                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    level = np.concatenate(([np.interp(start, time, value)], value[inside],
+                            [np.interp(stop, time, value)]))
+    return float(np.trapezoid(level, span) / (stop - start))
+
+
 def count_in(edges, start, stop):
     edges = np.asarray(edges, dtype=float)
     return int(np.count_nonzero((edges >= start) & (edges < stop)))

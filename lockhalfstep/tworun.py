@@ -4,11 +4,12 @@ short run with every block on transistors, started in lock."""
 import numpy as np
 
 from . import measure
-from .loopbench import (BenchError, HOLD_S, LOCK_LIMIT_S, REFERENCE_HZ, REFERENCE_PERIOD_S,
-                        SEGMENT_CYCLES, PROBE_S, DIV_RUN_S, FIRST_ERROR_TOLERANCE, MODEL_CYCLES,
-                        LoopSetup, Session, check_first_error, first_compared_error, includes,
-                        loop_deck, place_step, read_waves, reference_pulse, reference_source,
-                        settling_time, steady_time, transient_points)
+from .loopcommon import (DIV_RUN_S, FIRST_ERROR_TOLERANCE, HOLD_S, LOCK_LIMIT_S, MODEL_CYCLES,
+                         PROBE_S, REFERENCE_HZ, REFERENCE_PERIOD_S, SEGMENT_CYCLES, LoopSetup,
+                         check_first_error, first_compared_error, includes, loop_deck,
+                         place_step, reference_pulse, reference_source, settling_time,
+                         steady_time)
+from .spice import BenchError, Session, read_waves, transient_points
 
 # settling run
 # At 50 ps the loop at ss settled 28 ps further from zero than at 20 or 10 ps, which agree.
@@ -478,7 +479,6 @@ def judge_short(corner, waves, setup, shifts):
     # a slip after the negative offset leaves too few compared edges, and no correction
     down_ok = (down_errors.size >= DOWN_CYCLES - 1
                and correction(down_errors, -OFFSET_S, waves, shifts["down_at_s"], time_s[-1], -1))
-    last_lock = (time_s >= lock_start) & (time_s <= lock_stop)
     return {
         "short_count_ok": int(count_ok),
         "short_up_ok": int(up_ok),
@@ -491,7 +491,8 @@ def judge_short(corner, waves, setup, shifts):
         "short_last_up_ps": round(float(up_errors[-1]) * 1e12, 2),
         "short_first_down_ns": round(float(down_errors[0]) * 1e9, 3) if down_errors.size else "none",
         "short_last_down_ps": round(float(down_errors[-1]) * 1e12, 2) if down_errors.size else "none",
-        "power_mw": round(-float(np.mean(waves["ivdd"][last_lock])) * vdd * 1e3, 3),
+        "power_mw": round(-measure.time_average(time_s, waves["ivdd"], lock_start, lock_stop)
+                          * vdd * 1e3, 3),
         "step_errors_s": [float(error) for error in up_errors[:MODEL_CYCLES]],
     }
 

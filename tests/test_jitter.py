@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lockhalfstep import jitter, jitterbench
-from lockhalfstep.loopbench import BenchError
+from lockhalfstep.spice import BenchError
 from lockhalfstep.measure import MeasurementError
 from model import loop
 

@@ -1,25 +1,25 @@
 import numpy as np
 import pytest
 
-from lockhalfstep import loopbench
+from lockhalfstep import loopbench, loopcommon, spice
 
 
 def test_n_code_known_ratios():
-    assert loopbench.n_code(8) == {"p2": 0, "p1": 0, "p0": 0, "half": 0}
-    assert loopbench.n_code(15.5) == {"p2": 1, "p1": 1, "p0": 1, "half": 1}
+    assert loopcommon.n_code(8) == {"p2": 0, "p1": 0, "p0": 0, "half": 0}
+    assert loopcommon.n_code(15.5) == {"p2": 1, "p1": 1, "p0": 1, "half": 1}
     # 12.5 = 8 + 4 + 0.5: p2 and half only
-    assert loopbench.n_code(12.5) == {"p2": 1, "p1": 0, "p0": 0, "half": 1}
+    assert loopcommon.n_code(12.5) == {"p2": 1, "p1": 0, "p0": 0, "half": 1}
     # 9 = 8 + 1: p0 alone, not half
-    assert loopbench.n_code(9) == {"p2": 0, "p1": 0, "p0": 1, "half": 0}
+    assert loopcommon.n_code(9) == {"p2": 0, "p1": 0, "p0": 1, "half": 0}
     for bad in (7.5, 16, 10.25):
-        with pytest.raises(loopbench.BenchError):
-            loopbench.n_code(bad)
+        with pytest.raises(spice.BenchError):
+            loopcommon.n_code(bad)
 
 
 def test_band_bits():
-    assert loopbench.band_bits(6) == {"band0": 0, "band1": 1, "band2": 1}
-    with pytest.raises(loopbench.BenchError):
-        loopbench.band_bits(8)
+    assert loopcommon.band_bits(6) == {"band0": 0, "band1": 1, "band2": 1}
+    with pytest.raises(spice.BenchError):
+        loopcommon.band_bits(8)
 
 
 def test_search_band_follows_the_rules():
@@ -40,11 +40,11 @@ def test_search_band_follows_the_rules():
 
     missing = dict(frequencies)
     del missing[(3, "v_mid")]
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.search_band(missing, 15.5)
     garbled = dict(frequencies)
     garbled[(3, "v_mid")] = float("nan")
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.search_band(garbled, 15.5)
 
 
@@ -55,46 +55,46 @@ def test_lock_voltage_interpolates_and_refuses_out_of_band():
     # order of the points does not matter
     assert loopbench.lock_voltage(vctrl[::-1], frequency[::-1], 650e6) == pytest.approx(0.64)
     assert loopbench.lock_voltage(vctrl, frequency, 950e6) is None
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.lock_voltage(vctrl, [600e6, 500e6, 800e6, 900e6], 775e6)
 
 
 def test_settling_time():
     times = np.arange(10) * 20e-9
     errors = np.array([2000, 900, -400, 150, -120, 80, -60, 40, -20, 10]) * 1e-12
-    assert loopbench.settling_time(times, errors, 100e-12) == pytest.approx(100e-9)
-    assert loopbench.settling_time(times, -errors, 100e-12) == pytest.approx(100e-9)
-    assert loopbench.settling_time(times, np.append(errors[:-1], 150e-12), 100e-12) is None
-    with pytest.raises(loopbench.BenchError):
-        loopbench.settling_time([], [], 100e-12)
+    assert loopcommon.settling_time(times, errors, 100e-12) == pytest.approx(100e-9)
+    assert loopcommon.settling_time(times, -errors, 100e-12) == pytest.approx(100e-9)
+    assert loopcommon.settling_time(times, np.append(errors[:-1], 150e-12), 100e-12) is None
+    with pytest.raises(spice.BenchError):
+        loopcommon.settling_time([], [], 100e-12)
 
 
 def test_read_waves_missing_and_garbled(tmp_path):
-    with pytest.raises(loopbench.BenchError):
-        loopbench.read_waves(tmp_path / "absent.txt", ["a"])
+    with pytest.raises(spice.BenchError):
+        spice.read_waves(tmp_path / "absent.txt", ["a"])
     rows = "\n".join(f"{k * 1e-9} {k * 0.1}" for k in range(20))
     good = tmp_path / "good.txt"
     good.write_text(rows)
-    assert loopbench.read_waves(good, ["a"])["a"][3] == pytest.approx(0.3)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.read_waves(good, ["a", "b"])
+    assert spice.read_waves(good, ["a"])["a"][3] == pytest.approx(0.3)
+    with pytest.raises(spice.BenchError):
+        spice.read_waves(good, ["a", "b"])
     bad = tmp_path / "bad.txt"
     bad.write_text(rows.replace("0.5", "nan"))
-    with pytest.raises(loopbench.BenchError):
-        loopbench.read_waves(bad, ["a"])
+    with pytest.raises(spice.BenchError):
+        spice.read_waves(bad, ["a"])
 
 
 def test_transient_points():
-    assert loopbench.transient_points("Transient timepoints = 155591\n") == 155591
-    with pytest.raises(loopbench.BenchError):
-        loopbench.transient_points("no count here")
+    assert spice.transient_points("Transient timepoints = 155591\n") == 155591
+    with pytest.raises(spice.BenchError):
+        spice.transient_points("no count here")
 
 
 def test_corner_needs_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.Corner.from_environment()
+    with pytest.raises(spice.BenchError):
+        loopcommon.Corner.from_environment()
 
 
 def synthetic_run(output_hz, divider_delay_s, supply_a=-2e-3, stop_s=1.2e-6, step_s=None):
@@ -127,8 +127,8 @@ def outcome(waves, step_s):
 
 
 def evaluate(tmp_path, waves, step_s, target_hz=775e6):
-    corner = loopbench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
-    setup = loopbench.LoopSetup(ratio=15.5, vctrl=0.79)
+    corner = loopcommon.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    setup = loopcommon.LoopSetup(ratio=15.5, vctrl=0.79)
     return loopbench.evaluate(corner, waves, setup, target_hz, outcome(waves, step_s), {})
 
 
@@ -142,7 +142,7 @@ def test_evaluate_locked_run_and_power(tmp_path):
     assert figures["preset_error_mv"] == pytest.approx(10, abs=1e-6)
     assert figures["steps_per_cycle"] == pytest.approx(120000 / (1.2e-6 * 775e6), rel=1e-2)
     errors = figures["step_errors_s"]
-    assert len(errors) == loopbench.MODEL_CYCLES
+    assert len(errors) == loopcommon.MODEL_CYCLES
     assert errors[0] == pytest.approx(2e-9, abs=1e-12)
     assert errors[1] == pytest.approx(40e-12, abs=1e-12)
     assert (tmp_path / "phase_errors.txt").is_file()
@@ -159,19 +159,19 @@ def test_evaluate_wrong_frequency_or_phase_is_not_lock(tmp_path):
 
 def test_evaluate_fails_on_a_misplaced_step(tmp_path):
     # the first compared pair carries 40 ps, not the 2 ns asked for
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         evaluate(tmp_path, synthetic_run(775e6, 40e-12), 2e-9)
 
 
 def test_place_step_first_pair_carries_the_step():
     # divider every 20 ns from 31 ns, enable allowed from 90 ns
     edges = 31e-9 + 20e-9 * np.arange(4)
-    reference, enable, divider = loopbench.place_step(edges, 2e-9, 90e-9)
+    reference, enable, divider = loopcommon.place_step(edges, 2e-9, 90e-9)
     assert divider == pytest.approx(111e-9)
     assert reference == pytest.approx(109e-9)
     assert enable == pytest.approx(100e-9)
     # divider early: the divider edge comes first and the enable precedes it
-    reference, enable, divider = loopbench.place_step(edges, -2e-9, 90e-9)
+    reference, enable, divider = loopcommon.place_step(edges, -2e-9, 90e-9)
     assert divider == pytest.approx(111e-9)
     assert reference == pytest.approx(113e-9)
     assert enable == pytest.approx(101e-9)
@@ -181,13 +181,13 @@ def test_place_step_skips_an_edge_too_close_to_the_enable():
     # at N = 8 the divider runs at 20 ns too; an edge 3.5 ns after the earliest
     # enable leaves no room, so the next one is taken
     edges = 26.5e-9 + 20e-9 * np.arange(4)
-    reference, enable, divider = loopbench.place_step(edges, 2e-9, 90e-9)
+    reference, enable, divider = loopcommon.place_step(edges, 2e-9, 90e-9)
     assert divider == pytest.approx(106.5e-9)
     assert enable > 90e-9
-    with pytest.raises(loopbench.BenchError):
-        loopbench.place_step(edges[:1], 2e-9, 90e-9)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.place_step(edges, 9e-9, 90e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.place_step(edges[:1], 2e-9, 90e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.place_step(edges, 9e-9, 90e-9)
 
 
 def test_first_compared_error_and_its_check():
@@ -195,20 +195,20 @@ def test_first_compared_error_and_its_check():
     # a stray divider edge 3.5 ns after the enable reaches the PFD first
     stray = np.concatenate(([103.5e-9], 111e-9 + 20e-9 * np.arange(5)))
     clean = 111e-9 + 20e-9 * np.arange(5)
-    first = loopbench.first_compared_error(reference, clean, 100e-9)
+    first = loopcommon.first_compared_error(reference, clean, 100e-9)
     assert first == pytest.approx(2e-9)
-    loopbench.check_first_error(first, 2e-9)
-    loopbench.check_first_error(1.85e-9, 2e-9)
-    wrong = loopbench.first_compared_error(reference, stray, 100e-9)
+    loopcommon.check_first_error(first, 2e-9)
+    loopcommon.check_first_error(1.85e-9, 2e-9)
+    wrong = loopcommon.first_compared_error(reference, stray, 100e-9)
     assert wrong == pytest.approx(-5.5e-9)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.check_first_error(wrong, 2e-9)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.check_first_error(2.25e-9, 2e-9)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.check_first_error(-2e-9, 2e-9)
-    with pytest.raises(loopbench.BenchError):
-        loopbench.first_compared_error(reference, clean, 300e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.check_first_error(wrong, 2e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.check_first_error(2.25e-9, 2e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.check_first_error(-2e-9, 2e-9)
+    with pytest.raises(spice.BenchError):
+        loopcommon.first_compared_error(reference, clean, 300e-9)
 
 
 def test_steady_time():
@@ -217,13 +217,13 @@ def test_steady_time():
     errors[:10] = np.linspace(2e-9, 200e-12, 10)
     errors[10:20] = -60e-12
     # within a 40 ps band from edge 20 (0.4 us)
-    assert loopbench.steady_time(times, errors) == pytest.approx(0.4e-6)
-    assert loopbench.steady_time(times, -errors) == pytest.approx(0.4e-6)
+    assert loopcommon.steady_time(times, errors) == pytest.approx(0.4e-6)
+    assert loopcommon.steady_time(times, -errors) == pytest.approx(0.4e-6)
     # a static error over the limit never counts as steady
-    assert loopbench.steady_time(times, errors + 80e-12) is None
+    assert loopcommon.steady_time(times, errors + 80e-12) is None
     moving = errors.copy()
     moving[-1] = 80e-12
-    assert loopbench.steady_time(times, moving) == pytest.approx(times[-1])
+    assert loopcommon.steady_time(times, moving) == pytest.approx(times[-1])
 
 
 def test_stop_rule_holds_under_the_limit_for_half_a_microsecond():
@@ -232,14 +232,14 @@ def test_stop_rule_holds_under_the_limit_for_half_a_microsecond():
     errors[:10] = np.linspace(2e-9, 200e-12, 10)
     errors[10:15] = -150e-12
     # under 100 ps from edge 15 (0.3 us), so 0.5 us later at edge 40
-    assert not loopbench.should_stop(times[:39], errors[:39])
-    assert loopbench.should_stop(times[:41], errors[:41])
-    assert loopbench.should_stop(times[:41], -errors[:41])
+    assert not loopcommon.should_stop(times[:39], errors[:39])
+    assert loopcommon.should_stop(times[:41], errors[:41])
+    assert loopcommon.should_stop(times[:41], -errors[:41])
     # an error back over the limit starts the hold again
     late = errors.copy()
     late[38] = 120e-12
-    assert not loopbench.should_stop(times[:41], late[:41])
-    assert not loopbench.should_stop([], [])
+    assert not loopcommon.should_stop(times[:41], late[:41])
+    assert not loopcommon.should_stop([], [])
 
 
 def test_fitted_lock_voltage():
@@ -248,7 +248,7 @@ def test_fitted_lock_voltage():
     where, slope = loopbench.fitted_lock_voltage(vctrl, frequency, 775e6)
     assert where == pytest.approx(0.7805)
     assert slope == pytest.approx(640e6)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.fitted_lock_voltage(vctrl, frequency[::-1], 775e6)
 
 
@@ -260,17 +260,17 @@ def test_window_frequencies():
     found = loopbench.window_frequencies(time, value, 0.9, [0.7, 0.8], 50e-9, 60e-9)
     assert found[0] == pytest.approx(700e6, rel=2e-3)
     assert found[1] == pytest.approx(800e6, rel=2e-3)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.window_frequencies(time, value, 0.9, [0.7, 0.8, 0.9, 1.0], 50e-9, 60e-9)
 
 
 def test_transient_points_takes_the_last_count():
-    assert loopbench.transient_points("Transient timepoints = 10\nTransient timepoints = 155591\n") == 155591
+    assert spice.transient_points("Transient timepoints = 10\nTransient timepoints = 155591\n") == 155591
 
 
 def test_cycle_limit_by_corner():
     assert loopbench.max_cycles("ss") > loopbench.max_cycles("tt") > loopbench.max_cycles("ff")
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.max_cycles("nokit")
 
 
@@ -285,13 +285,13 @@ def test_transient_stop_covers_a_full_length():
 
 
 def test_a_transient_that_ended_early_fails():
-    with pytest.raises(loopbench.BenchError):
-        loopbench.reached_until(2.03e-6, 2.2169e-6, "loop")
-    loopbench.reached_until(2.2170e-6, 2.2169e-6, "loop")
-    loopbench.reached_until(2.2169e-6, 2.2169e-6, "loop")
+    with pytest.raises(spice.BenchError):
+        spice.reached_until(2.03e-6, 2.2169e-6, "loop")
+    spice.reached_until(2.2170e-6, 2.2169e-6, "loop")
+    spice.reached_until(2.2169e-6, 2.2169e-6, "loop")
 
 
 def test_commit_outside_a_git_tree_is_unknown(tmp_path):
-    from lockhalfstep.loopbench import commit
+    from lockhalfstep.loopcommon import commit
     assert commit(tmp_path) == "unknown"
     assert commit(tmp_path / "missing") == "unknown"

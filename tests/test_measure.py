@@ -35,6 +35,45 @@ def test_frequency_known_answer():
         measure.frequency(edges[:1])
 
 
+def uneven_pulse(dense_first):
+    """1 mA for the first 10 ns, 3 mA for the next 30 ns, sampled every 0.1 ns in one part and
+    every 5 ns in the other: the time average is 2.5 mA whichever part is dense."""
+    low_step, high_step = (0.1e-9, 5e-9) if dense_first else (5e-9, 0.1e-9)
+    low = np.append(np.arange(0.0, 10e-9 - low_step / 2, low_step), 10e-9 - 1e-15)
+    high = np.linspace(10e-9, 40e-9, int(round(30e-9 / high_step)) + 1)
+    time = np.concatenate((low, high))
+    value = np.concatenate((np.full(low.size, 1e-3), np.full(high.size, 3e-3)))
+    return time, value
+
+
+def test_time_average_weighs_time_not_samples_in_both_orders():
+    for dense_first in (True, False):
+        time, value = uneven_pulse(dense_first)
+        assert measure.time_average(time, value, 0.0, 40e-9) == pytest.approx(2.5e-3, rel=1e-3)
+        # the plain sample mean leans to whichever part is dense, far from 2.5 mA
+        assert abs(float(np.mean(value)) - 2.5e-3) > 0.4e-3
+    # only the last 20 ns: all of it at 3 mA; a window that starts between samples
+    time, value = uneven_pulse(True)
+    assert measure.time_average(time, value, 20e-9, 40e-9) == pytest.approx(3e-3, rel=1e-6)
+    assert measure.time_average(time, value, 5e-9, 15e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_time_average_rejects_bad_input():
+    time, value = uneven_pulse(True)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_average(time, value, 0.0, 50e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_average(time, value, 30e-9, 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_average(time[::-1], value, 0.0, 40e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.time_average(time, value[:-1], 0.0, 40e-9)
+    broken = value.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.time_average(time, broken, 0.0, 40e-9)
+
+
 def test_phase_error_sign_late_divider_is_positive():
     reference = np.arange(10) * 20e-9 + 1e-9
     late = reference + 150e-12

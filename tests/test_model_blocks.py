@@ -3,8 +3,8 @@ import os
 import numpy as np
 import pytest
 
-from lockhalfstep.loopbench import BenchError
-from model import bench, blocks
+from lockhalfstep.spice import BenchError
+from lockhalfstep import blocks, modelbench as bench
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from lockhalfstep.loopbench import BenchError
-from model import bench
+from lockhalfstep.spice import BenchError
+from lockhalfstep import modelbench as bench
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")

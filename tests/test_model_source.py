@@ -1,7 +1,7 @@
 import pytest
 
-from lockhalfstep.loopbench import BenchError
-from model import bench
+from lockhalfstep.spice import BenchError
+from lockhalfstep import modelbench as bench
 
 SCHEMATIC = {
     "halfstep": "* halfstep\n.subckt halfstep vdd vss ckp ckn modin half rst out\nXM1 a b c d e\n.ends halfstep\n",

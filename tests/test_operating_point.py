@@ -261,7 +261,7 @@ def test_deck_kinds_and_analyses():
 
 def test_rerun_puts_the_product_calls_back(tmp_path):
     from lockhalfstep import loopbench, tworun
-    from model import bench as model_bench
+    from lockhalfstep import modelbench as model_bench
 
     run, session = loopbench.run_ngspice, loopbench.Session
     with command_benches.Rerun() as rerun:

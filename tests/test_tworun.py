@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lockhalfstep import loopbench, tworun
+from lockhalfstep import loopbench, loopcommon, spice, tworun
 
 
 def clipped(time, phase, vdd=1.8):
@@ -24,7 +24,7 @@ def test_drift_table_follows_a_known_decay():
 
 def test_drift_table_fails_without_edges():
     time = np.arange(0, 1e-6, 1e-9)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.drift_table(time, np.zeros(time.size) + 0.1 * (time > 0.5e-6), 0.9, 50e-9,
                            1e-6, 100e-9)
 
@@ -33,7 +33,7 @@ def test_drift_gain_holds_its_ends():
     times, gains = tworun.drift_gain([100e-9, 200e-9], [776e6, 775.5e6], 775e6, 1e-6)
     assert list(times) == pytest.approx([0, 100e-9, 200e-9, 1e-6, 1.0])
     assert list(gains) == pytest.approx([776 / 775, 776 / 775, 775.5 / 775, 1.0, 1.0])
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.drift_gain([200e-9, 100e-9], [776e6, 775.5e6], 775e6, 1e-6)
 
 
@@ -53,7 +53,7 @@ def test_behavioural_curve_joins_the_fine_line():
 def test_behavioural_curve_refuses_a_falling_curve():
     curve_v = np.linspace(0.54, 1.15, 7)
     fine_v = np.array([0.78, 0.786, 0.792, 0.798])
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.behavioural_curve(curve_v, 1e9 - 600e6 * curve_v, fine_v, 700e6 + 0 * fine_v)
 
 
@@ -62,7 +62,7 @@ def test_output_edges_from_the_phase():
     phase = 50e6 * time
     edges = tworun.output_edges(time, phase, 15.5)
     assert np.diff(edges) == pytest.approx(1 / 775e6, rel=1e-9)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.output_edges(time, -phase, 15.5)
 
 
@@ -98,8 +98,8 @@ def short_waves(up_offset_s, down_offset_s, vctrl_sign=(1, -1), output_hz=775e6,
 
 
 def judge(tmp_path, waves, shifts):
-    corner = loopbench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
-    setup = loopbench.LoopSetup(ratio=15.5, vctrl=0.8)
+    corner = loopcommon.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    setup = loopcommon.LoopSetup(ratio=15.5, vctrl=0.8)
     return tworun.judge_short(corner, waves, setup, shifts)
 
 
@@ -111,7 +111,7 @@ def test_short_run_corrects_both_offsets(tmp_path):
     assert figures["short_first_up_ns"] == pytest.approx(2.0, abs=1e-3)
     assert figures["short_first_down_ns"] == pytest.approx(-2.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(4.5, rel=1e-3)
-    assert len(figures["step_errors_s"]) == loopbench.MODEL_CYCLES
+    assert len(figures["step_errors_s"]) == loopcommon.MODEL_CYCLES
     assert figures["step_errors_s"][1] == pytest.approx(1e-9, abs=1e-12)
 
 
@@ -133,13 +133,13 @@ def test_short_run_wrong_count(tmp_path):
 
 
 def test_short_run_fails_on_a_misplaced_offset(tmp_path):
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         judge(tmp_path, *short_waves(1e-9, -2e-9))
 
 
 def test_corner_form():
     assert loopbench.corner_form("ss") == loopbench.TWO_RUN
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         loopbench.corner_form("nokit")
 
 
@@ -149,7 +149,7 @@ def test_drift_preset_moves_against_the_drift():
     assert early - 0.8 == pytest.approx(775e6 * (1 / 0.999 - 1) / 500e6, rel=1e-9)
     assert early > 0.8
     assert tworun.drift_preset(0.8, 500e6, 775e6, drift, 700e-9) == pytest.approx(0.8)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.drift_preset(0.8, -500e6, 775e6, drift, 100e-9)
 
 
@@ -178,14 +178,14 @@ def test_preset_lock_voltage_from_one_point():
 
 
 def test_preset_lock_voltage_refuses_bad_points():
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.preset_lock_voltage(0.81, float("nan"), 600e6, 775e6)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.preset_lock_voltage(0.81, 0.0, 600e6, 775e6)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.preset_lock_voltage(0.81, 775e6, -600e6, 775e6)
     # 0.9 % slow is 11.6 mV at 600 MHz/V, further than the preset may reach
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.preset_lock_voltage(0.81, 775e6 * 0.991, 600e6, 775e6)
 
 
@@ -203,9 +203,9 @@ def test_span_frequency_reads_the_open_loop_output():
     wave = clipped(time, 474.2e6 * time + 0.1)
     found = tworun.span_frequency(time, wave, 0.9, 100e-9, 185e-9)
     assert found == pytest.approx(474.2e6, rel=1e-5)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.span_frequency(time, wave, 0.9, 180e-9, 185e-9)
-    with pytest.raises(loopbench.BenchError):
+    with pytest.raises(spice.BenchError):
         tworun.span_frequency(time, np.zeros(time.size), 0.9, 100e-9, 185e-9)
 
 

@@ -4,11 +4,11 @@ import importlib.util
 import re
 from pathlib import Path
 
-from lockhalfstep import loopbench, tworun
-from lockhalfstep.loopbench import BenchError, Corner
+from lockhalfstep import loopbench, modelbench as model_bench, tworun
+from lockhalfstep.loopcommon import Corner
+from lockhalfstep.spice import BenchError, cpu_seconds
 from lockhalfstep.measure import MeasurementError
 from lockhalfstep.crossings import read_printed
-from model import bench as model_bench
 
 import operating_points as points
 
@@ -152,16 +152,17 @@ def loop_rerun(plain_folder, folder, corner_name, log):
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
     loop_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop_bench)
-    before = loopbench.cpu_seconds()
+    before = cpu_seconds()
     try:
         with Rerun() as rerun:
             figures = loopbench.run(corner, max_cycles=loopbench.max_cycles(corner_name),
                                     form=loopbench.corner_form(corner_name), log=log)
             errors = figures.pop("step_errors_s")
+            loop_bench.run_ngspice = loopbench.run_ngspice
             figures["model_error_pct"] = loop_bench.model_agreement(corner, figures, errors, 15.5)
     except (BenchError, ValueError) as error:
         raise MeasurementError(f"loop bench from zero: {error}") from None
-    return figures, loopbench.cpu_seconds() - before, gmin_decks(folder)
+    return figures, cpu_seconds() - before, gmin_decks(folder)
 
 
 def figure_rows(plain_folder, zero_figures):

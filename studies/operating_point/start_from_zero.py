@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from lockhalfstep.crossings import read_printed  # noqa: E402
-from lockhalfstep.loopbench import SPICEINIT  # noqa: E402
+from lockhalfstep.spice import SPICEINIT  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
 
 import command_benches  # noqa: E402

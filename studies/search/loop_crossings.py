@@ -14,8 +14,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from lockhalfstep.loopbench import Corner, run_ngspice  # noqa: E402
-from model import blocks, loop  # noqa: E402
+from lockhalfstep import blocks  # noqa: E402
+from lockhalfstep.loopcommon import Corner  # noqa: E402
+from lockhalfstep.spice import run_ngspice  # noqa: E402
+from model import loop  # noqa: E402
 from margins import ring_bench_curves  # noqa: E402
 
 # name: (base run, temperature, res/cap corner, pump current in uA from the crossing study)

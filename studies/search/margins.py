@@ -15,7 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import bench, blocks, loop, rules  # noqa: E402
+from lockhalfstep import blocks, modelbench as bench  # noqa: E402
+from model import loop, rules  # noqa: E402
 
 MARGINS = np.round(np.arange(0.10, 0.2251, 0.0025), 4)
 MID_MARGINS = np.round(np.arange(-0.15, -0.0249, 0.0025), 4)

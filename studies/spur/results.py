@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from lockhalfstep import spur  # noqa: E402
 from lockhalfstep.crossings import read_printed  # noqa: E402
 from lockhalfstep.measure import MeasurementError  # noqa: E402
-from model.bench import extracted_cells  # noqa: E402
+from lockhalfstep.modelbench import extracted_cells  # noqa: E402
 
 NAMES = {"halfstep": "1/1.5 cell", "strobe": "strobe", "div23": "2/3 cells", "phasebuf": "phase buffers"}
 

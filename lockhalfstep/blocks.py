@@ -5,10 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lockhalfstep import loopbench, measure, pump
-from lockhalfstep.loopbench import BenchError, REFERENCE_HZ, band_bits, n_code
+from model import rules
 
-from . import rules
+from . import measure, pump
+from .loopcommon import PHASE_LOAD_F, REFERENCE_HZ, ROOT, band_bits, n_code
+from .spice import BenchError, read_waves
 
 RING_STEPS = 25                 # steps a cycle of the fastest band in the band decks
 DIVIDER_STEPS = 40              # steps a VCO cycle in the wake deck
@@ -72,7 +73,7 @@ def ring_core(vdd, divider=False):
             lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} ring_en phasebuf_held")
         else:
             lines.append(f"xbuf{k} vdd 0 {node} ph{k} tap{k} phasebuf")
-        lines.append(f"cload{k} ph{k} 0 {loopbench.PHASE_LOAD_F}")
+        lines.append(f"cload{k} ph{k} 0 {PHASE_LOAD_F}")
         lines.append(f"cw_tap{k} tap{k} 0 3f")
         if divider:
             continue
@@ -117,7 +118,7 @@ def bands_deck(corner, fastest_hz=1.3e9):
 
 
 def edges_of(path, vdd):
-    waves = loopbench.read_waves(path, ["ph0"])
+    waves = read_waves(path, ["ph0"])
     return measure.crossings(waves["time"], waves["ph0"], vdd / 2, "rise")
 
 
@@ -176,7 +177,7 @@ def drift_deck(corner, code, vctrl, target_hz):
 
 def read_drift(folder, vdd):
     """Share by which the ring runs off its last window's frequency, at the middle of each window."""
-    waves = loopbench.read_waves(folder / "drift.txt", ["out"])
+    waves = read_waves(folder / "drift.txt", ["out"])
     # the first stage inverts, so its falling edges follow the node's rising ones
     edges = measure.crossings(waves["time"], waves["out"], vdd / 2, "fall")
     windows = [(0.5 * (start + stop), measure.frequency(edges, start, stop))
@@ -195,7 +196,7 @@ def wake_deck(corner, code, vctrl, ratio, periods=5):
     run_s = WAKE_S + 2 * period
     stop = run_s + (periods + 2.3) * period
     lines = header(corner, f"model bench: wake at N = {ratio}")
-    lines.append(f".include {loopbench.ROOT / 'circuits' / 'divider.spice'}")
+    lines.append(f".include {ROOT / 'circuits' / 'divider.spice'}")
     lines += band_sources(code, vdd) + ring_core(vdd, divider=True)
     lines += [f"v{name} {name} 0 {vdd * level}" for name, level in n_code(ratio).items()]
     lines += [f"vring_en ring_en 0 pwl(0 0 {WAKE_S} 0 {WAKE_S + 100e-12} {vdd})",
@@ -245,7 +246,7 @@ def alternation(divider_edges, ring_edges):
 
 
 def read_wake(folder, vdd, run_s, periods=5):
-    waves = loopbench.read_waves(folder / "wake.txt", ["div", "ph0"])
+    waves = read_waves(folder / "wake.txt", ["div", "ph0"])
     time = waves["time"]
     ring = measure.crossings(time, waves["ph0"], vdd / 2, "rise")
     reference = WAKE_S + np.arange(1, 40) / REFERENCE_HZ
@@ -302,7 +303,7 @@ def _pulses(name, vdd, starts_ns):
 
 
 def read_pump(folder, vdd):
-    waves = loopbench.read_waves(folder / "pump.txt", pump.WAVE_NAMES)
+    waves = read_waves(folder / "pump.txt", pump.WAVE_NAMES)
     figures = pump.point_figures(waves["time"], waves["i_hold"])
     figures["overlap_s"] = pump.overlap_s(waves["time"], waves["up"], waves["dn"], vdd)
     edge = pump.ZERO_EDGES_S[-1]
@@ -337,7 +338,7 @@ def standby_deck(corner, vctrl):
 
 
 def read_standby(folder, entry, wake):
-    waves = loopbench.read_waves(folder / "standby.txt", ["vctrl", "zc"])
+    waves = read_waves(folder / "standby.txt", ["vctrl", "zc"])
     time = waves["time"]
 
     def at(t):

@@ -4,9 +4,10 @@ import re
 
 import numpy as np
 
-from lockhalfstep.loopbench import BenchError, run_ngspice
+from model import loop, rules
 
-from . import blocks, loop, rules
+from . import blocks
+from .spice import BenchError, run_ngspice
 
 RATIO = 15.5
 

@@ -101,8 +101,8 @@ also lists what is not built yet and what the studies found.
 | `circuits/` | one leaf block a file; `divider.spice` and `pll.spice` are levels |
 | `layout/` | the gdstk script of the 1/1.5 cell and its picture |
 | `benches/` | ngspice decks and their post scripts, and the loop, model, jitter and logic benches |
-| `lockhalfstep/` | measurement and bench code |
-| `model/` | the sampled loop model, its block decks, and the band search and lock rules |
+| `lockhalfstep/` | measurement and bench code, the model bench and its block decks (`blocks.py`, `modelbench.py`), and the ngspice session (`spice.py`) |
+| `model/` | the sampled loop model (`loop.py`) and the band search and lock rules (`rules.py`), as equations alone |
 | `rtl/` | the control logic |
 | `flow/` | the OpenROAD flow's configuration, SDC and the flow bench |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |

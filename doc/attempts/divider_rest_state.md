@@ -47,7 +47,7 @@ The tap stage of the phase buffer became a NAND of x1 and a run input: a 0.42 um
 tap high, and the pull-down is now two 1.5 um NMOS in series, the lower one gated by run.
 `phasebuf_held` carries the run input, and `phasebuf` is the same buffer with run tied to vdd, so
 all eight buffers carry the same devices. In `circuits/pll.spice` buffer 4 takes ring_en as run.
-The model bench's wake and band decks do the same (`model/blocks.py`), and the divider bench's tap
+The model bench's wake and band decks do the same (then `model/blocks.py`, now `lockhalfstep/blocks.py`), and the divider bench's tap
 drivers, which stand in for a buffer's tap stage, carry the same devices with their gates at vdd.
 The ring and the drawn 1/1.5 cell are unchanged.
 
