@@ -18,6 +18,7 @@ def main():
     params, measured = bench.measure(corner, sys.stderr)
     figures = bench.figures(params, measured, sys.stderr)
     print(f"# spur_25mhz_dbc (spur_half_ref) source: {bench.spur_source(corner.netlist.read_text())}")
+    print(f"# standby source: {bench.standby_source(corner.netlist.read_text())}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["python_cpu_minutes"] = (own.ru_utime + own.ru_stime) / 60
     for name, value in figures.items():

@@ -44,6 +44,14 @@ TIMING = (
     ("locked_flag_us", "cold start to the locked flag", "us"),
 )
 
+# supply in standby, from the model bench's run of the whole PLL held at its standby pins
+STANDBY = (
+    ("standby_current_ua", "supply current", "uA"),
+    ("standby_power_uw", "power", "uW"),
+    ("band", "band kept", ""),
+    ("lock_voltage_v", "vctrl held, the lock voltage at N = 15.5", "V"),
+)
+
 # what a command bench computes, where the words "its own script" would say too little
 COMMAND_WORDS = {
     "model": "model",
@@ -55,6 +63,7 @@ COMMAND_WORDS = {
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 SOURCE_LINE = re.compile(r"^# (\w+) \((\w+)\) source: (.+?)\s*$")
+STANDBY_SOURCE_LINE = re.compile(r"^# standby source: (.+?)\s*$", re.M)
 SCHEMATIC_NOTE = re.compile(r"^(.+): simulated from the SPICE netlist, with no layout extracted$")
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
 DATE = re.compile(r"\d{4}-\d\d-\d\dT\d\d:\d\d(:\d\d)?Z")
@@ -213,6 +222,7 @@ class Run:
     rows: list
     logs: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)
+    standby_sources: dict = field(default_factory=dict)
     open_items: list = field(default_factory=list)
 
     @property
@@ -419,7 +429,7 @@ def read_plan_bench(run):
     for corner in corners:
         path = run.folder / "spec" / PLAN_BENCH / corner / "command.log"
         figures = command_figures(path)[0]
-        wanted = [name for name, _, _ in TIMING]
+        wanted = [name for name, _, _ in TIMING + STANDBY]
         for ratio in CODES:
             prefix = plan_prefix(ratio)
             wanted += [f"{prefix}_band", f"{prefix}_cal_fail", f"{prefix}_reached"]
@@ -435,6 +445,11 @@ def read_plan_bench(run):
             if figures[f"{plan_prefix(ratio)}_reached"] not in (0, 1):
                 raise Refused(f"bench {PLAN_BENCH} at {corner}: {plan_prefix(ratio)}_reached is neither 0 nor 1")
         run.logs[corner] = figures
+        stated = STANDBY_SOURCE_LINE.findall(path.read_text(errors="replace"))
+        if len(stated) != 1:
+            raise Refused(f"bench {PLAN_BENCH} at {corner} states the source of its standby figures"
+                          f" {len(stated)} times, not once")
+        run.standby_sources[corner] = stated[0]
 
 
 def read_stated_sources(run):
@@ -663,6 +678,21 @@ def timing_table(run):
     return simple_table(["Figure", *corners, "Unit"], body)
 
 
+def standby_table(run):
+    corners = list(run.logs)
+    body = [[words, *[number(run.logs[corner][name]) for corner in corners], unit]
+            for name, words, unit in STANDBY]
+    return simple_table(["Figure", *corners, "Unit"], body)
+
+
+def standby_words(run):
+    """What the standby figures were simulated on, once when every corner says the same."""
+    texts = set(run.standby_sources.values())
+    if len(texts) == 1:
+        return texts.pop()
+    return "; ".join(f"at {corner}, {text}" for corner, text in run.standby_sources.items())
+
+
 def named_row(runs, name):
     for run in runs.values():
         for row in run.rows:
@@ -736,6 +766,8 @@ def render(runs, commit, date, template=TEMPLATE):
         "timing_table": timing_table(main),
         "jitter_table": jitter_table(main),
         "power_table": power_table(runs),
+        "standby_table": standby_table(main),
+        "standby_source": standby_words(main),
         "area_table": area_table(runs),
         "open_table": open_table(main),
         "plan_corners": joined(main.logs),

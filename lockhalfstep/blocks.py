@@ -361,6 +361,173 @@ def read_standby(folder, entry, wake):
     }
 
 
+# standby supply: the whole PLL held by its pins as the logic holds it in standby
+
+SUPPLY_SETTLE_CYCLES = 4
+SUPPLY_WINDOW_CYCLES = 10
+SUPPLY_STEP_S = 50e-12
+SUPPLY_MAX_STEP_S = 0.5e-9
+SUPPLY_SETTLED = 0.01           # largest change between the window's halves, share of the current
+SPLIT_TOLERANCE = 0.01          # largest gap between the two runs' totals, share of the current
+
+# supply group of each kind of instance in the pll subcircuit; kit devices are the tap loads,
+# another subcircuit is a group of its own and any other element on vdd goes to OTHER_GROUP
+SUPPLY_GROUPS = {"bias": "bias", "pfd": "pfd", "chargepump": "pump", "loopfilter": "filter",
+                 "ring": "ring", "phasebuf": "buffers", "phasebuf_held": "buffers",
+                 "divider": "divider"}
+KIT_GROUP = "loads"
+OTHER_GROUP = "other"
+
+
+def standby_controls(vdd, band, ratio):
+    """The logic's outputs in standby: the sequencer's closed state with the standby controller asleep."""
+    levels = {**band_bits(band), **n_code(ratio), "bias_en": 1, "ring_en": 0, "div_run": 0,
+              "cp_en": 0, "iso": 1, "preset0": 0, "preset1": 0}
+    return [f"v{name} {name} 0 {vdd * level:.6g}" for name, level in levels.items()]
+
+
+def _joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def supply_group(fields):
+    """Supply group of one element line of the pll subcircuit, split into fields."""
+    if fields[0][0] not in "xX":
+        return OTHER_GROUP
+    callee = [field for field in fields if "=" not in field][-1].lower()
+    if callee.startswith("sky130_fd_pr__"):
+        return KIT_GROUP
+    return SUPPLY_GROUPS.get(callee, re.sub(r"\W", "_", callee))
+
+
+def split_supplies(pll_text):
+    """The pll subcircuit with every block's vdd behind a 0 V source of its own.
+
+    Returns the subcircuit's text and the groups in the order their sources are placed.
+    """
+    lines = _joined_lines(pll_text)
+    starts = [k for k, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+pll\s", line)]
+    if len(starts) != 1:
+        raise BenchError(f"the PLL netlist defines the pll subcircuit {len(starts)} times")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])), None)
+    if end is None:
+        raise BenchError("the pll subcircuit has no .ends")
+    if "vdd" not in lines[start].lower().split()[2:]:
+        raise BenchError("the pll subcircuit has no vdd port")
+
+    body, groups = [], []
+    for line in lines[start + 1:end]:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*") or "vdd" not in [f.lower() for f in fields[1:]]:
+            body.append(line)
+            continue
+        group = supply_group(fields)
+        if group not in groups:
+            groups.append(group)
+        node = f"vdd_{group}"
+        body.append(" ".join([fields[0], *[node if f.lower() == "vdd" else f for f in fields[1:]]]))
+    if not groups:
+        raise BenchError("nothing in the pll subcircuit is on vdd")
+    sources = [f"vsupply_{group} vdd vdd_{group} 0" for group in groups]
+    return "\n".join([lines[start], *body, *sources, lines[end]]), groups
+
+
+def standby_supply_deck(corner, band, vctrl, ratio, split=False):
+    """The whole PLL in standby with vctrl held at the lock voltage, for its supply current.
+
+    The run starts from the operating point at the standby pins, with the isolated filter's
+    nodes set to vctrl, and the reference keeps running. With split, circuits/pll.spice is
+    placed with each block's supply behind its own source.
+    """
+    vdd = corner.vdd
+    period = 1 / REFERENCE_HZ
+    stop = (SUPPLY_SETTLE_CYCLES + SUPPLY_WINDOW_CYCLES) * period
+    pll_path = ROOT / "circuits" / "pll.spice"
+    title = "model bench: supply in standby" + (", by block" if split else "")
+    lines = header(corner, title)
+    lines.append(f".include {ROOT / 'circuits' / 'divider.spice'}")
+    vectors = ["i(vdd)", "v(ph0)", "v(div)"]
+    if split:
+        text, groups = split_supplies(pll_path.read_text())
+        lines.append(text)
+        vectors += [f"i(v.xpll.vsupply_{group})" for group in groups]
+    else:
+        lines.append(f".include {pll_path}")
+        groups = []
+    lines += standby_controls(vdd, band, ratio)
+    lines += [
+        # 100 ps edges through 500 Ohm, as in the loop bench
+        f"vrefsrc refsrc 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+        "rref refsrc ref 500",
+        "xpll vdd 0 ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso "
+        "cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll",
+        *[f"cload{k} ph{k} 0 {PHASE_LOAD_F}" for k in range(8)],
+        ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in
+                          ("vctrl", "xpll.cp", "xpll.xfilter.zc", "xpll.xfilter.mid")),
+        ".option method=trap",
+        ".save " + " ".join(vectors),
+        ".control", "set wr_singlescale",
+        f"tran {SUPPLY_STEP_S:.4g} {stop:.6g} 0 {SUPPLY_MAX_STEP_S:.4g}",
+        f"wrdata {'standby_split' if split else 'standby_supply'}.txt {' '.join(vectors)}",
+        "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines), groups
+
+
+def supply_window():
+    period = 1 / REFERENCE_HZ
+    start = SUPPLY_SETTLE_CYCLES * period
+    return start, start + SUPPLY_WINDOW_CYCLES * period
+
+
+def _drawn(time, value, start, stop):
+    """Current that vdd delivers over [start, stop]; its branch current is negative when it does."""
+    return -measure.time_average(time, value, start, stop)
+
+
+def read_standby_supply(path, vdd, groups=()):
+    """Current drawn from vdd in the settled window, and each group's when the run is split.
+
+    Fails when the window's two halves differ by more than SUPPLY_SETTLED, when the ring or the
+    divider moves (the PLL is then not in standby), and when the groups do not add up to vdd's current.
+    """
+    names = ["ivdd", "ph0", "div"] + [f"i_{group}" for group in groups]
+    waves = read_waves(path, names)
+    time = waves["time"]
+    start, stop = supply_window()
+    middle = 0.5 * (start + stop)
+    current = _drawn(time, waves["ivdd"], start, stop)
+    if not current > 0:
+        raise BenchError(f"{path.name}: vdd delivers {current * 1e6:.4g} uA in standby")
+    halves = [_drawn(time, waves["ivdd"], start, middle), _drawn(time, waves["ivdd"], middle, stop)]
+    if abs(halves[1] - halves[0]) > SUPPLY_SETTLED * current:
+        raise BenchError(f"{path.name}: standby has not settled, {halves[0] * 1e6:.4g} and "
+                         f"{halves[1] * 1e6:.4g} uA in the window's halves")
+    for name in ("ph0", "div"):
+        edges = measure.crossings(time, waves[name], vdd / 2, "rise")
+        if measure.count_in(edges, start, stop):
+            raise BenchError(f"{path.name}: {name} still switches in standby")
+    # a group's source runs from vdd into the block, so its current is positive as drawn
+    shares = {group: measure.time_average(time, waves[f"i_{group}"], start, stop) for group in groups}
+    if groups and abs(sum(shares.values()) - current) > SPLIT_TOLERANCE * current:
+        raise BenchError(f"{path.name}: the blocks draw {sum(shares.values()) * 1e6:.4g} uA of "
+                         f"{current * 1e6:.4g} uA")
+    return {"current_a": current, "power_w": current * vdd, "blocks_a": shares}
+
+
+def check_split(whole, split):
+    """The split run must draw what the whole one does, since it is the same circuit."""
+    if abs(split["current_a"] - whole["current_a"]) > SPLIT_TOLERANCE * whole["current_a"]:
+        raise BenchError(f"standby: the split run draws {split['current_a'] * 1e6:.4g} uA and the whole "
+                         f"PLL {whole['current_a'] * 1e6:.4g} uA")
+
+
 # passives of the loop filter, read from the netlist and measured at the corner
 
 @dataclass

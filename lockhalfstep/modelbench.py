@@ -112,6 +112,7 @@ def measure(corner, log):
     deck, entry, wake_at = blocks.standby_deck(corner, lock)
     _run(corner, deck, "standby", measured, log)
     standby = blocks.read_standby(corner.folder, entry, wake_at)
+    supply = standby_supply(corner, band, lock, measured, log)
     deck, run_s = blocks.wake_deck(corner, band, lock, RATIO)
     _run(corner, deck, "wake", measured, log)
     wake = blocks.read_wake(corner.folder, vdd, run_s)
@@ -124,9 +125,34 @@ def measure(corner, log):
         curve_v=curves[band][:, 0], curve_hz=curves[band][:, 1], kvco_hz_per_v=kvco,
         vdd=vdd, ratio=RATIO, drift=drift)
     measured.values = {"passives": passives, "curves": curves, "early": early, "drift": drift,
-                       "band": band, "lock_v": lock, "pump": pump, "standby": standby,
+                       "band": band, "lock_v": lock, "pump": pump, "standby": standby, "supply": supply,
                        "wake": wake, "rows": rows}
     return params, measured
+
+
+def standby_supply(corner, band, lock, measured, log):
+    """Supply current of the whole PLL in standby, and each block's share of it from the split run."""
+    deck, _ = blocks.standby_supply_deck(corner, band, lock, RATIO)
+    _run(corner, deck, "standby_supply", measured, log)
+    whole = blocks.read_standby_supply(corner.folder / "standby_supply.txt", corner.vdd)
+    deck, groups = blocks.standby_supply_deck(corner, band, lock, RATIO, split=True)
+    _run(corner, deck, "standby_split", measured, log)
+    split = blocks.read_standby_supply(corner.folder / "standby_split.txt", corner.vdd, groups)
+    blocks.check_split(whole, split)
+    return whole | {"blocks_a": split["blocks_a"]}
+
+
+def standby_source(netlist_text):
+    """What the standby figures were simulated on, with what is extracted in this run."""
+    extracted = extracted_cells(netlist_text)
+    defined = [name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)]
+    plain = [name for name in defined if name not in extracted]
+    if not defined:
+        raise BenchError("the netlist defines no cell")
+    groups = [f"the schematic {_joined(plain)}"] if plain else []
+    groups += [f"the extracted {_joined(sorted(extracted))}"] if extracted else []
+    return (f"the whole PLL (circuits/pll.spice) at transistor level, held at its standby pins with "
+            f"vctrl at the lock voltage of N = {RATIO}: {' and '.join(groups)}")
 
 
 def plan_name(ratio):
@@ -159,9 +185,14 @@ def plan_figures(rows):
     return figures
 
 
+def standby_figures(supply):
+    """Each block's supply current in standby, as standby_ring_ua and so on."""
+    return {f"standby_{group}_ua": current * 1e6 for group, current in supply["blocks_a"].items()}
+
+
 def figures(params, measured, log):
     values = measured.values
-    pump, standby, wake = values["pump"], values["standby"], values["wake"]
+    pump, standby, wake, supply = values["pump"], values["standby"], values["wake"], values["supply"]
     phase_margin, crossover = loop.margins(params)
     spur_ref, ripple_ref = loop.reference_spur_dbc(params, *pump["cycle"])
     spur_half, ripple_half = loop.half_reference_spur_dbc(params, wake["alternation_s"])
@@ -222,6 +253,8 @@ def figures(params, measured, log):
         "cold_start_us": (rules.start_wait_s() + search + acquire) * 1e6,
         "locked_flag_us": (rules.start_wait_s() + search + acquire + rules.lock_time_s()) * 1e6,
         "lock_window_us": rules.LOCK_CYCLES / loop.REFERENCE_HZ * 1e6,
+        "standby_current_ua": supply["current_a"] * 1e6,
+        "standby_power_uw": supply["power_w"] * 1e6,
         "cpu_minutes": sum(measured.cpu_s.values()) / 60,
-    } | plan_figures(rows)
+    } | standby_figures(supply) | plan_figures(rows)
 

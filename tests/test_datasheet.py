@@ -57,6 +57,12 @@ def test_whole_example_known_answer(whole):
     assert re.search(r"^8\.0 +400 +7 +0\.700 +0\.100 +7 \(cal_fail\) +no lock point$", text, re.M)
     assert re.search(r"^halfstep +1260\.2 +245\.0$", text, re.M)
     assert re.search(r"^divider's first edge against the reference edge +-0\.416 +0\.783 +ns$", text, re.M)
+    assert re.search(r"^supply current +284\.66 +301\.2 +uA$", text, re.M)
+    assert re.search(r"^power +512\.39 +515\.05 +uW$", text, re.M)
+    assert re.search(r"^vctrl held, the lock voltage at N = 15\.5 +0\.85 +0\.8 +V$", text, re.M)
+    assert ("from the model bench in the sign-off run at commit abc1234. It simulates the whole PLL "
+            "(circuits/pll.spice) at transistor level" in " ".join(text.split()))
+    assert "N = 15.5: the schematic bias and ring and the extracted halfstep." in " ".join(text.split())
     assert "$" not in text
     assert "``relock_stretch_ff_hot``" in text
     assert "``lockhalfstep:spec:random_jitter``" not in text
@@ -247,6 +253,21 @@ def missing_timing_figure(folder):
                r"^ring_restart_ns ")
 
 
+def missing_standby_figure(folder):
+    drop_lines(folder / "release" / "lockhalfstep" / "spec" / "model" / "tt" / "command.log",
+               r"^standby_power_uw ")
+
+
+def missing_standby_source(folder):
+    drop_lines(folder / "release" / "lockhalfstep" / "spec" / "model" / "ss" / "command.log",
+               r"^# standby source: ")
+
+
+def standby_source_twice(folder):
+    path = folder / "release" / "lockhalfstep" / "spec" / "model" / "tt" / "command.log"
+    path.write_text(path.read_text() + "# standby source: another netlist\n")
+
+
 def measured_row_not_in_report(folder):
     def drop(report):
         items = report["checks"]["spec"]["items"]
@@ -279,7 +300,8 @@ PARTIAL = [only_run, partial_verdict, early_run, failed_run, unreadable_verdict,
            missing_corner, missing_sample, missing_crossing, values_of_one_bench, values_of_another_run,
            garbled_value, missing_values, garbled_table, table_rows_swapped, schematic_drawn_cell,
            schematic_hidden_cell, schematic_analog_run, schematic_figure, missing_model_log,
-           missing_plan_figure, plan_figure_not_a_number, missing_timing_figure, measured_row_not_in_report,
+           missing_plan_figure, plan_figure_not_a_number, missing_timing_figure, missing_standby_figure,
+           missing_standby_source, standby_source_twice, measured_row_not_in_report,
            unmeasured_row_not_pending, no_area, changed_input, input_not_in_tree]
 
 
@@ -295,6 +317,7 @@ def test_partial_run_refused(whole, make_partial):
     (only_run, "--only"), (early_run, "--early"), (missing_configuration, "no run of halfstep"),
     (missing_sample, "tt sample 3"), (missing_corner, "no value at ss"), (schematic_drawn_cell, "--schematic"),
     (values_of_another_run, "another run"), (missing_plan_figure, "plan_n12p5_lock_v"),
+    (missing_standby_figure, "standby_power_uw"), (missing_standby_source, "0 times"),
     (changed_input, "benches/pump.sp")])
 def test_refusal_says_why(whole, make_partial, words):
     make_partial(whole)
@@ -354,7 +377,8 @@ def test_ci_run_without_plan_refused():
 
 
 def test_ci_run_with_plan_lines_as_figures(tmp_path, monkeypatch):
-    """The same run, with the plan lines that its log prints turned into the figures now printed."""
+    """The same run, with the plan lines that its log prints turned into the figures now printed,
+    and standby figures, which that run did not measure, added."""
     case = tmp_path / "ci"
     shutil.copytree(CASES / "ci_2a184e1", case)
     for log in (case / "release" / "lockhalfstep" / "spec" / "model").glob("*/command.log"):
@@ -365,6 +389,7 @@ def test_ci_run_with_plan_lines_as_figures(tmp_path, monkeypatch):
             lines += [f"{prefix}_band = {band}", f"{prefix}_cal_fail = 0", f"{prefix}_reached = 1",
                       f"{prefix}_lock_v = {lock}", f"{prefix}_margin_vdd = {inside}"]
         assert len(lines) == 80
+        lines += ["# standby source: the whole PLL", "standby_current_ua = 285", "standby_power_uw = 513"]
         log.write_text(log.read_text() + "\n".join(lines) + "\n")
     # its inputs are the repository's at 2a184e1, which this folder does not hold
     monkeypatch.setattr(datasheet, "check_inputs", lambda run, tree: None)

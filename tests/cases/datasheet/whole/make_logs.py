@@ -13,6 +13,13 @@ TIMING = {
            "acquire_us": 2.96, "cold_start_us": 21.64, "locked_flag_us": 42.12},
 }
 
+STANDBY = {
+    "tt": {"standby_current_ua": 284.66, "standby_power_uw": 512.39, "band": 2, "lock_voltage_v": 0.85},
+    "ss": {"standby_current_ua": 301.2, "standby_power_uw": 515.05, "band": 1, "lock_voltage_v": 0.8},
+}
+STANDBY_SOURCE = ("the whole PLL (circuits/pll.spice) at transistor level, held at its standby pins with vctrl at"
+                  " the lock voltage of N = 15.5: the schematic bias and ring and the extracted halfstep")
+
 
 def plan(corner, doubled):
     step = doubled - 16
@@ -27,8 +34,10 @@ def main():
     for corner, timing in TIMING.items():
         lines = ["# written by make_logs.py for the datasheet tests",
                  "# spur_25mhz_dbc (spur_half_ref) source: the model, with the extracted 1/1.5 cell and the schematic strobe and taps",
+                 f"# standby source: {STANDBY_SOURCE}",
                  "bandwidth_mhz = 2.214"]
         lines += [f"{name} = {value:g}" for name, value in timing.items()]
+        lines += [f"{name} = {value:g}" for name, value in STANDBY[corner].items()]
         for doubled in range(16, 32):
             name = f"plan_n{doubled // 2:02d}p{5 * (doubled % 2)}"
             band, lock, inside = plan(corner, doubled)
