@@ -123,6 +123,71 @@ of every other net, the clock gates' enables among them, comes from OpenSTA's de
 propagation, which puts each enable at or above its duty in lock, so the figure errs high
 (``doc/attempts/logic_power.md``).
 
+Standby
+-------
+
+In standby the logic holds ring_en, div_run, cp_en and both preset bits low and iso high, and
+keeps bias_en high with the band and ratio. The ring and divider stop and the pump's output gate
+opens, but every block that the bias feeds keeps drawing current, so that wake waits for no bias.
+The model bench measures the supply current of the whole PLL (``circuits/pll.spice``, every
+block at transistor level) held at those pins, with vctrl at the lock voltage of N = 15.5 and the
+reference running. The current is the time average over ten reference cycles after four, and
+the bench fails if the window's two halves differ by more than 1 % or if ph0 or div switches.
+A second run, with each block's vdd behind a 0 V source of its own (written from
+``circuits/pll.spice`` at run time), splits the current by block and must agree with the first
+within 1 %.
+
+At tt (model bench at d233fa6, schematic blocks with the extracted 1/1.5 cell, band 1, vctrl
+0.924 V) the IP draws 288 uA, or 519 uW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+     - What draws it
+   * - pump
+     - 119.8
+     - the up and down sources and the replica branch, which stay on behind the open output
+       gate, and the replica and dump amplifiers
+   * - ring
+     - 100.8
+     - the V-to-I's resistor branch (vctrl over about 20 kOhm), its amplifier and bias mirror, and
+       the reference diode on the bias's 10 uA; the feed switches cut the rail itself
+   * - bias
+     - 56.2
+     - the beta multiplier, the VGS-over-R branch and the output mirrors, the 10 uA into the
+       pump's diode among them
+   * - filter
+     - 11.4
+     - the standby follower, which is powered only while iso is high
+   * - PFD, divider, phase buffers, tap loads
+     - 0.03
+     - leakage, and the reference's edges at the PFD input
+
+The held vctrl moves the ring's and the pump's shares. Scratch runs of the same deck at tt in
+band 1 give 238 uA with vctrl at the bottom of the window (0.54 V) and 299 uA at its top
+(1.152 V). The datasheet gives the current at each corner from the sign-off run. At the
+crossings at 1.71 V, model bench runs at d233fa6 (``signoff sim`` with ``--at temp=-40,125 --at
+vdd=1.71``, the ss corner's own run standing for ss at 125 C) give these currents, with the power
+in parentheses. The fast process at 125 C draws the most:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C, uA (uW)
+     - 125 C, uA (uW)
+   * - tt
+     - 239 (408)
+     - 267 (457)
+   * - ss
+     - 245 (419)
+     - 255 (436)
+   * - ff
+     - 260 (445)
+     - 335 (573)
+
 Loop model
 ----------
 
