@@ -138,7 +138,7 @@ A second run, with each block's vdd behind a 0 V source of its own (written from
 within 1 %.
 
 At tt (model bench at d233fa6, schematic blocks with the extracted 1/1.5 cell, band 1, vctrl
-0.924 V) the IP draws 288 uA, or 519 uW:
+0.924 V) the analog level draws 288 uA, or 519 uW, without the logic:
 
 .. list-table::
    :header-rows: 1

@@ -60,8 +60,8 @@ def test_whole_example_known_answer(whole):
     assert re.search(r"^supply current +284\.66 +301\.2 +uA$", text, re.M)
     assert re.search(r"^power +512\.39 +515\.05 +uW$", text, re.M)
     assert re.search(r"^vctrl held, the lock voltage at N = 15\.5 +0\.85 +0\.8 +V$", text, re.M)
-    assert ("from the model bench in the sign-off run at commit abc1234. It simulates the whole PLL "
-            "(circuits/pll.spice) at transistor level" in " ".join(text.split()))
+    assert ("from the model bench in the sign-off run at commit abc1234, and leaves out the logic's. It "
+            "simulates the whole PLL (circuits/pll.spice) at transistor level" in " ".join(text.split()))
     assert "N = 15.5: the schematic bias and ring and the extracted halfstep." in " ".join(text.split())
     assert "$" not in text
     assert "``relock_stretch_ff_hot``" in text
