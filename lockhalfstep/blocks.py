@@ -407,9 +407,9 @@ def supply_group(fields):
 
 
 def split_supplies(pll_text):
-    """The pll subcircuit with every block's vdd behind a 0 V source of its own.
+    """The PLL netlist with every block's vdd in the pll subcircuit behind a 0 V source of its own.
 
-    Returns the subcircuit's text and the groups in the order their sources are placed.
+    Returns the netlist's text and the groups in the order their sources are placed.
     """
     lines = _joined_lines(pll_text)
     starts = [k for k, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+pll\s", line)]
@@ -436,7 +436,7 @@ def split_supplies(pll_text):
     if not groups:
         raise BenchError("nothing in the pll subcircuit is on vdd")
     sources = [f"vsupply_{group} vdd vdd_{group} 0" for group in groups]
-    return "\n".join([lines[start], *body, *sources, lines[end]]), groups
+    return "\n".join([*lines[:start + 1], *body, *sources, *lines[end:]]), groups
 
 
 def standby_supply_deck(corner, band, vctrl, ratio, split=False):

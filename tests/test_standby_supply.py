@@ -28,7 +28,8 @@ def test_split_known_answer():
     text, groups = blocks.split_supplies(PLL)
     assert groups == ["bias", "pump", "loads", "buffers", "divload"]
     lines = text.splitlines()
-    assert lines[0] == ".subckt pll vdd vss ref bias_en cp_en div"
+    assert lines[0] == "* a small pll level"
+    assert lines[1] == ".subckt pll vdd vss ref bias_en cp_en div"
     assert "xbias vdd_bias vss bias_en ibp ibn bias" in lines
     assert ("XMD1P vdd_loads tap1 vdd_loads vdd_loads sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4 as=1.4 "
             "pd=10.3 ps=10.3") in lines
@@ -38,7 +39,14 @@ def test_split_known_answer():
     assert lines[-3:-1] == ["vsupply_buffers vdd vdd_buffers 0", "vsupply_divload vdd vdd_divload 0"]
     assert lines[-1] == ".ends pll"
     # vdd is left only on the sources
-    assert all(" vdd " not in f"{line} " for line in lines[1:] if not line.startswith("vsupply_"))
+    assert all(" vdd " not in f"{line} " for line in lines[2:] if not line.startswith("vsupply_"))
+
+
+def test_split_keeps_the_rest_of_the_netlist():
+    extra = "* load\n.subckt divload vdd vss in\nXM1 vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends divload\n"
+    text, _ = blocks.split_supplies(extra + PLL + "* end\n")
+    assert text.startswith(extra)
+    assert text.splitlines()[-1] == "* end"
 
 
 def test_split_of_the_pll_netlist():
