@@ -208,3 +208,21 @@ def search_time_s(reference_hz=50e6):
 def start_wait_s(reference_hz=50e6):
     """From enable to the band search: the bias wait, then the ratio's load."""
     return (BIAS_WAIT_CYCLES + LOAD_CYCLES) / reference_hz
+
+
+def count_window_s(level, reference_hz=50e6):
+    """Shortest span from a preset step at the filter to the start and end of the first count at level.
+
+    An end count (v_lo or v_hi) follows its level after the settling alone. A count at the
+    search level is always the first of a search, so a recalibration's ratio load comes
+    before its settling as well, and that is its shortest lead (a recalibration from lock).
+    """
+    levels = ("v_lo", "v_mid", "v_hi")
+    if level not in levels:
+        raise RuleError(f"level {level!r} is not one of {levels}")
+    if reference_hz <= 0:
+        raise RuleError("the reference frequency must be positive")
+    lead = SEARCH_SETTLE_S
+    if level == SEARCH_LEVEL:
+        lead += LOAD_CYCLES / reference_hz
+    return lead, lead + SEARCH_CYCLES / reference_hz
