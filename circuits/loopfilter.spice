@@ -1,4 +1,4 @@
-* loopfilter: second-order filter with preset divider and isolation T-switch
+* loopfilter: second-order filter with preset sources and isolation T-switch
 .subckt loopfilter vdd vss cp vctrl preset0 preset1 iso
 
 * filter: R 8.1 kOhm, C1 73.5 pF, C2 2.6 pF
@@ -75,50 +75,38 @@ XMNDHA hib preset0 n_dh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 XMNDHB n_dh preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPHI hi hib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNHI hi hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPOA pon_1 preset0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPOB ponb preset1 pon_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNOA ponb preset0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNOB ponb preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPON pon ponb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNON pon ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* preset divider, 0.30, 0.47 and 0.64 of vdd, on only while a level is selected
-* About 16 kOhm in all, so C1 + C2 charge within 2 us through the middle tap.
-XMPDT dtop ponb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small beside the 16 kOhm divider
-XRD4 dtop vhi vss sky130_fd_pr__res_high_po w=1.41 l=23.25
-XRD3 vhi vmid vss sky130_fd_pr__res_high_po w=1.41 l=11.06
-XRD2 vmid vlo vss sky130_fd_pr__res_high_po w=1.41 l=11.06
-XRD1 vlo dbot vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-XMNDB dbot pon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small beside the 16 kOhm divider
-
-* level switches onto a shared node, then one switch onto vctrl
-* In standby the off divider floats up to about 1.6 V at ff, 125 C, and the level
-* PMOS leak 23 nA from it. The follower holds level at vctrl there, so that leak
-* goes into the follower and the series switch sees no voltage.
-XMNSLO vlo lo level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under the divider's 4 kOhm source resistance
-XMPSLO vlo lob level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNSMD vmid mdsel level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPSMD vmid midb level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNSHI vhi hi level vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPSHI vhi hib level vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNSPR level pon vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as wide as S2, so the preset path is no slower
-XMPSPR level ponb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNLH level iso fout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ carries only leakage
-XMPLH level isob fout vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* bypass across R so C1 charges directly
-XMNSBY vctrl pon zc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPSBY vctrl ponb zc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preset sources: one resistor pair a level, switched at the rails, onto C1
+* Each pair is a source of about 1 kOhm at its share of vdd, so C1 and C2 settle with
+* about 80 ns. The switches sit at the rails, where their gates see the whole supply,
+* because a switch inside the window has both halves near threshold at ss, -40 C.
+* Every switch is off with preset 00, so lock and standby carry no divider current.
+* The PMOS are at l=0.35 since at l=0.15 they leak about 26 nA/um at ff, 125 C.
+* The resistors are trimmed so that each level is its share of vdd at tt, switches
+* included. The NMOS are wide (about 1.5 % of their resistor) because their
+* on-resistance rises 80 % from -40 to 125 C, which at 4 % moved the levels by 8 mV.
+XMPULO pu_lo lob vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.35 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XRULO pu_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=12.95 $ 3.20 kOhm
+XRDLO pd_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=5.01 $ 1.37 kOhm
+XMNDLO pd_lo lo vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.25 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XMPUMD pu_md midb vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.35 ad=24.94 as=24.94 pd=172.58 ps=172.58
+XRUMD pu_md zc vss sky130_fd_pr__res_high_po w=1.41 l=7.83 $ 2.02 kOhm
+XRDMD pd_md zc vss sky130_fd_pr__res_high_po w=1.41 l=7.01 $ 1.83 kOhm
+XMNDMD pd_md mdsel vss vss sky130_fd_pr__nfet_01v8 w=43 l=0.25 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XMPUHI pu_hi hib vdd vdd sky130_fd_pr__pfet_01v8 w=117 l=0.35 ad=33.93 as=33.93 pd=234.58 ps=234.58
+XRUHI pu_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=5.43 $ 1.47 kOhm
+XRDHI pd_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=10.88 $ 2.72 kOhm
+XMNDHI pd_hi hi vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * wire estimates
+Cw_pu_lo pu_lo vss 2f $ est. wire
+Cw_pd_lo pd_lo vss 2f $ est. wire
+Cw_pu_md pu_md vss 2f $ est. wire
+Cw_pd_md pd_md vss 2f $ est. wire
+Cw_pu_hi pu_hi vss 2f $ est. wire
+Cw_pd_hi pd_hi vss 2f $ est. wire
 Cw_mid mid vss 1f $ est. wire
 Cw_fout fout vss 1f $ est. wire
 Cw_zc zc vss 3f $ est. wire
-Cw_vlo vlo vss 1f $ est. wire
-Cw_vmid vmid vss 1f $ est. wire
-Cw_vhi vhi vss 1f $ est. wire
-Cw_level level vss 2f $ est. wire
 Cw_isob isob vss 1f $ est. wire
-Cw_pon pon vss 1f $ est. wire
-Cw_ponb ponb vss 1f $ est. wire
 .ends loopfilter
