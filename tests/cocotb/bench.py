@@ -82,6 +82,7 @@ class Bench:
         self.count_starts = []
         self.counting_band = None
         self.count_preset = None
+        self.preset_leads = []
         self.was_counting = 0
         self.was_calibrating = 0
         self.closed_cycles = []
@@ -242,6 +243,14 @@ class Bench:
             return
         self.check(self.count_preset == level_code,
                    f"search count at {level} began with preset code {self.count_preset} driven")
+        # the preset bench judges each level over the shortest lead that rules.py gives it
+        first = self.cycle - COUNT_LAG - rules.SEARCH_CYCLES
+        changed = next((k for k in range(first, 0, -1) if self.trace[k].preset != self.trace[k - 1].preset), None)
+        if changed is not None:
+            lead = first - changed
+            self.preset_leads.append((level, lead))
+            self.check(lead * PERIOD_PS * 1e-12 >= rules.count_window_s(level, REFERENCE_HZ)[0] - 1e-12,
+                       f"search count at {level} began {lead} cycles after the preset changed")
         vctrl = self.model.window_volts(LEVEL_SHARES[level])
         n = ratio(self.controls.n_code)
         # the band_drift cases may still be scaling the ring while a count runs

@@ -21,13 +21,16 @@ C_ONE = 73.5e-12
 
 # Bench values, not measurements. The bias settles within 5 us of bias_en, the ring's filtered
 # bias lags the bias with the gate filter's 2 us once the ring runs (it follows the bias
-# while the ring is stopped), presets settle well inside the 0.5 us wait, and the filter
-# droops in standby so that wake has to pull the loop back.
+# while the ring is stopped), and the filter droops in standby so that wake has to pull the
+# loop back.
 BIAS_TAU_S = 0.7e-6
 BIAS_SETTLED_S = 5e-6
 GATE_TAU_S = 2e-6
-PRESET_TAU_S = 0.05e-6
 DROOP_V_PER_S = 200.0
+
+# A preset settles as the preset bench's slowest step does: vctrl within 1/e of its step in
+# 143 ns at ss, 125 C, 1.71 V (schematic filter and pump at e0dd3f4; 79 to 130 ns elsewhere).
+PRESET_TAU_S = 0.143e-6
 
 # First divider edge after release, in VCO periods after the next reference edge. The
 # chain's reset state puts it within one VCO period.

@@ -327,11 +327,18 @@ async def standby_mid_window(dut):
 async def div_write_while_locked(dut):
     bench = await locked_bench(dut, "tt", 15)
     searches = len(bench.searches)
+    leads = len(bench.preset_leads)
     await bench.write(ADDR_DIV, 4)
     write = bench.cycle
     await bench.until(lambda: len(bench.searches) > searches, 1000, "recalibration")
     opened = first_cycle(bench.trace, write, lambda c: not c.cp_en)
     bench.check(opened is not None and opened - write <= 6, "loop not opened for the recalibration")
+
+    # from lock the first count has the shortest lead of all, the one the preset bench uses
+    first_lead = bench.preset_leads[leads] if len(bench.preset_leads) > leads else None
+    shortest = round(rules.count_window_s(rules.SEARCH_LEVEL, REFERENCE_HZ)[0] * REFERENCE_HZ)
+    bench.check(first_lead == (rules.SEARCH_LEVEL, shortest),
+                f"first count after the recalibration: {first_lead}, rules.py {shortest} cycles")
     await bench.until_locked()
     check_search(bench, 4, "after the DIV write")
     bench.check(bench.controls.n_code == 4, "n_code not applied")
