@@ -83,20 +83,21 @@ XMNHI hi hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * Every switch is off with preset 00, so lock and standby carry no divider current.
 * The PMOS are at l=0.35 since at l=0.15 they leak about 26 nA/um at ff, 125 C.
 * The resistors are trimmed so that each level is its share of vdd at tt, switches
-* included. The NMOS are wide (about 1.5 % of their resistor) because their
-* on-resistance rises 80 % from -40 to 125 C, which at 4 % moved the levels by 8 mV.
+* included. The NMOS are about 2.5 % of their resistor, because their on-resistance
+* rises 80 % from -40 to 125 C and at 4 % moved the levels by 8 mV, while wider ones
+* leak more onto C1 in standby (drain junctions and channel, about 1 nA at ff, 125 C).
 XMPULO pu_lo lob vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=0.35 ad=15.95 as=15.95 pd=110.58 ps=110.58
-XRULO pu_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=12.95 $ 3.20 kOhm
-XRDLO pd_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=5.01 $ 1.37 kOhm
-XMNDLO pd_lo lo vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.25 ad=15.95 as=15.95 pd=110.58 ps=110.58
+XRULO pu_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=13.01 $ 3.21 kOhm
+XRDLO pd_lo zc vss sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.37 kOhm
+XMNDLO pd_lo lo vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.25 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XMPUMD pu_md midb vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.35 ad=24.94 as=24.94 pd=172.58 ps=172.58
-XRUMD pu_md zc vss sky130_fd_pr__res_high_po w=1.41 l=7.83 $ 2.02 kOhm
-XRDMD pd_md zc vss sky130_fd_pr__res_high_po w=1.41 l=7.01 $ 1.83 kOhm
-XMNDMD pd_md mdsel vss vss sky130_fd_pr__nfet_01v8 w=43 l=0.25 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XRUMD pu_md zc vss sky130_fd_pr__res_high_po w=1.41 l=7.87 $ 2.03 kOhm
+XRDMD pd_md zc vss sky130_fd_pr__res_high_po w=1.41 l=6.98 $ 1.83 kOhm
+XMNDMD pd_md mdsel vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMPUHI pu_hi hib vdd vdd sky130_fd_pr__pfet_01v8 w=117 l=0.35 ad=33.93 as=33.93 pd=234.58 ps=234.58
-XRUHI pu_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=5.43 $ 1.47 kOhm
-XRDHI pd_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=10.88 $ 2.72 kOhm
-XMNDHI pd_hi hi vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XRUHI pu_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=5.46 $ 1.48 kOhm
+XRDHI pd_hi zc vss sky130_fd_pr__res_high_po w=1.41 l=10.83 $ 2.71 kOhm
+XMNDHI pd_hi hi vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * wire estimates
 Cw_pu_lo pu_lo vss 2f $ est. wire
