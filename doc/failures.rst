@@ -758,3 +758,14 @@ Preset too slow to reach v_hi at ss, -40 C
    lower with PMOS switches eight times wider keeps the mean 104 mV above the lock voltage on a
    scratch deck. It is not in the circuit yet, and the item stays on the pending list
    (``preset_v_hi_ss_cold``).
+
+Presets too slow from every level, not only to v_hi at ss, -40 C
+   The preset bench, with every step onto each tap from the other taps, the lock range's ends
+   and the window edges and the logic's own lead to each count, found the divider short at every
+   corner: up to 62 mV at tt, 81 mV at ss and 39 mV at ff, and 244 mV at ss, -40 C, 1.71 V, all
+   on the step from v_lo to v_hi (runs at f46795f). The divider's taps are 3.6 to 4 kOhm
+   sources, and the gates in series with them sit inside the window, where their halves are near
+   threshold at the cold and slow corners. Each level now has its own resistor pair of about
+   1 kOhm onto C1, switched at the rails, so the switches see the whole supply. Every step
+   settles within 145 ns (1/e) and the largest gap is the levels' static error of 5.5 mV, at
+   ff, -40 C, 1.71 V (08fc77d, ``doc/attempts/preset_settling.md``).

@@ -32,11 +32,13 @@ Xlf vdd 0 cp vctrl pre0 pre1 low loopfilter
 set num_threads=1
 tran 2n 7.1u
 meas tran v_mid_v find v(vctrl) at=3.99u
-meas tran v_hi_tap_v find v(xlf.vhi) at=7.06u
+* the tap as the search's rules set it, 0.64 of vdd
+meas tran vdd_v find v(vdd) at=7.06u
+let v_hi_tap_v = 0.64 * vdd_v
 meas tran settled_v find v(vctrl) at=4.5u
 meas tran count_mean_v avg v(vctrl) from=4.5u to=7.06u
 meas tran count_end_v find v(vctrl) at=7.06u
 let short_mv = (v_hi_tap_v - count_mean_v) * 1000
-print short_mv
+print v_hi_tap_v short_mv
 .endc
 .end

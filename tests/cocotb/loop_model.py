@@ -29,8 +29,8 @@ GATE_TAU_S = 2e-6
 DROOP_V_PER_S = 200.0
 
 # A preset settles as the preset bench's slowest step does: vctrl within 1/e of its step in
-# 143 ns at ss, 125 C, 1.71 V (schematic filter and pump at e0dd3f4; 79 to 130 ns elsewhere).
-PRESET_TAU_S = 0.143e-6
+# 145 ns at ss, 125 C, 1.71 V (schematic filter and pump at 08fc77d; 80 to 132 ns elsewhere).
+PRESET_TAU_S = 0.145e-6
 
 # First divider edge after release, in VCO periods after the next reference edge. The
 # chain's reset state puts it within one VCO period.

@@ -30,3 +30,10 @@ ff, 125 C, the pump bench and the model bench run again before it can be kept. A
 before the end count in the logic (with the same change to `model/rules.py` and the cocotb
 stand-in) is the other cure. At 3 us after the step the unchanged filter still reads only 0.940 V,
 so the longer settling would have to be used together with the divider change.
+
+## Outcome
+
+Neither trial was kept. The preset bench showed that the divider is short of its taps from more
+levels and at more corners than this one (up to 244 mV at ss, -40 C, 1.71 V), and the filter now
+presets through three resistor pairs of about 1 kOhm switched at the rails, which leave at most
+5.5 mV at every corner and crossing (`doc/attempts/preset_settling.md`, 08fc77d).

@@ -1,8 +1,17 @@
 # Preset settling at the top of the window
 
+The preset bench has replaced this study, which is kept as a record of the divider it measured.
+That bench (`benches/preset.sp`, rows preset_settling and preset_settling_crossings) steps vctrl
+onto every tap from each of the other levels the logic can leave it at, with the count windows
+taken from `model/rules.py`, at the locked corners and at -40 and 125 C with 1.71 V. It found the
+divider short at every corner, and the filter now presets through three resistor pairs of about
+1 kOhm switched at the rails (`doc/attempts/preset_settling.md`). Since the divider's tap node is
+gone, `preset.sp` now reads the tap as 0.64 of vdd. The results below were read against the tap
+node.
+
 The band search presets vctrl and counts divider cycles 25 reference cycles (0.5 us) later, for
 128 cycles (2.56 us). The end count at v_hi raises cal_fail when band 0 counts fewer than 128, so
-vctrl must be near v_hi for the whole count. The cocotb bench's loop stand-in takes presets as
+vctrl must be near v_hi for the whole count. The cocotb bench's loop stand-in then took presets as
 settling with a 50 ns time constant. `preset.sp` runs the pump (tri-stated) and the filter from
 v_mid to v_hi with that timing, and reads vctrl at the end of the settling and its mean over the
 count.
