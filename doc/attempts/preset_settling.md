@@ -89,3 +89,24 @@ Every step is settled before its count begins, so what remains is each level's s
 against its share of vdd, at most 5.5 mV (v_hi at ff, -40 C, 1.71 V). The pairs draw 0.3 to
 0.55 mA while a preset is driven and nothing with preset 00. The cocotb stand-in now settles
 presets with 145 ns, the slowest of these.
+
+From 0.05 and 0.95 of vdd, beyond the window, where a loop that lost lock could leave vctrl, a
+scratch copy of the bench at 08fc77d left at most 4.6 mV on any tap (ss, ss at -40 C, tt and
+ff).
+
+## Other benches
+
+The model and pump benches ran on the divider (f46795f) and on attempt 3 (08fc77d), schematic,
+with no mismatch samples. Everything else they print is unchanged.
+
+| figure | corner | divider | attempt 3 |
+|---|---|---|---|
+| standby droop over 100 us (mV) | tt | -0.0025 | -0.0072 |
+| | ss | +0.102 | +0.244 |
+| | ff | +0.0049 | +0.0050 |
+| iso kicks, entry and wake (mV) | tt | 0.0695 | 0.0678 |
+| | ss | 0.0590 | 0.0668 |
+| relock after 100 us of standby (us) | ss | 0.18 | 0.18 |
+| static phase error (ps) | tt | 30.59 | 30.58 |
+| | ss | 37.94 | 37.73 |
+| | ff | 26.6 | 26.6 |
