@@ -26,11 +26,14 @@ XMNUI yu_i yu vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 
 * up outputs
 * The always-on gate stands in for the inverter that makes qu, so up and upb switch together.
+* At reset up falls fast and upb rises slowly, so the pump's dump switch closes before its out
+* switch opens. With the two gates crossing at mid-rail both PMOS switches were off for a moment,
+* the source node jumped and its charge left a net up charge of about 1 fC a cycle (25 to 38 ps).
 XMNUT yu vdd yu_t vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matched to the qu inverter's delay
 XMPUT yu vss yu_t vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMPUO up yu_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pump's switch gates
-XMNUO up yu_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPUB upb yu_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNUO up yu_t vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall, dump on first
+XMPUB upb yu_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ slow rise, out off last
 XMNUB upb yu_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * down flip-flop, clocked by div
@@ -55,10 +58,12 @@ XMNDI yd_i yd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 
 XMNDT yd vdd yd_t vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMPDT yd vss yd_t vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-XMPDO dn yd_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPUO
-XMNDO dn yd_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPDB dnb yd_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNDB dnb yd_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dn and dnb rise fast and fall slowly, so the NMOS out switch closes before the dump switch
+* opens and opens after the dump switch closes, and the sink's node holds still.
+XMPDO dn yd_t vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast rise
+XMNDO dn yd_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall
+XMPDB dnb yd_i vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNDB dnb yd_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset: nand, even chain, then nand with en
 * Idle leaves rst low. en = 0 holds rst high, so both flip-flops stay cleared.
