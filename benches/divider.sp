@@ -6,6 +6,7 @@ divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting
 .include circuits/div23.spice
 .include circuits/strobe.spice
 .include circuits/divider.spice
+.include circuits/divclk.spice
 .option method=trap
 * The stopped ring and idle sources are skipped while nothing moves, which saves about a
 * third of the time and moves no divider edge by more than 0.01 ps.
@@ -99,9 +100,10 @@ Vrun run 0 pwl(0 0 {trun} 0 {trun+tcode} {vdd})
 
 Xdut vdut 0 ckp ckn half p0 p1 p2 run div divider
 
-* next stage: one PFD input and its wire
+* next stages: one PFD input and its wire, and the logic's div_clk input with its route
 Cpfd div 0 5f
 Cwdiv div 0 2f
+Xdivclk vdd 0 div divclk
 
 .control
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8

@@ -55,6 +55,7 @@ Cw_tap3 tap3 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_tap2 tap2 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_tap1 tap1 vss 3.53f $ wire, from circuits/ring_floorplan.py
 Cw_div div vss 2f $ est. wire
+xdivclk vdd vss div divclk $ the logic's div_clk input and route
 Cw_vctrl vctrl vss 2f $ est. wire
 Cw_cp cp vss 1f $ est. wire
 

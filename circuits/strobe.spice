@@ -52,10 +52,21 @@ XMP9 x cn ey vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps
 XMN10 x cn fy vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP10 x cp fy vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 Cw_x x vss 0.5f $ est. wire
-XMP11 div x dvu vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.49 pd=7.3 ps=3.6 $ PFD input and its wire, two in series
+XMP11 d0 x dvu vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.49 pd=7.3 ps=3.6 $ two in series
 XMP11H dvu hold vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.49 as=0.97 pd=3.6 ps=7.3 $ shared diffusion
-XMN11 div x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN11H div hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN11 d0 x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN11H d0 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_d0 d0 vss 0.5f $ est. wire
+
+* output buffer
+* div drives the PFD and the logic's div_clk with its route, about 45 fF. Straight from the gate
+* above its edge took 320 ps, against the reference's 80 ps at the PFD, and the PFD trips off
+* mid-rail, so a slow div edge moves the loop's static phase error.
+XMP87 d1 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMN87 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08
+Cw_d1 d1 vss 0.5f $ est. wire
+XMP88 div d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 ps edge into 45 fF at tt
+XMN88 div d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_div div vss 2f $ est. wire
 
 * run low clears the synchroniser at once, and the release follows a ckp falling edge

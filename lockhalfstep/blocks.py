@@ -197,12 +197,14 @@ def wake_deck(corner, code, vctrl, ratio, periods=5):
     stop = run_s + (periods + 2.3) * period
     lines = header(corner, f"model bench: wake at N = {ratio}")
     lines.append(f".include {ROOT / 'circuits' / 'divider.spice'}")
+    lines.append(f".include {ROOT / 'circuits' / 'divclk.spice'}")
     lines += band_sources(code, vdd) + ring_core(vdd, divider=True)
     lines += [f"v{name} {name} 0 {vdd * level}" for name, level in n_code(ratio).items()]
     lines += [f"vring_en ring_en 0 pwl(0 0 {WAKE_S} 0 {WAKE_S + 100e-12} {vdd})",
               f"vdiv_run div_run 0 pwl(0 0 {run_s} 0 {run_s + 100e-12} {vdd})",
               "xdiv vdd 0 tap0 tap4 half p0 p1 p2 div_run div divider",
               "cw_div div 0 2f",
+              "xdivclk vdd 0 div divclk",
               # the PFD's two inputs stand in for its div pin
               "xmdivn 0 div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
               "xmdivp vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",

@@ -203,7 +203,8 @@ class LoopSetup:
 
 
 def includes(corner, levels=True):
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines = [f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ROOT / 'circuits' / 'divclk.spice'}"]
     if levels:
         lines += [f".include {ROOT / 'circuits' / 'divider.spice'}",
                   f".include {ROOT / 'circuits' / 'pll.spice'}"]

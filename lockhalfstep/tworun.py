@@ -16,8 +16,10 @@ from .spice import BenchError, Session, read_waves, transient_points
 SETTLE_STEPS_PER_REFERENCE = 1000
 STEADY_BAND_S = 20e-12         # the settling run stops 0.5 us after its errors stay this close
 SETTLE_CYCLES = 200            # 4 us, about 4 CPU minutes; the settling needs 1.5 to 3
-EDGE_SHARPNESS = 70            # tanh(70 sin) gives about 130 ps edges at 50 MHz
-SOURCE_OHMS = 500
+# The behavioural divider's edge at the PFD matches the strobe's output buffer into the PFD and
+# the logic's div_clk load: 78 ps from 10 to 90 % at tt for both.
+EDGE_SHARPNESS = 95
+SOURCE_OHMS = 200
 
 # short run: cycles in lock, after the positive offset and after the negative one
 IN_LOCK_CYCLES = 4
@@ -149,6 +151,7 @@ def settling_deck(corner, setup, curve, drift, phase0=0.25):
         "xmvn 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "xmvp vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
         "cwvctrl vctrl 0 2f", "cwcp cp 0 1f", "cwdiv div 0 2f",
+        "xdivclk vdd 0 div divclk",
 
         "* ring and divider: v(phase) counts divider cycles, an edge at each whole one",
         f"bphase 0 phase i = {frequency} * {gain}",
