@@ -140,7 +140,10 @@ foreach mhz 400 775 0
   reset
   let m_tck = 1 / m_f
   let m_step = m_tck / 50
-  let m_stop = 199.55 * m_tck
+  * At the ring's fastest setting the last period closed only 0.1 to 0.2 input periods before
+  * a stop at 199.55, and at ss, -40 C the strobe's output buffer put it after, so the run
+  * ends half a period later.
+  let m_stop = 200.05 * m_tck
   if $mhz = 775
     let m_stop = m_stop + 15.5 * m_tck
   end
