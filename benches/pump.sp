@@ -1,14 +1,18 @@
-* pump bench: static phase error of the PFD, charge pump and loop filter over the control window
+* pump bench: static phase error of the PFD, charge pump and loop filter over the control window, driven as in the loop
 .include circuits/pfd.spice
 .include circuits/chargepump.spice
 .include circuits/loopfilter.spice
 .include circuits/bias.spice
+.include circuits/strobe.spice
+.include circuits/divclk.spice
 
-.param frac=0.47
+* tref is set from a short first run so that the reference lands on the divider's first edge
+.param frac=0.47 tref=20.7n fvco=775e6
 
-* supplies; the bias has its own rail so Vdd carries only the PFD, pump and filter
+* supplies; the bias and the strobe have their own rails so Vdd carries only the PFD, pump and filter
 Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
+Vdd_div vdd_div 0 {vdd}
 
 * the project's bias: 10 uA from ibp, ibn into a diode as the ring would take it
 Xbias vdd_bias 0 vdd_bias ib ibn bias
@@ -16,52 +20,81 @@ XMring ibn ibn vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_src en 1k
 
-* clocks at 50 MHz, 100 ps edges through 1 kOhm
-* Three cycles at zero offset, then up alone for 15 ns (reference at 65 ns, divider
-* at 80 ns) and down alone for 15 ns (divider at 90 ns, reference at 105 ns).
+* divider output: the strobe on taps at 775 MHz retimes a mod0 pulse every 20 ns (N = 15.5), so
+* its edges come from either tap in turn, and div drives the PFD and the logic's div_clk
+Vgp gp 0 sin({vdd/2} {vdd/2} {fvco} 0 0 90)
+Vgn gn 0 sin({vdd/2} {vdd/2} {fvco} 0 0 270)
+Rgp gp gpi 1k
+Rgn gn gni 1k
+XTPP ckp gpi vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTPN ckp gpi 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XTNP ckn gni vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTNN ckn gni 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+Cwp ckp 0 3f
+Cwn ckn 0 3f
+Vrun run 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Vmod mod_src 0 pulse(0 {vdd} 0.3n 50p 50p 2.5n 20n)
+Rmod mod_src mod0 2k
+Xstrobe vdd_div 0 ckp ckn mod0 run rst div strobe
+Crst rst 0 30f $ the divider cells' reset inputs
+Cw_div div 0 2f $ wire to the PFD, as in the PLL netlist
+Xdivclk vdd_div 0 div divclk
+
+* reference as the loop bench drives it: 100 ps edges through 500 Ohm
+* Three edges on the divider's, then up alone for 15 ns (reference 15 ns before the fourth
+* divider edge) and down alone for 15 ns (reference 15 ns after the fifth).
 Vref ref_src 0 pwl(
-+ 0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 25n 0
-+ 25.1n {vdd} 30n {vdd} 30.1n 0 45n 0 45.1n {vdd} 50n {vdd}
-+ 50.1n 0 65n 0 65.1n {vdd} 70n {vdd} 70.1n 0 105n 0
-+ 105.1n {vdd} 110n {vdd} 110.1n 0)
-Vdiv div_src 0 pwl(
-+ 0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 25n 0
-+ 25.1n {vdd} 30n {vdd} 30.1n 0 45n 0 45.1n {vdd} 50n {vdd}
-+ 50.1n 0 80n 0 80.1n {vdd} 85n {vdd} 85.1n 0 90n 0
-+ 90.1n {vdd} 95n {vdd} 95.1n 0)
-Rref ref_src ref 1k
-Rdiv div_src div 1k
-Cw_ref ref 0 2f
-Cw_div div 0 2f
++ 0 0 {tref} 0 {tref+0.1n} {vdd} {tref+2.5n} {vdd} {tref+2.6n} 0
++ {tref+20n} 0 {tref+20.1n} {vdd} {tref+22.5n} {vdd} {tref+22.6n} 0
++ {tref+40n} 0 {tref+40.1n} {vdd} {tref+42.5n} {vdd} {tref+42.6n} 0
++ {tref+45n} 0 {tref+45.1n} {vdd} {tref+47.5n} {vdd} {tref+47.6n} 0
++ {tref+95n} 0 {tref+95.1n} {vdd} {tref+97.5n} {vdd} {tref+97.6n} 0)
+Rref ref_src ref 500
 
 * device under test
+* Vout reads the pump's current into the filter, which starts from the window point and is not held.
 Xpfd vdd 0 ref div en up upb dn dnb pfd
-Xcp vdd 0 up upb dn dnb en ib cp chargepump
+Xcp vdd 0 up upb dn dnb en ib cpo chargepump
+Vout cpo cp 0
 Xlf vdd 0 cp vctrl 0 0 0 loopfilter
+Cw_cp cp 0 1f
+Cw_vctrl vctrl 0 2f
 
-* vctrl held at the window point; the ring's V-to-I gate as load
-Vhold vctrl 0 {frac*vdd}
-XMload 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the ring's V-to-I gates on vctrl
+XMvn 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvp vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ic v(vctrl)={frac*vdd} v(cp)={frac*vdd} v(xlf.zc)={frac*vdd}
 
 * ngspice caps the step at tstep, so 50 ps needs trtol=1 to keep the net charge
 * within a few ps of a 5 ps run.
 .option method=trap trtol=1
-.tran 50p 107n
+.tran 50p {tref+96n}
 
 .control
 set noaskquit
 compose fracs values 0.30 0.385 0.47 0.555 0.64
 let point = 0
-echo "# point frac vdd" > pump_points.txt
+let f = 0
+
+* Vectors live in the plot of their own run, so the reference's start is kept as a variable.
+tran 50p 25n
+let half = v(vdd)[0] / 2
+meas tran t_div when v(div)=$&half rise=1
+let t_ref = t_div - 52e-12
+set t_start = $&t_ref
+alterparam tref = $t_start
+
+echo "# point frac vdd tref" > pump_points.txt
 while point < 5
   let f = fracs[point]
   alterparam frac = $&f
   reset
   run
   let p = point + 1
-  wrdata pump_wave_$&p i(vhold) v(up) v(dn) i(vdd)
+  wrdata pump_wave_$&p i(vout) v(up) v(dn) i(vdd) v(ref) v(div)
   let vddv = v(vdd)[0]
-  echo "$&p $&f $&vddv" >> pump_points.txt
+  echo "$&p $&f $&vddv $t_start" >> pump_points.txt
   let point = point + 1
 end
 .endc

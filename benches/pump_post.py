@@ -16,7 +16,8 @@ def main():
     for r in results:
         print(f"# vctrl {r['vctrl_v']:.3f} V: error {r['error_s'] * 1e12:+.1f} ps, "
               f"up {r['i_up_a'] * 1e6:.2f} uA, down {r['i_down_a'] * 1e6:.2f} uA, "
-              f"net {r['charge_c'] * 1e15:+.2f} fC a cycle")
+              f"net {r['charge_c'] * 1e15:+.2f} fC a cycle at an input offset of "
+              f"{r['offset_s'] * 1e12:+.1f} ps")
     for name, value in summary(results).items():
         print(f"{name} = {value:.4g}")
 
