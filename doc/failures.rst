@@ -758,3 +758,38 @@ Preset too slow to reach v_hi at ss, -40 C
    lower with PMOS switches eight times wider keeps the mean 104 mV above the lock voltage on a
    scratch deck. It is not in the circuit yet, and the item stays on the pending list
    (``preset_v_hi_ss_cold``).
+
+Static phase error
+------------------
+
+Pump's steering switches broke before they made
+   The loop settled about 25 ps from zero with every edge matched, because the pump gave 0.8 fC
+   of net up charge a cycle at zero offset (tt, 0.818 V). The PFD's up and upb crossed near
+   mid-supply, where both PMOS steering switches are off with their source near 1.09 V, so the
+   source node jumped by 60 mV at each edge and gave that charge to the output during the
+   350 ps overlap. The PFD's output inverters are now skewed so that the steering switches make
+   before they break (the NMOS pair on both edges, the PMOS pair at reset), and the pump bench's
+   worst error fell from 30.6, 37.9 and 26.6 ps to 6.1, 5.1 and 7.3 ps at tt, ss and ff
+   (``doc/attempts/static_phase_error.md``).
+
+Pump bench could not see the loop's static error
+   The pump bench drove both PFD inputs with equal ramps through 1 kOhm into a held vctrl, and
+   read 30.6 ps at tt where the loop's settling run ended at -52.3 ps. The loop's divider edge
+   comes from the strobe and its reference through 500 Ohm, and the PFD does not trip at
+   mid-supply, so edges that differ move the error. The bench now drives the reference as the
+   loop bench does and the divider from the strobe with its real load, into the real filter
+   started at each window point, and places the reference on the divider's first edge.
+
+Divider output loaded with the PFD alone
+   div also drives the logic's div_clk (a clkbuf_4 at the root of its clock tree, its own
+   net and the route from the strobe, about 35 fF), which no bench carried. With it the
+   strobe's edge at the PFD took 320 ps against the reference's 80 ps, and the loop-like pump
+   bench read 79 ps at tt on the circuits of 38e5be2. The load is in ``circuits/divclk.spice``
+   on div in the PLL netlist and in every deck with the strobe, and the strobe gained an
+   output buffer for it (78 ps at tt).
+
+Divider bench stopped on the last edge
+   At the ring's fastest setting the divider bench's run ended 0.1 to 0.2 input periods after
+   the edge that closes the last code's period. The strobe's output buffer moved that edge
+   past the stop at ss, -40 C, 1.71 V, and the bench counted the last code as missing. The run
+   now ends half an input period later.
