@@ -6,6 +6,7 @@ divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting
 .include circuits/div23.spice
 .include circuits/strobe.spice
 .include circuits/divider.spice
+.include circuits/divclk.spice
 .option method=trap
 * The stopped ring and idle sources are skipped while nothing moves, which saves about a
 * third of the time and moves no divider edge by more than 0.01 ps.
@@ -99,9 +100,10 @@ Vrun run 0 pwl(0 0 {trun} 0 {trun+tcode} {vdd})
 
 Xdut vdut 0 ckp ckn half p0 p1 p2 run div divider
 
-* next stage: one PFD input and its wire
+* next stages: one PFD input and its wire, and the logic's div_clk input with its route
 Cpfd div 0 5f
 Cwdiv div 0 2f
+Xdivclk vdd 0 div divclk
 
 .control
 * ring: its frequency with the divider on its taps, and one ring-driven start at N = 8
@@ -138,7 +140,10 @@ foreach mhz 400 775 0
   reset
   let m_tck = 1 / m_f
   let m_step = m_tck / 50
-  let m_stop = 199.55 * m_tck
+  * At the ring's fastest setting the last period closed only 0.1 to 0.2 input periods before
+  * a stop at 199.55, and at ss, -40 C the strobe's output buffer put it after, so the run
+  * ends half a period later.
+  let m_stop = 200.05 * m_tck
   if $mhz = 775
     let m_stop = m_stop + 15.5 * m_tck
   end
