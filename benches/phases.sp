@@ -1,32 +1,44 @@
-* phases bench: ring and eight phase buffers at 775 MHz, spacing of the buffered phases
-.include circuits/ring.spice
+* phases bench: the PLL level at its own lock point for 775 MHz, spacing of the eight phases
 .include circuits/bias.spice
+.include circuits/pfd.spice
+.include circuits/chargepump.spice
+.include circuits/loopfilter.spice
+.include circuits/ring.spice
 .include circuits/phasebuf.spice
+.include circuits/halfstep.spice
+.include circuits/div23.spice
+.include circuits/strobe.spice
+.include circuits/divider.spice
+.include circuits/pll.spice
 
-.param code=0 vc=0.47
+.csparam vdd={vdd}
 
+* logic outputs: pump off, filter closed onto vctrl, divider at N = 15.5
 Vdd vdd 0 {vdd}
-Ven en 0 pulse(0 {vdd} 1n 60p 60p 1 2)
-Vc vctrl 0 {vc*vdd}
-Vb0 band0 0 {vdd*(code-2*floor(code/2))}
-Vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2 band2 0 {vdd*floor(code/4)}
+Vbias_en bias_en 0 {vdd}
+Vring_en ring_en 0 pwl(0 0 0.2n 0 0.3n {vdd})
+Vdiv_run div_run 0 pwl(0 0 0.2n 0 0.3n {vdd})
+Vcp_en cp_en 0 0
+Vpreset0 preset0 0 0
+Vpreset1 preset1 0 0
+Viso iso 0 0
+Vhalf half 0 {vdd}
+Vp0 p0 0 {vdd}
+Vp1 p1 0 {vdd}
+Vp2 p2 0 {vdd}
 
-* reference current from the bias cell, with the pump's input diode on ibp
-XBIAS vdd 0 vdd ibp ib bias
-XMPD ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference held low through an on-chip buffer's 500 Ohm
+Vref refsrc 0 0
+Rref refsrc ref 500
 
-XR vdd 0 vctrl band0 band1 band2 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
+* band and control voltage, set by the search below; code 3 at v_mid is its first count
+Vb0 band0 0 {vdd}
+Vb1 band1 0 {vdd}
+Vb2 band2 0 0
+Vc vctrl 0 {0.47*vdd}
 
-* buffers in phase order, 0 and 180 deg feed the divider
-XB0 vdd 0 n0p ph0 tap0 phasebuf
-XB1 vdd 0 n1n ph1 tap1 phasebuf
-XB2 vdd 0 n2p ph2 tap2 phasebuf
-XB3 vdd 0 n3n ph3 tap3 phasebuf
-XB4 vdd 0 n0n ph4 tap4 phasebuf
-XB5 vdd 0 n1p ph5 tap5 phasebuf
-XB6 vdd 0 n2n ph6 tap6 phasebuf
-XB7 vdd 0 n3p ph7 tap7 phasebuf
+Xpll vdd 0 ref bias_en ring_en band0 band1 band2 half p0 p1 p2 preset0 preset1 iso
++ cp_en div_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vctrl pll
 
 * 50 fF on every phase
 C0 ph0 0 50f
@@ -38,56 +50,210 @@ C5 ph5 0 50f
 C6 ph6 0 50f
 C7 ph7 0 50f
 
-* a divider clock input on every tap, used at 0 and 180 deg, dummy elsewhere
-.subckt clkin vdd in
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN out in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cw out 0 2f
-.ends clkin
-XT0 vdd tap0 clkin
-XT1 vdd tap1 clkin
-XT2 vdd tap2 clkin
-XT3 vdd tap3 clkin
-XT4 vdd tap4 clkin
-XT5 vdd tap5 clkin
-XT6 vdd tap6 clkin
-XT7 vdd tap7 clkin
-
 .option method=trap
-.tran 10p 32n 0 20p
 
 .control
-* two short runs bracket 775 MHz in band 0, the third runs there
-alterparam vc=0.36
-reset
-tran 10p 22n 0 20p
-let d = v(n0p) - v(n0n)
-meas tran m_a1 when d=0 rise=1 from=13n
-meas tran m_a2 when d=0 rise=4 from=13n
-let flo = 3 / (m_a2 - m_a1)
-set flo = $&flo
-alterparam vc=0.58
-reset
-tran 10p 22n 0 20p
-let d = v(n0p) - v(n0n)
-meas tran m_b1 when d=0 rise=1 from=13n
-meas tran m_b2 when d=0 rise=4 from=13n
-let fhi = 3 / (m_b2 - m_b1)
-let frac = 0.36 + 0.22 * (775e6 - $flo) / (fhi - $flo)
-if frac < 0.30
-  let frac = 0.30
+* search rules for N = 15.5 at 50 MHz: 128 reference cycles a count, too fast above 141
+let target = 775e6
+let ratio = 15.5
+let reference = 50e6
+let cycles = 128
+let fast_above = 141
+let threshold = (fast_above + 1) * ratio * reference / cycles
+let supply = vdd
+let v_lo = 0.30 * supply
+let v_mid = 0.47 * supply
+let v_hi = 0.64 * supply
+let swing_mid = supply / 2
+
+* counts
+* A search count times one ph0 period from half a period after a band change. A count within
+* 1 % of the threshold is timed again over two periods 3 ns later, because a bank that has
+* just opened leaves the ring up to 0.6 % slow for some 10 ns (0.15 % by then), and the
+* divider moves single periods by about 0.15 %. The logic's own count resolves 0.7 %, so a
+* band within 0.15 % of the threshold can go either way in the IP too. A vctrl count waits
+* 1.5 periods and 15 ns for every volt of the step, and times two periods after a step of
+* more than 20 mV, else four, the window that the post script measures when it is close enough.
+let counted = 1
+let recounted = 2
+let window = 4
+let stepped = 2
+let large_step = 0.02
+let band_settle = 0.5
+let vctrl_settle = 1.5
+let step_settle = 15n
+let startup = 6.5n
+let near = 0.01
+let near_settle = 3n
+
+* first step off v_mid with a guess of the ring's gain, then secant steps
+let gain = 600e6
+let close_enough = 2e-3
+let max_steps = 3
+
+let low = 0
+let high = 7
+let code = 3
+let vc = v_mid
+let fmid = vector(8) * 0
+let stage = 0
+let next = 0
+let recount = 0
+let first_step = 0
+let steps = 0
+let settle = startup
+let period = 1.8n
+let now = 0
+let from = 0
+let f = 0
+let fa = 0
+let va = 0
+let failed = 0
+let runs = 0
+
+* Stage 0 counts at v_mid for the band search, stage 1 counts the band found at v_mid when the
+* search never counted it, and stage 2 counts each vctrl step in that band.
+while stage < 3
+  * run on until the periods are in, a third of a period further each try
+  let periods = counted
+  if recount = 1
+    let periods = recounted
+  end
+  if stage = 2
+    let periods = window
+    if abs(vc - va) > large_step
+      let periods = stepped
+    end
+  end
+  let nrise = periods + 1
+  let from = now + settle
+  let until = from + (periods + 0.5) * period
+  let edge_first = -1
+  let edge_last = -1
+  let tries = 0
+  while edge_last < 0 & tries < 8
+    delete all
+    stop when time > $&until
+    if runs = 0
+      tran 20p 80n 0 20p
+    else
+      resume
+    end
+    let runs = runs + 1
+    let now = time[length(time) - 1]
+    if now < until
+      let tries = 8
+    else
+      meas tran edge_first when v(ph0)=$&swing_mid rise=1 from=$&from
+      meas tran edge_last when v(ph0)=$&swing_mid rise=$&nrise from=$&from
+      let until = until + period / 3
+      let tries = tries + 1
+    end
+  end
+  if edge_last < 0
+    echo "phases: no count at code $&code, vctrl $&vc V, from $&from s"
+    let failed = 1
+    break
+  end
+  let f = periods / (edge_last - edge_first)
+  let period = 1 / f
+  echo "phases count: code $&code, vctrl $&vc V, $&f Hz from $&from s"
+
+  * band search, with a close count taken again
+  let close_call = 0
+  let first_step = 0
+  if stage = 0 & recount = 0 & abs(f / threshold - 1) < near
+    let close_call = 1
+    let settle = near_settle
+  end
+  let recount = close_call
+  if stage = 0 & close_call = 0
+    let fmid[code] = f
+    let count = floor(f / ratio / reference * cycles + 1e-9)
+    if count > fast_above
+      let low = code + 1
+    else
+      let high = code
+    end
+    if low < high
+      let code = floor((low + high) / 2)
+      let settle = band_settle * period
+    else
+      let code = low
+      if fmid[code] > 0
+        let fa = fmid[code]
+        let first_step = 1
+      else
+        let settle = band_settle * period
+        let next = 1
+      end
+    end
+  end
+  if stage = 1
+    let fa = f
+    let first_step = 1
+  end
+
+  * vctrl steps in the band found
+  if first_step = 1
+    let va = v_mid
+    let vc = va + (target - fa) / gain
+    let settle = vctrl_settle * period + step_settle * abs(vc - va)
+    let next = 2
+  end
+  if stage = 2
+    let next = 3
+    let again = 0
+    if abs(f / target - 1) > close_enough & steps < max_steps
+      let again = 1
+    end
+    if periods < window
+      let again = 1
+    end
+    if steps > max_steps
+      echo "phases: vctrl steps do not settle"
+      let failed = 1
+      break
+    end
+    if again = 1
+      if abs(f - fa) < 1e5
+        echo "phases: vctrl does not move the ring, or 775 MHz lies outside the window in band $&code"
+        let failed = 1
+        break
+      end
+      let slope = (f - fa) / (vc - va)
+      let va = vc
+      let fa = f
+      let vc = vc + (target - f) / slope
+      let settle = vctrl_settle * period + step_settle * abs(vc - va)
+      let steps = steps + 1
+      let next = 2
+    end
+  end
+
+  * a point outside the control window leaves the ring off 775 MHz, which the post script fails
+  if vc < v_lo
+    let vc = v_lo
+  end
+  if vc > v_hi
+    let vc = v_hi
+  end
+  let b0 = supply * (code - 2 * floor(code / 2))
+  let b1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let b2 = supply * floor(code / 4)
+  alter vb0 dc = $&b0
+  alter vb1 dc = $&b1
+  alter vb2 dc = $&b2
+  alter vc dc = $&vc
+  let stage = next
 end
-if frac > 0.64
-  let frac = 0.64
+
+if failed = 0
+  wrdata phases_wave.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+  echo "$&from" > phases_window.txt
+  echo "band = $&code"
+  echo "vctrl_v = $&vc"
 end
-set frac = $&frac
-alterparam vc=$frac
-reset
-tran 10p 32n 0 20p
-wrdata phases_wave.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
-meas tran m_iddp avg i(Vdd) from=22n to=32n
-let pm = -1000 * v(vdd)[0] * m_iddp
-echo "m_vctrl_frac $frac"
-echo "m_power_mw $&pm"
+rusage all
 .endc
 .end

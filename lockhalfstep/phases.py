@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from lockhalfstep.measure import MeasurementError, crossings, read_wrdata
+from lockhalfstep.measure import MeasurementError, crossings, read_table, read_wrdata
 
 PHASES = 8
 NAMES = [f"ph{k}" for k in range(PHASES)]
@@ -56,3 +56,20 @@ def spacing_error_pct(path, start):
     waves = read_wrdata(path, NAMES)
     errors, period = spacing(phase_edges(waves, start))
     return float(100.0 * np.max(np.abs(errors)) / period), 1.0 / period
+
+
+def window_start(path):
+    """Start of the measured window, in s, from the one number that the deck wrote."""
+    start = read_table(path, ["start_s"])["start_s"]
+    if start.size != 1:
+        raise MeasurementError(f"{path} holds {start.size} window starts, not one")
+    if start[0] <= 0:
+        raise MeasurementError(f"{path}: the window starts at {start[0]} s")
+    return float(start[0])
+
+
+def check_frequency(frequency, target, tolerance):
+    """The ring must have run within tolerance (a share) of the target."""
+    if not abs(frequency / target - 1.0) <= tolerance:
+        raise MeasurementError(f"ran at {frequency / 1e6:.2f} MHz, more than "
+                               f"{100 * tolerance:g} % off {target / 1e6:g} MHz")

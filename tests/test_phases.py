@@ -1,8 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lockhalfstep import phases
 from lockhalfstep.measure import MeasurementError
+from model import rules
 
 PERIOD = 1.0 / 775e6
 
@@ -91,3 +95,66 @@ def test_file_known_answer_and_bad_files(tmp_path):
         phases.spacing_error_pct(garbled, 0.0)
     with pytest.raises(MeasurementError):
         phases.spacing_error_pct(tmp_path / "absent.txt", 0.0)
+
+
+def test_window_start_known_answer_and_bad_files(tmp_path):
+    good = tmp_path / "phases_window.txt"
+    good.write_text("2.43692E-08\n")
+    assert phases.window_start(good) == pytest.approx(24.3692e-9, rel=1e-9)
+    for text in ("", "window\n", "2.4e-08 2.5e-08\n", "2.4e-08\n2.5e-08\n", "0\n", "-3e-09\n",
+                 "nan\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(MeasurementError):
+            phases.window_start(bad)
+    with pytest.raises(MeasurementError):
+        phases.window_start(tmp_path / "absent.txt")
+
+
+def test_frequency_check_either_side():
+    phases.check_frequency(775e6 * 1.004, 775e6, 0.005)
+    phases.check_frequency(775e6 * 0.996, 775e6, 0.005)
+    for frequency in (775e6 * 1.006, 775e6 * 0.994, 2 * 775e6, 775e6 / 2, float("nan")):
+        with pytest.raises(MeasurementError):
+            phases.check_frequency(frequency, 775e6, 0.005)
+
+
+# the deck's own band search
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "phases.sp"
+
+
+def deck_value(name):
+    """Right-hand side of the deck's `let name = ...` line, evaluated with supply = 1."""
+    found = re.findall(rf"^let {name} = (.+)$", DECK.read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{name} is set {len(found)} times in the deck"
+    return float(eval(found[0], {"supply": 1.0}))
+
+
+def test_deck_search_follows_the_rules():
+    assert deck_value("cycles") == rules.SEARCH_CYCLES
+    assert deck_value("fast_above") == rules.too_fast_above()
+    assert rules.SEARCH_LEVEL == "v_mid"
+    assert deck_value("v_lo") == pytest.approx(rules.V_LO)
+    assert deck_value("v_mid") == pytest.approx(rules.V_MID)
+    assert deck_value("v_hi") == pytest.approx(rules.V_HI)
+    assert deck_value("ratio") == 15.5
+    assert deck_value("reference") == 50e6
+    assert deck_value("target") == deck_value("ratio") * deck_value("reference")
+
+
+def test_deck_threshold_matches_the_rules_count():
+    # the deck's threshold in Hz against the rules' count, just either side of it
+    ratio, reference = deck_value("ratio"), deck_value("reference")
+    threshold = (deck_value("fast_above") + 1) * ratio * reference / deck_value("cycles")
+    for frequency, fast in ((threshold * 1.0001, True), (threshold * 0.9999, False)):
+        count = rules.search_count(frequency / ratio, reference)
+        assert rules.too_fast(count) is fast
+
+
+def test_deck_loads_the_ring_through_the_pll_level():
+    text = DECK.read_text()
+    assert ".include circuits/pll.spice" in text
+    instances = [line for line in text.splitlines() if line[:1].upper() == "X"]
+    assert len(instances) == 1 and instances[0].split()[0].lower() == "xpll"
+    assert "sky130_fd_pr" not in text
