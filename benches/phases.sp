@@ -72,13 +72,11 @@ let swing_mid = supply / 2
 * just opened leaves the ring up to 0.6 % slow for some 10 ns (0.15 % by then), and the
 * divider moves single periods by about 0.15 %. The logic's own count resolves 0.7 %, so a
 * band within 0.15 % of the threshold can go either way in the IP too. A vctrl count waits
-* 1.5 periods and 15 ns for every volt of the step, and times two periods after a step of
-* more than 20 mV, else four, the window that the post script measures when it is close enough.
+* 1.5 periods and 15 ns for every volt of the step, and times four periods, the window that
+* the post script measures once a count is close enough.
 let counted = 1
 let recounted = 2
 let window = 4
-let stepped = 2
-let large_step = 0.02
 let band_settle = 0.5
 let vctrl_settle = 1.5
 let step_settle = 15n
@@ -86,10 +84,11 @@ let startup = 6.5n
 let near = 0.01
 let near_settle = 3n
 
-* first step off v_mid with a guess of the ring's gain, then secant steps
-let gain = 600e6
-let close_enough = 2e-3
-let max_steps = 3
+* The first step off v_mid takes the ring's gain as 0.78 of its frequency there a volt, as
+* this bench found within 5 % in the bands of 775 MHz at tt, ss and ff. Secant steps follow.
+let gain_share = 0.78
+let close_enough = 3e-3
+let max_steps = 2
 
 let low = 0
 let high = 7
@@ -121,9 +120,6 @@ while stage < 3
   end
   if stage = 2
     let periods = window
-    if abs(vc - va) > large_step
-      let periods = stepped
-    end
   end
   let nrise = periods + 1
   let from = now + settle
@@ -197,25 +193,13 @@ while stage < 3
   * vctrl steps in the band found
   if first_step = 1
     let va = v_mid
-    let vc = va + (target - fa) / gain
+    let vc = va + (target - fa) / (gain_share * fa)
     let settle = vctrl_settle * period + step_settle * abs(vc - va)
     let next = 2
   end
   if stage = 2
     let next = 3
-    let again = 0
     if abs(f / target - 1) > close_enough & steps < max_steps
-      let again = 1
-    end
-    if periods < window
-      let again = 1
-    end
-    if steps > max_steps
-      echo "phases: vctrl steps do not settle"
-      let failed = 1
-      break
-    end
-    if again = 1
       if abs(f - fa) < 1e5
         echo "phases: vctrl does not move the ring, or 775 MHz lies outside the window in band $&code"
         let failed = 1

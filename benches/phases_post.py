@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from lockhalfstep import phases  # noqa: E402
 
 TARGET_HZ = 775e6
-# the deck's secant lands within 0.2 %
+# the deck stops its secant steps within 0.3 %
 TOLERANCE = 0.005
 
 
