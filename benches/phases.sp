@@ -84,8 +84,9 @@ let startup = 6.5n
 let near = 0.01
 let near_settle = 3n
 
-* The first step off v_mid takes the ring's gain as 0.78 of its frequency there a volt, as
-* this bench found within 5 % in the bands of 775 MHz at tt, ss and ff. Secant steps follow.
+* Each step takes the ring's gain as 0.78 of its frequency a volt, which this bench found
+* within 5 % in the bands of 775 MHz at tt, ss and ff and within 30 % at the crossings. A
+* secant through the first count would rest on a count taken soon after a band change.
 let gain_share = 0.78
 let close_enough = 3e-3
 let max_steps = 2
@@ -200,15 +201,8 @@ while stage < 3
   if stage = 2
     let next = 3
     if abs(f / target - 1) > close_enough & steps < max_steps
-      if abs(f - fa) < 1e5
-        echo "phases: vctrl does not move the ring, or 775 MHz lies outside the window in band $&code"
-        let failed = 1
-        break
-      end
-      let slope = (f - fa) / (vc - va)
       let va = vc
-      let fa = f
-      let vc = vc + (target - f) / slope
+      let vc = vc + (target - f) / (gain_share * f)
       let settle = vctrl_settle * period + step_settle * abs(vc - va)
       let steps = steps + 1
       let next = 2
