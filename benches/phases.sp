@@ -9,6 +9,7 @@
 .include circuits/div23.spice
 .include circuits/strobe.spice
 .include circuits/divider.spice
+.include circuits/divclk.spice
 .include circuits/pll.spice
 
 .csparam vdd={vdd}

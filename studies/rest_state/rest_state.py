@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-CIRCUITS = ["bias", "ring", "phasebuf", "div23", "strobe", "divider"]
+CIRCUITS = ["bias", "ring", "phasebuf", "div23", "strobe", "divider", "divclk"]
 START = ["option bypass=0", "optran 0 0 0 50n 20u 0"]
 GMIN_NOTE = "Starting dynamic gmin stepping"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
