@@ -21,9 +21,18 @@ Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_src en 1k
 
 * divider output: the strobe on taps at 775 MHz retimes a mod0 pulse every 20 ns (N = 15.5), so
-* its edges come from either tap in turn, and div drives the PFD and the logic's div_clk
-Vgp gp 0 sin({vdd/2} {vdd/2} {fvco} 0 0 90)
-Vgn gn 0 sin({vdd/2} {vdd/2} {fvco} 0 0 270)
+* its edges come from either tap in turn, and div drives the PFD and the logic's div_clk.
+* The taps lag mod0 by tclk, so mod0 sets up about 0.35 ns before its sampling edge at tt. After
+* the first 25 ns, which the strobe's run synchroniser needs, the taps run only from 3 half
+* periods before each 20 ns cycle (31 half periods) to 8 after its start, around mod0's pulse
+* and the strobe's two edges, and rest at the extreme they reached in between, so gp and gn stay
+* smooth and in phase with a free-running clock. Against the same taps free-running this took
+* 23 % off a run's CPU and moved no window point's error by more than 0.1 ps at tt.
+.param hcl={0.5/fvco} tclk=0.3n
+.func cyc(u) {u - 31*floor(u/31)}
+Bgp gp 0 V = {vdd/2} + {vdd/2} * (((time-tclk)/hcl <= 39 || cyc((time-tclk)/hcl) >= 28 || cyc((time-tclk)/hcl) <= 8)
++ ? cos(2*pi*fvco*(time-tclk)) : cos(pi*(31*floor(((time-tclk)/hcl - 8)/31) + 8)))
+Bgn gn 0 V = {vdd} - v(gp)
 Rgp gp gpi 1k
 Rgn gn gni 1k
 XTPP ckp gpi vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -376,7 +376,7 @@ SPLIT_TOLERANCE = 0.01          # largest gap between the two runs' totals, shar
 # another subcircuit is a group of its own and any other element on vdd goes to OTHER_GROUP
 SUPPLY_GROUPS = {"bias": "bias", "pfd": "pfd", "chargepump": "pump", "loopfilter": "filter",
                  "ring": "ring", "phasebuf": "buffers", "phasebuf_held": "buffers",
-                 "divider": "divider"}
+                 "divider": "divider", "divclk": "divclk"}  # divclk: the logic's div_clk input on div
 KIT_GROUP = "loads"
 OTHER_GROUP = "other"
 
@@ -455,6 +455,7 @@ def standby_supply_deck(corner, band, vctrl, ratio, split=False):
     title = "model bench: supply in standby" + (", by block" if split else "")
     lines = header(corner, title)
     lines.append(f".include {ROOT / 'circuits' / 'divider.spice'}")
+    lines.append(f".include {ROOT / 'circuits' / 'divclk.spice'}")
     vectors = ["i(vdd)", "v(ph0)", "v(div)"]
     if split:
         text, groups = split_supplies(pll_path.read_text())
