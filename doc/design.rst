@@ -36,15 +36,19 @@ Blocks
    * - pfd
      - ``circuits/pfd.spice``
      - Tristate PFD of two transistor-level flip-flops, reset by a NAND through an even delay
-       chain.
+       chain. Its output inverters are skewed so that the pump's steering switches make before
+       they break (the NMOS pair on both edges, the PMOS pair at reset), which removed most of
+       the pump's net charge at zero offset (``doc/attempts/static_phase_error.md``).
    * - chargepump
      - ``circuits/chargepump.spice``
      - Current steering, with the dump node held at the output by an amplifier and a replica
        branch for equal up and down currents. It is tri-stated with en = 0.
    * - loopfilter
      - ``circuits/loopfilter.spice``
-     - R, C1 and C2, preset switches to 0.30, 0.47 and 0.64 of vdd, and an isolation T-switch
-       whose middle node follows vctrl in standby.
+     - R, C1 and C2, an isolation T-switch whose middle node follows vctrl in standby, and
+       three presets to 0.30, 0.47 and 0.64 of vdd, each a pair of resistors of about 1 kOhm
+       onto C1 switched at the rails, so every step settles with about 100 ns at every corner
+       (``doc/attempts/preset_settling.md``).
    * - ring
      - ``circuits/ring.spice``
      - Four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed
@@ -72,7 +76,9 @@ Blocks
      - ``circuits/strobe.spice``
      - Retimes the first 2/3 cell's modout on both input edges, on local clocks three inverters
        after the taps, and synchronises run into the chain's reset. Run low clears every stage of
-       the synchroniser, masters included.
+       the synchroniser, masters included. An output buffer drives div into the PFD and the
+       logic's div_clk input with its route (``circuits/divclk.spice``, about 45 fF in all),
+       with an 80 ps edge at tt.
 
 The divider ratio is N = 8 + 4 p2 + 2 p1 + p0 + 0.5 half. The 1/1.5 cell follows "A Dual-Mode
 Truly Modular Programmable Fractional Divider Based on a 1/1.5 Divider Cell" (Section II-A), with
@@ -138,7 +144,9 @@ A second run, with each block's vdd behind a 0 V source of its own (written from
 within 1 %.
 
 At tt (model bench at d233fa6, schematic blocks with the extracted 1/1.5 cell, band 1, vctrl
-0.924 V) the analog level draws 288 uA, or 519 uW, without the logic:
+0.924 V) the analog level draws 288 uA, or 519 uW, without the logic. The model bench at
+5ad033f, with the preset pairs, the skewed PFD, the strobe's buffer and the div_clk load, gave
+the same currents to 0.1 uA at tt (the div_clk load's share is 5 pA):
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +214,40 @@ The model bench also prints the frequency plan as figures, five for each code, s
 plan_n15p5_band, plan_n15p5_lock_v, plan_n15p5_margin_vdd, plan_n15p5_reached and
 plan_n15p5_cal_fail for N = 15.5. A code whose band has no lock point inside the window prints
 reached = 0 and no lock voltage or margin, so no number stands in for a missing lock point.
+
+Pump bench
+----------
+
+The pump bench (``benches/pump.sp``, ``lockhalfstep/pump.py``) drives the PFD as the loop does:
+the reference is a 100 ps ramp through 500 Ohm, and the divider edge comes from the strobe on
+taps at 775 MHz retiming a mod0 pulse every 20 ns (N = 15.5), with the div_clk load on its
+output. The pump drives the real filter through the isolation switch, started at each of five
+points across the window with nothing holding it. A short first run places the reference on
+the divider's first edge. Each point has two matched cycles after a first, then up alone and
+down alone for the currents, and the static phase error is the mean net charge of the matched
+cycles, less what each cycle's remaining input offset adds, over the pump current. The taps run
+only around each divider edge, once the strobe's synchroniser has released, which takes a
+quarter off a run's CPU.
+
+Preset bench
+------------
+
+The preset bench (``benches/preset.sp``, written by ``lockhalfstep/preset.py`` from
+``model/rules.py``) runs the filter, the pump held off and the bias as transistors, and steps
+vctrl onto each preset tap from every other level the logic can leave it at: the other taps,
+lock voltages at the ends of the lock range and the window edges. Each count window starts at
+the shortest lead that ``model/rules.py`` gives its level, and the bench prints the largest gap
+between a tap and the mean of vctrl over a count window (preset.shortfall_mv) with each step's
+gap and the slowest 1/e settling.
+
+Phases bench
+------------
+
+The phases bench (``benches/phases.sp``) runs the PLL level with the pump off and vctrl from a
+source, and finds its own lock point for 775 MHz: the band search's counts at v_mid, then
+steps of vctrl with a gain of 0.78 of the frequency a volt until the ring runs within 0.3 % of
+775 MHz. It measures the eight phases' spacing there and prints the band and vctrl it found,
+in each mismatch sample as well (band 1 at about 0.927 V at tt).
 
 Loop bench
 ----------

@@ -481,3 +481,115 @@ Review of the logic, model and corners
      - ``tests/test_model_source.py``. The sign-off's model bench simulates the extracted
        cell and prints that source (clean-clone CI run at 2a184e1: -103.5, -87.8 and -80.5 dBc at
        tt, ss and ff, from the model).
+
+Review of the built design and of the plan beyond the specification
+-------------------------------------------------------------------
+
+R12 to R18 were found on the built design with every row met, and are mended here. R19 and F1 to
+F5 were found on the plan for the work that follows (the drawn ring and the fractional mode) and
+name the part that will carry each; until then the rows they touch stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Shown by
+   * - R12
+     - The preset was too slow for the band search's counts: at ss, -40 C, 1.71 V vctrl
+       averaged 0.901 V over the v_hi end count against a 1.077 V tap and a band 0 lock voltage
+       of 0.954 V, so N = 15.5 raised cal_fail although band 0 reaches it.
+     - Each preset level has its own pair of about 1 kOhm resistors onto C1, switched at the
+       rails, in place of the 16 kOhm divider and its level, series and bypass gates. Each
+       count starts at least ``model/rules.py``'s lead after its preset, which the logic bench
+       checks on the RTL, and the cocotb stand-in settles presets with the measured 145 ns.
+     - Preset bench (rows preset_settling and preset_settling_crossings), every step onto each
+       tap from the other taps, the ends of the lock range and the window edges: at most 5.5 mV
+       against 30 at 08fc77d (schematic; ``doc/attempts/preset_settling.md``); the divider
+       read up to 244 mV. Cocotb cases of the logic bench on the new lead.
+   * - R13
+     - Every whole-loop record was of circuits that are gone, and N = 8 had no transistor
+       evidence on today's circuits.
+     - Each record of ``studies/lock/runs.md`` names its commit, the commit of its circuits,
+       band, preset and end control voltage; rows of earlier circuits stay, marked as such.
+       ``make lock`` runs at the landing commit.
+     - ``tests/test_loop_record.py``; ``studies/lock/runs.md`` and ``studies/lock/README.md``.
+       The full set at N = 15.5 and 8 at three corners comes with the drawn ring, whose
+       extraction moves every curve again.
+   * - R14
+     - The loop's settling runs ended at a mean error of -52.3, -66.5 and -43.0 ps at tt, ss and
+       ff, beyond the pump bench's 30.6, 37.9 and 26.6 ps, so the bench did not bound the loop.
+     - Cause: the pump's steering switches broke before they made (0.8 fC of net up charge a
+       cycle at zero offset) and the strobe's edge, slowed by the div_clk load, came 320 ps
+       slow. The PFD's output inverters are skewed so the steering switches make before they
+       break, the strobe has an output buffer, and the pump bench drives the PFD from the
+       strobe with its real load and the reference through 500 Ohm, into the real filter.
+     - Pump bench at 22f380b (schematic): 8.0, 10.2 and 7.3 ps at tt, ss and ff
+       (``doc/attempts/static_phase_error.md``). The loop's mean error beside the bench's
+       figure at each corner is in the README, from the clean-clone CI run it names.
+   * - R15
+     - The phases bench ran band 0 at 0.47 of vdd, where the loop runs 775 MHz in band 1 at tt
+       and band 2 at ff.
+     - The bench runs the PLL level, searches the band with the logic's counts at v_mid and
+       steps vctrl until the ring runs within 0.3 % of 775 MHz, then measures the spacing
+       there, in every mismatch sample as well.
+     - Phases bench (rows phase_spacing and phase_spacing_mismatch), which prints the band and
+       vctrl it found; ``tests/test_phases.py``.
+   * - R16
+     - Power was a sample mean over ngspice's uneven time points: 6.00 mW against a time
+       average of 6.16 mW over the same window.
+     - ``measure.time_average``, the integral over the window divided by its length, for power
+       and the end control voltage of the loop bench and the two-run form.
+     - ``tests/test_measure.py`` (a known waveform sampled unevenly in both orders, bad
+       input); the loop bench at tt on 38e5be2 read 6.183 mW.
+   * - R17
+     - div was loaded with the PFD alone, while it also drives the logic's div_clk.
+     - ``circuits/divclk.spice`` (the flow's clkbuf_4 at the clock root, its net from the
+       routed SPEF and about 100 um of route) on div in the PLL netlist and in every deck with
+       the strobe; the strobe's output buffer gives a 78 ps edge at tt into that load.
+     - Divider, pump, phases, model and loop benches, which all simulate it.
+   * - R18
+     - Standby power was not given.
+     - The model bench holds the whole transistor PLL at its standby pins and gives its supply
+       current and power as time averages over ten reference cycles, with each block's share.
+     - Model bench figures standby_current_ua and standby_power_uw at each corner, in the
+       datasheet with their source; ``tests/test_standby_supply.py``.
+   * - R19
+     - The ring's supply pushing is near 52 MHz/V at tt (N = 15.5, band 1), so 10 mV of ripple at
+       5 MHz gives about 21 ps of peak phase deviation, which no row or estimate covers.
+     - Later work: supply pushing and the phase deviation from a stated ripple become datasheet
+       figures, and the rail's sources gain output impedance, together with the fractional
+       loop's rail repair.
+     - Not built yet: the ring's work (drawn ring) and the fractional mode's.
+   * - F1
+     - The divider cannot take a code that changes every cycle: a code launched on div_clk
+       lands while p1 and p2 are still being read, and one cycle divides by 13.5.
+     - The divider loads its code into its own register on the last cell's modout, with setup
+       timed from div_clk and a divider bench that changes the code every cycle.
+     - Not built yet: the fractional mode (``signoff/pending``, frac rows).
+   * - F2
+     - The fractional filter as first planned peaks at 3.1 to 4.5 dB, and its quantisation
+       jitter was counted low.
+     - MASH 1-1-1 alone, the third pole switched out in integer mode, pump current and R
+       switched together following N0, and the rail cleaned.
+     - Not built yet: frac_peaking and frac_jitter in ``signoff/pending``.
+   * - F3
+     - The drawn ring can lose the top of the range: 856.7 MHz at the worst crossing with
+       estimated wires, and 0.45 to 0.8 of the bare schematic once extracted.
+     - The ring's own configuration first, with ring_range_high at ss_cold, resized until the
+       extracted ring has 5 % over 775 MHz; only then into every bench.
+     - Not built yet: ``ring`` in ``signoff/pending``.
+   * - F4
+     - A settling transistor run in fractional mode breaks the CPU rules (34 to 44 CPU-minutes a
+       run, 224 to 244 in all).
+     - frac_lock from a short all-transistor run at tt started in lock, with the modulator in
+       ngspice through d_cosim; settling runs are recorded make targets.
+     - Not built yet: frac_lock in ``signoff/pending``.
+   * - F5
+     - From reset, frac_en runs a wrapped code: 15 + y wraps in four bits and band 0 cannot
+       follow.
+     - Every write that changes DIV, FRAC, frac_en or dither is checked, a refused one has its
+       own STATUS bit, and the code adder saturates.
+     - Not built yet: the fractional mode's cocotb cases (frac rows in ``signoff/pending``).
