@@ -808,14 +808,14 @@ Divider bench stopped on the last edge
 Decks of the PLL level without the div_clk load
    The div_clk load entered the PLL netlist while the phases bench and the model bench's
    standby decks were rewritten to include that netlist, and neither deck included
-   ``circuits/divclk.spice``. ngspice stopped on the unknown subcircuit at tt (runs at a7486e3's
-   parent and at a7486e3), so the phases and standby figures were missing, not wrong. Both
+   ``circuits/divclk.spice``. ngspice stopped on the unknown subcircuit at tt (the phases bench
+   at the merge before a7486e3, the model bench at a7486e3), so the phases and standby figures were missing, not wrong. Both
    decks include it now, and the standby split names its share (divclk, 5 pA at tt).
 
 Pump bench sampled mod0 50 ps before its edge
    In the pump bench the strobe's sampling edge came 50 to 100 ps after mod0's rise, so a
    change of a few ps in the taps' edges, such as running the taps only around each divider
    edge, moved the first divider edge by half a tap period and the bench stopped on an
-   offset of 311 ps between its inputs (scratch runs at 5cfc947's successor, not kept). The
+   offset of 311 ps between its inputs (scratch runs on the circuits of a7486e3, not kept). The
    taps now lag mod0 by 0.3 ns, which leaves it 0.35 ns of setup; the worst error at tt moved
    from 8.02 to 7.72 ps with the taps free-running and to 7.75 ps with them gated.
