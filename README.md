@@ -68,7 +68,7 @@ machine), two commands cover the work. Each installs what it uses (system packag
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (57 CPU-minutes in its last recorded run) |
+| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (71 CPU-minutes for the bench, 64 for its transient, in its last recorded run at a7486e3) |
 | `make test` | what CI runs: pytest, then `signoff run` whole on each configuration in `signoff/`, written to `build/release/NAME`; then `signoff/pending` is printed |
 
 After `make test`, `make datasheet` regenerates `doc/datasheet.rst` from `build/release`. The

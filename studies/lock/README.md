@@ -12,17 +12,25 @@ not make. `runs.md` is written by the bench with
 | `make lock-corners` | the same at ss and ff, two runs at once |
 | `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --record studies/lock/runs.md" signoff sim signoff/lockhalfstep.toml loop --corner tt -j 1` | N = 8 at tt, until steady |
 
-A 3 us run took about 40 CPU minutes before the bank keepers and 47 to 65 with them (ngspice,
-runs at b774fc5, schematic). The options reach the script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
+A 3 us run took about 40 CPU minutes before the bank keepers, 47 to 65 with them (ngspice,
+runs at b774fc5, schematic) and 64 at a7486e3 (tt, 71 for the bench). The options reach the script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
 the bench as a fixed command.
 
 ## Latest runs
 
-`make lock` and `make lock-corners` at b774fc5 (schematic, the circuits of the clean-clone CI runs
-at 0a9fead and b774fc5) lock at every corner. The worst error over the last 0.5 us 37.5, 53.4 and 28.7 ps at tt,
-ss and ff, output 774.9935, 774.9923 and 774.9937 MHz, under 100 ps from 1.12, 1.24 and 0.80 us.
-The control voltage is flat after about 1 us, with none of the ring's drift that R2 removed
-(`doc/lock_transient.png`, from the tt run). The N = 8 row is older (8612b5b) and was not rerun.
+`make lock` at a7486e3 (schematic; circuits of 15f6f4b, which are those of this commit: nothing
+in `circuits/` or `layout/` changed after it) locks at tt, N = 15.5, in band 1 from a preset of
+0.9229 V: worst error over the last 0.5 us 5.22 ps, mean error -1.04 ps, output 774.9917 MHz,
+under 100 ps from 1.0 us, vctrl at the end 0.9232 V; 63.85 CPU-minutes for the transient and
+71.44 for the bench with its ring decks. The mean error of the whole transistor loop is far
+smaller than that of the sign-off's settling run at the same corner (-16.07 ps in the clean-clone
+CI run at 5ad033f), whose divider is behavioural; the README tables both beside the pump bench.
+
+The ss and ff rows at N = 15.5 are of earlier circuits (`make lock-corners` at b774fc5, before
+the presets, the PFD drive and the strobe buffer of R12, R14 and R17): they locked with worst
+errors of 53.4 and 28.7 ps. `make lock-corners` on the current circuits was not run in this
+round; the full set at three corners and both ratios comes with the drawn ring, whose extraction
+moves every curve again. The N = 8 row is older still (8612b5b) and was not rerun.
 
 ## Calibrated at one temperature, locked at the other
 
