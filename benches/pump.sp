@@ -50,14 +50,16 @@ Cw_div div 0 2f $ wire to the PFD, as in the PLL netlist
 Xdivclk vdd_div 0 div divclk
 
 * reference as the loop bench drives it: 100 ps edges through 500 Ohm
-* Three edges on the divider's, then up alone for 15 ns (reference 15 ns before the fourth
-* divider edge) and down alone for 15 ns (reference 15 ns after the fifth).
+* Two edges on the divider's, then up alone for 15 ns (reference 15 ns before the third
+* divider edge) and down alone for 15 ns (reference 15 ns after the fourth). The first meeting
+* carries the start-up and is left out; the second is measured. At 5ad033f a third meeting
+* read within 0.11 ps of the second at every window point at tt, and the mean of the two read
+* 1.2 ps less than the second alone at ff's worst point, so one is measured.
 Vref ref_src 0 pwl(
 + 0 0 {tref} 0 {tref+0.1n} {vdd} {tref+2.5n} {vdd} {tref+2.6n} 0
 + {tref+20n} 0 {tref+20.1n} {vdd} {tref+22.5n} {vdd} {tref+22.6n} 0
-+ {tref+40n} 0 {tref+40.1n} {vdd} {tref+42.5n} {vdd} {tref+42.6n} 0
-+ {tref+45n} 0 {tref+45.1n} {vdd} {tref+47.5n} {vdd} {tref+47.6n} 0
-+ {tref+95n} 0 {tref+95.1n} {vdd} {tref+97.5n} {vdd} {tref+97.6n} 0)
++ {tref+25n} 0 {tref+25.1n} {vdd} {tref+27.5n} {vdd} {tref+27.6n} 0
++ {tref+75n} 0 {tref+75.1n} {vdd} {tref+77.5n} {vdd} {tref+77.6n} 0)
 Rref ref_src ref 500
 
 * device under test
@@ -78,7 +80,7 @@ XMvp vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * ngspice caps the step at tstep, so 50 ps needs trtol=1 to keep the net charge
 * within a few ps of a 5 ps run.
 .option method=trap trtol=1
-.tran 50p {tref+96n}
+.tran 50p {tref+76n}
 
 .control
 set noaskquit

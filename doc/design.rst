@@ -223,11 +223,15 @@ the reference is a 100 ps ramp through 500 Ohm, and the divider edge comes from 
 taps at 775 MHz retiming a mod0 pulse every 20 ns (N = 15.5), with the div_clk load on its
 output. The pump drives the real filter through the isolation switch, started at each of five
 points across the window with nothing holding it. A short first run places the reference on
-the divider's first edge. Each point has two matched cycles after a first, then up alone and
-down alone for the currents, and the static phase error is the mean net charge of the matched
-cycles, less what each cycle's remaining input offset adds, over the pump current. The taps run
+the divider's first edge. Each point has one matched cycle after a first, then up alone and
+down alone for the currents, and the static phase error is the net charge of the matched
+cycle, less what its remaining input offset adds, over the pump current. The taps run
 only around each divider edge, once the strobe's synchroniser has released, which takes a
-quarter off a run's CPU.
+quarter off a run's CPU. At 5ad033f each point had two matched cycles; one
+takes 20 ns off each point's 117 ns. At tt the second and third meetings read within 0.11 ps
+of each other at every point. The figure with one read 7.69, 10.23 and 12.09 ps at tt, ss and
+ff against 7.75, 10.37 and 10.89 with two (`signoff sim` of the pump bench at the three
+corners), so at ff the one matched cycle reads 1.2 ps more than the mean of two.
 
 Preset bench
 ------------
@@ -254,7 +258,7 @@ Loop bench
 
 The loop bench (``benches/loop.py``) first measures the ring alone at the corner, with its bias
 and loaded buffers: the eight bands at mid-window for the logic's search rule, the chosen band's
-curve, and the ring held for 1 us at the rough lock voltage, which gives the drift after en and
+curve, and the ring held for 0.5 us at the rough lock voltage, which gives the drift after en and
 then five close points for the lock voltage and Kvco.
 
 A whole-transistor loop from that preset and a 2 ns step takes over the 30 CPU-minutes a corner

@@ -528,7 +528,10 @@ name the part that will carry each; until then the rows they touch stand in ``si
        strobe with its real load and the reference through 500 Ohm, into the real filter.
      - Pump bench at 22f380b (schematic): 8.0, 10.2 and 7.3 ps at tt, ss and ff
        (``doc/attempts/static_phase_error.md``). The loop's mean error beside the bench's
-       figure at each corner is in the README, from the clean-clone CI run it names.
+       figure at each corner is in the README, from the clean-clone CI run it names. The
+       settling run still reads more than the bench at tt and ss, while the whole transistor
+       loop at tt (``make lock`` at a7486e3) reads -1.04 ps; the gap stays on the pending list
+       as static_phase_error_loop_gap with its figures and cause.
    * - R15
      - The phases bench ran band 0 at 0.47 of vdd, where the loop runs 775 MHz in band 1 at tt
        and band 2 at ff.

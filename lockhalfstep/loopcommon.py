@@ -29,10 +29,12 @@ MAX_CYCLES = 150
 
 # The ring held at the rough lock voltage, for its drift. After the bank keepers the drift
 # is flat within 0.01 % from about 0.3 us at every corner (2 us runs of this bench), and
-# within 0.05 % from 50 ns to 3 us in the ring drift study, so 1 us is measured and the
-# behavioural ring holds the last value beyond it.
+# within 0.05 % from 50 ns to 3 us in the ring drift study; a 1 us hold at tt on the circuits
+# of 15f6f4b read -0.007 % in the window centred at 100 ns and within 0.003 % of the last
+# window's value from 200 ns on. So 0.5 us is measured and the behavioural ring holds the
+# last value beyond it.
 DRIFT_START_S = 50e-9
-DRIFT_HOLD_S = 1.0e-6
+DRIFT_HOLD_S = 0.5e-6
 DRIFT_WINDOW_S = 100e-9
 
 FIRST_ERROR_TOLERANCE = 0.10

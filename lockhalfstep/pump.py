@@ -29,9 +29,9 @@ HELD = Schedule(ZERO_EDGES_S, (-WINDOW_BEFORE_S, PERIOD_S - WINDOW_BEFORE_S), UP
 WAVE_NAMES = ["i_hold", "up", "dn", "i_vdd"]
 
 # benches/pump.sp drives the loop's edges into the real filter. From the reference's first edge
-# (tref) the edges meet at 0, 20 and 40 ns, then up runs alone from 45 to 60 ns and down alone
-# from 80 to 95 ns. The first meeting is left out.
-BENCH = Schedule((20e-9, 40e-9), (-5e-9, 4.5e-9), (52e-9, 59.5e-9), (87e-9, 94.5e-9))
+# (tref) the edges meet at 0 and 20 ns, then up runs alone from 25 to 40 ns and down alone
+# from 60 to 75 ns. The first meeting is left out.
+BENCH = Schedule((20e-9,), (-5e-9, 4.5e-9), (32e-9, 39.5e-9), (67e-9, 74.5e-9))
 BENCH_WAVE_NAMES = ["i_out", "up", "dn", "i_vdd", "ref", "div"]
 MAX_OFFSET_S = 50e-12          # the deck places the reference this close to the divider or better
 

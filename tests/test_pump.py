@@ -12,7 +12,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 START = 20e-9
 
 
-def square_current(segments, step=0.05e-9, stop=START + 96e-9):
+def square_current(segments, step=0.05e-9, stop=START + 76e-9):
     """A current that is value over each (start, stop, value) and zero elsewhere."""
     time = np.arange(0.0, stop + step / 2, step)
     current = np.zeros_like(time)
@@ -24,8 +24,8 @@ def square_current(segments, step=0.05e-9, stop=START + 96e-9):
 def pump_current(net_charge, i_up=36e-6, i_down=34e-6):
     """Zero-offset cycles with a net charge each, then up alone and down alone."""
     width = 1e-9
-    segments = [(START + edge, START + edge + width, net_charge / width) for edge in (0.0, 20e-9, 40e-9)]
-    segments += [(START + 45e-9, START + 60e-9, i_up), (START + 80e-9, START + 95e-9, -i_down)]
+    segments = [(START + edge, START + edge + width, net_charge / width) for edge in (0.0, 20e-9)]
+    segments += [(START + 25e-9, START + 40e-9, i_up), (START + 60e-9, START + 75e-9, -i_down)]
     return square_current(segments)
 
 
@@ -49,14 +49,14 @@ def test_integral_outside_the_run_fails():
 
 
 def test_net_up_charge_is_cancelled_by_down_current():
-    figures = pump.point_figures(*pump_current(0.7e-15), [0.0, 0.0], START, pump.BENCH)
+    figures = pump.point_figures(*pump_current(0.7e-15), [0.0], START, pump.BENCH)
     assert figures["i_up_a"] == pytest.approx(36e-6, rel=1e-3)
     assert figures["i_down_a"] == pytest.approx(34e-6, rel=1e-3)
     assert figures["error_s"] == pytest.approx(0.7e-15 / 34e-6, rel=1e-2)
 
 
 def test_net_down_charge_is_cancelled_by_up_current():
-    figures = pump.point_figures(*pump_current(-0.7e-15), [0.0, 0.0], START, pump.BENCH)
+    figures = pump.point_figures(*pump_current(-0.7e-15), [0.0], START, pump.BENCH)
     assert figures["error_s"] == pytest.approx(-0.7e-15 / 36e-6, rel=1e-2)
 
 
@@ -78,20 +78,20 @@ def test_held_schedule_reads_as_before():
 
 def test_a_late_divider_takes_its_charge_out():
     # 5 ps late at 35 uA adds 0.175 fC of up charge, which is not the pump's own
-    late = pump.point_figures(*pump_current(0.7e-15), [5e-12, 5e-12], START, pump.BENCH)
-    early = pump.point_figures(*pump_current(0.7e-15), [-5e-12, -5e-12], START, pump.BENCH)
+    late = pump.point_figures(*pump_current(0.7e-15), [5e-12], START, pump.BENCH)
+    early = pump.point_figures(*pump_current(0.7e-15), [-5e-12], START, pump.BENCH)
     assert late["error_s"] == pytest.approx((0.7e-15 - 0.175e-15) / 34e-6, rel=1e-2)
     assert early["error_s"] == pytest.approx((0.7e-15 + 0.175e-15) / 34e-6, rel=1e-2)
 
 
 def test_offsets_must_match_the_cycles():
     with pytest.raises(MeasurementError):
-        pump.point_figures(*pump_current(0.7e-15), [0.0], START, pump.BENCH)
+        pump.point_figures(*pump_current(0.7e-15), [0.0, 0.0], START, pump.BENCH)
 
 
 def test_a_pump_with_no_down_current_fails():
     with pytest.raises(MeasurementError):
-        pump.point_figures(*pump_current(0.0, i_down=0.0), [0.0, 0.0], START, pump.BENCH)
+        pump.point_figures(*pump_current(0.0, i_down=0.0), [0.0], START, pump.BENCH)
 
 
 def test_edge_offsets_read_the_divider_minus_the_reference():

@@ -1,7 +1,7 @@
 """Writes the pump bench cases pump_good/ and pump_garbled/ (python3 tests/cases/make_pump_cases.py).
 
 A run folder of one window point at 0.47 of 1.8 V with the reference's first edge at 20 ns:
-three cycles in which the divider's edge comes 3 ps after the reference's, with 400 ps of
+two cycles in which the divider's edge comes 3 ps after the reference's, with 400 ps of
 up/down overlap and 0.7 fC of net up charge each, then 15 ns of up alone at 36 uA and 15 ns
 of down alone at 34 uA, with 100 uA drawn from the supply. The garbled copy loses two columns.
 """
@@ -37,10 +37,10 @@ def ramps(time, rises, high):
 
 
 def waves():
-    zero = [START + t for t in (0.0, 20e-9, 40e-9)]
-    up_alone = (START + 45e-9, START + 60e-9)
-    down_alone = (START + 80e-9, START + 95e-9)
-    stop = START + 96e-9
+    zero = [START + t for t in (0.0, 20e-9)]
+    up_alone = (START + 25e-9, START + 40e-9)
+    down_alone = (START + 60e-9, START + 75e-9)
+    stop = START + 76e-9
     spans_up = [(e + 101e-12, e + 501e-12) for e in zero] + [(up_alone[0] + 101e-12, up_alone[1] + 101e-12)]
     spans_down = [(e + 101e-12, e + 501e-12) for e in zero] + [(down_alone[0] + 101e-12, down_alone[1] + 101e-12)]
     spans_net = [(e + 501e-12, e + 521e-12) for e in zero]
