@@ -819,3 +819,13 @@ Pump bench sampled mod0 50 ps before its edge
    offset of 311 ps between its inputs (scratch runs on the circuits of a7486e3, not kept). The
    taps now lag mod0 by 0.3 ns, which leaves it 0.35 ns of setup; the worst error at tt moved
    from 8.02 to 7.72 ps with the taps free-running and to 7.75 ps with them gated.
+
+Wake deck's alternation grew with the strobe's output buffer
+   After the strobe gained its output buffer, the model bench's wake deck read the divider's
+   period alternation at N = 15.5 as 8.24 ps at tt (signoff sim of the model bench at
+   d28849f), where the clean-clone CI run at 73f25e3 gave spur_half_ref -99.97 dBc from it.
+   The deck steps 40 times a ring cycle, about 32 ps, and the buffer's 80 ps output edge is
+   read from two or three of those points. Copies of the deck read 3.19 ps with half the step
+   and 2.99 ps with the strobe as it was before the buffer, so the figure is mostly step error
+   and spur_half_ref errs high (-74.5 dBc at tt, limit -35). Not mended yet: a finer step costs
+   about a third more of the deck's CPU; it is on the pending list.

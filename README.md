@@ -28,9 +28,11 @@ From the clean-clone run of `.ci/run` at 73f25e3 (started 2026-12-24T01:37Z, bot
 whole, SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the
 same run and gives every row with its source. The release bars (`signoff run --release`) were run
 at 02152a0, whose circuits gave the same figures in its own CI run, and passed with the pending list
-empty then. Since then a study has found the preset too slow to reach v_hi at ss, -40 C for the
-band search's end count, so a search there would raise cal_fail for N = 15.5. It stands on the
-pending list (`studies/preset/`).
+empty then. The table has not been regenerated since: the presets, the PFD drive, the strobe's
+output buffer and the repaired pump, phases and loop benches came after it. The clean-clone run
+of `.ci/run` at 5de811d ended SIGNOFF PASS for halfstep and SIGNOFF OPEN for lockhalfstep, open
+only on the fractional mode's rows, and took 224.6 CPU-minutes, over the 200 that CI may take
+(`studies/ci_cpu/README.md`).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -11,6 +11,36 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
+The clean-clone run of `.ci/run` at 5de811d on 8 cores took 37.7 minutes and 224.6 CPU-minutes
+(user 13329 s and system 149 s of every child, from `/usr/bin/time -v`), over the 200 that CI may
+take. The sampler's record of that run, summed by `table.py`, gives 221.6 of them. Benches whose
+work did not change since the run at 73f25e3 below took more on this machine (halfstep 10.2
+against 7.0, flow 4.7 against 3.9), and the repaired pump, phases and loop benches and the new
+preset bench add the rest. No run is over 25 CPU-minutes; the largest is the loop bench at tt,
+22.7.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.3 (ff_sample_6) | 10.2 |
+| lockhalfstep | bias | 1 | 0.0 (ss) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.7 (run) | 3.7 |
+| lockhalfstep | divider | 9 | 5.2 (ff) | 41.6 |
+| lockhalfstep | flow | 1 | 4.7 (flow) | 4.7 |
+| lockhalfstep | jitter | 1 | 4.0 (tt) | 4.0 |
+| lockhalfstep | logic | 1 | 0.7 (tt) | 0.7 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 1.0 (run) | 1.0 |
+| lockhalfstep | loop | 3 | 22.7 (tt) | 59.8 |
+| lockhalfstep | model | 3 | 5.3 (ff) | 12.8 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 12.5 (run) | 12.5 |
+| lockhalfstep | phases | 33 | 1.0 (tt_sample_24) | 21.3 |
+| lockhalfstep | preset | 9 | 0.6 (ss_temp_-40_vdd_1.71) | 4.1 |
+| lockhalfstep | pump | 23 | 1.2 (ff) | 24.6 |
+| lockhalfstep | ring | 9 | 2.3 (tt_temp_-40_vdd_1.71) | 19.2 |
+| other | other | 2 | 1.5 (the project root) | 1.5 |
+| all | | | | 221.6 |
+
+## Earlier run
+
 The clean-clone run of `.ci/run` at 73f25e3 on 8 cores took 25.8 minutes and 144.7 CPU-minutes
 (user 8594 s and system 87 s of every child, from `/usr/bin/time -v`). The sampler's record of that
 run, summed by `table.py`, gives 141.9 of them; the rest is pytest's and the benches' own Python
