@@ -77,10 +77,13 @@ XMvp vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 
 .ic v(vctrl)={frac*vdd} v(cp)={frac*vdd} v(xlf.zc)={frac*vdd}
 
-* ngspice caps the step at tstep, so 50 ps needs trtol=1 to keep the net charge
-* within a few ps of a 5 ps run.
+* ngspice caps the step at tstep, so a long step needs trtol=1 to keep the net charge within a
+* few ps of a short one. At tt the five window points read -7.7, -7.0, -2.1, +4.4 and +2.3 ps at
+* 50 ps, -6.5, -8.3, -1.4, +4.5 and +2.3 ps at 100 ps, and -4.1, -5.6, -0.6, +4.3 and +1.1 ps at
+* 5 ps, so 100 ps errs no more than 50 ps did (2.7 ps at most against 3.6) for about a sixth
+* less CPU.
 .option method=trap trtol=1
-.tran 50p {tref+76n}
+.tran 100p {tref+76n}
 
 .control
 set noaskquit
@@ -89,7 +92,7 @@ let point = 0
 let f = 0
 
 * Vectors live in the plot of their own run, so the reference's start is kept as a variable.
-tran 50p 25n
+tran 100p 25n
 let half = v(vdd)[0] / 2
 meas tran t_div when v(div)=$&half rise=1
 let t_ref = t_div - 52e-12

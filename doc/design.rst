@@ -244,6 +244,17 @@ the shortest lead that ``model/rules.py`` gives its level, and the bench prints 
 between a tap and the mean of vctrl over a count window (preset.shortfall_mv) with each step's
 gap and the slowest 1/e settling.
 
+Divider bench
+-------------
+
+The divider bench (``benches/divider.py``) runs two decks on the divider level with its codes,
+its run input and its loads (``benches/divider_dut.sp``). The ring-driven deck
+(``divider_ring.sp``) runs the ring at band 0 with vctrl at the supply, its taps on the divider
+through phase buffers, at N = 8; it gives the ring's fastest frequency and one start from the
+ring. The pulse-driven deck (``divider_pulse.sp``) counts every code once at 400 MHz, at 775 MHz
+(N = 15.5 twice, for the alternation) and at that fastest frequency, from sines through tap
+stages, with no ring in its matrix.
+
 Phases bench
 ------------
 
@@ -251,14 +262,15 @@ The phases bench (``benches/phases.sp``) runs the PLL level with the pump off an
 source, and finds its own lock point for 775 MHz: the band search's counts at v_mid, then
 steps of vctrl with a gain of 0.78 of the frequency a volt until the ring runs within 0.3 % of
 775 MHz. It measures the eight phases' spacing there and prints the band and vctrl it found,
-in each mismatch sample as well (band 1 at about 0.927 V at tt).
+in each mismatch sample as well (band 1 at about 0.927 V at tt). Devices whose terminals do not
+move are bypassed, which moved the spacing error at tt by less than halving the step does.
 
 Loop bench
 ----------
 
 The loop bench (``benches/loop.py``) first measures the ring alone at the corner, with its bias
-and loaded buffers: the eight bands at mid-window for the logic's search rule, the chosen band's
-curve, and the ring held for 0.5 us at the rough lock voltage, which gives the drift after en and
+and loaded buffers: the bands at mid-window that the logic's search counts, each simulated when
+the search asks for it (three or four of the eight), the chosen band's curve, and the ring held for 0.5 us at the rough lock voltage, which gives the drift after en and
 then five close points for the lock voltage and Kvco.
 
 A whole-transistor loop from that preset and a 2 ns step takes over the 30 CPU-minutes a corner

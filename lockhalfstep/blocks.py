@@ -18,8 +18,10 @@ FIRST_SEGMENT_S = 22e-9
 SEGMENT_S = 13e-9
 WINDOW_S = 8e-9
 SETTLE_S = 4e-9                 # after a level step, or after the ring's own start at 2 ns
-DRIFT_WINDOWS_S = ((14e-9, 30e-9), (30e-9, 60e-9), (200e-9, 230e-9), (470e-9, 500e-9),
-                   (770e-9, 800e-9))
+# The ring's drift after en, against its last window. In the clean-clone CI run at 5de811d a
+# 0.8 us run read the 470 to 500 ns window within 0.0071 % of the 770 to 800 ns one at tt, ss
+# and ff, so the run ends at 500 ns.
+DRIFT_WINDOWS_S = ((14e-9, 30e-9), (30e-9, 60e-9), (200e-9, 230e-9), (470e-9, 500e-9))
 WAKE_S = 10e-9
 STANDBY_S = 100e-6
 
@@ -150,7 +152,7 @@ def segment_frequency(edges, start, end, least=3):
 
 
 def drift_deck(corner, code, vctrl, target_hz):
-    """0.8 us of the ring from en at a fixed control voltage.
+    """0.5 us of the ring from en at a fixed control voltage.
 
     The phase buffers are cut to their first stages here, as in the ring bench,
     because with the 50 fF stages the run costs three times the CPU.

@@ -43,14 +43,15 @@ def corner_form(corner_name):
 
 # band choice
 
-def search_band(frequencies, ratio):
+def search_band(frequency, ratio):
     """The logic's band search (model/rules.py) on measured band frequencies.
 
-    frequencies maps (code, level) to the ring's frequency in Hz, level "v_lo",
-    "v_mid" or "v_hi".  Returns the rules' SearchResult.
+    frequency(code, level) gives the ring's frequency in Hz, level "v_lo",
+    "v_mid" or "v_hi"; the search asks only for the counts it takes.
+    Returns the rules' SearchResult.
     """
     def count(code, level):
-        frequency_hz = frequencies.get((code, level))
+        frequency_hz = frequency(code, level)
         if frequency_hz is None or not np.isfinite(frequency_hz) or frequency_hz <= 0:
             raise BenchError(f"band {code} has no frequency at {level}")
         return rules.search_count(frequency_hz / ratio, REFERENCE_HZ)
@@ -93,19 +94,16 @@ def fitted_lock_voltage(vctrl, frequency_hz, target_hz):
 LEVELS = 8
 
 
-def ring_deck(corner, runs, title):
-    """The ring with its bias and loaded buffers, one transient a run.
+def ring_netlist(corner, title, first_level):
+    """The ring with its bias and loaded buffers, vctrl stepping through the levels l0 to l7.
 
-    runs is a list of (code, levels, start_s, dwell_s): vctrl holds the first
-    level until start_s + dwell_s and then steps to the next level every
-    dwell_s.  Run k writes ph0 to {title}_k.txt.
-    """
+    vctrl holds l0 until t0 + dw and then steps to the next level every dw."""
     vdd = corner.vdd
-    parameters = " ".join(f"l{k}={runs[0][1][0]}" for k in range(LEVELS))
+    parameters = " ".join(f"l{k}={first_level}" for k in range(LEVELS))
     points = ["0 {l0}"]
     for k in range(1, LEVELS):
         points.append(f"{{t0+{k}*dw-0.5n}} {{l{k - 1}}} {{t0+{k}*dw}} {{l{k}}}")
-    lines = [
+    return "\n".join([
         f"* lockhalfstep loop bench: {title}",
         includes(corner, levels=False),
         f".param code=0 t0=50n dw=30n {parameters}",
@@ -120,24 +118,30 @@ def ring_deck(corner, runs, title):
         phase_loads(),
         ".option method=trap",
         ".save v(ph0)",
-        ".control",
-        "set wr_singlescale",
-    ]
+    ])
+
+
+def ring_run(index, run, title):
+    """Commands of one transient: run is (code, levels, start_s, dwell_s); it writes ph0 to
+    {title}_{index}.txt."""
+    code, levels, start_s, dwell_s = run
+    if not 1 <= len(levels) <= LEVELS:
+        raise BenchError(f"a run holds 1 to {LEVELS} levels")
+    padded = list(levels) + [levels[-1]] * (LEVELS - len(levels))
     step = 1 / (1.0e9 * STEPS_PER_CYCLE)
-    for index, (code, levels, start_s, dwell_s) in enumerate(runs):
-        if not 1 <= len(levels) <= LEVELS:
-            raise BenchError(f"a run holds 1 to {LEVELS} levels")
-        padded = list(levels) + [levels[-1]] * (LEVELS - len(levels))
-        values = " ".join(f"l{k}={level}" for k, level in enumerate(padded))
-        stop = start_s + len(levels) * dwell_s
-        lines += [f"alterparam code={code}",
-                  f"alterparam t0={start_s}",
-                  f"alterparam dw={dwell_s}"]
-        lines += [f"alterparam {value}" for value in values.split()]
-        lines += ["reset",
-                  f"tran {step} {stop} 0 {step}",
-                  f"wrdata {title}_{index}.txt v(ph0)",
-                  "destroy all"]
+    stop = start_s + len(levels) * dwell_s
+    return ([f"alterparam code={code}", f"alterparam t0={start_s}", f"alterparam dw={dwell_s}"]
+            + [f"alterparam l{k}={level}" for k, level in enumerate(padded)]
+            + ["reset", f"tran {step} {stop} 0 {step}", f"wrdata {title}_{index}.txt v(ph0)",
+               "destroy all"])
+
+
+def ring_deck(corner, runs, title):
+    """The ring netlist and one transient a run of runs, (code, levels, start_s, dwell_s) each.
+    Run k writes ph0 to {title}_k.txt."""
+    lines = [ring_netlist(corner, title, runs[0][1][0]), ".control", "set wr_singlescale"]
+    for index, run in enumerate(runs):
+        lines += ring_run(index, run, title)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -163,11 +167,22 @@ def measure_bands(corner, runs, title, log):
     """Table of code, vctrl and frequency for every level of every run."""
     _, cpu_s = run_ngspice(ring_deck(corner, runs, title), corner.folder, title)
     rows = []
-    for index, (code, levels, start_s, dwell_s) in enumerate(runs):
-        waves = read_waves(corner.folder / f"{title}_{index}.txt", ["ph0"])
-        found = window_frequencies(waves["time"], waves["ph0"], corner.vdd / 2, levels,
-                                   start_s, dwell_s)
-        rows += [(code, level, frequency) for level, frequency in zip(levels, found)]
+    for index, run in enumerate(runs):
+        rows += run_rows(corner, index, run, title)
+    return band_table(corner, title, rows, cpu_s, log), cpu_s
+
+
+def run_rows(corner, index, run, title):
+    """(code, vctrl, frequency) of each level of one run, from the ph0 it wrote."""
+    code, levels, start_s, dwell_s = run
+    waves = read_waves(corner.folder / f"{title}_{index}.txt", ["ph0"])
+    found = window_frequencies(waves["time"], waves["ph0"], corner.vdd / 2, levels,
+                               start_s, dwell_s)
+    return [(code, level, frequency) for level, frequency in zip(levels, found)]
+
+
+def band_table(corner, title, rows, cpu_s, log):
+    """Writes {title}.txt and returns its columns."""
     with open(corner.folder / f"{title}.txt", "w") as table:
         table.write("# code vctrl f_hz\n")
         for code, level, frequency in rows:
@@ -175,7 +190,32 @@ def measure_bands(corner, runs, title, log):
     print(f"{title}: {len(rows)} points in {cpu_s / 60:.2f} CPU minutes", file=log)
     return {"code": np.array([row[0] for row in rows], dtype=float),
             "vctrl": np.array([row[1] for row in rows]),
-            "f_hz": np.array([row[2] for row in rows])}, cpu_s
+            "f_hz": np.array([row[2] for row in rows])}
+
+
+def search_on_ring(corner, target_hz, levels_by_name, log):
+    """The logic's band search on the ring alone, each count simulated when the search asks
+    for it (three or four of the ten it could take), from 45 ns after en for 40 ns as the
+    logic counts. Returns the SearchResult and the CPU seconds."""
+    title = "bands_search"
+    session = Session(ring_netlist(corner, title, levels_by_name["v_mid"]) + "\n.end\n",
+                      corner.folder, title)
+    rows = []
+
+    def frequency(code, level):
+        run = (code, [levels_by_name[level]], 45e-9, 40e-9)
+        index = len(rows)
+        session.command(*ring_run(index, run, title))
+        rows.extend(run_rows(corner, index, run, title))
+        return rows[-1][2]
+
+    try:
+        session.command("set wr_singlescale")
+        result = search_band(frequency, target_hz / REFERENCE_HZ)
+    finally:
+        cpu_s = session.close()
+    band_table(corner, title, rows, cpu_s, log)
+    return result, cpu_s
 
 
 def lock_point(corner, target_hz, forced_band, log):
@@ -190,11 +230,8 @@ def lock_point(corner, target_hz, forced_band, log):
 
     # the search counts at v_mid, and the two end counts
     levels_by_name = {"v_lo": v_lo, "v_mid": V_MID * corner.vdd, "v_hi": v_hi}
-    wanted = [(code, "v_mid") for code in range(8)] + [(7, "v_lo"), (0, "v_hi")]
-    search = [(code, [levels_by_name[level]], 45e-9, 40e-9) for code, level in wanted]
-    counted, cpu_s = measure_bands(corner, search, "bands_search", log)
+    result, cpu_s = search_on_ring(corner, target_hz, levels_by_name, log)
     cpu_total += cpu_s
-    result = search_band(dict(zip(wanted, counted["f_hz"])), target_hz / REFERENCE_HZ)
     searched = None if result.cal_fail else result.band
     band = forced_band if forced_band is not None else result.band
 

@@ -8,9 +8,6 @@ from lockhalfstep import divider
 from lockhalfstep.measure import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import divider_post  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 1e-9
@@ -199,7 +196,7 @@ def bench_folder(folder, fast_period=0.9 * PERIOD, ring_period=0.9 * PERIOD, seq
 
 def test_bench_figures(tmp_path):
     bench_folder(tmp_path)
-    figures = divider_post.figures(str(tmp_path))
+    figures = divider.bench_figures(str(tmp_path))
     assert figures["ratio_errors"] == 0
     assert figures["ring_fast_mhz"] == pytest.approx(1111.1, rel=1e-3)
     assert figures["start_min_periods"] == pytest.approx(10.25, abs=0.05)
@@ -208,13 +205,13 @@ def test_bench_figures(tmp_path):
 def test_bench_fails_on_a_wrong_fast_frequency_or_a_missing_run(tmp_path):
     bench_folder(tmp_path, fast_period=0.8 * PERIOD)
     with pytest.raises(MeasurementError):
-        divider_post.figures(str(tmp_path))
+        divider.bench_figures(str(tmp_path))
     bench_folder(tmp_path, seq_775=list(divider.ALL_CODES))
     with pytest.raises(MeasurementError):
-        divider_post.figures(str(tmp_path))
+        divider.bench_figures(str(tmp_path))
     os.remove(tmp_path / "divider_400.dat")
     with pytest.raises(MeasurementError):
-        divider_post.figures(str(tmp_path))
+        divider.bench_figures(str(tmp_path))
 
 
 def wake_waves(first_div_s, run_at_s=170.3e-9, runs=1, vco_hz=775e6):
@@ -270,3 +267,22 @@ def test_wake_kick_shares_charge_with_c1():
     with pytest.raises(SystemExit):
         wake.kick("wake", time[:100], {"vctrl": vctrl[:100], "zc": zc[:100]}, 169e-9, 180e-9,
                   180e-9)
+
+
+def divider_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("divider_bench", os.path.join(ROOT, "benches", "divider.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ring_frequency_from_the_ring_run_log():
+    from lockhalfstep.spice import BenchError
+    bench = divider_bench()
+    log = "Note: Simulation executed\nm_ring_hz = 1.208800e+09\nNo. of Data Rows : 2915\n"
+    assert bench.ring_hz(log) == pytest.approx(1.2088e9, rel=1e-9)
+    for bad in ("no print at all\n", "m_ring_hz = 1.2e9\nm_ring_hz = 1.3e9\n", "m_ring_hz = nan-ish\n",
+                "m_ring_hz = 1.2e3\n"):
+        with pytest.raises(BenchError):
+            bench.ring_hz(bad)

@@ -22,30 +22,51 @@ def test_band_bits():
         loopcommon.band_bits(8)
 
 
+def looked_up(frequencies):
+    return lambda code, level: frequencies.get((code, level))
+
+
 def test_search_band_follows_the_rules():
     # code 0 fastest; N = 15.5, so a count of 142 (too fast) is 859.8 MHz at v_mid
     mid = [1000e6, 900e6, 800e6, 700e6, 600e6, 520e6, 450e6, 400e6]
     frequencies = {(code, "v_mid"): f for code, f in enumerate(mid)}
     frequencies[(7, "v_lo")] = 350e6
     frequencies[(0, "v_hi")] = 1100e6
-    result = loopbench.search_band(frequencies, 15.5)
+    result = loopbench.search_band(looked_up(frequencies), 15.5)
     assert (result.band, result.cal_fail) == (2, False)
     swapped = dict(frequencies)
     swapped[(1, "v_mid")], swapped[(2, "v_mid")] = 800e6, 900e6
-    assert loopbench.search_band(swapped, 15.5).band != 2
+    assert loopbench.search_band(looked_up(swapped), 15.5).band != 2
 
     # above band 0 and below band 7
-    assert loopbench.search_band(frequencies, 25).cal_fail
-    assert loopbench.search_band(frequencies, 6).cal_fail
+    assert loopbench.search_band(looked_up(frequencies), 25).cal_fail
+    assert loopbench.search_band(looked_up(frequencies), 6).cal_fail
 
     missing = dict(frequencies)
     del missing[(3, "v_mid")]
     with pytest.raises(spice.BenchError):
-        loopbench.search_band(missing, 15.5)
+        loopbench.search_band(looked_up(missing), 15.5)
     garbled = dict(frequencies)
     garbled[(3, "v_mid")] = float("nan")
     with pytest.raises(spice.BenchError):
-        loopbench.search_band(garbled, 15.5)
+        loopbench.search_band(looked_up(garbled), 15.5)
+
+
+def test_search_band_asks_only_for_the_counts_it_takes():
+    mid = [1000e6, 900e6, 800e6, 700e6, 600e6, 520e6, 450e6, 400e6]
+    asked = []
+
+    def frequency(code, level):
+        asked.append((code, level))
+        return {"v_mid": mid[code], "v_lo": 350e6, "v_hi": 1100e6}[level]
+
+    # binary search for band 2: codes 3, 1 and 2 at v_mid, and no end count
+    assert loopbench.search_band(frequency, 15.5).band == 2
+    assert asked == [(3, "v_mid"), (1, "v_mid"), (2, "v_mid")]
+    # a target above band 0 ends on 0 and takes the end count at v_hi
+    asked.clear()
+    assert loopbench.search_band(frequency, 25).cal_fail
+    assert asked == [(3, "v_mid"), (1, "v_mid"), (0, "v_mid"), (0, "v_hi")]
 
 
 def test_lock_voltage_interpolates_and_refuses_out_of_band():

@@ -90,7 +90,7 @@ also lists what is not built yet and what the studies found.
 | Document | Contents |
 |---|---|
 | `doc/datasheet.rst` | pins, registers, frequency plan, every row by corner with its source, jitter by source, standby and wake, power, area |
-| `doc/design.rst` | the blocks, the logic and its flow, the loop model, the loop and jitter benches |
+| `doc/design.rst` | the blocks, the logic and its flow, the loop model, and the pump, preset, divider, phases, loop and jitter benches |
 | `doc/design_review.rst` | the plan's faults, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `doc/attempts/` | the recorded attempts on rows that were missed |
@@ -102,7 +102,7 @@ also lists what is not built yet and what the studies found.
 |---|---|
 | `circuits/` | one leaf block a file; `divider.spice` and `pll.spice` are levels |
 | `layout/` | the gdstk script of the 1/1.5 cell and its picture |
-| `benches/` | ngspice decks and their post scripts, and the loop, model, jitter and logic benches |
+| `benches/` | ngspice decks and their post scripts, and the divider, loop, model, jitter and logic benches |
 | `lockhalfstep/` | measurement and bench code, the model bench and its block decks (`blocks.py`, `modelbench.py`), and the ngspice session (`spice.py`) |
 | `model/` | the sampled loop model (`loop.py`) and the band search and lock rules (`rules.py`), as equations alone |
 | `rtl/` | the control logic |
