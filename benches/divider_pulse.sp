@@ -40,6 +40,12 @@ foreach mhz 400 775 0
   reset
   let m_tck = 1 / m_f
   let m_step = m_tck / 50
+  * At 400 MHz the run only counts periods and starts (its setup, hold and alternation are not
+  * read), so it takes 25 steps a period. At tt against 50 its start moved by 0.007 periods and
+  * its delay rose from 399.6 to 424.6 ps, step error, so the delay is read from the other runs.
+  if $mhz = 400
+    let m_step = m_tck / 25
+  end
   * At the ring's fastest setting the last period closed only 0.1 to 0.2 input periods before
   * a stop at 199.55, and at ss, -40 C the strobe's output buffer put it after, so the run
   * ends half a period later.

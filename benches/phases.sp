@@ -51,11 +51,8 @@ C5 ph5 0 50f
 C6 ph6 0 50f
 C7 ph7 0 50f
 
-* Devices whose terminals do not move (the pump off, the PFD idle, the divider's slow cells
-* between edges) are bypassed. At tt, in two runs side by side, this took 67.5 CPU seconds to 49.0.
-* It moved the spacing error less than halving the step does: 0.0439 to 0.0499 % at tt (0.0350 %
-* at 10 ps), and 0.6506 to 0.6271 % in mismatch sample 2 (0.6182 % at 10 ps).
-.option method=trap bypass=1
+* No bypass: with it the ring at ff started at a fraction of its speed and gave no count.
+.option method=trap
 * only the phases are kept, which took about 5 % off a run at tt
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 

@@ -262,16 +262,16 @@ The phases bench (``benches/phases.sp``) runs the PLL level with the pump off an
 source, and finds its own lock point for 775 MHz: the band search's counts at v_mid, then
 steps of vctrl with a gain of 0.78 of the frequency a volt until the ring runs within 0.3 % of
 775 MHz. It measures the eight phases' spacing there and prints the band and vctrl it found,
-in each mismatch sample as well (band 1 at about 0.927 V at tt). Devices whose terminals do not
-move are bypassed, which moved the spacing error at tt by less than halving the step does.
+in each mismatch sample as well (band 1 at about 0.927 V at tt).
 
 Loop bench
 ----------
 
-The loop bench (``benches/loop.py``) first measures the ring alone at the corner, with its bias
-and loaded buffers: the bands at mid-window that the logic's search counts, each simulated when
-the search asks for it (three or four of the eight), the chosen band's curve, and the ring held for 0.5 us at the rough lock voltage, which gives the drift after en and
-then five close points for the lock voltage and Kvco.
+The loop bench (``benches/loop.py``) first measures the ring alone at the corner, with its bias and
+loaded buffers: the bands at mid-window that the logic's search counts, each simulated when the
+search asks for it (three or four of the eight), the chosen band's curve, and the ring held for 0.3
+us at the rough lock voltage, which gives the drift after en and then five close points for the
+lock voltage and Kvco.
 
 A whole-transistor loop from that preset and a 2 ns step takes over the 30 CPU-minutes a corner
 above which the specification lets two runs serve (32.4 and 31.9 at tt and ff at fdb47e1, and

@@ -829,3 +829,19 @@ Wake deck's alternation grew with the strobe's output buffer
    and 2.99 ps with the strobe as it was before the buffer, so the figure is mostly step error
    and spur_half_ref errs high (-74.5 dBc at tt, limit -35). Not mended yet: a finer step costs
    about a third more of the deck's CPU; it is on the pending list.
+
+Ring bench with a shorter dwell lost its slow points
+   To take CPU off the ring bench, a copy of its tt deck held each control level for 16 ns in
+   place of 26 (scratch run on the circuits of 1416c59, not kept). Bands 5 and 6 at the bottom of
+   the window then gave no frequency, because each point waits 8 ns after its step and times three
+   rising edges, and the slowest band at the bottom of the window runs at 178 MHz at ss, -40 C,
+   1.71 V (clean-clone CI run at 5de811d), which needs about 25 ns. The dwell stays 26 ns; the
+   bench's CPU came instead from a largest step that grows with the band's code.
+
+Phases bench with bypass gave no count at ff
+   Bypassing devices whose terminals do not move took about a quarter off the phases bench's
+   CPU at tt and moved its spacing error less than halving the step does. In the clean-clone CI
+   run at 380d14b the bench then stopped at ff with no count at code 3: ph0 never switched, and
+   the ring's nodes slewed apart over 10 ns, as the ring does when its bias comes up slowly
+   from an unsound operating point. The same deck without bypass counted at once and found
+   band 2 at 0.835 V. The bench runs without bypass again.

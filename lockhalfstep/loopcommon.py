@@ -31,10 +31,11 @@ MAX_CYCLES = 150
 # is flat within 0.01 % from about 0.3 us at every corner (2 us runs of this bench), and
 # within 0.05 % from 50 ns to 3 us in the ring drift study; a 1 us hold at tt on the circuits
 # of 15f6f4b read -0.007 % in the window centred at 100 ns and within 0.003 % of the last
-# window's value from 200 ns on. So 0.5 us is measured and the behavioural ring holds the
-# last value beyond it.
+# window's value from 200 ns on. In the clean-clone CI run at 380d14b a 0.5 us hold read the
+# windows centred at 200 and 300 ns within 0.002 % of the ring at 0.5 us at tt, ss and ff. So
+# 0.3 us is measured and the behavioural ring holds the last value beyond it.
 DRIFT_START_S = 50e-9
-DRIFT_HOLD_S = 0.5e-6
+DRIFT_HOLD_S = 0.3e-6
 DRIFT_WINDOW_S = 100e-9
 
 FIRST_ERROR_TOLERANCE = 0.10
