@@ -362,7 +362,12 @@ def read_run(folder, name, settings):
         item = items.get(row_name, {})
         row.pending = item.get("pending", "")
         found = values.pop(row_name, {})
-        if bench in benches:
+        unprinted = bench in benches and not found and status == "not measured" and row.pending
+        if unprinted:
+            # a pending row that its bench does not print yet, such as a fractional-mode row of the
+            # model bench: listed as pending with the run's reason, as a row with no bench is
+            row.fault = item.get("text", "")
+        elif bench in benches:
             missing = [point for point in row.points if point not in found]
             extra = [point for point in found if point not in row.points]
             if missing:

@@ -432,3 +432,36 @@ def test_files_as_at_a_commit():
     tree = datasheet.GitTree(ROOT, head)
     assert b"include" in tree.read("signoff/lockhalfstep.toml")
     assert tree.read("signoff/no_such_file.toml") is None
+
+
+def bandwidth_unprinted(folder, pending):
+    """The model bench prints no bandwidth, as it prints no fractional-mode figure yet."""
+    drop_lines(main_values(folder), r"^bandwidth,")
+    table = folder / "release" / "lockhalfstep" / "spec" / "table.md"
+    table.write_text(re.sub(r"(?m)^\| closed-loop bandwidth \(model\) \| at least 1\.2, at most 3\.5 \|.*$",
+                            "| closed-loop bandwidth (model) | at least 1.2, at most 3.5 |  | MHz |  |  |  "
+                            "| not measured |", table.read_text()))
+
+    def unmeasured(report):
+        for item in report["checks"]["spec"]["items"]:
+            if item["name"] == "bandwidth":
+                item["status"] = "fail"
+                item["text"] = "3 of 3 runs gave no value: no line 'bandwidth_mhz = number' was printed"
+                if pending:
+                    item["pending"] = "the model bench does not print it yet"
+                else:
+                    item.pop("pending", None)
+    edit_json(main_report(folder), unmeasured)
+
+
+def test_pending_row_its_bench_does_not_print(whole):
+    bandwidth_unprinted(whole, pending=True)
+    text = datasheet.render(read(whole), "abc1234", "2026-12-23T21:00Z")
+    assert "pending (the model bench does not print it yet)" in text
+    assert rows_of(whole)["bandwidth"].values == {}
+
+
+def test_unprinted_row_not_pending_refused(whole):
+    bandwidth_unprinted(whole, pending=False)
+    with pytest.raises(datasheet.Refused, match="bandwidth"):
+        datasheet.render(read(whole), "abc1234", "2026-12-23T21:00Z")

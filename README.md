@@ -24,38 +24,53 @@ simulated from their schematics with junction areas and estimated wire loads.
 
 ## Results
 
-From the clean-clone run of `.ci/run` at 73f25e3 (started 2026-12-24T01:37Z, both configurations
-whole, SIGNOFF PASS for lockhalfstep and for halfstep). `doc/datasheet.rst` is generated from the
-same run and gives every row with its source. The release bars (`signoff run --release`) were run
-at 02152a0, whose circuits gave the same figures in its own CI run, and passed with the pending list
-empty then. The table has not been regenerated since: the presets, the PFD drive, the strobe's
-output buffer and the repaired pump, phases and loop benches came after it. The clean-clone run
-of `.ci/run` at 5de811d ended SIGNOFF PASS for halfstep and SIGNOFF OPEN for lockhalfstep, open
-only on the fractional mode's rows, and took 224.6 CPU-minutes, over the 200 that CI may take
-(`studies/ci_cpu/README.md`).
+From the clean-clone run of `.ci/run` at 3a77bc9 (started 2026-12-24T17:20Z, both configurations
+whole): SIGNOFF PASS for halfstep, and SIGNOFF OPEN for lockhalfstep, open only on the fractional
+mode's six rows, which stand on the pending list (`signoff/pending`). `doc/datasheet.rst` is
+generated from the same run and gives every row with its source. The release bars
+(`signoff run --release`) were last run at 02152a0, before the presets, the PFD drive, the strobe's
+output buffer and the repaired pump, phases and loop benches, and passed with the pending list
+empty then. That run took 222.3 CPU-minutes, over the 200 that CI may take. The run before it, at
+380d14b, took 192.5, and its benches whose work is the same in both took 17 to 31 % less there
+(halfstep 9.3 against 12.2, the flow 4.7 against 5.5, jitter 3.9 against 4.5); that run's phases
+bench bypassed still devices and failed at ff, and is not a sign-off. `studies/ci_cpu/README.md`
+gives both by bench.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell |
-| model_agreement | at most 20 % | 3.99 | 3.2 | 4.18 | short transistor run against the model |
+| model_agreement | at most 20 % | 5.09 | 4.55 | 6.23 | short transistor run against the model |
 | divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell |
-| edge_skew | at most 30 ps | 9.955 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
+| edge_skew | at most 30 ps | 9.956 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
 | bandwidth | at least 1.2 and at most 3.5 MHz | 2.209 | 2.252 | 2.633 | model, block parameters from the corner |
-| peaking | at most 2 dB | 1.072 | 0.8699 | 1.168 | model |
-| spur_half_ref | at most -35 dBc | -99.97 | -82.96 | -96.25 | model, with the extracted 1/1.5 cell and the schematic strobe and taps |
-| spur_ref | at most -35 dBc | -76.13 | -75.65 | -75.89 | model, pump bench's ripple |
-| relock | at most 2 us | 0.14 | 0.18 | 0.16 | model (stretch 1 us met) |
-| range_low | at most 400 MHz | 279.6 | 226.8 | 360.3 | schematic ring |
-| range_high | at least 775 MHz | 1063 | 870.4 | 1346 | schematic ring |
-| band_overlap | at least 10 % | 71.53 | 62.72 | 78.47 | schematic ring |
-| static_phase_error | at most 100 ps | 30.59 | 37.94 | 26.6 | schematic PFD and pump |
-| static_phase_error_mismatch | at most 100 ps | 52.01 |  |  | the same, worst of 20 mismatch samples |
-| phase_spacing_mismatch | at most 2 % | 1.19 |  |  | schematic ring and buffers, worst of 20 mismatch samples |
+| peaking | at most 2 dB | 1.072 | 0.870 | 1.168 | model |
+| spur_half_ref | at most -35 dBc | -74.67 | -85.88 | -90.04 | model, with the extracted 1/1.5 cell and the schematic strobe and taps; errs high (pending finding divider_alternation_wake_step) |
+| spur_ref | at most -35 dBc | -85.54 | -81.75 | -83.67 | model, pump bench's ripple |
+| relock | at most 2 us | 0.12 | 0.18 | 0.14 | model (stretch 1 us met) |
+| range_low | at most 400 MHz | 279.5 | 226.6 | 360.5 | schematic ring |
+| range_high | at least 775 MHz | 1063 | 870.4 | 1346 | schematic ring (856.7 at ss, -40 C, 1.71 V) |
+| band_overlap | at least 10 % | 71.46 | 62.64 | 78.47 | schematic ring |
+| preset_settling | at most 30 mV | 0.286 | 4.129 | 3.044 | schematic filter, pump and bias (5.479 at ff, -40 C, 1.71 V) |
+| static_phase_error | at most 100 ps | 8.321 | 10.58 | 11.0 | schematic PFD, pump and filter, driven by the schematic strobe |
+| static_phase_error_mismatch | at most 100 ps | 40.99 |  |  | the same, worst of 20 mismatch samples |
+| phase_spacing_mismatch | at most 2 % | 1.34 |  |  | schematic PLL level at its own lock point, worst of 30 mismatch samples |
 | random_jitter | at most 15 ps | 9.169 |  |  | estimate (ISF, rail gain, .noise), schematic |
-| power | at most 8.5 mW | 6.022 |  |  | short transistor run in lock |
+| power | at most 8.5 mW | 6.196 |  |  | short transistor run in lock, time average |
 | logic_power | at most 0.5 mW | 0.4131 |  |  | routed logic, OpenSTA at tt_025C_1v80 |
 | logic_failures | at most 0 tests | 0 |  |  | cocotb bench around the model, Icarus reset test |
 | flow slack, setup / hold at slow and fast | at least 0 ns | 3.122 / 0.274 slow, 5.131 / 0.133 fast | | | stock OpenROAD flow, 5 % derate, 0 route and 0 antenna violations |
+
+The loop's static phase error beside the pump bench's, in ps (the loop's mean error over its
+last 0.5 us; the pump bench's largest offset over the control window, which is unsigned):
+
+| | tt | ss | ff | Source |
+|---|---|---|---|---|
+| pump bench, static_phase_error | 8.32 | 10.58 | 11.0 | CI run at 3a77bc9, schematic PFD, pump and filter |
+| loop bench settling run, mean error | -16.49 | -27.40 | -2.18 | CI run at 3a77bc9, transistor PFD, pump, filter and bias, behavioural ring and divider |
+| whole transistor loop, mean error | -1.04 | | | `make lock` at a7486e3, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
+
+At tt and ss the settling run reads more than the pump bench, while the whole transistor loop at
+tt reads less; the gap is on the pending list as static_phase_error_loop_gap, with its cause.
 
 Random jitter is an estimate from the ring's impulse sensitivity, its rail gain and `.noise`,
 because ngspice has no periodic noise analysis (`doc/phase_noise.png`). The loop bench runs the

@@ -11,60 +11,72 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
-The clean-clone run of `.ci/run` at 5de811d on 8 cores took 37.7 minutes and 224.6 CPU-minutes
-(user 13329 s and system 149 s of every child, from `/usr/bin/time -v`), over the 200 that CI may
-take. The sampler's record of that run, summed by `table.py`, gives 221.6 of them. Benches whose
-work did not change since the run at 73f25e3 below took more on this machine (halfstep 10.2
-against 7.0, flow 4.7 against 3.9), and the repaired pump, phases and loop benches and the new
-preset bench add the rest. No run is over 25 CPU-minutes; the largest is the loop bench at tt,
-22.7.
+The clean-clone run of `.ci/run` at 3a77bc9 on 8 cores took 37.1 minutes and 222.3 CPU-minutes
+(user 13183 s and system 158 s of every child, from `/usr/bin/time -v`), over the 200 that CI may
+take. For its first ten minutes a sampler left running from the run before wrote the same record
+and the run's own sampler stopped; that record's processes that started before this run were
+dropped by their start time, and the rest was merged with a second sampler's record from the
+tenth minute on. `table.py` gives 218.7 CPU-minutes from the merged record. No run is over 25
+CPU-minutes; the largest is the loop bench at ff, 23.3 (its own count 23.08).
 
 | Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
 |---|---|---|---|---|
-| halfstep | halfstep | 60 | 0.3 (ff_sample_6) | 10.2 |
+| halfstep | halfstep | 60 | 0.3 (tt_sample_6) | 12.2 |
+| lockhalfstep | bias | 2 | 0.0 (tt) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.6 (run) | 3.6 |
+| lockhalfstep | divider | 9 | 3.7 (ff) | 29.1 |
+| lockhalfstep | flow | 1 | 5.5 (flow) | 5.5 |
+| lockhalfstep | jitter | 1 | 4.5 (tt) | 4.5 |
+| lockhalfstep | logic | 1 | 0.9 (tt) | 0.9 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 1.1 (run) | 1.1 |
+| lockhalfstep | loop | 3 | 23.3 (ff) | 62.9 |
+| lockhalfstep | model | 3 | 5.6 (ff) | 13.1 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 11.9 (run) | 11.9 |
+| lockhalfstep | phases | 33 | 1.0 (tt_sample_21) | 22.5 |
+| lockhalfstep | preset | 9 | 0.5 (ff) | 3.9 |
+| lockhalfstep | pump | 23 | 1.4 (tt_sample_1) | 29.4 |
+| lockhalfstep | ring | 9 | 2.3 (ff) | 16.7 |
+| other | other | 2 | 1.3 (/work/ci/lockhalfstep) | 1.4 |
+| all | | | | 218.7 |
+
+This machine's speed moves between runs. Benches whose work is the same in the two runs below
+took 17 to 31 % more in this one (halfstep 12.2 against 9.3, the flow 5.5 against 4.7, jitter
+4.5 against 3.9), and a copy of the pump deck took 74 CPU-seconds alone after this run and 79 to
+85 with eight copies side by side: running eight at once costs about a tenth more CPU, less than
+the difference between the runs.
+
+## Earlier runs
+
+The clean-clone run at 380d14b took 32.9 minutes and 192.5 CPU-minutes (user 11401 s and system
+147 s); `table.py` gives 189.2, with the sampler's own process in `other`. It is not a sign-off:
+its phases bench bypassed still devices and gave no count at ff (`doc/failures.rst`), so that run
+took about 0.5 CPU-minutes less there and ended SIGNOFF FAIL. Its divider bench ran the 400 MHz
+codes at 50 steps a period and its loop bench held the ring 0.5 us for its drift.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.2 (ff_sample_13) | 9.3 |
 | lockhalfstep | bias | 1 | 0.0 (ss) | 0.0 |
-| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.7 (run) | 3.7 |
-| lockhalfstep | divider | 9 | 5.2 (ff) | 41.6 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.4 (run) | 3.4 |
+| lockhalfstep | divider | 9 | 3.6 (ff) | 30.4 |
 | lockhalfstep | flow | 1 | 4.7 (flow) | 4.7 |
-| lockhalfstep | jitter | 1 | 4.0 (tt) | 4.0 |
-| lockhalfstep | logic | 1 | 0.7 (tt) | 0.7 |
+| lockhalfstep | jitter | 1 | 3.9 (tt) | 3.9 |
+| lockhalfstep | logic | 1 | 0.8 (tt) | 0.8 |
 | lockhalfstep | logic_gray_decode (fault) | 1 | 1.0 (run) | 1.0 |
-| lockhalfstep | loop | 3 | 22.7 (tt) | 59.8 |
-| lockhalfstep | model | 3 | 5.3 (ff) | 12.8 |
-| lockhalfstep | model_short_resistor (fault) | 1 | 12.5 (run) | 12.5 |
-| lockhalfstep | phases | 33 | 1.0 (tt_sample_24) | 21.3 |
-| lockhalfstep | preset | 9 | 0.6 (ss_temp_-40_vdd_1.71) | 4.1 |
-| lockhalfstep | pump | 23 | 1.2 (ff) | 24.6 |
-| lockhalfstep | ring | 9 | 2.3 (tt_temp_-40_vdd_1.71) | 19.2 |
-| other | other | 2 | 1.5 (the project root) | 1.5 |
-| all | | | | 221.6 |
+| lockhalfstep | loop | 3 | 19.9 (ff) | 54.7 |
+| lockhalfstep | model | 3 | 4.8 (ff) | 11.3 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 11.7 (run) | 11.7 |
+| lockhalfstep | phases | 33 | 0.6 (tt_sample_28) | 14.3 |
+| lockhalfstep | preset | 9 | 0.5 (ss_temp_125_vdd_1.71) | 3.8 |
+| lockhalfstep | pump | 23 | 1.2 (tt) | 23.8 |
+| lockhalfstep | ring | 9 | 2.0 (ff) | 14.8 |
+| other | other | 2 | 1.4 (/work/ci/lockhalfstep) | 1.5 |
+| all | | | | 189.2 |
 
-## Earlier run
-
-The clean-clone run of `.ci/run` at 73f25e3 on 8 cores took 25.8 minutes and 144.7 CPU-minutes
-(user 8594 s and system 87 s of every child, from `/usr/bin/time -v`). The sampler's record of that
-run, summed by `table.py`, gives 141.9 of them; the rest is pytest's and the benches' own Python
-outside the tools it samples, the set-up and the processes' last seconds.
-
-| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
-|---|---|---|---|---|
-| halfstep | halfstep | 60 | 0.2 (ff_sample_15) | 7.0 |
-| lockhalfstep | bias | 2 | 0.0 (ss) | 0.0 |
-| lockhalfstep | circuit_replica_switch (fault) | 1 | 0.8 (run) | 0.8 |
-| lockhalfstep | divider | 9 | 3.4 (ff) | 27.6 |
-| lockhalfstep | flow | 1 | 3.9 (flow) | 3.9 |
-| lockhalfstep | jitter | 1 | 3.5 (tt) | 3.5 |
-| lockhalfstep | logic | 1 | 0.6 (tt) | 0.6 |
-| lockhalfstep | logic_gray_decode (fault) | 1 | 0.8 (run) | 0.8 |
-| lockhalfstep | loop | 3 | 17.8 (ff) | 48.6 |
-| lockhalfstep | model | 3 | 4.1 (ff) | 9.3 |
-| lockhalfstep | model_short_resistor (fault) | 1 | 9.0 (run) | 9.0 |
-| lockhalfstep | phases | 33 | 0.3 (ff) | 6.3 |
-| lockhalfstep | pump | 23 | 0.3 (ss) | 6.5 |
-| lockhalfstep | ring | 9 | 2.0 (tt_temp_-40_vdd_1.71) | 17.0 |
-| other | pytest and set-up | 2 | 1.0 (the project root) | 1.0 |
-| all | | | | 141.9 |
-
-A fault's runs share one folder, so its row counts them as one. The flow bench's own count of
-its children is 4.40 CPU-minutes, and the loop bench's own count is 17.73, 13.33 and 17.40 at
-tt, ss and ff. No run is over 25 CPU-minutes; the largest is the loop bench at ff.
+The clean-clone run at 5de811d took 37.7 minutes and 224.6 CPU-minutes (user 13329 s and system
+149 s; `table.py` 221.6): halfstep 10.2, divider 41.6, loop 59.8, phases 21.3, pump 24.6, ring
+19.2, model 12.8 and its fault 12.5, jitter 4.0, flow 4.7, preset 4.1, circuit_replica_switch
+3.7, logic and its fault 1.7. Since then the divider bench runs its pulse-driven codes with no
+ring in the deck, the loop bench simulates only the band counts its search takes, the ring
+bench's step grows with the band's code, the pump bench steps at 100 ps and the model's drift
+run ends at 500 ns. The run at 73f25e3, before the bench repairs of the review, took 144.7.
