@@ -530,7 +530,7 @@ name the part that will carry each; until then the rows they touch stand in ``si
        (``doc/attempts/static_phase_error.md``). The loop's mean error beside the bench's
        figure at each corner is in the README, from the clean-clone CI run it names. The
        settling run still reads more than the bench at tt and ss, while the whole transistor
-       loop at tt (``make lock`` at a7486e3) reads -1.04 ps; the gap stays on the pending list
+       loop at tt (``make lock`` at 3a77bc9) reads -0.98 ps; the gap stays on the pending list
        as static_phase_error_loop_gap with its figures and cause.
    * - R15
      - The phases bench ran band 0 at 0.47 of vdd, where the loop runs 775 MHz in band 1 at tt

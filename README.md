@@ -67,7 +67,7 @@ last 0.5 us; the pump bench's largest offset over the control window, which is u
 |---|---|---|---|---|
 | pump bench, static_phase_error | 8.32 | 10.58 | 11.0 | CI run at 3a77bc9, schematic PFD, pump and filter |
 | loop bench settling run, mean error | -16.49 | -27.40 | -2.18 | CI run at 3a77bc9, transistor PFD, pump, filter and bias, behavioural ring and divider |
-| whole transistor loop, mean error | -1.04 | | | `make lock` at a7486e3, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
+| whole transistor loop, mean error | -0.98 | | | `make lock` at 3a77bc9, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
 
 At tt and ss the settling run reads more than the pump bench, while the whole transistor loop at
 tt reads less; the gap is on the pending list as static_phase_error_loop_gap, with its cause.
@@ -85,7 +85,7 @@ machine), two commands cover the work. Each installs what it uses (system packag
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (71 CPU-minutes for the bench, 64 for its transient, in its last recorded run at a7486e3) |
+| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (62 CPU-minutes for the bench, 60 for its transient, in its last recorded run at 3a77bc9) |
 | `make test` | what CI runs: pytest, then `signoff run` whole on each configuration in `signoff/`, written to `build/release/NAME`; then `signoff/pending` is printed |
 
 After `make test`, `make datasheet` regenerates `doc/datasheet.rst` from `build/release`. The

@@ -13,20 +13,22 @@ not make. `runs.md` is written by the bench with
 | `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --record studies/lock/runs.md" signoff sim signoff/lockhalfstep.toml loop --corner tt -j 1` | N = 8 at tt, until steady |
 
 A 3 us run took about 40 CPU minutes before the bank keepers, 47 to 65 with them (ngspice,
-runs at b774fc5, schematic) and 64 at a7486e3 (tt, 71 for the bench). The options reach the
+runs at b774fc5, schematic), 64 at a7486e3 (tt, 71 for the bench) and 60 at 3a77bc9 (tt, 62 for
+the bench). The options reach the
 script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
 the bench as a fixed command.
 
 ## Latest runs
 
-`make lock` at a7486e3 (schematic; circuits of 15f6f4b, and nothing in `circuits/` or `layout/`
-changed after it up to 5de811d) locks at tt, N = 15.5, in band 1 from a preset of
-0.9229 V: worst error over the last 0.5 us 5.22 ps, mean error -1.04 ps, output 774.9917 MHz,
-under 100 ps from 1.0 us, vctrl at the end 0.9232 V; 63.85 CPU-minutes for the transient and
-71.44 for the bench with its ring decks. The mean error of the whole transistor loop is far
-smaller than that of the sign-off's settling run at the same corner (-16.07 ps in the clean-clone
-CI run at 5ad033f), whose divider is behavioural. The gap stands on the pending list as
-static_phase_error_loop_gap.
+`make lock` at 3a77bc9 (schematic with the extracted 1/1.5 cell; circuits of 15f6f4b, and
+nothing in `circuits/` or `layout/` changed after it) locks at tt, N = 15.5, in band 1 from a
+preset of 0.9228 V: worst error over the last 0.5 us 6.38 ps, mean error -0.98 ps, output
+774.9909 MHz, under 100 ps from 0.98 us, vctrl at the end 0.9231 V; 59.61 CPU-minutes for the
+transient and 62.48 for the bench with its ring decks. Its record replaced that of a7486e3 on
+the same circuits (5.22 ps worst, -1.04 ps mean), as the table keeps the latest run of each set.
+The mean error of the whole transistor loop is far smaller than that of the sign-off's settling
+run at the same corner (-16.49 ps in the clean-clone CI run at 3a77bc9), whose divider is
+behavioural. The gap stands on the pending list as static_phase_error_loop_gap.
 
 The ss and ff rows at N = 15.5 are of earlier circuits (`make lock-corners` at b774fc5, before
 the presets, the PFD drive and the strobe buffer of R12, R14 and R17): they locked with worst

@@ -8,7 +8,7 @@ circuits earlier than those of the latest recorded run (15f6f4bba722) stay, mark
 
 | corner | N | run | circuits | locked | worst_error_ps | margin_ps | mean_error_ps | output_mhz | first_error_ns | settle_us | steady_us | run_us | band | vctrl_preset_v | vctrl_end_v | preset_error_mv | steps_per_cycle | cpu_minutes | bench_cpu_minutes | commit | circuits are |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.5 | 3.0 us | 15f6f4bba722 | 1 | 5.22 | 94.78 | -1.04 | 774.9917 | 1.945 | 1.0 | 1.44 | 2.882 | 1 | 0.9229 | 0.9232 | 0.29 | 107.6 | 63.85 | 71.44 | a7486e3dae32 | those of the latest run |
+| tt | 15.5 | 3.0 us | 15f6f4bba722 | 1 | 6.38 | 93.62 | -0.98 | 774.9909 | 1.945 | 0.98 | 1.44 | 2.882 | 1 | 0.9228 | 0.9231 | 0.32 | 107.6 | 59.61 | 62.48 | 3a77bc95eb14 | those of the latest run |
 | ff | 15.5 | 3.0 us | 31d4d8d7b6d9 | 1 | 28.74 | 71.26 | -22.71 | 774.9937 | 1.949 | 0.8 | 1.04 | 2.883 | 1 | 0.8013 | not recorded | 0.17 | 101.3 | 64.48 | 72.95 | b774fc5f88af | earlier circuits |
 | ss | 15.5 | 3.0 us | 31d4d8d7b6d9 | 1 | 53.38 | 46.62 | -50.08 | 774.9923 | 1.939 | 1.24 | 1.38 | 2.882 | 0 | 1.0411 | not recorded | 1.83 | 75.7 | 46.66 | 52.49 | b774fc5f88af | earlier circuits |
 | tt | 15.5 | 3.0 us | 31d4d8d7b6d9 | 1 | 37.52 | 62.48 | -32.77 | 774.9935 | 1.945 | 1.12 | 1.48 | 2.883 | 0 | 0.8184 | not recorded | -1.06 | 91.8 | 56.78 | 64.32 | b774fc5f88af | earlier circuits |
