@@ -1,12 +1,4 @@
-"""Divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting.
-
-Two decks share the divider, its codes and its loads (divider_dut.sp). The ring-driven run
-(divider_ring.sp) gives the ring's fastest frequency and one start from the ring at N = 8. The
-pulse-driven runs (divider_pulse.sp) count every code at 400 MHz, 775 MHz and that frequency
-with no ring in the matrix. At tt the stopped ring, its bias and its buffers had taken the pulse
-runs' CPU from 204 seconds to 256, and leaving them out moved no figure at tt and at its two
-crossings by more than 0.6 uW or 0.001 ps.
-"""
+"""Divider bench: every code at 400 MHz, 775 MHz and the ring's fastest setting."""
 
 import re
 import resource
@@ -53,6 +45,11 @@ def ring_hz(log_text):
 def main():
     corner = Corner.from_environment()
     corner.check()
+
+    # The pulse-driven runs go in a deck of their own because the stopped ring, its bias and
+    # its buffers took their CPU from 204 to 256 seconds at tt (scratch runs on the circuits of
+    # 1416c59, schematic with the extracted 1/1.5 cell). Leaving them out moved no figure at tt
+    # and its two crossings by more than 0.6 uW or 0.001 ps.
     text, ring_cpu_s = run_ngspice(deck(corner, "divider_ring.sp"), corner.folder, "divider_ring")
     fast_hz = ring_hz(text)
     _, pulse_cpu_s = run_ngspice(deck(corner, "divider_pulse.sp", [f".csparam fast_hz={fast_hz:.6e}"]),

@@ -1,7 +1,6 @@
-* divider bench, the part both runs share: the divider level on ckp and ckn with its codes, its
-* run input and its next stages. benches/divider.py puts the corner's models, the cells and the
-* levels ahead of this text, then one of divider_ring.sp and divider_pulse.sp after it, which
-* drive ckp and ckn and set trun and tfirst.
+* divider bench, shared part: divider, codes, run and loads
+* benches/divider.py puts the models and cells ahead of this and a clock deck after it, which
+* drives ckp and ckn and sets trun and tfirst.
 .option method=trap
 * fclk is the input clock; the pulse-driven runs alter it
 .param fclk=400e6 tck={1/fclk} tcode=100p

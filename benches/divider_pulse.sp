@@ -1,6 +1,5 @@
-* divider bench, pulse-driven runs: every code once at 400 MHz, 775 MHz and the ring's fastest
-* frequency, which benches/divider.py passes as fast_hz from the ring-driven run, and N = 15.5
-* twice at 775 MHz for the alternation. The ring is not in this deck.
+* divider bench, pulse-driven runs at 400 MHz, 775 MHz and the ring's fastest frequency
+* fast_hz comes from the ring-driven run. N = 15.5 is held twice at 775 MHz for the alternation.
 .param trun={2.25*tck}
 * expected first output edge at N = 8; it comes 7.7 to 8.8 input periods after run
 .param tfirst={trun + 8.3*tck}
@@ -41,8 +40,9 @@ foreach mhz 400 775 0
   let m_tck = 1 / m_f
   let m_step = m_tck / 50
   * At 400 MHz the run only counts periods and starts (its setup, hold and alternation are not
-  * read), so it takes 25 steps a period. At tt against 50 its start moved by 0.007 periods and
-  * its delay rose from 399.6 to 424.6 ps, step error, so the delay is read from the other runs.
+  * read), so it takes 25 steps a period. At tt against 50 (scratch runs on the circuits of
+  * 1416c59) its start moved by 0.007 periods and its delay rose from 399.6 to 424.6 ps, which
+  * is step error, so the delay is read from the other runs.
   if $mhz = 400
     let m_step = m_tck / 25
   end

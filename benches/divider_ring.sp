@@ -1,6 +1,4 @@
-* divider bench, ring-driven run: the ring at band 0 with vctrl at the supply, the divider on
-* its taps n0p and n0n through phase buffers, code 0 (N = 8) throughout. It gives the ring's
-* fastest frequency, which the pulse-driven run then takes, and one start from the ring.
+* divider bench, ring-driven run at the ring's fastest setting, N = 8
 * run comes 12 ns after the ring's start and 2.25 periods of 400 MHz; tfirst past the run's
 * end holds code 0.
 .param trun={12n + 2.25*tck} tfirst=1

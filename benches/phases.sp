@@ -53,7 +53,7 @@ C7 ph7 0 50f
 
 * No bypass: with it the ring at ff started at a fraction of its speed and gave no count.
 .option method=trap
-* only the phases are kept, which took about 5 % off a run at tt
+* only the phases are kept, about 5 % less CPU at tt (scratch runs on the circuits of 1416c59)
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
 .control

@@ -77,11 +77,11 @@ XMvp vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 
 .ic v(vctrl)={frac*vdd} v(cp)={frac*vdd} v(xlf.zc)={frac*vdd}
 
-* ngspice caps the step at tstep, so a long step needs trtol=1 to keep the net charge within a
-* few ps of a short one. At tt the five window points read -7.7, -7.0, -2.1, +4.4 and +2.3 ps at
-* 50 ps, -6.5, -8.3, -1.4, +4.5 and +2.3 ps at 100 ps, and -4.1, -5.6, -0.6, +4.3 and +1.1 ps at
-* 5 ps, so 100 ps errs no more than 50 ps did (2.7 ps at most against 3.6) for about a sixth
-* less CPU.
+* ngspice caps the step at tstep, so a long step needs trtol=1 to keep the net charge within a few
+* ps of a short one. At tt (scratch runs on the circuits of 1416c59, schematic) the five window
+* points read -7.7, -7.0, -2.1, +4.4 and +2.3 ps at 50 ps, -6.5, -8.3, -1.4, +4.5 and +2.3 ps at
+* 100 ps, and -4.1, -5.6, -0.6, +4.3 and +1.1 ps at 5 ps, so 100 ps errs no more than 50 ps did
+* (2.7 ps at most against 3.6) for about a sixth less CPU.
 .option method=trap trtol=1
 .tran 100p {tref+76n}
 

@@ -54,11 +54,11 @@ echo "# code vctrl f_mhz" > ring_curves.txt
 echo "# code vctrl p_mw vring" > ring_power.txt
 
 * band curves, one run a code
-* The largest step grows with the code as the band's top frequency falls (1063 MHz in band 0 to
-* 462 in band 7 at tt), so every band takes about 47 steps a cycle at the top of the window, as
-* band 0 does at 20 ps. At tt against 20 ps in every band this took 145 CPU seconds to 110 and
-* moved the slow bands' points by -0.18 % at most (fmin 279.6 to 279.5 MHz, overlap 71.53 to
-* 71.46 %).
+* The largest step grows with the code as the band's top frequency falls (1063 MHz in band 0 to 462
+* in band 7 at tt), so every band takes about 47 steps a cycle at the top of the window, as band 0
+* does at 20 ps. At tt against 20 ps in every band (scratch runs on the circuits of 1416c59,
+* schematic) this took 145 CPU seconds to 110 and moved the slow bands' points by -0.18 % at most
+* (fmin 279.6 to 279.5 MHz, overlap 71.53 to 71.46 %).
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
