@@ -59,17 +59,30 @@ echo "# code vctrl p_mw vring" > ring_power.txt
 * does at 20 ps. At tt against 20 ps in every band (scratch runs on the circuits of 1416c59,
 * schematic) this took 145 CPU seconds to 110 and moved the slow bands' points by -0.18 % at most
 * (fmin 279.6 to 279.5 MHz, overlap 71.53 to 71.46 %).
+* Each level waits 8 ns and times the first three rising edges, so it needs 8 ns and three
+* periods of the band at the bottom of the window. Band 7 at ss, -40 C, 1.71 V runs 178 MHz
+* there and needs 24.8 ns, band 0 465 MHz and 14.5 ns, and each band between needs 1.4 to
+* 1.6 ns more than the one before (clean-clone CI run at 3a77bc9), so a level lasts 16 ns in
+* band 0 and 10/7 ns more a code, 26 ns in band 7. Against 26 ns in every band (scratch runs on
+* the circuits of 1416c59, schematic) a tt run took 91 CPU seconds against 110, side by side.
+* At tt, ss and ff and their -40 and 125 C crossings every point moved by 0.062 % or less but
+* one, band 2 at 0.9 V at ss, -40 C, by -0.11 %, about what timing two periods at a 27 ps step
+* resolves; fmin moved by none and fmax by 0.026 % at most.
 foreach c 0 1 2 3 4 5 6 7
+  let dwell = 16e-9 + 10e-9 * $c / 7
+  set dwell_now = $&dwell
   alterparam code=$c
+  alterparam tstep = $dwell_now
   reset
   let tmax = 20e-12 * (1 + 0.18 * $c)
-  tran 10p 202n 0 $&tmax
+  let tend = 20e-9 + 7 * dwell
+  tran 10p $&tend 0 $&tmax
   let vsup = v(vdd)[0]
   let d = v(n0p) - v(n0n)
   let step = 0
   while step < 7
-    let ts = 20e-9 + step * 26e-9 + 8e-9
-    let te = 20e-9 + (step + 1) * 26e-9
+    let ts = 20e-9 + step * dwell + 8e-9
+    let te = 20e-9 + (step + 1) * dwell
     let m_ta = 0
     let m_tb = 0
     meas tran m_ta when d=0 rise=1 from=$&ts to=$&te

@@ -228,7 +228,11 @@ down alone for the currents, and the static phase error is the net charge of the
 cycle, less what its remaining input offset adds, over the pump current. The taps run
 only around each divider edge, once the strobe's synchroniser has released, which takes a
 quarter off a run's CPU. At 5ad033f each point had two matched cycles; one
-takes 20 ns off each point's 117 ns. At tt the second and third meetings read within 0.11 ps
+takes 20 ns off each point's 117 ns. The first mod0 pulse now comes 12 half periods after the
+taps start, as soon as the synchroniser passes it at its steady delay, and the divider's fourth
+edge, which starts down alone, 8 half periods after its third: each point lasts 70 ns in place
+of 97 and a run takes about a quarter less CPU, with the same five errors at a 5 ps step
+(comment in the deck). At tt the second and third meetings read within 0.11 ps
 of each other at every point. The figure with one read 7.69, 10.23 and 12.09 ps at tt, ss and
 ff against 7.75, 10.37 and 10.89 with two (`signoff sim` of the pump bench at the three
 corners), so at ff the one matched cycle reads 1.2 ps more than the mean of two.

@@ -416,9 +416,10 @@ Review of the logic, model and corners
      - The two-run form's short run was preset from the ring-only deck and read 0.07 to 0.25 %
        off N x 50 MHz, so loop.locked read 0 at tt, N = 9.5 and at ss, -40 C, 1.71 V.
      - The short run is preset from an open-loop span of the PLL netlist itself at the ring-only
-       estimate, read over the first two reference cycles of the span that the short run holds
-       in lock and moved along the ring's slope. The first repair used two spans 3 mV either
-       side, and one span keeps the loop bench under 25 CPU-minutes a run with the extracted cell.
+       estimate, read from 50 to 90 ns, carried by the ring's drift table to the middle of the
+       span that the short run holds in lock and moved along the ring's slope. The first repair
+       used two spans 3 mV either side, the second read the span in lock itself (155 ns of
+       simulation); one short span keeps the loop bench under 25 CPU-minutes a run.
      - ``studies/short_run/results.md`` (``make short-run`` at 35030c6, schematic): 774.9633,
        775.2198 and 774.9886 MHz at tt, ss and ff, 475.0017 MHz at tt, N = 9.5, 774.7725 MHz
        at ss, -40 C, 1.71 V, all within 0.03 %, locked at each. The spans add 3.6 to 5.1

@@ -307,7 +307,7 @@ def run(corner, ratio=15.5, target_ratio=15.5, forced_band=None, step_error_s=2e
     estimate_v = tworun.drift_preset(point["vctrl"], point["kvco"], target_hz, point["drift"],
                                      tworun.short_preset_time())
     preset = tworun.pll_preset(corner, ratio, point["band"], estimate_v, point["kvco"], target_hz,
-                               log)
+                               point["drift"], log)
     short = tworun.short_run(corner, LoopSetup(ratio=ratio, band=point["band"],
                                                vctrl=preset.pop("vctrl")), log)
     figures = dict(extra)

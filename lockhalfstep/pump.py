@@ -29,9 +29,12 @@ HELD = Schedule(ZERO_EDGES_S, (-WINDOW_BEFORE_S, PERIOD_S - WINDOW_BEFORE_S), UP
 WAVE_NAMES = ["i_hold", "up", "dn", "i_vdd"]
 
 # benches/pump.sp drives the loop's edges into the real filter. From the reference's first edge
-# (tref) the edges meet at 0 and 20 ns, then up runs alone from 25 to 40 ns and down alone
-# from 60 to 75 ns. The first meeting is left out.
-BENCH = Schedule((20e-9,), (-5e-9, 4.5e-9), (32e-9, 39.5e-9), (67e-9, 74.5e-9))
+# (tref) the edges meet at 0 and 20 ns, then up runs alone from 25 to 40 ns and down alone for
+# 15 ns from the divider's fourth edge, 8 half periods of 775 MHz after its third. The first
+# meeting is left out.
+FOURTH_EDGE_S = 40e-9 + 8 * 0.5 / 775e6
+BENCH = Schedule((20e-9,), (-5e-9, 4.5e-9), (32e-9, 39.5e-9),
+                 (FOURTH_EDGE_S + 7e-9, FOURTH_EDGE_S + 14.5e-9))
 BENCH_WAVE_NAMES = ["i_out", "up", "dn", "i_vdd", "ref", "div"]
 MAX_OFFSET_S = 50e-12          # the deck places the reference this close to the divider or better
 

@@ -30,9 +30,12 @@ SHIFT_LEAD_S = 5e-9            # reference shifts land this long before a refere
 CORRECTED_SHARE = 0.75         # an offset counts as corrected once under this share of itself
 RATIO_TOLERANCE = 1e-3
 
-# short run's preset: the PLL open loop at the ring-only estimate, read over the first
-# reference cycles of the span the short run holds in lock, and moved along the ring's slope
-PRESET_CYCLES = 2
+# short run's preset: the PLL open loop at the ring-only estimate, read from 50 to 90 ns, carried
+# to the middle of the short run's span in lock by the ring's own drift, and moved along the
+# ring's slope. The drift between the two is under 0.01 % at tt, ss and ff (the loop bench's
+# drift hold in the clean-clone CI run at 3a77bc9), about 0.15 mV; reading the span in lock
+# itself took the run to 155 ns.
+PRESET_READ_S = (50e-9, 90e-9)
 PRESET_REACH_V = 8e-3          # the whole PLL's loads moved the ring by up to 0.3 %, about 4.5 mV
 
 
@@ -293,12 +296,6 @@ def in_lock_span(start_s):
             start_s + IN_LOCK_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S)
 
 
-def preset_span(start_s):
-    """The preset's reading span: the first PRESET_CYCLES of the short run's span in lock."""
-    begin_s, _ = in_lock_span(start_s)
-    return begin_s, start_s + PRESET_CYCLES * REFERENCE_PERIOD_S - SHIFT_LEAD_S
-
-
 def preset_lock_voltage(level_v, frequency_hz, kvco_hz_per_v, target_hz, reach_v=PRESET_REACH_V):
     """Lock voltage from one open-loop point of the PLL and the ring's own slope.
 
@@ -320,23 +317,17 @@ def preset_lock_voltage(level_v, frequency_hz, kvco_hz_per_v, target_hz, reach_v
 
 
 def open_loop_point(corner, setup, name, log):
-    """The PLL netlist from the preset with the pump off: the output's frequency over the
-    span that the short run would hold in lock, and vctrl's mean there."""
+    """The PLL netlist from the preset with the pump off: the output's frequency over
+    PRESET_READ_S, and vctrl's mean there."""
     step = 1 / (setup.ratio * REFERENCE_HZ * setup.steps_per_cycle)
-    session = Session(loop_deck(corner, setup), corner.folder, name)
     wave_path = corner.folder / f"{name}_waves.txt"
-    vectors = "v(div) v(ph0) v(vctrl)"
-    names = ["div", "ph0", "vctrl"]
-    end_s = preset_span(PROBE_S + 2 * REFERENCE_PERIOD_S)[1]
+    vectors = "v(ph0) v(vctrl)"
+    begin_s, stop_s = PRESET_READ_S
+    session = Session(loop_deck(corner, setup), corner.folder, name)
     try:
-        session.command("set wr_singlescale", f"stop when time > {PROBE_S}")
-        session.command(f"tran {step} {end_s + 1e-9} 0 {step}")
-        session.command(f"wrdata {wave_path.name} {vectors}")
-        waves = read_waves(wave_path, names)
-        edges = measure.crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
-        start_s, _, _ = place_step(edges[edges > DIV_RUN_S], 0.0, PROBE_S)
-        begin_s, stop_s = preset_span(start_s)
-        waves = session.run_until(stop_s, wave_path, vectors, names)
+        session.command("set wr_singlescale", f"tran {step} {stop_s} 0 {step}",
+                        f"wrdata {wave_path.name} {vectors}")
+        waves = read_waves(wave_path, ["ph0", "vctrl"])
         points = transient_points(session.command("rusage all"))
     finally:
         cpu_s = session.close()
@@ -349,6 +340,15 @@ def open_loop_point(corner, setup, name, log):
     return frequency_hz, vctrl, cpu_s
 
 
+def drift_ratio(drift, from_s, to_s):
+    """How much faster the ring runs at to_s than at from_s after en, from its drift table."""
+    times, gains = drift
+    ratio = float(np.interp(to_s, times, gains) / np.interp(from_s, times, gains))
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise BenchError("the drift table gives no ratio between the preset's reading and the span in lock")
+    return ratio
+
+
 def span_frequency(time, value, level, begin_s, stop_s, least_edges=8):
     """Mean frequency of the rising edges between begin_s and stop_s."""
     edges = measure.crossings(time, value, level, "rise")
@@ -359,17 +359,21 @@ def span_frequency(time, value, level, begin_s, stop_s, least_edges=8):
     return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
-def pll_preset(corner, ratio, band, estimate_v, kvco_hz_per_v, target_hz, log):
+def pll_preset(corner, ratio, band, estimate_v, kvco_hz_per_v, target_hz, drift, log):
     """Lock voltage of the PLL netlist itself near the ring-only estimate."""
     setup = LoopSetup(ratio=ratio, band=band, vctrl=estimate_v)
     frequency_hz, _, cpu_s = open_loop_point(corner, setup, "preset", log)
-    voltage = preset_lock_voltage(estimate_v, frequency_hz, kvco_hz_per_v, target_hz)
+    # the PLL's ring as it would run in the middle of the short run's span in lock
+    ratio_hz = drift_ratio(drift, 0.5 * sum(PRESET_READ_S), short_preset_time())
+    in_lock_hz = frequency_hz * ratio_hz
+    voltage = preset_lock_voltage(estimate_v, in_lock_hz, kvco_hz_per_v, target_hz)
     print(f"preset: {voltage:.4f} V from the PLL netlist against {estimate_v:.4f} V from the "
-          f"ring alone, which runs the PLL's ring at {frequency_hz / 1e6:.4f} MHz", file=log)
+          f"ring alone, which runs the PLL's ring at {frequency_hz / 1e6:.4f} MHz, "
+          f"{in_lock_hz / 1e6:.4f} MHz with the drift to the span in lock", file=log)
     return {
         "short_vctrl_estimate_v": round(estimate_v, 4),
         "short_vctrl_preset_v": round(voltage, 4),
-        "short_estimate_error_pct": round((frequency_hz / target_hz - 1) * 100, 3),
+        "short_estimate_error_pct": round((in_lock_hz / target_hz - 1) * 100, 3),
         "preset_cpu_minutes": round(cpu_s / 60, 2),
         "vctrl": voltage,
     }

@@ -12,7 +12,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 START = 20e-9
 
 
-def square_current(segments, step=0.05e-9, stop=START + 76e-9):
+def square_current(segments, step=0.05e-9, stop=START + 62e-9):
     """A current that is value over each (start, stop, value) and zero elsewhere."""
     time = np.arange(0.0, stop + step / 2, step)
     current = np.zeros_like(time)
@@ -25,7 +25,8 @@ def pump_current(net_charge, i_up=36e-6, i_down=34e-6):
     """Zero-offset cycles with a net charge each, then up alone and down alone."""
     width = 1e-9
     segments = [(START + edge, START + edge + width, net_charge / width) for edge in (0.0, 20e-9)]
-    segments += [(START + 25e-9, START + 40e-9, i_up), (START + 60e-9, START + 75e-9, -i_down)]
+    fourth = START + pump.FOURTH_EDGE_S
+    segments += [(START + 25e-9, START + 40e-9, i_up), (fourth, fourth + 15e-9, -i_down)]
     return square_current(segments)
 
 

@@ -189,12 +189,25 @@ def test_preset_lock_voltage_refuses_bad_points():
         tworun.preset_lock_voltage(0.81, 775e6 * 0.991, 600e6, 775e6)
 
 
-def test_preset_span_is_the_start_of_the_span_in_lock():
-    begin, end = tworun.preset_span(110e-9)
-    lock_begin, lock_end = tworun.in_lock_span(110e-9)
-    assert begin == lock_begin
-    assert end == pytest.approx(110e-9 + 2 * 20e-9 - 5e-9)
-    assert end < lock_end
+def test_drift_ratio_carries_the_reading_to_the_span_in_lock():
+    # the ring 0.2 % slow at 100 ns and on time from 300 ns: at 200 ns it is 0.1 % slow
+    drift = (np.array([0.0, 100e-9, 300e-9, 1.0]), np.array([0.998, 0.998, 1.0, 1.0]))
+    assert tworun.drift_ratio(drift, 70e-9, 200e-9) == pytest.approx(0.999 / 0.998, rel=1e-9)
+    # the other way round is the inverse, so a swapped pair would show
+    assert tworun.drift_ratio(drift, 200e-9, 70e-9) == pytest.approx(0.998 / 0.999, rel=1e-9)
+    assert tworun.drift_ratio(drift, 400e-9, 500e-9) == pytest.approx(1.0)
+
+
+def test_drift_ratio_refuses_a_garbled_table():
+    with pytest.raises(spice.BenchError):
+        tworun.drift_ratio((np.array([0.0, 1.0]), np.array([float("nan"), 1.0])), 0.1, 0.2)
+    with pytest.raises(spice.BenchError):
+        tworun.drift_ratio((np.array([0.0, 1.0]), np.array([0.0, 0.0])), 0.1, 0.2)
+
+
+def test_preset_reads_before_the_short_run_places_its_reference():
+    begin, end = tworun.PRESET_READ_S
+    assert tworun.DIV_RUN_S < begin < end <= tworun.PROBE_S
 
 
 def test_span_frequency_reads_the_open_loop_output():
