@@ -24,22 +24,23 @@ simulated from their schematics with junction areas and estimated wire loads.
 
 ## Results
 
-From the clean-clone run of `.ci/run` at 3a77bc9 (started 2026-12-24T17:20Z, both configurations
+From the clean-clone run of `.ci/run` at d277b4f (started 2026-12-24T22:56Z, both configurations
 whole): SIGNOFF PASS for halfstep, and SIGNOFF OPEN for lockhalfstep, open only on the fractional
 mode's six rows, which stand on the pending list (`signoff/pending`). `doc/datasheet.rst` is
 generated from the same run and gives every row with its source. The release bars
 (`signoff run --release`) were last run at 02152a0, before the presets, the PFD drive, the strobe's
 output buffer and the repaired pump, phases and loop benches, and passed with the pending list
-empty then. That run took 222.3 CPU-minutes, over the 200 that CI may take. The run before it, at
-380d14b, took 192.5, and its benches whose work is the same in both took 17 to 31 % less there
-(halfstep 9.3 against 12.2, the flow 4.7 against 5.5, jitter 3.9 against 4.5); that run's phases
-bench bypassed still devices and failed at ff, and is not a sign-off. `studies/ci_cpu/README.md`
-gives both by bench.
+empty then. The run took 177.3 CPU-minutes (user 10495 s and system 141 s of every child), within
+the 200 that CI may take, and no run took more than 17.4 (the loop bench at tt). This machine's
+speed moves between runs: benches whose work did not change took 21 to 26 % less than in the run
+at 3a77bc9, which took 222.3 (halfstep 9.6 against 12.2, the flow 4.1 against 5.5, jitter 3.5
+against 4.5), so the same work on a slow day is near 220. `studies/ci_cpu/README.md` gives both
+runs by bench.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell |
-| model_agreement | at most 20 % | 5.09 | 4.55 | 6.23 | short transistor run against the model |
+| model_agreement | at most 20 % | 4.99 | 4.35 | 5.55 | short transistor run against the model |
 | divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell |
 | edge_skew | at most 30 ps | 9.956 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
 | bandwidth | at least 1.2 and at most 3.5 MHz | 2.209 | 2.252 | 2.633 | model, block parameters from the corner |
@@ -51,8 +52,8 @@ gives both by bench.
 | range_high | at least 775 MHz | 1063 | 870.4 | 1346 | schematic ring (856.7 at ss, -40 C, 1.71 V) |
 | band_overlap | at least 10 % | 71.46 | 62.64 | 78.47 | schematic ring |
 | preset_settling | at most 30 mV | 0.286 | 4.129 | 3.044 | schematic filter, pump and bias (5.479 at ff, -40 C, 1.71 V) |
-| static_phase_error | at most 100 ps | 8.321 | 10.58 | 11.0 | schematic PFD, pump and filter, driven by the schematic strobe |
-| static_phase_error_mismatch | at most 100 ps | 40.99 |  |  | the same, worst of 20 mismatch samples |
+| static_phase_error | at most 100 ps | 7.679 | 8.995 | 10.78 | schematic PFD, pump and filter, driven by the schematic strobe |
+| static_phase_error_mismatch | at most 100 ps | 39.14 |  |  | the same, worst of 20 mismatch samples |
 | phase_spacing_mismatch | at most 2 % | 1.34 |  |  | schematic PLL level at its own lock point, worst of 30 mismatch samples |
 | random_jitter | at most 15 ps | 9.169 |  |  | estimate (ISF, rail gain, .noise), schematic |
 | power | at most 8.5 mW | 6.196 |  |  | short transistor run in lock, time average |
@@ -65,8 +66,8 @@ last 0.5 us; the pump bench's largest offset over the control window, which is u
 
 | | tt | ss | ff | Source |
 |---|---|---|---|---|
-| pump bench, static_phase_error | 8.32 | 10.58 | 11.0 | CI run at 3a77bc9, schematic PFD, pump and filter |
-| loop bench settling run, mean error | -16.49 | -27.40 | -2.18 | CI run at 3a77bc9, transistor PFD, pump, filter and bias, behavioural ring and divider |
+| pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at d277b4f, schematic PFD, pump and filter |
+| loop bench settling run, mean error | -16.49 | -27.40 | -2.18 | CI run at d277b4f, transistor PFD, pump, filter and bias, behavioural ring and divider |
 | whole transistor loop, mean error | -0.98 | | | `make lock` at 3a77bc9, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
 
 At tt and ss the settling run reads more than the pump bench, while the whole transistor loop at

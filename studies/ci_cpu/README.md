@@ -11,6 +11,41 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
+The clean-clone run of `.ci/run` at d277b4f on 8 cores took 32.4 minutes and 177.3 CPU-minutes
+(user 10495 s and system 141 s of every child, from `/usr/bin/time -v`), within the 200 that CI
+may take. `table.py` gives 174.2 CPU-minutes from the sampler's record. No run is over 25
+CPU-minutes; the largest is the loop bench at tt, 17.4.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.2 (ff_sample_20) | 9.6 |
+| lockhalfstep | bias | 2 | 0.0 (ff) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 2.5 (run) | 2.5 |
+| lockhalfstep | divider | 9 | 3.4 (ff) | 26.2 |
+| lockhalfstep | flow | 1 | 4.1 (flow) | 4.1 |
+| lockhalfstep | jitter | 1 | 3.5 (tt) | 3.5 |
+| lockhalfstep | logic | 1 | 0.6 (tt) | 0.6 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 0.9 (run) | 0.9 |
+| lockhalfstep | loop | 3 | 17.4 (tt) | 47.4 |
+| lockhalfstep | model | 3 | 4.9 (ff) | 11.2 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 11.5 (run) | 11.5 |
+| lockhalfstep | phases | 33 | 1.1 (tt_sample_12) | 21.0 |
+| lockhalfstep | preset | 9 | 0.5 (ss) | 4.1 |
+| lockhalfstep | pump | 23 | 0.8 (ff) | 17.7 |
+| lockhalfstep | ring | 9 | 1.6 (ff) | 12.6 |
+| other | other | 2 | 1.2 (/work/ci/lockhalfstep) | 1.2 |
+| all | | | | 174.2 |
+
+The machine was faster than in the run at 3a77bc9 below. Benches whose work is the same in both
+took 21 to 26 % less here (halfstep 9.6 against 12.2, the flow 4.1 against 5.5, jitter 3.5 against
+4.5). The pump bench's four reference pulses took its total from 29.4 to 17.7, 40 % less, so
+the bench's own cut is about 22 % beyond the machine's speed. The loop and ring benches took 25 % less, about what the
+machine's speed gives. The same work on a day as slow as the one at 3a77bc9 would take near 220
+CPU-minutes, so the margin under 200 depends on the machine's speed, and the loop, divider, model
+and phases benches (112 of the 174) are where more must come off.
+
+## Earlier runs
+
 The clean-clone run of `.ci/run` at 3a77bc9 on 8 cores took 37.1 minutes and 222.3 CPU-minutes
 (user 13183 s and system 158 s of every child, from `/usr/bin/time -v`), over the 200 that CI may
 take. For its first ten minutes a sampler left running from the run before wrote the same record
@@ -44,8 +79,6 @@ took 17 to 31 % more in this one (halfstep 12.2 against 9.3, the flow 5.5 agains
 4.5 against 3.9), and a copy of the pump deck took 74 CPU-seconds alone after this run and 79 to
 85 with eight copies side by side: running eight at once costs about a tenth more CPU, less than
 the difference between the runs.
-
-## Earlier runs
 
 The clean-clone run at 380d14b took 32.9 minutes and 192.5 CPU-minutes (user 11401 s and system
 147 s); `table.py` gives 189.2, with the sampler's own process in `other`. It is not a sign-off:
