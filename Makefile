@@ -63,11 +63,13 @@ datasheet: venv
 # the drawn 1/1.5 cell, from its script
 layout: venv
 	$(VPY) layout/halfstep.py --out build/layout/halfstep.gds
+	$(VPY) layout/ring.py --out build/layout/ring.gds
 
 # picture of the drawn cell in doc/, from the built GDS through KLayout's own Python
 PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/halfstep.gds doc/halfstep_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png 1000 1440
 
 sizing: venv
 	$(VPY) sizing/sweep.py --out sizing/tables

@@ -9,7 +9,8 @@ Vring vring 0 {vdd}
 XBIAS vring 0 vring ibp ib bias
 XMPD ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ven en 0 pwl(0 0 2n 0 2.06n {vdd})
-XR vring 0 vring 0 0 0 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
+XV vring 0 vring en ib rail vtoi
+XR vring 0 rail 0 0 0 en n0p n0n n1p n1n n2p n2n n3p n3n ring
 XB0 vring 0 n0p ph0 rp phasebuf
 XB4 vring 0 n0n ph4 rn phasebuf
 Cph0 ph0 0 50f

@@ -3,6 +3,7 @@
 .include circuits/pfd.spice
 .include circuits/chargepump.spice
 .include circuits/loopfilter.spice
+.include circuits/vtoi.spice
 .include circuits/ring.spice
 .include circuits/phasebuf.spice
 .include circuits/halfstep.spice

@@ -1,4 +1,5 @@
 * ring bench: band curves over the control window and start from a stop
+.include circuits/vtoi.spice
 .include circuits/ring.spice
 .include circuits/bias.spice
 
@@ -26,7 +27,8 @@ Vc vctrl 0 pwl(0 {0.30*vdd}
 XBIAS vddb 0 vddb ibp ib bias
 XMPD ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XR vdd 0 vctrl band0 band1 band2 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
+XV vdd 0 vctrl en ib vring vtoi
+XR vdd 0 vring band0 band1 band2 en n0p n0n n1p n1n n2p n2n n3p n3n ring
 
 * phase buffer first stage on every node; one inverter stands for the two that it drives
 .subckt bufin vdd in
@@ -88,7 +90,7 @@ foreach c 0 1 2 3 4 5 6 7
     meas tran m_ta when d=0 rise=1 from=$&ts to=$&te
     meas tran m_tb when d=0 rise=3 from=$&ts to=$&te
     meas tran m_idd avg i(Vdd) from=$&ts to=$&te
-    meas tran m_vring avg v(xr.vring) from=$&ts to=$&te
+    meas tran m_vring avg v(vring) from=$&ts to=$&te
     let frac = 0.30 + 0.34 * step / 6
     let vc = frac * vsup
     if m_tb > m_ta
@@ -107,10 +109,10 @@ end
 alterparam code=7
 reset
 tran 10p 30n 0 20p
-wrdata ring_start_slow.txt v(en) v(n0p) v(n0n) v(xr.vring)
+wrdata ring_start_slow.txt v(en) v(n0p) v(n0n) v(vring)
 alterparam code=0
 reset
 tran 10p 30n 0 20p
-wrdata ring_start_fast.txt v(en) v(n0p) v(n0n) v(xr.vring)
+wrdata ring_start_fast.txt v(en) v(n0p) v(n0n) v(vring)
 .endc
 .end

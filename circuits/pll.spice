@@ -14,7 +14,8 @@ xfilter vdd vss cp vctrl preset0 preset1 iso loopfilter
 * ring and its eight buffers
 * The 180 deg tap is held high while the ring is stopped, which leaves the divider's local
 * clocks complementary at rest instead of both high.
-xring vdd vss vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
+xvtoi vdd vss vctrl ring_en ibn vring vtoi
+xring vdd vss vring band0 band1 band2 ring_en n0p n0n n1p n1n n2p n2n n3p n3n ring
 xbuf0 vdd vss n0p ph0 tap0 phasebuf
 xbuf1 vdd vss n1n ph1 tap1 phasebuf
 xbuf2 vdd vss n2p ph2 tap2 phasebuf

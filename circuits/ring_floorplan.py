@@ -395,13 +395,12 @@ def report(values, variant):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--variant", default=VARIANT, help="Magic extraction variant: hrhc, lrlc, or '' for nominal")
-    parser.add_argument("--write", action="store_true", help="rewrite the wire lines in ring.spice and pll.spice")
+    parser.add_argument("--write", action="store_true", help="rewrite the tap wire lines in pll.spice")
     args = parser.parse_args(argv)
     values = loads(args.variant)
     if args.write:
         if args.variant != VARIANT:
             raise SystemExit(f"ring_floorplan: the netlists carry variant {VARIANT}")
-        rewrite(RING, PATTERN_RING, ring_lines(values))
         rewrite(PLL, PATTERN_TAP, tap_lines(values))
     report(values, args.variant)
 

@@ -49,13 +49,17 @@ Blocks
        three presets to 0.30, 0.47 and 0.64 of vdd, each a pair of resistors of about 1 kOhm
        onto C1 switched at the rails, so every step settles with about 100 ns at every corner
        (``doc/attempts/preset_settling.md``).
+   * - vtoi
+     - ``circuits/vtoi.spice``
+     - The ring's feed on vring: a regulated V-to-I with NMOS and PMOS input pairs, and a fixed
+       source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped.
    * - ring
-     - ``circuits/ring.spice``
-     - Four pseudo-differential stages, a regulated V-to-I with NMOS and PMOS input pairs, a fixed
-       source whose gate is filtered near 80 kHz and follows the bias while the ring is stopped,
-       and a 3-bit MIM bank on every node whose open plates are held at their node by small
-       keepers. en = 0 holds stage 0 differentially. Wire loads of every node and tap come from a
-       floorplan of the ring (``circuits/ring_floorplan.py``, the kit's extraction values).
+     - ``circuits/ring.spice``, drawn by ``layout/ring.py``
+     - Four pseudo-differential stages with cross pairs, and a 3-bit MIM bank on every node whose
+       open plates are held at their node by small keepers. en = 0 holds stage 0 differentially.
+       Every bench simulates its extracted netlist. The tap wires between the phase buffers and
+       the divider still come from a floorplan (``circuits/ring_floorplan.py``, the kit's
+       extraction values).
    * - phasebuf
      - ``circuits/phasebuf.spice``
      - Restores full swing from the ring's rail and drives 50 fF. A tap output feeds the divider

@@ -584,7 +584,10 @@ name the part that will carry each; until then the rows they touch stand in ``si
        estimated wires, and 0.45 to 0.8 of the bare schematic once extracted.
      - The ring's own configuration first, with ring_range_high at ss_cold, resized until the
        extracted ring has 5 % over 775 MHz; only then into every bench.
-     - Not built yet: ``ring`` in ``signoff/pending``.
+     - ``signoff/ring.toml`` (ring_range_high on the extracted ring at tt, ss, ff and ss_cold,
+       DRC, LVS and the planted fault ``faults/layout_ring_plate_risers.patch``), and the ring's
+       layout key in ``signoff/lockhalfstep.toml``; ``studies/ring_layout/`` gives the ratios. The
+       taps' phase order is on the pending list.
    * - F4
      - A settling transistor run in fractional mode breaks the CPU rules (34 to 44 CPU-minutes a
        run, 224 to 244 in all).

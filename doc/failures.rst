@@ -845,3 +845,48 @@ Phases bench with bypass gave no count at ff
    the ring's nodes slewed apart over 10 ns, as the ring does when its bias comes up slowly
    from an unsound operating point. The same deck without bypass counted at once and found
    band 2 at 0.835 V. The bench runs without bypass again.
+
+Ring layout
+-----------
+
+Next stage's gates left open by the strip hops
+   The first extraction of the ring found n1p, n2p, n2n and n3p with their inverter gates on
+   nets of their own. Each hop's metal3 run was drawn from its start less the via's half
+   width to its end plus it, which works only for a hop that runs toward larger x. The four
+   hops that run the other way came out as a short piece between the two vias, joined to
+   neither. The run now spans from the lower of the two ends to the higher.
+
+Contacts half a grid step off in the p row
+   Magic and KLayout found mcons 0.175 um long and 0.185 um apart (ct.1_b, ct.2, mcon.2) on
+   every node column of the p rows. The contact columns are centred on their terminal, which
+   for the 3.375 um fingers put them 2.5 nm off the 5 nm grid, and writing the GDS rounded
+   the two edges of a cut in opposite directions. The centred positions are now snapped to
+   the grid, and tests/test_layout_ring.py checks that the whole drawing lies on it.
+
+Implants of the mirrored halves too close
+   KLayout found nsdm.1 and psdm.1 spacing errors on every tile's centre line, where the
+   implants of the two halves stopped 0.26 um apart, and between the hold chain's inverter
+   columns. The implants of the n, p and switch rows now run across the centre line, and the
+   hold chain has one implant for each row.
+
+Unequal loads on the ring nodes
+   The extraction of the drawn ring gave each node of stages 1 and 3 about 2.3 fF more than
+   those of stages 0 and 2 (21.1 against 18.8 fF), and pair couplings of 3.19, 2.68 and
+   2.04 fF. The hops of stages 1 and 3 ran about 24 um along the strip in pairs 1.0 and 1.8 um
+   apart and crossed the six straps in the channel between the tile columns, where the hops
+   across the strip were 11 um long and crossed nothing. A hop across the strip now turns out
+   as a C beyond its tile's taps, 25.8 um long against 23.8 um for a hop along the strip, and
+   the channel is empty. The band straps cross the strip inside the two Cs, which gives the
+   Cs the load that the runs along the strip pick up near the rows, and the supply straps
+   cross it beyond the right one. The pairs run 1.4 um apart along the strip and 1.0 um
+   across it, because the two nets of a C overlap for less of their length. Pads of up to
+   4 um, set from the extraction (PAD in layout/ring.py), bring the eight node totals to
+   20.76 to 20.87 fF and the pair couplings to 2.88 to 2.92 fF. The cell is 4.8 um wider, and
+   fmax at ss_cold went from 854.2 to 843.6 MHz.
+
+Pad of n3n into the via of n0p
+   A trial pad table with 4.24 um for n3n merged n3n and n0p in the extraction. The pad of n3n
+   continues its last leg up the strip at x = 19.6 um, and the inner C of n0p comes down the
+   same line from the top row to its via 2.1 um above the strip's middle. At 4.0 um the two
+   are 0.145 um apart, just over met2.2, so that pad must stay at 4.0 um or less, or move to
+   another leg, when the pads are set again.

@@ -1,4 +1,4 @@
-"""Renders a GDS to PNG with KLayout's own Python (make layout-plot generated doc/halfstep_layout.png)."""
+"""Renders a GDS to PNG with KLayout's own Python (make layout-plot generated the pictures in doc/)."""
 
 import os
 import sys
@@ -8,7 +8,8 @@ import klayout.lay as lay
 # the kit's colours, where the PDK is installed
 PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (93, 44), (94, 20), (125, 44), (68, 5), (69, 5)}
+         (69, 20), (93, 44), (94, 20), (125, 44), (68, 5), (69, 5),
+         (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (86, 20), (66, 13), (70, 5), (71, 5)}
 
 
 def main(gds, png, width=1400, height=520):
@@ -33,4 +34,4 @@ def main(gds, png, width=1400, height=520):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:5]))

@@ -61,7 +61,8 @@ def ring_core(vdd, divider=False):
         "xbias vdd 0 vdd ibp ibn bias",
         # the pump's input diode on ibp
         "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+        "xvtoi vdd 0 vctrl ring_en ibn vring vtoi",
+        "xring vdd 0 vring band0 band1 band2 ring_en n0p n0n n1p n1n n2p n2n n3p n3n ring",
     ]
     if divider:
         lines.append(FIRST_STAGE)
@@ -164,7 +165,8 @@ def drift_deck(corner, code, vctrl, target_hz):
     lines += band_sources(code, vdd)
     lines += ["xbias vdd 0 vdd ibp ibn bias",
               "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+              "xvtoi vdd 0 vctrl ring_en ibn vring vtoi",
+              "xring vdd 0 vring band0 band1 band2 ring_en n0p n0n n1p n1n n2p n2n n3p n3n ring",
               FIRST_STAGE]
     for k, node in enumerate(["n0p", "n1n", "n2p", "n3n", "n0n", "n1p", "n2n", "n3p"]):
         lines.append(f"xfirst{k} vdd {node} out{k} firststage")
@@ -329,7 +331,8 @@ def standby_deck(corner, vctrl):
         "xbias vdd 0 vdd ibp ibn bias",
         "xcp vdd 0 0 vdd 0 vdd cp_en ibp cp chargepump",
         "xlf vdd 0 cp vctrl 0 0 iso loopfilter",
-        "xring vdd 0 vctrl 0 0 0 0 ibn n0p n0n n1p n1n n2p n2n n3p n3n ring",
+        "xvtoi vdd 0 vctrl 0 ibn vring vtoi",
+        "xring vdd 0 vring 0 0 0 0 n0p n0n n1p n1n n2p n2n n3p n3n ring",
         f"viso iso 0 pwl(0 0 {entry} 0 {entry + 100e-12} {vdd} {wake} {vdd} {wake + 100e-12} 0)",
         f"vcp_en cp_en 0 pwl(0 {vdd} {entry} {vdd} {entry + 100e-12} 0 {wake} 0 {wake + 100e-12} {vdd})",
         ".ic " + " ".join(f"v({node})={vctrl}" for node in ("vctrl", "cp", "xlf.zc", "xlf.mid")),
@@ -375,9 +378,10 @@ SUPPLY_SETTLED = 0.01           # largest change between the window's halves, sh
 SPLIT_TOLERANCE = 0.01          # largest gap between the two runs' totals, share of the current
 
 # supply group of each kind of instance in the pll subcircuit; kit devices are the tap loads,
-# another subcircuit is a group of its own and any other element on vdd goes to OTHER_GROUP
+# another subcircuit is a group of its own and any other element on vdd goes to OTHER_GROUP.
+# The ring's feed counts with the ring, as before it had a subcircuit of its own.
 SUPPLY_GROUPS = {"bias": "bias", "pfd": "pfd", "chargepump": "pump", "loopfilter": "filter",
-                 "ring": "ring", "phasebuf": "buffers", "phasebuf_held": "buffers",
+                 "vtoi": "ring", "ring": "ring", "phasebuf": "buffers", "phasebuf_held": "buffers",
                  "divider": "divider", "divclk": "divclk"}  # divclk: the logic's div_clk input on div
 KIT_GROUP = "loads"
 OTHER_GROUP = "other"

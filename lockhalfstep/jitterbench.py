@@ -47,7 +47,7 @@ STAGE_ROLES = {("pfet", "n3n"): "inverter PMOS", ("nfet", "n3n"): "inverter NMOS
                ("pfet", "n0n"): "cross-pair PMOS", ("nfet", "n0n"): "cross-pair NMOS"}
 RING_NODES = 8
 
-# rail sources by instance in the ring, the rest of the feed and the bias apart
+# rail sources by instance in vtoi, the rest of the feed and the bias apart
 FEED_GROUPS = {
     "fixed source": ("xmfix", "xmfsw"),
     "gate-filter resistor": ("xrf",),
@@ -121,7 +121,11 @@ def subckt(netlist_text, name):
 
 
 def stage_devices(netlist_text):
-    """The devices that drive n0p, by role, as (role, model, parameters)."""
+    """The devices that drive n0p, by role, as (role, kind, model, parameters).
+
+    An extracted ring gives a device as fingers, some with drain and source exchanged. The
+    fingers of a role are merged into one device of their summed width and junctions.
+    """
     _, lines = subckt(netlist_text, "ring")
     found = {}
     for line in lines:
@@ -132,29 +136,41 @@ def stage_devices(netlist_text):
         kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
         role = STAGE_ROLES.get((kind, gate))
         rail = "vring" if kind == "pfet" else "vss"
-        if drain != "n0p" or role is None or source != rail or body != rail:
+        if role is None or body != rail or {drain, source} != {"n0p", rail}:
             continue
+        values = {}
+        for field in fields[6:]:
+            key, _, value = field.partition("=")
+            try:
+                values[key.lower()] = float(value)
+            except ValueError:
+                raise BenchError(f"the ring's {fields[0]} has an unreadable parameter {field}") from None
+        if "w" not in values or "l" not in values:
+            raise BenchError(f"the ring's {fields[0]} has no w or l")
+        if drain != "n0p":
+            for near, far in (("ad", "as"), ("pd", "ps")):
+                values[near], values[far] = values.get(far, 0.0), values.get(near, 0.0)
         if role in found:
-            raise BenchError(f"the ring has two devices for the {role} of n0p")
-        found[role] = (kind, fields[5], " ".join(fields[6:]))
+            merged = found[role]
+            if merged["model"] != fields[5] or abs(merged["l"] - values["l"]) > 1e-9:
+                raise BenchError(f"the {role} of n0p has fingers of different model or length")
+            for key in ("w", "ad", "as", "pd", "ps"):
+                merged[key] = merged.get(key, 0.0) + values.get(key, 0.0)
+        else:
+            found[role] = dict(values, model=fields[5], kind=kind)
     missing = [role for role in STAGE_ROLES.values() if role not in found]
     if missing:
         raise BenchError(f"the ring has no {', '.join(missing)} on n0p")
-    return [(role, *found[role]) for role in STAGE_ROLES.values()]
+    devices = []
+    for role in STAGE_ROLES.values():
+        merged = found[role]
+        parameters = " ".join(f"{key}={merged[key]:.6g}" for key in ("w", "l", "ad", "as", "pd", "ps") if key in merged)
+        devices.append((role, merged["kind"], merged["model"], parameters))
+    return devices
 
 
 def is_stage_node(node):
     return re.fullmatch(r"n[0-3][pn]|b\d+_n[0-3][pn]", node.lower()) is not None
-
-
-def feed_subckt(netlist_text):
-    """The ring without its stages, vring as a port: the fixed source, V-to-I and their controls."""
-    ports, lines = subckt(netlist_text, "ring")
-    kept = [line for line in lines if not any(is_stage_node(field) for field in line.split()[1:])]
-    if not any(line.split()[0].lower() == "xmfix" for line in kept):
-        raise BenchError("the ring's feed has no fixed source XMFIX")
-    ports = [port for port in ports if not is_stage_node(port)] + ["vring"]
-    return "\n".join([f".subckt ringfeed {' '.join(ports)}"] + kept + [".ends ringfeed"])
 
 
 # decks
@@ -172,11 +188,11 @@ def rail_deck(corner, band, vctrl, current_a, name):
     step = 1 / (TARGET_HZ * RAIL_STEPS_PER_CYCLE)
     lines = blocks.header(corner, f"jitter bench: rail gain, {current_a * 1e6:+.0f} uA into vring")
     lines += ring_lines(corner, band, vctrl)
-    lines += [f"irail 0 xring.vring pwl(0 0 {RING_EN_S} 0 {RING_EN_S + 1e-9} {current_a:.6e})",
-              ".option method=trap", ".save v(n0p) v(xring.vring)",
+    lines += [f"irail 0 vring pwl(0 0 {RING_EN_S} 0 {RING_EN_S + 1e-9} {current_a:.6e})",
+              ".option method=trap", ".save v(n0p) v(vring)",
               ".control", "set wr_singlescale",
               f"tran {step:.4g} {RAIL_STOP_S:.4g} 0 {step:.4g}",
-              f"wrdata {name}.txt v(n0p) v(xring.vring)", "rusage all", ".endc", ".end", ""]
+              f"wrdata {name}.txt v(n0p) v(vring)", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -193,7 +209,7 @@ def kick_source(times, charge_c, width_s=KICK_WIDTH_S):
     return f"ikick 0 n0p pwl({' '.join(points)})"
 
 
-ISF_NODES = ("n0p", "n0n", "n3n", "xring.vring")
+ISF_NODES = ("n0p", "n0n", "n3n", "vring")
 
 
 def isf_deck(corner, band, vctrl, times, charge_c, period_s, name):
@@ -245,16 +261,16 @@ def device_noise_deck(corner, devices, bias):
     return "\n".join(lines)
 
 
-def feed_noise_deck(corner, netlist_text, band, vctrl, vring):
-    """Bias and the ring's feed with vring held at its mean: the noise current into the rail."""
+def feed_noise_deck(corner, band, vctrl, vring):
+    """Bias and the ring's feed (vtoi) with vring held at its mean: the noise current into the rail."""
     vdd = corner.vdd
     lines = ["* jitter bench: noise current into vring from the feed and the bias",
-             f".include {corner.header}", f".include {corner.netlist}", feed_subckt(netlist_text),
+             f".include {corner.header}", f".include {corner.netlist}",
              f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vvctrl vctrl 0 dc {vctrl:.6f} ac 1"]
     lines += blocks.band_sources(band, vdd)
     lines += ["xbias vdd 0 vdd ibp ibn bias",
               "xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xfeed vdd 0 vctrl band0 band1 band2 en ibn vring ringfeed",
+              "xfeed vdd 0 vctrl en ibn vring vtoi",
               f"vrail railhold 0 dc {vring:.6f}", "vsense vring railhold 0", "hout out 0 vsense 1"]
     lines += noise_control("out", "vvctrl", "feed.raw")
     return "\n".join(lines)
@@ -434,7 +450,7 @@ def measure_all(corner, log):
     devices = stage_devices(netlist_text)
     vring = float(np.mean(isf["bias"]["vring"]))
     cpu.update(run_decks([("devices", device_noise_deck(corner, devices, isf["bias"])),
-                          ("feed", feed_noise_deck(corner, netlist_text, band, lock, vring)),
+                          ("feed", feed_noise_deck(corner, band, lock, vring)),
                           ("pumpnoise", pump_noise_deck(corner, lock))], corner.folder, log))
     return {"params": params, "band": band, "lock": lock, "rail": rail, "isf": isf,
             "devices": devices, "vring": vring,

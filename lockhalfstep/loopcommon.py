@@ -232,7 +232,8 @@ def reference_pulse(vdd, delay_s):
 
 RING_INSTANCES = """xbias vdd 0 vdd ibp ibn bias
 xmpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring vdd 0 vctrl band0 band1 band2 en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
+xvtoi vdd 0 vctrl en ibn vring vtoi
+xring vdd 0 vring band0 band1 band2 en n0p n0n n1p n1n n2p n2n n3p n3n ring
 xbuf0 vdd 0 n0p ph0 tap0 phasebuf
 xbuf1 vdd 0 n1n ph1 tap1 phasebuf
 xbuf2 vdd 0 n2p ph2 tap2 phasebuf

@@ -300,15 +300,36 @@ def test_feed_groups_need_every_named_source():
 
 # netlist
 
-def test_stage_devices_and_feed_from_the_ring():
+def test_stage_devices_from_the_ring():
     text = (ROOT / "circuits" / "ring.spice").read_text()
     roles = [role for role, *_ in jitterbench.stage_devices(text)]
     assert roles == list(jitterbench.STAGE_ROLES.values())
-    feed = jitterbench.feed_subckt(text)
-    assert ".subckt ringfeed vdd vss vctrl band0 band1 band2 en ib vring" in feed
-    assert "XMFIX" in feed and "XM0PP" not in feed and "n1p" not in feed
+    with pytest.raises(BenchError):
+        jitterbench.stage_devices((ROOT / "circuits" / "vtoi.spice").read_text())
     with pytest.raises(BenchError):
         jitterbench.stage_devices(text.replace("XM0PP n0p n3n", "XM0PP n0p n2n"))
+    with pytest.raises(BenchError):
+        jitterbench.stage_devices(text.replace("XM0PN n0p n3n vss vss sky130_fd_pr__nfet_01v8 w=6",
+                                               "XM0PN n0p n3n vss vss sky130_fd_pr__nfet_01v8 w=six"))
+
+
+def test_stage_fingers_merge_into_one_device():
+    fingers = """.subckt ring vdd vss vring n0p n0n n3p n3n
+X1 n0p n3n vring vring sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=1 ps=7 w=4.5 l=0.15
+X2 vring n3n n0p vring sky130_fd_pr__pfet_01v8 ad=2 pd=9 as=0.25 ps=1 w=9 l=0.15
+X3 n0p n3n vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=6 l=0.15
+X4 n0p n0n vring vring sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=6.75 l=0.15
+X5 n0p n0n vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X6 n0p b0_n0p sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+.ends ring
+"""
+    devices = {role: rest for role, *rest in jitterbench.stage_devices(fingers)}
+    # X2 has drain and source exchanged: its as and ps are the node side
+    assert devices["inverter PMOS"] == ["pfet", "sky130_fd_pr__pfet_01v8",
+                                        "w=13.5 l=0.15 ad=0.75 as=3 pd=4 ps=16"]
+    assert devices["inverter NMOS"][2].startswith("w=6 l=0.15")
+    with pytest.raises(BenchError):
+        jitterbench.stage_devices(fingers.replace("w=9 l=0.15", "w=9 l=0.3"))
 
 
 # the whole combination on made-up runs

@@ -13,11 +13,11 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs
 
 def test_committed_lines_equal_the_script():
     values = floorplan.loads()
-    ring = floorplan.committed(floorplan.RING, floorplan.PATTERN_RING)
     pll = floorplan.committed(floorplan.PLL, floorplan.PATTERN_TAP)
-    assert ring == {line.split()[0]: line for line in floorplan.ring_lines(values)}
     assert pll == {line.split()[0]: line for line in floorplan.tap_lines(values)}
-    assert len(ring) == 32 and len(pll) == 8
+    assert len(pll) == 8
+    # the ring is drawn, so its netlist carries no estimated wire
+    assert floorplan.committed(floorplan.RING, floorplan.PATTERN_RING) == {}
 
 
 def test_rules_read_from_the_tech_file():

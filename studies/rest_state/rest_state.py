@@ -22,7 +22,7 @@ LEFT_OUT = ("xpfd", "xcp", "xfilter", "cw_cp")
 PROBES = [
     ("ckp", "v(tap0)"),
     ("ckn", "v(tap4)"),
-    ("vring", "v(xring.vring)"),
+    ("vring", "v(vring)"),
     ("strobe_cp", "v(xdiv.xstrobe.cp)"),
     ("strobe_cn", "v(xdiv.xstrobe.cn)"),
     ("strobe_en", "v(xdiv.xstrobe.en)"),

@@ -50,6 +50,7 @@ def deck(corner, ring, band, vctrl, stop_s, steps_per_cycle, frequency_hz):
     return f"""* ring drift after en at {corner}, band {band}, vctrl {vctrl} V
 {header(corner)}
 .include {ring}
+.include {ROOT / 'circuits' / 'vtoi.spice'}
 .include {ROOT / 'circuits' / 'bias.spice'}
 
 * supplies and controls
@@ -66,7 +67,8 @@ Vc vctrl 0 {vctrl}
 XBIAS vddb 0 vddb ibp ib bias
 XMPD ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XR vdd 0 vctrl band0 band1 band2 en ib n0p n0n n1p n1n n2p n2n n3p n3n ring
+XV vdd 0 vctrl en ib vring vtoi
+XR vdd 0 vring band0 band1 band2 en n0p n0n n1p n1n n2p n2n n3p n3n ring
 
 * phase buffer input stages as the ring's load
 .subckt bufin vdd in
@@ -86,12 +88,12 @@ XL6 vddl n3p bufin
 XL7 vddl n3n bufin
 
 .option method=trap
-.save v(n0p) v(n0n) v(xr.pf) v(ib) v(xr.vring) v(xr.byp) v(xr.b2_n0p) v(xr.gv)
+.save v(n0p) v(n0n) v(xv.pf) v(ib) v(vring) v(xv.byp) v(xr.b2_n0p) v(xv.gv)
 .control
 set wr_singlescale
 tran {step:.4g} {stop_s:.4g} 0 {step:.4g}
 rusage all
-wrdata drift_waves.txt v(n0p) v(n0n) v(xr.pf) v(ib) v(xr.vring) v(xr.byp) v(xr.b2_n0p) v(xr.gv)
+wrdata drift_waves.txt v(n0p) v(n0n) v(xv.pf) v(ib) v(vring) v(xv.byp) v(xr.b2_n0p) v(xv.gv)
 .endc
 .end
 """
@@ -119,12 +121,15 @@ def main():
     parser.add_argument("--band", type=int, default=0)
     parser.add_argument("--vctrl", type=float, default=0.78)
     parser.add_argument("--stop-us", type=float, default=3.0)
-    parser.add_argument("--ring", type=Path, default=ROOT / "circuits" / "ring.spice")
+    parser.add_argument("--ring", type=Path, default=ROOT / "build" / "extracted" / "ring.spice",
+                        help="ring netlist; the default is written by `signoff extract signoff/ring.toml ring`")
     parser.add_argument("--steps", type=int, default=50, help="time steps a VCO cycle")
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--record", type=Path, default=None, help="results table to update")
     options = parser.parse_args()
 
+    if not options.ring.exists():
+        raise SystemExit(f"drift: no ring netlist at {options.ring}")
     folder = options.out or ROOT / "build" / "studies" / "ring_drift" / options.corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")

@@ -1,5 +1,6 @@
 * start order: the ring after the logic's bias wait, against a ring whose bias has settled
 .include circuits/bias.spice
+.include circuits/vtoi.spice
 .include circuits/ring.spice
 
 * the logic's bias wait, BIAS_CYCLES of startup_seq
@@ -25,7 +26,8 @@ Cw_ring_en ring_en 0 2f
 Xbias vdd 0 bias_en ibp ibn bias
 * the pump's share of the bias as a diode load, as in the model bench
 XMpd ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xring vdd 0 vctrl band0 band1 band2 ring_en ibn n0p n0n n1p n1n n2p n2n n3p n3n ring
+Xvtoi vdd 0 vctrl ring_en ibn vring vtoi
+Xring vdd 0 vring band0 band1 band2 ring_en n0p n0n n1p n1n n2p n2n n3p n3n ring
 
 * the phase buffers' first two stages as the ring's load (model bench drift deck)
 .subckt firststage vdd in out
