@@ -121,12 +121,14 @@ loop-tail: venv layout
 	signoff sim signoff/lockhalfstep.toml loop pump --corner tt,ss,ff --samples 0 -j 3 --out build/loop_tail
 	$(VPY) studies/loop_tail/tail.py studies/loop_tail/results.md $$(git rev-parse --short HEAD) build/loop_tail
 
-# the model bench at each process's other temperature end, outside CI (studies/model_temperature)
+# the model bench at each process's other temperature end, outside CI (studies/model_temperature).
+# signoff sim exits 1 while the fractional rows print nothing, so its status is not taken here;
+# table.py fails on any figure that a run did not print.
 .PHONY: model-temperature
 model-temperature: venv layout
-	signoff sim signoff/lockhalfstep.toml model --corner tt --at temp=-40,125 -j 2 --out build/model_temp/tt
-	signoff sim signoff/lockhalfstep.toml model --corner ss --at temp=-40 --out build/model_temp/ss
-	signoff sim signoff/lockhalfstep.toml model --corner ff --at temp=125 --at vdd=1.71 --out build/model_temp/ff
+	-signoff sim signoff/lockhalfstep.toml model --corner tt --at temp=-40,125 -j 2 --out build/model_temp/tt
+	-signoff sim signoff/lockhalfstep.toml model --corner ss --at temp=-40 --out build/model_temp/ss
+	-signoff sim signoff/lockhalfstep.toml model --corner ff --at temp=125 --at vdd=1.71 --out build/model_temp/ff
 	$(VPY) studies/model_temperature/table.py studies/model_temperature/table.md $$(git rev-parse --short HEAD) \
 	    build/model_temp/tt/spec/model/tt_temp_-40.0 build/model_temp/tt/spec/model/tt_temp_125.0 \
 	    build/model_temp/ss/spec/model/ss_temp_-40.0 build/model_temp/ff/spec/model/ff_temp_125.0_vdd_1.71

@@ -45,3 +45,12 @@ def test_run_point_garbled_header_fails(tmp_path):
 def test_run_point_missing_folder_fails(tmp_path):
     with pytest.raises(MeasurementError):
         table.run_point(tmp_path / "absent")
+
+
+def test_drawn_cells_named_from_the_runs(tmp_path):
+    assert table.drawn_words({"ring", "halfstep"}) == "the extracted 1/1.5 cell and ring and the other blocks schematic"
+    assert table.drawn_words(set()) == "every block schematic"
+    out = tmp_path / "table.md"
+    with pytest.raises(MeasurementError):
+        # a run folder without the netlist that names the drawn cells
+        table.main(["table.py", str(out), "0123abc", str(tmp_path)])

@@ -18,9 +18,9 @@ Supply is 1.8 V +-5 %, -40 to 125 C.
  control logic (SystemVerilog, 50 MHz): start-up, band search, lock detect, APB registers, standby
 ```
 
-Every block is hand-written SPICE on the kit's devices. The 1/1.5 cell is drawn by a gdstk
-script and every bench that uses it simulates its extracted netlist. The other blocks are
-simulated from their schematics with junction areas and estimated wire loads.
+Every block is hand-written SPICE on the kit's devices. The 1/1.5 cell and the ring are drawn by
+gdstk scripts, and every bench that uses them simulates their extracted netlists. The other
+blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Results
 
@@ -39,24 +39,25 @@ runs by bench.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell |
-| model_agreement | at most 20 % | 4.99 | 4.35 | 5.55 | short transistor run against the model |
-| divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell |
+| lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell and ring |
+| model_agreement | at most 20 % | 6.89 | 3.81 | 3.98 | short transistor run against the model |
+| divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell and ring |
 | edge_skew | at most 30 ps | 9.956 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
-| bandwidth | at least 1.2 and at most 3.5 MHz | 2.209 | 2.252 | 2.633 | model, block parameters from the corner |
-| peaking | at most 2 dB | 1.072 | 0.870 | 1.168 | model |
-| spur_half_ref | at most -35 dBc | -74.67 | -85.88 | -90.04 | model, with the extracted 1/1.5 cell and the schematic strobe and taps; errs high (pending finding divider_alternation_wake_step) |
-| spur_ref | at most -35 dBc | -85.54 | -81.75 | -83.67 | model, pump bench's ripple |
-| relock | at most 2 us | 0.12 | 0.18 | 0.14 | model (stretch 1 us met) |
-| range_low | at most 400 MHz | 279.5 | 226.6 | 360.5 | schematic ring |
-| range_high | at least 775 MHz | 1063 | 870.4 | 1346 | schematic ring (856.7 at ss, -40 C, 1.71 V) |
-| band_overlap | at least 10 % | 71.46 | 62.64 | 78.47 | schematic ring |
+| bandwidth | at least 1.2 and at most 3.5 MHz | 2.707 | 2.141 | 2.343 | model, block parameters from the corner |
+| peaking | at most 2 dB | 0.934 | 0.899 | 1.270 | model |
+| spur_half_ref | at most -35 dBc | -75.82 | -82.17 | -76.24 | model, with the extracted 1/1.5 cell and ring and the schematic strobe and taps; errs high (pending finding divider_alternation_wake_step) |
+| spur_ref | at most -35 dBc | -81.65 | -82.27 | -85.70 | model, pump bench's ripple |
+| relock | at most 2 us | 0.12 | 0.08 | 0.08 | model (stretch 1 us met) |
+| range_low | at most 400 MHz | 268.8 | 217.6 | 337.0 | extracted ring |
+| range_high | at least 775 MHz | 1037 | 851.1 | 1258 | extracted ring (843.4 at ss, -40 C, 1.71 V) |
+| ring_range_high | at least 775 MHz | 1039 | 852.0 | 1263 | extracted ring alone, its own configuration (843.6 at ss, -40 C, 1.71 V) |
+| band_overlap | at least 10 % | 70.51 | 60.76 | 77.37 | extracted ring |
 | preset_settling | at most 30 mV | 0.286 | 4.129 | 3.044 | schematic filter, pump and bias (5.479 at ff, -40 C, 1.71 V) |
 | static_phase_error | at most 100 ps | 7.679 | 8.995 | 10.78 | schematic PFD, pump and filter, driven by the schematic strobe |
 | static_phase_error_mismatch | at most 100 ps | 39.14 |  |  | the same, worst of 20 mismatch samples |
-| phase_spacing_mismatch | at most 2 % | 1.34 |  |  | schematic PLL level at its own lock point, worst of 30 mismatch samples |
-| random_jitter | at most 15 ps | 9.169 |  |  | estimate (ISF, rail gain, .noise), schematic |
-| power | at most 8.5 mW | 6.196 |  |  | short transistor run in lock, time average |
+| phase_spacing_mismatch | at most 2 % | 1.253 |  |  | PLL level with the extracted ring at its own lock point, worst of 30 mismatch samples |
+| random_jitter | at most 15 ps | 9.464 |  |  | estimate (ISF, rail gain, .noise), extracted ring and schematic feed |
+| power | at most 8.5 mW | 5.763 |  |  | short transistor run in lock, time average |
 | logic_power | at most 0.5 mW | 0.4131 |  |  | routed logic, OpenSTA at tt_025C_1v80 |
 | logic_failures | at most 0 tests | 0 |  |  | cocotb bench around the model, Icarus reset test |
 | flow slack, setup / hold at slow and fast | at least 0 ns | 3.122 / 0.274 slow, 5.131 / 0.133 fast | | | stock OpenROAD flow, 5 % derate, 0 route and 0 antenna violations |
@@ -66,12 +67,12 @@ last 0.5 us; the pump bench's largest offset over the control window, which is u
 
 | | tt | ss | ff | Source |
 |---|---|---|---|---|
-| pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at d277b4f, schematic PFD, pump and filter |
-| loop bench settling run, mean error | -16.49 | -27.40 | -2.18 | CI run at d277b4f, transistor PFD, pump, filter and bias, behavioural ring and divider |
+| pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at 3d60ae6, schematic PFD, pump and filter |
+| loop bench settling run, mean error | -2.25 | -24.85 | -7.48 | CI run at 3d60ae6, transistor PFD, pump, filter and bias, behavioural ring and divider from the extracted ring's curves |
 | whole transistor loop, mean error | -0.98 | | | `make lock` at 3a77bc9, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
 
-At tt and ss the settling run reads more than the pump bench, while the whole transistor loop at
-tt reads less; the gap is on the pending list as static_phase_error_loop_gap, with its cause.
+At ss the settling run reads more than the pump bench; the gap is on the pending list as
+static_phase_error_loop_gap, with its cause.
 
 Random jitter is an estimate from the ring's impulse sensitivity, its rail gain and `.noise`,
 because ngspice has no periodic noise analysis (`doc/phase_noise.png`). The loop bench runs the
@@ -117,7 +118,7 @@ also lists what is not built yet and what the studies found.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file; `divider.spice` and `pll.spice` are levels |
-| `layout/` | the gdstk script of the 1/1.5 cell and its picture |
+| `layout/` | the gdstk scripts of the 1/1.5 cell and the ring, and their pictures |
 | `benches/` | ngspice decks and their post scripts, and the divider, loop, model, jitter and logic benches |
 | `lockhalfstep/` | measurement and bench code, the model bench and its block decks (`blocks.py`, `modelbench.py`), and the ngspice session (`spice.py`) |
 | `model/` | the sampled loop model (`loop.py`) and the band search and lock rules (`rules.py`), as equations alone |
