@@ -24,18 +24,20 @@ blocks are simulated from their schematics with junction areas and estimated wir
 
 ## Results
 
-From the clean-clone run of `.ci/run` at d277b4f (started 2026-12-24T22:56Z, both configurations
-whole): SIGNOFF PASS for halfstep, and SIGNOFF OPEN for lockhalfstep, open only on the fractional
-mode's six rows, which stand on the pending list (`signoff/pending`). `doc/datasheet.rst` is
-generated from the same run and gives every row with its source. The release bars
-(`signoff run --release`) were last run at 02152a0, before the presets, the PFD drive, the strobe's
-output buffer and the repaired pump, phases and loop benches, and passed with the pending list
-empty then. The run took 177.3 CPU-minutes (user 10495 s and system 141 s of every child), within
-the 200 that CI may take, and no run took more than 17.4 (the loop bench at tt). This machine's
-speed moves between runs: benches whose work did not change took 21 to 26 % less than in the run
-at 3a77bc9, which took 222.3 (halfstep 9.6 against 12.2, the flow 4.1 against 5.5, jitter 3.5
-against 4.5), so the same work on a slow day is near 220. `studies/ci_cpu/README.md` gives both
-runs by bench.
+From the clean-clone run of `.ci/run` at 40baf2c (started 2026-12-25T01:24Z, every configuration
+whole, the circuits of 3d60ae6): SIGNOFF PASS for halfstep and for ring, and SIGNOFF OPEN for
+lockhalfstep, open only on the fractional mode's six rows, which stand on the pending list
+(`signoff/pending`). Every row met before the ring was drawn is still met, with the extracted ring
+in every bench that uses the ring. `doc/datasheet.rst` is generated from the same run and gives
+every row with its source. The release bars (`signoff run --release`) were last run at 02152a0,
+before the presets, the PFD drive, the strobe's output buffer, the repaired pump, phases and loop
+benches and the drawn ring, and passed with the pending list empty then; they were not run in
+this round. The run took 305.1 CPU-minutes (user 18179 s and system 129 s of every child), over
+the 200 that CI may take, and the loop bench at ff took 32.3, over the 25 a run may take; both
+stand on the pending list as ci_cpu_budget. The machine was slow that day (benches whose work did
+not change took 1.08 to 1.71 times as long as in the run at d277b4f, which took 177.3), and the
+extracted ring costs the benches that simulate it about a third more. `studies/ci_cpu/README.md`
+gives the runs by bench.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -67,8 +69,8 @@ last 0.5 us; the pump bench's largest offset over the control window, which is u
 
 | | tt | ss | ff | Source |
 |---|---|---|---|---|
-| pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at 3d60ae6, schematic PFD, pump and filter |
-| loop bench settling run, mean error | -2.25 | -24.85 | -7.48 | CI run at 3d60ae6, transistor PFD, pump, filter and bias, behavioural ring and divider from the extracted ring's curves |
+| pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at 40baf2c (the same at 3d60ae6), schematic PFD, pump and filter |
+| loop bench settling run, mean error | -2.25 | -24.85 | -7.48 | CI run at 40baf2c (the same at 3d60ae6), transistor PFD, pump, filter and bias, behavioural ring and divider from the extracted ring's curves |
 | whole transistor loop, mean error | -0.98 | | | `make lock` at 3a77bc9, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
 
 At ss the settling run reads more than the pump bench; the gap is on the pending list as

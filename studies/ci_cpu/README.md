@@ -11,6 +11,80 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
+The clean-clone run of `.ci/run` at 40baf2c (the circuits of 3d60ae6, with the extracted ring in
+every bench that uses the ring) on 8 cores took 54.8 minutes and 305.1 CPU-minutes (user 18179 s
+and system 129 s of every child, from `/usr/bin/time -v`), over the 200 that CI may take, and
+exited 0. `table.py` gives 301.6 CPU-minutes from the sampler's record. One run is over 25
+CPU-minutes: the loop bench at ff, 32.3 (its own count 32.25: band decks 6.39, preset 3.98,
+settling run 3.01, short transistor run 18.87). Both figures stand on the pending list as
+ci_cpu_budget. Nothing else ran on the machine until the run's last 2.7 minutes, when three
+whole-loop runs (`make lock`, `make lock-corners`) started beside the model's fault run, the only
+run left then.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.4 (ff_sample_4) | 16.1 |
+| lockhalfstep | bias | 1 | 0.0 (ss) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 2.7 (run) | 2.7 |
+| lockhalfstep | divider | 9 | 6.0 (ff) | 44.9 |
+| lockhalfstep | flow | 1 | 5.9 (flow) | 5.9 |
+| lockhalfstep | jitter | 1 | 7.1 (tt) | 7.1 |
+| lockhalfstep | logic | 1 | 0.9 (tt) | 0.9 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 1.0 (run) | 1.0 |
+| lockhalfstep | loop | 3 | 32.3 (ff) | 85.0 |
+| lockhalfstep | model | 3 | 9.8 (ff) | 24.0 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 22.9 (run) | 22.9 |
+| lockhalfstep | phases | 33 | 1.5 (tt_sample_17) | 34.9 |
+| lockhalfstep | preset | 9 | 0.6 (tt_temp_-40_vdd_1.71) | 4.7 |
+| lockhalfstep | pump | 23 | 1.2 (tt_sample_19) | 23.4 |
+| lockhalfstep | ring | 9 | 3.4 (ff) | 24.8 |
+| other | other | 2 | 1.6 (/work/ci/lockhalfstep) | 1.6 |
+| ring | ring | 4 | 0.5 (ff) | 1.7 |
+| all | | | | 301.6 |
+
+The machine was slower than at d277b4f, by a different share for each bench. Benches whose work
+did not change took 1.08 to 1.71 times as long: the divider 44.9 against 26.2 (its pulse runs
+have no ring), halfstep 16.1 against 9.6, the flow 5.9 against 4.1, the pump 23.4 against 17.7,
+circuit_replica_switch 2.7 against 2.5. Benches that now simulate the extracted ring (190 MOS
+fingers and 421 capacitors, against 95 devices in the schematic) took 1.66 to 2.14 times as
+long: ring 24.8 against 12.6, model 24.0 against 11.2 and its fault 22.9 against 11.5, jitter
+7.1 against 3.5, loop 85.0 against 47.4, phases 34.9 against 21.0. Taking the middle of the
+same-work ratios, about 1.5, for the machine, the extracted ring costs these benches about a
+third more, and the whole run at d277b4f's speed would be near 200. On a day like this one the
+run must lose about a third to stay within 200, and the loop bench at ff about a quarter to stay
+within 25. The loop, divider, phases and model benches with the model's fault hold 212 of the
+302.
+
+An earlier run at 3d60ae6, with six to eight other simulations of this work on the machine
+beside it, took 255 CPU-minutes (the loop bench at ff 26.4); its same-work benches were inflated
+by 20 to 35 % against d277b4f, so it is not a clean figure and is not tabled.
+
+## Merged fingers of the extracted ring
+
+Magic extracts every finger of the drawn ring as a device of its own, 190 where the schematic has
+95 (`cells/ring/flat.spice` of the run above). `merge_fingers.py` joins the fingers that share
+gate, bulk, model, width, length and both nodes into one device with m = their count, each node
+keeping its junction area and perimeter, which leaves 94. Copies of three of the run's decks at
+tt, each run alone in ngspice on one thread beside the three whole-loop runs (seven runs on the
+eight cores), on 2026-12-25 from 02:28 to 02:41, gave in CPU-seconds:
+
+| Deck (copy of the run at 40baf2c) | Extracted ring as drawn | Fingers merged | Change | Figures |
+|---|---|---|---|---|
+| ring bench at tt, eight bands at seven control voltages | 173.7 | 107.6 | -38 % | every frequency within 0.0053 % |
+| phases bench at tt | 75.4 | 62.3 | -17 % | every phase edge within 5.0 ps after 32 ns |
+| model bench's wake deck at tt | 149.2 | 120.7 | -19 % | every divider edge within 7.1 ps over 190 ns |
+
+The merge is exact in its sums, and the figures move by no more than the run-to-run noise of a
+changed netlist order. An estimate, not a run: with the ring bench's share on the ring bench and
+the phases and wake shares (17 to 19 %) on the phases, model, jitter and loop benches and the
+model's fault, about 40 of the 199 CPU-minutes of those benches in the run above would come
+off, not the 105 that a day like that one needs. It is not in any bench: signoff writes each bench's `cells.spice` and the plain
+decks include it as it is, so the merge would have to come from the drawing itself (fewer,
+wider fingers) or from a step that every bench takes on the extracted netlist. The other cuts,
+the loop bench's band decks, preset and short run first, are not studied yet.
+
+## Earlier runs
+
 The clean-clone run of `.ci/run` at d277b4f on 8 cores took 32.4 minutes and 177.3 CPU-minutes
 (user 10495 s and system 141 s of every child, from `/usr/bin/time -v`), within the 200 that CI
 may take. `table.py` gives 174.2 CPU-minutes from the sampler's record. No run is over 25
@@ -43,8 +117,6 @@ the bench's own cut is about 22 % beyond the machine's speed. The loop and ring 
 machine's speed gives. The same work on a day as slow as the one at 3a77bc9 would take near 220
 CPU-minutes, so the margin under 200 depends on the machine's speed, and the loop, divider, model
 and phases benches (112 of the 174) are where more must come off.
-
-## Earlier runs
 
 The clean-clone run of `.ci/run` at 3a77bc9 on 8 cores took 37.1 minutes and 222.3 CPU-minutes
 (user 13183 s and system 158 s of every child, from `/usr/bin/time -v`), over the 200 that CI may
