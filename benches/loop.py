@@ -54,10 +54,17 @@ CIRCUIT_PATHS = ["circuits", "layout"]
 
 
 def circuits_commit(root, revision):
-    """The last commit at or before revision that changed the circuits, or 'unknown'."""
-    if revision.endswith("-dirty"):
-        return "uncommitted"
+    """The last commit at or before revision that changed the circuits, or 'unknown'.
+
+    A dirty tree is 'uncommitted' only where the circuits themselves differ from the commit;
+    a change elsewhere (this table, a study) leaves the circuits those of the commit."""
     try:
+        if revision.endswith("-dirty"):
+            changed = subprocess.run(["git", "status", "--porcelain", "--"] + CIRCUIT_PATHS, cwd=root,
+                                     capture_output=True, text=True, check=True)
+            if changed.stdout.strip():
+                return "uncommitted"
+            revision = revision[:-len("-dirty")]
         result = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=12", revision, "--"]
                                 + CIRCUIT_PATHS, cwd=root, capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):

@@ -86,6 +86,13 @@ def test_circuits_commit_is_the_last_change_to_the_circuits(tmp_path):
     drawn = git(tmp_path, "commit", "-qm", "layout")
     assert loop_script.circuits_commit(tmp_path, drawn) == drawn
     assert loop_script.circuits_commit(tmp_path, docs) == first
+    # a change outside the circuits leaves them those of the commit
+    (tmp_path / "README.md").write_text("more words\n")
+    assert loop_script.circuits_commit(tmp_path, drawn + "-dirty") == drawn
+    (tmp_path / "layout" / "cell.py").write_text("pass  # moved\n")
+    assert loop_script.circuits_commit(tmp_path, drawn + "-dirty") == "uncommitted"
+    (tmp_path / "layout" / "cell.py").write_text("pass\n")
+    (tmp_path / "circuits" / "pump.spice").write_text("* new\n")
     assert loop_script.circuits_commit(tmp_path, drawn + "-dirty") == "uncommitted"
     assert loop_script.circuits_commit(tmp_path, "0123456789ab") == "unknown"
     assert loop_script.circuits_commit(tmp_path / "missing", drawn) == "unknown"
