@@ -517,8 +517,10 @@ name the part that will carry each; until then the rows they touch stand in ``si
        band, preset and end control voltage; rows of earlier circuits stay, marked as such.
        ``make lock`` runs at the landing commit.
      - ``tests/test_loop_record.py``; ``studies/lock/runs.md`` and ``studies/lock/README.md``.
-       The full set at N = 15.5 and 8 at three corners comes with the drawn ring, whose
-       extraction moves every curve again.
+       With the drawn ring (3d60ae6) the set holds N = 15.5 for 3 us at tt, ss and ff, N = 8
+       until settled at the three, and N = 8 for 3 us at tt and ff; all lock, with at least
+       68 ps to spare in the 3 us runs. A tree changed only outside the circuits keeps its
+       commit's circuits in the record.
    * - R14
      - The loop's settling runs ended at a mean error of -52.3, -66.5 and -43.0 ps at tt, ss and
        ff, beyond the pump bench's 30.6, 37.9 and 26.6 ps, so the bench did not bound the loop.
@@ -530,9 +532,12 @@ name the part that will carry each; until then the rows they touch stand in ``si
      - Pump bench at 22f380b (schematic): 8.0, 10.2 and 7.3 ps at tt, ss and ff
        (``doc/attempts/static_phase_error.md``). The loop's mean error beside the bench's
        figure at each corner is in the README, from the clean-clone CI run it names. The
-       settling run still reads more than the bench at tt and ss, while the whole transistor
-       loop at tt (``make lock`` at 3a77bc9) reads -0.98 ps; the gap stays on the pending list
-       as static_phase_error_loop_gap with its figures and cause.
+       settling run still reads more than the bench at ss. The whole transistor loop read
+       -0.98 ps at tt before the drawn ring (``make lock`` at 3a77bc9); with it (3d60ae6) the
+       static error under its slow tail is 16.3 to 16.8 ps at tt and -10.9 to -14.6 ps at ss at
+       N = 15.5, and 34.4 to 36.3 ps at ff at N = 8 (``studies/lock/README.md``), beyond the
+       bench's figure. The gap stays on the pending list as static_phase_error_loop_gap with
+       its figures; its cause is not found yet.
    * - R15
      - The phases bench ran band 0 at 0.47 of vdd, where the loop runs 775 MHz in band 1 at tt
        and band 2 at ff.

@@ -890,3 +890,21 @@ Pad of n3n into the via of n0p
    same line from the top row to its via 2.1 um above the strip's middle. At 4.0 um the two
    are 0.145 um apart, just over met2.2, so that pad must stay at 4.0 um or less, or move to
    another leg, when the pads are set again.
+
+Whole-loop records
+------------------
+
+Records of unchanged circuits keyed as uncommitted
+   The 3 us runs at 3d60ae6 wrote their rows of ``studies/lock/runs.md`` with circuits
+   ``uncommitted``, and so marked the N = 8 rows of the same circuits as earlier ones. The
+   bench took any change in its tree (``git describe --dirty``) for changed circuits, and the
+   tree held only the N = 8 rows of the day before and a regenerated study table. The bench now
+   asks ``git status`` of ``circuits/`` and ``layout/`` alone, and the five rows were written
+   again through its ``write_record`` with the commit that it now gives.
+
+N = 8 records read inside the slow tail
+   The N = 8 runs that stop 0.5 us after settling ended with mean errors of -62.6, 22.2 and
+   -46.6 ps and a worst error of 93.6 ps at ff, 6.4 ps inside the lock criterion. Their
+   settling test holds the errors within 20 ps of each other, which a tail with a 0.3 to 0.7 us
+   time constant meets while it is still tens of picoseconds from its end. The 3 us runs at tt
+   and ff cross zero near 1.3 and 1.75 us and end with 68 to 71 ps to spare.

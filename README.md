@@ -71,10 +71,13 @@ last 0.5 us; the pump bench's largest offset over the control window, which is u
 |---|---|---|---|---|
 | pump bench, static_phase_error | 7.68 | 9.00 | 10.78 | CI run at 40baf2c (the same at 3d60ae6), schematic PFD, pump and filter |
 | loop bench settling run, mean error | -2.25 | -24.85 | -7.48 | CI run at 40baf2c (the same at 3d60ae6), transistor PFD, pump, filter and bias, behavioural ring and divider from the extracted ring's curves |
-| whole transistor loop, mean error | -0.98 | | | `make lock` at 3a77bc9, schematic with the extracted 1/1.5 cell (`studies/lock/runs.md`) |
+| whole transistor loop, mean error | 7.24 | -20.06 | 5.93 | `make lock` and `make lock-corners` at 3d60ae6, N = 15.5, 3 us, the extracted ring and 1/1.5 cell (`studies/lock/runs.md`) |
+| whole transistor loop, static error under its slow tail | 16.30 to 16.78 | -14.60 to -10.94 | 6.70 to 6.75 | the same runs, `studies/lock/tail_fit.py` from 0.5 and 0.8 us after the undershoot |
 
-At ss the settling run reads more than the pump bench; the gap is on the pending list as
-static_phase_error_loop_gap, with its cause.
+The whole transistor loop on the drawn ring reads more than the pump bench at tt and ss, and
+so does the settling run at ss; at N = 8 the 3 us run at tt ends at 14.49 ps. The pump bench
+does not bound the loop there, and the cause is not found yet: the gap is on the pending list
+as static_phase_error_loop_gap, with its figures.
 
 Random jitter is an estimate from the ring's impulse sensitivity, its rail gain and `.noise`,
 because ngspice has no periodic noise analysis (`doc/phase_noise.png`). The loop bench runs the
@@ -89,7 +92,7 @@ machine), two commands cover the work. Each installs what it uses (system packag
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (62 CPU-minutes for the bench, 60 for its transient, in its last recorded run at 3a77bc9) |
+| `make lock` | the main job: the whole transistor loop at the typical corner, 3 us from a 2 ns phase error at N = 15.5, recorded in `studies/lock/runs.md` (98 CPU-minutes for the bench, 92 for its transient, in its last recorded run at 3d60ae6, with the extracted ring) |
 | `make test` | what CI runs: pytest, then `signoff run` whole on each configuration in `signoff/`, written to `build/release/NAME`; then `signoff/pending` is printed |
 
 After `make test`, `make datasheet` regenerates `doc/datasheet.rst` from `build/release`. The

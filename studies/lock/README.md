@@ -13,28 +13,48 @@ not make. `runs.md` is written by the bench with
 | `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --record studies/lock/runs.md" signoff sim signoff/lockhalfstep.toml loop --corner tt -j 1` | N = 8 at tt, until steady |
 
 A 3 us run took about 40 CPU minutes before the bank keepers, 47 to 65 with them (ngspice,
-runs at b774fc5, schematic), 64 at a7486e3 (tt, 71 for the bench) and 60 at 3a77bc9 (tt, 62 for
-the bench). The options reach the
-script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts
-the bench as a fixed command.
+runs at b774fc5, schematic), 60 at 3a77bc9 (tt, 62 for the bench), and 71 to 103 with the
+extracted ring at 3d60ae6 (76 to 110 for the bench; N = 8, 55 and 86). The options reach the
+script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts the bench as a fixed command.
 
 ## Latest runs
 
-`make lock` at 3a77bc9 (schematic with the extracted 1/1.5 cell; circuits of 15f6f4b, and
-nothing in `circuits/` or `layout/` changed after it) locks at tt, N = 15.5, in band 1 from a
-preset of 0.9228 V: worst error over the last 0.5 us 6.38 ps, mean error -0.98 ps, output
-774.9909 MHz, under 100 ps from 0.98 us, vctrl at the end 0.9231 V; 59.61 CPU-minutes for the
-transient and 62.48 for the bench with its ring decks. Its record replaced that of a7486e3 on
-the same circuits (5.22 ps worst, -1.04 ps mean), as the table keeps the latest run of each set.
-The mean error of the whole transistor loop is far smaller than that of the sign-off's settling
-run at the same corner (-16.49 ps in the clean-clone CI run at 3a77bc9), whose divider is
-behavioural. The gap stands on the pending list as static_phase_error_loop_gap.
+`make lock` and `make lock-corners` ran on 2026-12-25 in a tree at 3d60ae6 (the drawn ring,
+extracted, in every block that uses it), and so did the N = 8 runs of 3 us at tt and ff, started
+by hand with `--ratio 8 --form whole --full-us 3 --record studies/lock/runs.md`. All five locked:
 
-The ss and ff rows at N = 15.5 are of earlier circuits (`make lock-corners` at b774fc5, before
-the presets, the PFD drive and the strobe buffer of R12, R14 and R17): they locked with worst
-errors of 53.4 and 28.7 ps. `make lock-corners` on the current circuits was not run in this
-round; the full set at three corners and both ratios comes with the drawn ring, whose extraction
-moves every curve again. The N = 8 row is older still (8612b5b) and was not rerun.
+| Corner | N | Band | Lock voltage (V) | Worst error, last 0.5 us (ps) | Mean error (ps) | Static error under the tail (ps) | Output (MHz) | CPU-minutes (bench) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.5 | 0 | 0.7401 | 16.04 | 7.24 | 16.30 to 16.78 | 774.9917 | 92.24 (98.03) |
+| ss | 15.5 | 0 | 0.9339 | 24.27 | -20.06 | -14.60 to -10.94 | 774.9905 | 70.64 (75.69) |
+| ff | 15.5 | 2 | 0.9294 | 7.93 | 5.93 | 6.70 to 6.75 | 774.9981 | 103.03 (109.77) |
+| tt | 8 | 5 | 0.7617 | 28.87 | 14.49 | 12.62 to 23.69 | 400.0029 | 55.09 (59.59) |
+| ff | 8 | 7 | 0.7201 | 32.0 | 25.43 | 34.43 to 36.25 | 399.9996 | 86.18 (91.97) |
+
+The static error under the tail is `tail_fit.py` on each run's `phase_errors.txt`, fitted from
+0.5 and from 0.8 us after the undershoot (`lockhalfstep/tail.py`); the time constants are 0.3 to
+0.7 us, except 1.87 us in the later fit at N = 8, tt, whose errors wander by about 6 ps rms.
+
+The N = 8 runs at tt, ss and ff that stop 0.5 us after settling (recorded before these, on the same
+circuits) end with mean errors of -62.59, 22.18 and -46.62 ps and worst errors up to 93.63 ps (ff,
+6.37 ps inside the lock criterion). The 3 us runs show that those figures are the slow tail: in
+the 3 us runs' `phase_errors.txt` the error at tt is about -60 ps at 0.8 us and crosses zero near
+1.3 us, and at ff it is about -54 ps at 1 us and crosses zero near 1.75 us. No 3 us run at N = 8
+was made at ss.
+
+The whole transistor loop reads more static error than the pump bench's static_phase_error
+(7.68, 9.00 and 10.78 ps at tt, ss and ff in the CI run at 40baf2c) at tt and ss at N = 15.5
+and at tt and ff at N = 8, so the bench does not bound the loop; the cause is not found yet
+(pending finding static_phase_error_loop_gap). Every run locks with at least 68 ps to spare over
+its last 0.5 us.
+
+The bench of 3d60ae6 took its tree for one with changed circuits, because `studies/lock/runs.md`
+and `studies/model_temperature/table.md` had changed there (`git describe --dirty`), and keyed
+these five rows `uncommitted`, which marked the rows of the N = 8 runs of the same circuits as
+earlier ones. `git status -- circuits layout` in that tree showed no change, so the rows were
+written again through the bench's own `write_record` with the circuits commit that the bench now
+gives (a tree changed only outside `circuits/` and `layout/` keeps its commit's circuits); their
+`commit` column still reads `3d60ae6cfb32-dirty`.
 
 ## Calibrated at one temperature, locked at the other
 
