@@ -898,7 +898,7 @@ Records of unchanged circuits keyed as uncommitted
    The 3 us runs at 3d60ae6 wrote their rows of ``studies/lock/runs.md`` with circuits
    ``uncommitted``, and so marked the N = 8 rows of the same circuits as earlier ones. The
    bench took any change in its tree (``git describe --dirty``) for changed circuits, and the
-   tree held only the N = 8 rows of the day before and a regenerated study table. The bench now
+   tree held only the N = 8 rows recorded before and a regenerated study table. The bench now
    asks ``git status`` of ``circuits/`` and ``layout/`` alone, and the five rows were written
    again through its ``write_record`` with the commit that it now gives.
 

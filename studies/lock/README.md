@@ -10,7 +10,8 @@ not make. `runs.md` is written by the bench with
 |---|---|
 | `make lock` | 3 us at tt, N = 15.5, 2 ns step |
 | `make lock-corners` | the same at ss and ff, two runs at once |
-| `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --record studies/lock/runs.md" signoff sim signoff/lockhalfstep.toml loop --corner tt -j 1` | N = 8 at tt, until steady |
+| `LOCKHALFSTEP_LOOP_OPTIONS="--ratio 8 --form whole --full-us 3 --record studies/lock/runs.md" signoff sim studies/lock/lock.toml loop --corner tt --out build/lock/n8_3us_tt` | N = 8 at tt, 3 us (ff the same with `--corner ff --out build/lock/n8_3us_ff`) |
+| the same without `--full-us 3` | N = 8 until steady plus 0.5 us, which ends inside the slow tail (`doc/failures.rst`) |
 
 A 3 us run took about 40 CPU minutes before the bank keepers, 47 to 65 with them (ngspice,
 runs at b774fc5, schematic), 60 at 3a77bc9 (tt, 62 for the bench), and 71 to 103 with the
