@@ -11,6 +11,38 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
+The clean-clone run of `.ci/run` at 9a1e42a (the same circuits and benches as 40baf2c below; the
+loop bench's record code, tests, studies and documents changed) on 8 cores took 49.9 minutes and
+290.8 CPU-minutes (user 17334 s and system 117 s of every child, from `/usr/bin/time -v`), over the
+200 that CI may take, and exited 0 with the same figures as the run at 40baf2c. `table.py` gives
+287.3. The loop bench at ff took 31.3, over 25. Nothing else ran on the machine during the run.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.3 (ss_sample_4) | 13.1 |
+| lockhalfstep | bias | 1 | 0.0 (ss) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.2 (run) | 3.2 |
+| lockhalfstep | divider | 9 | 5.7 (ff_temp_-40_vdd_1.71) | 43.8 |
+| lockhalfstep | flow | 1 | 5.9 (flow) | 5.9 |
+| lockhalfstep | jitter | 1 | 7.8 (tt) | 7.8 |
+| lockhalfstep | logic | 1 | 0.8 (tt) | 0.8 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 1.1 (run) | 1.1 |
+| lockhalfstep | loop | 3 | 31.3 (ff) | 84.4 |
+| lockhalfstep | model | 3 | 8.8 (ff) | 22.3 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 18.8 (run) | 18.8 |
+| lockhalfstep | phases | 33 | 1.3 (tt_sample_15) | 33.1 |
+| lockhalfstep | preset | 9 | 0.6 (ss_temp_-40_vdd_1.71) | 4.5 |
+| lockhalfstep | pump | 23 | 1.1 (tt_sample_17) | 23.0 |
+| lockhalfstep | ring | 9 | 3.2 (tt) | 22.9 |
+| other | other | 2 | 1.3 (/work/ci2/lockhalfstep) | 1.3 |
+| ring | ring | 4 | 0.4 (ff) | 1.2 |
+| all | | | | 287.3 |
+
+The two runs of the same work on the same day differ by 5 %, bench by bench by up to 19 % (halfstep
+13.1 against 16.1, the model's fault 18.8 against 22.9).
+
+## The run at 40baf2c
+
 The clean-clone run of `.ci/run` at 40baf2c (the circuits of 3d60ae6, with the extracted ring in
 every bench that uses the ring) on 8 cores took 54.8 minutes and 305.1 CPU-minutes (user 18179 s
 and system 129 s of every child, from `/usr/bin/time -v`), over the 200 that CI may take, and
