@@ -1,12 +1,4 @@
-"""Parallel fingers of one subcircuit merged into one device each, for a CPU study.
-
-    python3 studies/ci_cpu/merge_fingers.py CELLS_IN CELLS_OUT [--subckt ring]
-
-Fingers with the same gate, bulk, model, w and l between the same two nodes (either way round)
-become one device with m = the count. Drain and source areas and perimeters are summed by node
-and shared out evenly, so every node keeps the junction area and perimeter it had. Everything
-else in the file is copied as it is. Only the CPU study in README.md uses this; no bench does.
-"""
+"""Parallel fingers of one subcircuit merged into one device each, for the CPU study only."""
 
 import argparse
 import re
@@ -56,6 +48,7 @@ def merge(lines, subckt):
 
 
 def merged_lines(groups):
+    # each node keeps the junction area and perimeter it had
     lines = []
     for index, (key, fingers) in enumerate(groups.items()):
         (first, second), gate, bulk, model, width, length = key
@@ -78,7 +71,7 @@ def merged_lines(groups):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells_in")
     parser.add_argument("cells_out")
     parser.add_argument("--subckt", default="ring")

@@ -1,11 +1,4 @@
-"""Static phase error under the slow tail of whole transistor runs (lockhalfstep/tail.py).
-
-    python3 studies/lock/tail_fit.py build/lock/tt/spec/loop/tt/phase_errors.txt ...
-
-For each phase-error table of a whole run (`make lock`, `make lock-corners`), fits
-e_static + a exp(-(t - t0) / tau) from 0.5 us and from 0.8 us after the undershoot and prints
-e_static, a, tau and the rms residual. A table that cannot be read or fitted fails.
-"""
+"""Static phase error under the slow tail of whole transistor runs."""
 
 import sys
 from pathlib import Path

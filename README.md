@@ -42,7 +42,7 @@ third more. `studies/ci_cpu/README.md` gives the runs by bench.
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | lock_corners | at least 1 | 1 | 1 | 1 | transistors, two-run form, extracted 1/1.5 cell and ring |
-| model_agreement | at most 20 % | 6.89 | 3.81 | 3.98 | short transistor run against the model |
+| model_agreement | at most 20 % | 6.89 | 3.81 | 3.98 | short transistor run (extracted 1/1.5 cell and ring, other blocks schematic) against the model |
 | divider_ratios | at most 0 periods | 0 | 0 | 0 | schematic divider with the extracted 1/1.5 cell and ring |
 | edge_skew | at most 30 ps | 9.956 | 13.62 | 5.802 | extracted 1/1.5 cell, worst of 20 mismatch samples |
 | bandwidth | at least 1.2 and at most 3.5 MHz | 2.707 | 2.141 | 2.343 | model, block parameters from the corner |
@@ -59,7 +59,7 @@ third more. `studies/ci_cpu/README.md` gives the runs by bench.
 | static_phase_error_mismatch | at most 100 ps | 39.14 |  |  | the same, worst of 20 mismatch samples |
 | phase_spacing_mismatch | at most 2 % | 1.253 |  |  | PLL level with the extracted ring at its own lock point, worst of 30 mismatch samples |
 | random_jitter | at most 15 ps | 9.464 |  |  | estimate (ISF, rail gain, .noise), extracted ring and schematic feed |
-| power | at most 8.5 mW | 5.763 |  |  | short transistor run in lock, time average |
+| power | at most 8.5 mW | 5.763 |  |  | short transistor run in lock (extracted 1/1.5 cell and ring, other blocks schematic), time average |
 | logic_power | at most 0.5 mW | 0.4131 |  |  | routed logic, OpenSTA at tt_025C_1v80 |
 | logic_failures | at most 0 tests | 0 |  |  | cocotb bench around the model, Icarus reset test |
 | flow slack, setup / hold at slow and fast | at least 0 ns | 3.122 / 0.274 slow, 5.131 / 0.133 fast | | | stock OpenROAD flow, 5 % derate, 0 route and 0 antenna violations |

@@ -97,8 +97,8 @@ Magic extracts every finger of the drawn ring as a device of its own, 190 where 
 95 (`cells/ring/flat.spice` of the run above). `merge_fingers.py` joins the fingers that share
 gate, bulk, model, width, length and both nodes into one device with m = their count, each node
 keeping its junction area and perimeter, which leaves 94. Copies of three of the run's decks at
-tt, each run alone in ngspice on one thread beside the three whole-loop runs (seven runs on the
-eight cores), on 2026-12-25 from 02:28 to 02:41, gave in CPU-seconds:
+tt, each in its own ngspice on one thread, ran beside the three whole-loop runs (five to seven
+runs on the eight cores), on 2026-12-25 from 02:28 to 02:41, gave in CPU-seconds:
 
 | Deck (copy of the run at 40baf2c) | Extracted ring as drawn | Fingers merged | Change | Figures |
 |---|---|---|---|---|

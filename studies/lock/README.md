@@ -21,8 +21,8 @@ script through LOCKHALFSTEP_LOOP_OPTIONS because signoff starts the bench as a f
 ## Latest runs
 
 `make lock` and `make lock-corners` ran on 2026-12-25 in a tree at 3d60ae6 (the drawn ring,
-extracted, in every block that uses it), and so did the N = 8 runs of 3 us at tt and ff, started
-by hand with `--ratio 8 --form whole --full-us 3 --record studies/lock/runs.md`. All five locked:
+extracted, in every block that uses it), and so did the N = 8 runs of 3 us at tt and ff (the third command above). All five
+locked:
 
 | Corner | N | Band | Lock voltage (V) | Worst error, last 0.5 us (ps) | Mean error (ps) | Static error under the tail (ps) | Output (MHz) | CPU-minutes (bench) |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ was made at ss.
 The whole transistor loop reads more static error than the pump bench's static_phase_error
 (7.68, 9.00 and 10.78 ps at tt, ss and ff in the CI run at 40baf2c) at tt and ss at N = 15.5
 and at tt and ff at N = 8, so the bench does not bound the loop; the cause is not found yet
-(pending finding static_phase_error_loop_gap). Every run locks with at least 68 ps to spare over
-its last 0.5 us.
+(pending finding static_phase_error_loop_gap). Every 3 us run locks with at least 68 ps to spare
+over its last 0.5 us.
 
 The bench of 3d60ae6 took its tree for one with changed circuits, because `studies/lock/runs.md`
 and `studies/model_temperature/table.md` had changed there (`git describe --dirty`), and keyed
