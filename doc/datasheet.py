@@ -61,6 +61,13 @@ COMMAND_WORDS = {
     "jitter": "estimate from the ISF and .noise",
 }
 
+# conditions that a figure holds under only, named in the source of every row that reads it
+FIGURE_CONDITIONS = {
+    # the model bench's wake run raises div_run exactly at a reference edge, not from the
+    # logic's output register
+    "model.relock_us": "divider released at the reference edge",
+}
+
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 SOURCE_LINE = re.compile(r"^# (\w+) \((\w+)\) source: (.+?)\s*$")
 STANDBY_SOURCE_LINE = re.compile(r"^# standby source: (.+?)\s*$", re.M)
@@ -571,12 +578,15 @@ def joined(words):
 
 
 def bench_source(run, row):
-    """Where a row's figure comes from: model, schematic or extracted layout."""
+    """Where a row's figure comes from (model, schematic or extracted layout), and its condition."""
+    condition = FIGURE_CONDITIONS.get(row.settings.get("figure"))
     if row.name in run.sources:
         texts = set(run.sources[row.name].values())
         if len(texts) == 1:
-            return texts.pop()
-        return "; ".join(f"{corner}: {text}" for corner, text in run.sources[row.name].items())
+            stated = texts.pop()
+        else:
+            stated = "; ".join(f"{corner}: {text}" for corner, text in run.sources[row.name].items())
+        return f"{stated}; {condition}" if condition else stated
     bench = run.bench(row.bench)
     if bench is None:
         return f"{row.bench} bench, not built yet"
@@ -591,6 +601,8 @@ def bench_source(run, row):
     else:
         netlist = ""
     what = f"{COMMAND_WORDS.get(row.bench, 'transistors' if 'deck' in bench else 'own script')} ({row.bench} bench)"
+    if condition:
+        what += f", {condition}"
     if bench.get("no_corners"):
         return f"{what}, no transistor corner"
     if row.bench == PLAN_BENCH and netlist:

@@ -486,7 +486,7 @@ Review of the logic, model and corners
 Review of the built design and of the plan beyond the specification
 -------------------------------------------------------------------
 
-R12 to R18 were found on the built design with every row met, and are mended here. R19 and F1 to
+R12 to R18 and R20 were found on the built design with every row met, and are mended here. R19 and F1 to
 F5 were found on the plan for the work that follows (the drawn ring and the fractional mode) and
 name the part that will carry each; until then the rows they touch stand in ``signoff/pending``.
 
@@ -605,3 +605,8 @@ name the part that will carry each; until then the rows they touch stand in ``si
      - Every write that changes DIV, FRAC, frac_en or dither is checked, a refused one has its
        own STATUS bit, and the code adder saturates.
      - Not built yet: the fractional mode's cocotb cases (frac rows in ``signoff/pending``).
+   * - R20
+     - The relock figures came from a wake run that releases the divider at the reference edge;
+       the logic releases it later.
+     - The datasheet and README name that condition.
+     - Relock rows' source; the datasheet's standby and wake section.

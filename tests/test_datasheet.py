@@ -109,6 +109,25 @@ def test_row_sources_and_status(whole):
     assert "met (stretch)" in text
 
 
+def test_relock_source_names_its_condition(whole):
+    text = " ".join(datasheet.render(read(whole), "abc1234", "2026-12-23T21:00Z").split())
+    # the relock row's source, and no other row's, carries the wake run's condition
+    relock = text.index("``relock_stretch``: relock within 1 us (model)")
+    source = text.index("- model (model bench), divider released at the reference edge, parameters from", relock)
+    assert source < text.index("* - ``", relock + 1)
+    assert text.count("divider released at the reference edge") == 1
+    assert "The wake run raises div_run exactly at a reference edge." in text
+
+
+def test_stated_source_keeps_the_condition(whole):
+    run = read(whole)["lockhalfstep"]
+    row = next(row for row in run.rows if row.name == "relock_stretch")
+    run.sources["relock_stretch"] = {"tt": "the model, stated"}
+    assert datasheet.bench_source(run, row) == "the model, stated; divider released at the reference edge"
+    spur = next(row for row in run.rows if row.name in run.sources and row.name != "relock_stretch")
+    assert "divider released" not in datasheet.bench_source(run, spur)
+
+
 def test_expected_points():
     corners = [{"name": "tt", "process": "tt"}, {"name": "ss", "process": "ss"}]
     assert datasheet.expected_points({"name": "a"}, corners) == ["tt", "ss"]

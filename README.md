@@ -49,7 +49,7 @@ third more. `studies/ci_cpu/README.md` gives the runs by bench.
 | peaking | at most 2 dB | 0.934 | 0.899 | 1.270 | model |
 | spur_half_ref | at most -35 dBc | -75.82 | -82.17 | -76.24 | model, with the extracted 1/1.5 cell and ring and the schematic strobe and taps; errs high (pending finding divider_alternation_wake_step) |
 | spur_ref | at most -35 dBc | -81.65 | -82.27 | -85.70 | model, pump bench's ripple |
-| relock | at most 2 us | 0.12 | 0.08 | 0.08 | model (stretch 1 us met) |
+| relock | at most 2 us | 0.12 | 0.08 | 0.08 | model, divider released at the reference edge (stretch 1 us met) |
 | range_low | at most 400 MHz | 268.8 | 217.6 | 337.0 | extracted ring |
 | range_high | at least 775 MHz | 1037 | 851.1 | 1258 | extracted ring (843.4 at ss, -40 C, 1.71 V) |
 | ring_range_high | at least 775 MHz | 1039 | 852.0 | 1263 | extracted ring alone, its own configuration (843.6 at ss, -40 C, 1.71 V) |
