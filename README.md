@@ -24,20 +24,20 @@ blocks are simulated from their schematics with junction areas and estimated wir
 
 ## Results
 
-From the clean-clone runs of `.ci/run` at 40baf2c and 9a1e42a (started 2026-12-25T01:24Z and
-04:17Z, every configuration whole, the circuits of 3d60ae6; the two gave the same figures):
-SIGNOFF PASS for halfstep and for ring, and SIGNOFF OPEN for lockhalfstep, open only on the
-fractional mode's six rows, which stand on the pending list (`signoff/pending`). Every row met
-before the ring was drawn is still met, with the extracted ring in every bench that uses the ring.
-`doc/datasheet.rst` is generated from the run at 9a1e42a and gives every row with its source. The
-release bars (`signoff run --release`) were last run at 02152a0, before the presets, the PFD
-drive, the strobe's output buffer, the repaired pump, phases and loop benches and the drawn ring,
-and passed with the pending list empty then; they were not run in this round. The runs took 305.1
-and 290.8 CPU-minutes, over the 200 that CI may take, and the loop bench at ff took 32.3 and 31.3,
-over the 25 a run may take; both stand on the pending list as ci_cpu_budget. The machine was slow
-that day (benches whose work did not change took 1.08 to 1.71 times as long as in the run at
-d277b4f, which took 177.3), and the extracted ring costs the benches that simulate it about a
-third more. `studies/ci_cpu/README.md` gives the runs by bench.
+From the clean-clone runs of `.ci/run` at 40baf2c, 9a1e42a and fee8973 (started
+2026-12-25T01:24Z, 04:17Z and 14:19Z, every configuration whole, the circuits of 3d60ae6; the three
+gave the same figures): SIGNOFF PASS for halfstep and for ring, and SIGNOFF OPEN for lockhalfstep,
+open only on the fractional mode's six rows, which stand on the pending list (`signoff/pending`).
+Every row met before the ring was drawn is still met, with the extracted ring in every bench that
+uses the ring. `doc/datasheet.rst` is generated from the run at fee8973 and gives every row with
+its source. The release bars (`signoff run --release`) were last run at 02152a0, before the
+presets, the PFD drive, the strobe's output buffer, the repaired pump, phases and loop benches and
+the drawn ring, and passed with the pending list empty then; they were not run in this round. The
+runs took 305.1, 290.8 and 269.0 CPU-minutes, over the 200 that CI may take, and the loop bench at
+ff took 32.3, 31.3 and 28.8, over the 25 a run may take; both stand on the pending list as
+ci_cpu_budget. Benches whose work did not change took 1.08 to 1.71 times as long in the run at
+40baf2c as in the run at d277b4f, which took 177.3, and the extracted ring costs the benches that
+simulate it about a third more. `studies/ci_cpu/README.md` gives the runs by bench.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

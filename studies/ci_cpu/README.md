@@ -11,6 +11,41 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
+The clean-clone run of `.ci/run` at fee8973 (the circuits and benches of 9a1e42a; only the
+datasheet's generator and template, its test, the README and the design review changed) on 8 cores
+took 47.9 minutes and 269.0 CPU-minutes (user 15964 s and system 176 s of every child, from
+`/usr/bin/time -v`), over the 200 that CI may take, and exited 0 with the same figures as the runs
+at 40baf2c and 9a1e42a. `table.py` gives 265.0. The loop bench at ff took 28.8, over 25 (its own
+count 28.73: band decks 4.81, preset 3.73, settling run 2.55, short transistor run 17.64). Nothing
+else ran on the machine, which was set up afresh ten hours after the run at 9a1e42a.
+
+| Configuration | Bench | Runs | Largest run (CPU-minutes) | Total (CPU-minutes) |
+|---|---|---|---|---|
+| halfstep | halfstep | 60 | 0.3 (tt_sample_6) | 10.7 |
+| lockhalfstep | bias | 2 | 0.0 (ss) | 0.0 |
+| lockhalfstep | circuit_replica_switch (fault) | 1 | 3.0 (run) | 3.0 |
+| lockhalfstep | divider | 9 | 4.6 (ff) | 36.8 |
+| lockhalfstep | flow | 1 | 5.4 (flow) | 5.4 |
+| lockhalfstep | jitter | 1 | 7.0 (tt) | 7.0 |
+| lockhalfstep | logic | 1 | 0.8 (tt) | 0.8 |
+| lockhalfstep | logic_gray_decode (fault) | 1 | 1.1 (run) | 1.1 |
+| lockhalfstep | loop | 3 | 28.8 (ff) | 77.8 |
+| lockhalfstep | model | 3 | 8.4 (ff) | 20.4 |
+| lockhalfstep | model_short_resistor (fault) | 1 | 20.6 (run) | 20.6 |
+| lockhalfstep | phases | 33 | 1.4 (tt_sample_27) | 35.0 |
+| lockhalfstep | preset | 9 | 0.4 (tt_temp_125_vdd_1.71) | 3.5 |
+| lockhalfstep | pump | 23 | 1.0 (tt_sample_16) | 20.0 |
+| lockhalfstep | ring | 9 | 2.7 (ff) | 20.1 |
+| other | other | 2 | 1.5 (the clone's folder) | 1.6 |
+| ring | ring | 4 | 0.4 (ff) | 1.2 |
+| all | | | | 265.0 |
+
+The same work took 269.0 here against 290.8 and 305.1 in the two runs before it. Bench by bench
+the run is level with the run at 9a1e42a or up to 22 % below it (preset 3.5 against 4.5, divider
+36.8 against 43.8), except the model's fault, 20.6 against 18.8, and the phases, 35.0 against 33.1.
+
+## The run at 9a1e42a
+
 The clean-clone run of `.ci/run` at 9a1e42a (the same circuits and benches as 40baf2c below; the
 loop bench's record code, tests, studies and documents changed) on 8 cores took 49.9 minutes and
 290.8 CPU-minutes (user 17334 s and system 117 s of every child, from `/usr/bin/time -v`), over the
