@@ -486,9 +486,10 @@ Review of the logic, model and corners
 Review of the built design and of the plan beyond the specification
 -------------------------------------------------------------------
 
-R12 to R18 and R20 were found on the built design with every row met, and are mended here. R19 and F1 to
-F5 were found on the plan for the work that follows (the drawn ring and the fractional mode) and
-name the part that will carry each; until then the rows they touch stand in ``signoff/pending``.
+R12 to R18 and R20 were found on the built design with every row met, and are mended here. R19
+and F1 to F5 were found on the plan for the work that follows (the drawn ring and the fractional
+mode) and name the part that will carry each; until then the rows they touch stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +607,7 @@ name the part that will carry each; until then the rows they touch stand in ``si
        own STATUS bit, and the code adder saturates.
      - Not built yet: the fractional mode's cocotb cases (frac rows in ``signoff/pending``).
    * - R20
-     - The relock figures came from a wake run that releases the divider at the reference edge;
-       the logic releases it later.
+     - The relock figures come from a wake run that releases the divider at the reference edge,
+       but the logic releases it later.
      - The datasheet and README name that condition.
-     - Relock rows' source; the datasheet's standby and wake section.
+     - The relock rows' source and the datasheet's standby and wake section.

@@ -11,7 +11,7 @@ missed, so each figure is low by up to a second a process.
 
 ## Latest run
 
-The clean-clone run of `.ci/run` at fee8973 (the circuits and benches of 9a1e42a; only the
+The clean-clone run of `.ci/run` at fee8973 (the circuits and benches of 9a1e42a, with only the
 datasheet's generator and template, its test, the README and the design review changed) on 8 cores
 took 47.9 minutes and 269.0 CPU-minutes (user 15964 s and system 176 s of every child, from
 `/usr/bin/time -v`), over the 200 that CI may take, and exited 0 with the same figures as the runs
@@ -42,7 +42,8 @@ else ran on the machine, which was set up afresh ten hours after the run at 9a1e
 
 The same work took 269.0 here against 290.8 and 305.1 in the two runs before it. Bench by bench
 the run is level with the run at 9a1e42a or up to 22 % below it (preset 3.5 against 4.5, divider
-36.8 against 43.8), except the model's fault, 20.6 against 18.8, and the phases, 35.0 against 33.1.
+36.8 against 43.8), except the model's fault (20.6 against 18.8), the phases (35.0 against 33.1)
+and the two other processes (1.6 against 1.3).
 
 ## The run at 9a1e42a
 
